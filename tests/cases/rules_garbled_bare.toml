@@ -1,0 +1,1 @@
+poly_space = 0.18

@@ -1,0 +1,1 @@
+poly_space = { value = "0.18", rule = "Gat.b" }
