@@ -26,7 +26,7 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - Characterisation was budgeted at a third of its cost.
      - high
      - Both edges in one transient, stop time from the kit's table, step capped at 20 ps, sessions split by cell group.
-     - Not built yet; pending rows evelm:liberty and evelm:arcs.
+     - Not built yet; pending rows plan:char, evelm:liberty and evelm:arcs.
    * - R4
      - The CI total passed 60 minutes and the 2-core estimate was wrong.
      - medium
@@ -46,12 +46,12 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - ngspice 45 aborts some transients at their stop time.
      - medium
      - Any abort fails the point, one retry with the stop time moved by a step, a second abort fails the run.
-     - Not built yet (characterisation); the rails bench already treats an abort as a failure.
+     - Not built yet (pending row plan:char); the rails bench already treats an abort as a failure.
    * - R8
      - The list of ev_e_x2 leaves disagreed with the fan-out rule.
      - medium
      - The adder generator derives the drive from the fan-out.
-     - Not built yet; pending row evelm:routed (the adder block).
+     - Not built yet; pending rows plan:adder and evelm:routed.
 
 Cases from the second review
 ----------------------------
@@ -68,4 +68,4 @@ Cases from the second review
      - benches/flip_margin.py drives the pass input from sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1, and the worst margin is the one reported.
    * - 2
      - The 0x7F pattern switches only 11 of the adder's 40 cells, so no ev_e_x2 and only one P cell ever switch, while peak current and energy come from it alone.
-     - Not built yet. The noise study will keep 0x7F for the S7 delay and take energy, peak IDD and di/dt also from a fixed-seed operand sequence that toggles every cell, identical for all styles. Pending row evelm:noise.
+     - Not built yet. The noise study will keep 0x7F for the S7 delay and take energy, peak IDD and di/dt also from a fixed-seed operand sequence that toggles every cell, identical for all styles. Pending row plan:noise.
