@@ -11,7 +11,8 @@ lib:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: lib
+signoff:
+	mkdir -p build
 	signoff run signoff/evelm.toml | tee build/signoff.log; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
