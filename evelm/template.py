@@ -17,6 +17,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+BOUNDARY = (189, 4)
 
 
 class KitError(Exception):
@@ -81,7 +82,8 @@ def boxes(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
         return []
-    region = kdb.Region(cell.begin_shapes_rec(index)).merged()
+    # Horizontal slabs, so that a rail and the source straps drawn onto it come apart.
+    region = kdb.Region(cell.begin_shapes_rec(index)).merged().decompose_trapezoids_to_region()
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
 
 
@@ -104,8 +106,10 @@ def load():
     kit = kit_root()
     site_width, height = read_site(kit / LEF)
     layout, cell = read_reference(kit / GDS)
-    width = cell.bbox().width() * 0 + site_width * round(
-        max(box.right for box in boxes(layout, cell, ACTIV)) / site_width)
+    outline = boxes(layout, cell, BOUNDARY)
+    if not outline:
+        raise KitError(f"{REFERENCE} in {GDS} has no prBoundary")
+    width = outline[0].right
 
     def band(box):
         return Band(box.left, box.right - width, box.bottom, box.top)
