@@ -1,0 +1,66 @@
+import fnmatch
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+PENDING = ROOT / "signoff" / "pending"
+MISS_PREFIX = "miss:"
+
+
+def point_name(process, vdd, temp):
+    volts = f"{vdd:.2f}".replace(".", "p")
+    degrees = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    return f"{process}_{volts}V_{degrees}C"
+
+
+def run_all(commands):
+    """Run every command at once on all cores; one ngspice thread each."""
+    def one(command):
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        return list(pool.map(one, commands))
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (-?[\d.]+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    assert values, f"no figures in {result.stdout!r}"
+    return values
+
+
+def listed_misses():
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(MISS_PREFIX):
+            rows[words[0][len(MISS_PREFIX):]] = words[1] if len(words) > 1 else ""
+    return rows
+
+
+def judge(key, met, detail):
+    """A miss passes only where signoff/pending lists it, and a listed key must not be met."""
+    rows = [pattern for pattern in listed_misses() if fnmatch.fnmatchcase(key, pattern)]
+    if met:
+        assert not rows, f"{key} is met ({detail}) but listed as a miss by {rows}; drop or narrow the row"
+        return
+    assert rows, f"{key} missed: {detail}"
+    pytest.xfail(f"listed miss {key}: {detail}")
+
+
+def stale_rows(family, keys):
+    """Rows of one family of listed misses that match none of its keys."""
+    return [pattern for pattern in listed_misses() if pattern.startswith(family)
+            and not any(fnmatch.fnmatchcase(key, pattern) for key in keys)]
