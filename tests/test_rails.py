@@ -1,106 +1,105 @@
 import os
-import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "rails.py"
-SCHEMATIC = ROOT / "evelm" / "cells" / "ev_p_x1.spice"
-WANG = ROOT / "tests" / "cases" / "wang_xnor_nokeeper.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / (
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+from conftest import ROOT, figures, judge, point_name, run_all, stale_rows
+from evelm import ngspice, spice
 
+BENCH = "benches/rails.py"
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = ROOT / "evelm" / "cells" / "ev_p_x1.spice"
+WANG = CASES / "wang_xnor_nokeeper.spice"
 RAIL_LIMIT_MV = 10.0
 SWING_LIMIT_MV = 50.0
 
+# both sign-off corners at every supply and temperature point of the locked rows
+POINTS = [(process, vdd, temp) for process in ("tt", "ss")
+          for temp in (-40, 25, 125) for vdd in (1.08, 1.2, 1.32)]
+KIT_CELLS = ["sg13g2_and2_1", "sg13g2_xor2_1"]
 
 
-def run_bench(*args, directory):
-    return subprocess.run([sys.executable, str(BENCH), *args, "--dir", str(directory)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+def command(cell, netlist, process, vdd, temp, directory):
+    return [sys.executable, BENCH, "--cell", cell, "--netlist", str(netlist), "--schematic",
+            str(netlist), "--corner", process, "--vdd", str(vdd), "--temp", str(temp),
+            "--dir", str(directory)]
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (-?[\d.]+)", line)
-        assert match, f"unexpected line: {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def kit_subckt(name, directory):
-    lines = KIT.read_text().splitlines()
-    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
-    end = lines.index(".ends", start)
+def kit_netlist(name, directory):
     path = directory / f"{name}.spice"
-    path.write_text("\n".join(lines[start:end + 1]) + "\n")
+    path.write_text(spice.kit_cell(name).text())
     return path
 
 
-def assert_within_limits(values):
-    rails = {name: value for name, value in values.items()
-             if name.endswith("_low_mv") or name.endswith("_high_mv")}
-    assert rails
-    assert all(value <= RAIL_LIMIT_MV for value in rails.values()), values
-    assert values["gate_swing_mv"] <= SWING_LIMIT_MV, values
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    work = tmp_path_factory.mktemp("rails")
+    netlists = {name: kit_netlist(name, work) for name in KIT_CELLS}
+    netlists["ev_p_x1"] = SCHEMATIC
+    keys = [(cell, point) for cell in netlists for point in POINTS]
+    results = run_all([command(cell, netlists[cell], *point, work / cell / point_name(*point))
+                       for cell, point in keys])
+    return {(cell, point_name(*point)): result for (cell, point), result in zip(keys, results)}
 
 
-# kit cells
-
-@pytest.mark.parametrize("cell", ["sg13g2_and2_1", "sg13g2_xor2_1"])
-def test_kit_cell_meets_limits(cell, tmp_path):
-    netlist = kit_subckt(cell, tmp_path)
-    values = figures(run_bench("--cell", cell, "--netlist", str(netlist),
-                               "--schematic", str(netlist), directory=tmp_path / "run"))
-    print(cell, values)
-    assert_within_limits(values)
-    assert "settle_na" in values
+def problems(values):
+    found = [f"{name} {value:.3f} mV" for name, value in values.items()
+             if name.endswith(("_low_mv", "_high_mv")) and value > RAIL_LIMIT_MV]
+    if values["gate_swing_mv"] > SWING_LIMIT_MV:
+        found.append(f"gate swing {values['gate_swing_mv']:.3f} mV")
+    return found
 
 
-# degraded node probe
+# kit cells and ev_p_x1 at all eighteen points, each edge from all three drivers
 
-def test_keeperless_wang_xnor_fails_swing(tmp_path):
-    values = figures(run_bench("--cell", "wang_xnor_nokeeper", "--netlist", str(WANG),
-                               "--schematic", str(WANG), directory=tmp_path))
+@pytest.mark.parametrize("point", [point_name(*point) for point in POINTS])
+@pytest.mark.parametrize("cell", KIT_CELLS)
+def test_kit_cell_meets_limits(sweep, cell, point):
+    values = figures(sweep[(cell, point)])
+    print(cell, point, values)
+    assert {"X_low_mv", "X_high_mv", "gate_swing_mv", "settle_na"} <= set(values)
+    assert problems(values) == []
+
+
+@pytest.mark.parametrize("point", [point_name(*point) for point in POINTS])
+def test_ev_p_x1_schematic(sweep, point):
+    values = figures(sweep[("ev_p_x1", point)])
+    found = problems(values)
+    judge(f"rails:ev_p_x1/{point}", not found, ", ".join(found))
+
+
+def test_no_stale_miss_rows():
+    keys = [f"rails:ev_p_x1/{point_name(*point)}" for point in POINTS]
+    assert stale_rows("rails:", keys) == []
+
+
+# cases that must fail
+
+def run_one(cell, netlist, directory, process="tt", vdd=1.2, temp=25, **variables):
+    return subprocess.run(command(cell, netlist, process, vdd, temp, directory), cwd=ROOT,
+                          env=dict(os.environ, **variables), capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("process, vdd, temp, review_mv", [("tt", 1.2, 25, 380.0), ("ss", 1.08, 125, 359.0)])
+def test_keeperless_wang_xnor_fails_swing(tmp_path, process, vdd, temp, review_mv):
+    values = figures(run_one("wang_xnor_nokeeper", WANG, tmp_path, process, vdd, temp))
     print("wang_xnor_nokeeper", values)
     assert values["gate_swing_mv"] > SWING_LIMIT_MV
+    # the design review's probe of the same core
+    assert values["gate_swing_mv"] == pytest.approx(review_mv, rel=0.05)
 
 
-# ev_p_x1 schematic as netlist
+def test_stuck_output_fails(tmp_path):
+    result = run_one("stuck_high", CASES / "stuck_high.spice", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "output X never goes low over all input vectors" in result.stderr
 
-@pytest.mark.parametrize("corner, vdd", [("typ", "1.2"), ("slow", "1.08")])
-def test_ev_p_x1_meets_limits(corner, vdd, tmp_path):
-    values = figures(run_bench("--cell", "ev_p_x1", "--netlist", str(SCHEMATIC),
-                               "--schematic", str(SCHEMATIC), "--corner", corner, "--vdd", vdd,
-                               directory=tmp_path))
-    print("ev_p_x1", corner, values)
-    assert_within_limits(values)
-
-
-def test_signoff_environment(tmp_path):
-    header = tmp_path / "header.spice"
-    models = KIT.parents[3] / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    header.write_text(f".lib {models} mos_tt\n.temp 25\n")
-    environment = dict(os.environ, SIGNOFF_NETLIST=str(SCHEMATIC), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_DIR=str(tmp_path / "work"), SIGNOFF_CORNER="typ",
-                       SIGNOFF_VDD="1.2", SIGNOFF_TEMP="25", SIGNOFF_SEED="1")
-    result = subprocess.run([sys.executable, "benches/rails.py", "--cell", "ev_p_x1",
-                             "--schematic", "evelm/cells/ev_p_x1.spice"],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-    assert_within_limits(figures(result))
-
-
-# failures
 
 def test_missing_netlist_fails(tmp_path):
-    result = run_bench("--cell", "ev_p_x1", "--netlist", str(tmp_path / "absent.spice"),
-                       "--schematic", str(SCHEMATIC), directory=tmp_path)
+    result = run_one("ev_p_x1", tmp_path / "absent.spice", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
@@ -109,18 +108,53 @@ def test_missing_netlist_fails(tmp_path):
 def test_garbled_model_fails(tmp_path):
     netlist = tmp_path / "garbled.spice"
     netlist.write_text(SCHEMATIC.read_text().replace("sg13_lv_nmos", "sg13_lv_nmoz"))
-    result = run_bench("--cell", "ev_p_x1", "--netlist", str(netlist),
-                       "--schematic", str(SCHEMATIC), directory=tmp_path / "run")
+    result = run_one("ev_p_x1", netlist, tmp_path / "run")
     assert result.returncode != 0
     assert result.stdout == ""
 
 
-def test_unknown_cell_fails(tmp_path):
-    result = run_bench("--cell", "ev_nothing", "--netlist", str(SCHEMATIC),
-                       "--schematic", str(SCHEMATIC), directory=tmp_path)
+def test_failed_simulation_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(ngspice.header("tt", 25).replace("mos_tt", "mos_nokit"))
+    result = run_one("ev_p_x1", SCHEMATIC, tmp_path / "run", SIGNOFF_HEADER=str(header))
     assert result.returncode != 0
+    assert "ngspice" in result.stderr
+
+
+def test_unknown_cell_fails(tmp_path):
+    result = run_one("ev_nothing", SCHEMATIC, tmp_path)
+    assert result.returncode != 0
+    assert "no subcircuit ev_nothing" in result.stderr
+
+
+# second source for the settle current
+
+def test_settle_current_of_lone_inverter_is_its_leakage(tmp_path):
+    netlist = kit_netlist("sg13g2_inv_1", tmp_path)
+    values = figures(run_one("sg13g2_inv_1", netlist, tmp_path / "bench", "tt", 1.2, 125))
+
+    # an inverter has no stack, so 5 ns after an edge it draws its DC leakage
+    directory = ngspice.workdir(tmp_path / "leakage")
+    deck = "\n".join([
+        "* sg13g2_inv_1 leakage in both input states", ngspice.header("tt", 125).strip(),
+        ".include sg13g2_stdcell.spice", "vdd vdd 0 1.2", "va a 0 0", "x1 y a vdd 0 sg13g2_inv_1",
+        ""]) + ngspice.control(["op", "let leak = -i(vdd)", 'echo "LEAK low $&leak"',
+                                "alter va dc = 1.2", "op", "let leak = -i(vdd)", 'echo "LEAK high $&leak"'])
+    leakage = max(abs(value) for _, value in ngspice.run(directory, "leakage", deck, "LEAK"))
+    print(f"settle {values['settle_na']:.3f} nA, leakage {1e9 * leakage:.3f} nA")
+    assert values["settle_na"] == pytest.approx(1e9 * leakage, rel=0.10)
+
+
+def test_signoff_environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(ngspice.header("tt", 25))
+    environment = dict(os.environ, SIGNOFF_NETLIST=str(SCHEMATIC), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_DIR=str(tmp_path / "work"), SIGNOFF_CORNER="typ_1p20V_25C",
+                       SIGNOFF_VDD="1.2", SIGNOFF_TEMP="25", SIGNOFF_SEED="1")
+    result = subprocess.run([sys.executable, BENCH, "--cell", "ev_p_x1"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert problems(figures(result)) == []
 
 
 def test_tools_present():
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert KIT.is_file(), f"no kit netlist at {KIT}"
