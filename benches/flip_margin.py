@@ -1,180 +1,334 @@
-"""Keeper flip margin of a pass node against weak kit drivers."""
+"""Flip and restore margins of every keeper in a cell, against the kit's weakest drivers."""
 
 import argparse
+import os
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+from evelm import bench, ngspice, spice
 
-from rails import (BenchError, corner_header, device_lines, fail, kit_cell, pdk_root,  # noqa: E402
-                   prepare_dir, run_ngspice, simulator_text, subckt_block, subckt_ports, top_net)
-
-KEEPER_GATE_PORT = "KG"
-
-# Each driver pulls the pass input low through its weakest path: nand4 through its four
-# series nMOS, nor4 through one of its parallel nMOS (its weak side is the pull-up).
-DRIVERS = {
-    "sg13g2_inv_1": ["high"],
-    "sg13g2_nand4_1": ["high", "high", "high", "high"],
-    "sg13g2_nor4_1": ["high", "low", "low", "low"],
-}
+EDGE_AT = 0.2e-9
+RAMP = 50e-12
+STOP = 3.5e-9
+RESTORE_AFTER = 1e-9
 
 
-def open_keeper(block, cell, keeper):
-    # Keeper gate becomes its own port so the loop is broken and the keeper held fully on.
-    lines = [block[0] + f" {KEEPER_GATE_PORT}"]
-    lines[0] = lines[0].replace(cell, f"{cell}_open", 1)
-    found = None
-    for line in block[1:]:
-        tokens = line.split()
-        if tokens and tokens[0].lower() == keeper.lower():
-            found = tokens[1], tokens[2]
-            tokens[2] = KEEPER_GATE_PORT
-            line = " ".join(tokens)
-        lines.append(line)
-    if found is None:
-        raise BenchError(f"keeper {keeper} not found in {cell}")
-    return "\n".join(lines) + "\n", found
+class BenchError(Exception):
+    pass
 
 
-def inverter_stage(block, names):
-    devices = {name.lower(): (name, nodes, model) for name, nodes, model in device_lines(block)}
-    stage = []
-    for name in names:
-        if name.lower() not in devices:
-            raise BenchError(f"restoring device {name} not found")
-        stage.append(devices[name.lower()])
-    gates = {nodes[1].lower() for _, nodes, _ in stage}
-    drains = {nodes[0].lower() for _, nodes, _ in stage}
-    if len(gates) != 1 or len(drains) != 1:
-        raise BenchError(f"{' '.join(names)} do not form one inverter")
-    return stage, gates.pop(), drains.pop()
+@dataclass
+class Keeper:
+    device: str
+    node: str
+    output: str
+    kind: str
+    stage: list
+
+    @property
+    def degraded(self):
+        # a pMOS keeper restores a node that its pass devices leave low of VDD
+        return "high" if self.kind == "p" else "low"
 
 
-def stage_lines(block, stage, node_in, node_out):
-    rename = {node_in: "trip_in", node_out: "trip_out", "vdd": "vdd", "vss": "0"}
-    lines = []
-    for name, _, _ in stage:
-        for line in block[1:-1]:
-            tokens = line.split()
-            if tokens and tokens[0].lower() == name.lower():
-                nodes = [rename.get(token.lower(), f"trip_{token.lower()}") for token in tokens[1:5]]
-                lines.append(" ".join([f"Xtrip_{tokens[0]}"] + nodes + tokens[5:]))
-    return lines
+@dataclass
+class Case:
+    margin_mv: float
+    what: str
+    node: str
+    driver: str
+    drive: str
+    side: str
+
+    def line(self):
+        pins = bench.PASS_FANOUT[self.driver]
+        return (f"{self.what} {self.node}: {self.drive} from {self.driver} ({pins} pins)"
+                f"{', ' if self.side else ''}{self.side}: {self.margin_mv:.1f} mV")
 
 
-def flip_margin(cell, schematic_path, keeper, restoring, pass_input, select_input, vdd, corner,
-                temperature, directory):
-    root = pdk_root()
-    schematic_path = Path(schematic_path)
-    if not schematic_path.is_file():
-        raise BenchError(f"schematic not found: {schematic_path}")
-    block = subckt_block(schematic_path.read_text(), cell)
-    if block is None:
-        raise BenchError(f"cell {cell} not found in {schematic_path}")
-    ports = subckt_ports(block)
-    for port in (pass_input, select_input):
-        if port not in ports:
-            raise BenchError(f"{port} is not a port of {cell}")
+def worst(cases):
+    if not cases:
+        raise BenchError("no case to pick the worst from")
+    return min(cases, key=lambda case: case.margin_mv)
 
-    opened, (node, _) = open_keeper(block, cell, keeper)
-    stage, stage_in, stage_out = inverter_stage(block, restoring)
-    if stage_in != node.lower():
-        raise BenchError(f"restoring stage does not read the keeper node {node}")
 
-    directory = prepare_dir(directory, root)
-    (directory / "header.spice").write_text(corner_header(root, corner, temperature))
-    (directory / "open_keeper.spice").write_text(simulator_text(opened))
-    (directory / "drivers.spice").write_text(
-        "".join(kit_cell(root, name) for name in DRIVERS))
+def worst_of_copies(cases):
+    """One case for each node, driver, input and state: the worst of the driver's copies."""
+    groups = {}
+    for case in cases:
+        groups.setdefault((case.what, case.node, case.driver, case.drive, case.side),
+                          []).append(case)
+    return [worst(group) for group in groups.values()]
 
-    lines = [f"* flip margin {cell}", f".include {directory / 'header.spice'}",
-             f".include {directory / 'open_keeper.spice'}", f".include {directory / 'drivers.spice'}",
-             "", f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", "vkeeper keeper_gate 0 0",
-             f"vselect select_on 0 {vdd}"]
 
-    def dut(case, pass_net, select_net):
-        nets = []
-        for port in ports:
-            if port == pass_input:
-                nets.append(pass_net)
-            elif port == select_input:
-                nets.append(select_net)
-            elif port.upper() in ("VDD", "VSS"):
-                nets.append(top_net(port))
-            else:
-                nets.append(f"{case}_{port.lower()}")
-        return f"x{case} {' '.join(nets)} keeper_gate {cell}_open"
+def side_name(vector, port):
+    return bench.vector_name({name: bit for name, bit in vector.items() if name != port})
 
-    # pass input pulled low
-    cases = []
-    for name, levels in DRIVERS.items():
-        case = name.replace("sg13g2_", "")
-        inputs = " ".join("high" if level == "high" else "0" for level in levels)
-        lines.append(f"xdrive_{case} {case}_pass {inputs} vdd 0 {name}")
-        lines.append(dut(case, f"{case}_pass", "select_on"))
-        cases.append((f"margin_mv_{name}", case))
 
-    # select falling, node pulled low by the internal select inverter
-    lines.append("xdrive_select select_off high vdd 0 sg13g2_inv_1")
-    lines.append("xdrive_held held_pass 0 vdd 0 sg13g2_inv_1")
-    lines.append(dut("select", "held_pass", "select_off"))
-    cases.append(("margin_mv_select_falling", "select"))
+# keepers by their nets
 
-    # restoring stage alone
-    lines += stage_lines(block, stage, stage_in, stage_out)
-    lines += ["vtrip trip_in 0 0", "btrip trip_difference 0 v=v(trip_out)-v(trip_in)"]
+def pass_nodes(subckt):
+    """Inner nets with a channel to another net that is not a rail."""
+    found = set()
+    for device in subckt.devices:
+        for net, other in ((device.drain, device.source), (device.source, device.drain)):
+            if not subckt.is_port(net) and net not in spice.RAILS and other not in spice.RAILS:
+                found.add(net)
+    return found
 
-    control = [".control", "set num_threads=1", "op"]
-    for _, case in cases:
-        control.append(f'echo "FLIP node {case} $&v(x{case}.{node.lower()})"')
-    control += [f"dc vtrip 0 {vdd:g} 0.2m",
-                "meas dc trip find v(trip_in) when v(trip_difference)=0",
-                'echo "FLIP trip point $&trip"', "quit", ".endc", ".end"]
-    deck = simulator_text("\n".join(lines)) + "\n" + "\n".join(control) + "\n"
-    (directory / "flip_margin.sp").write_text(deck)
 
-    records = {tuple(fields): value for fields, value in run_ngspice(directory, "flip_margin.sp", "FLIP")}
-    trip = records.get(("trip", "point"))
-    if trip is None:
-        raise BenchError("trip point not measured")
-    figures = {"trip_mv": 1e3 * trip}
-    for label, case in cases:
-        level = records.get(("node", case))
-        if level is None:
-            raise BenchError(f"node level for {case} missing")
-        figures[label] = 1e3 * (trip - level)
-    figures["flip_margin_mv"] = min(value for name, value in figures.items()
-                                    if name.startswith("margin_mv_"))
-    return figures
+def restoring_stage(subckt, node, output):
+    return [device for device in subckt.devices
+            if device.gate == node and output in device.channel()]
+
+
+def find_keepers(subckt):
+    """Each device from its own rail to a pass node, gated by the stage that reads the node."""
+    nodes = pass_nodes(subckt)
+    keepers = []
+    for device in subckt.devices:
+        rail = "vdd" if device.kind == "p" else "vss"
+        node = device.across(rail)
+        if node not in nodes or subckt.is_port(device.gate) or device.gate in spice.RAILS:
+            continue
+        stage = restoring_stage(subckt, node, device.gate)
+        if not stage:
+            read = sorted({other.gate for other in subckt.devices
+                           if other is not device and device.gate in other.channel()} & nodes)
+            if read:
+                raise BenchError(f"{device.name} holds {node} from {device.gate}, whose stage reads "
+                                 f"{', '.join(read)} and not {node}")
+            continue
+        kinds = {(other.kind, other.across(device.gate)) for other in stage}
+        if kinds != {("n", "vss"), ("p", "vdd")}:
+            raise BenchError(f"the stage that restores {node} into {device.gate} is not an inverter")
+        keepers.append(Keeper(device.name, node, device.gate, device.kind, stage))
+    for keeper in keepers:
+        if any(other.node == keeper.node and other.kind != keeper.kind for other in keepers):
+            # two half keepers on one node latch it (design review R2)
+            raise BenchError(f"{keeper.node} has keepers of both kinds")
+    if not keepers:
+        raise BenchError(f"no keeper found in {subckt.name}")
+    return keepers
+
+
+# deck
+
+def unique_nodes(keepers):
+    return list({keeper.node: keeper for keeper in keepers}.values())
+
+
+def build_deck(subckt, keepers, header, vdd):
+    inputs, outputs = bench.ports_of(subckt)
+    cell = f"{subckt.name}_open"
+    nodes = [keeper.node for keeper in unique_nodes(keepers)]
+
+    lines = [f"* flip and restore margins {subckt.name}", f".include {header}", ".include dut.spice",
+             ".include drivers.spice", "", f"vdd vdd 0 {vdd}", f"vdrive vdrive 0 {vdd}",
+             f"vunit unit 0 pwl(0 0 {EDGE_AT} 0 {EDGE_AT + RAMP} 1)"]
+    lines += [f"vkg{index} kg{index} 0 dc 0" for index in range(len(keepers))]
+
+    # ideal side inputs; a driver input is a base plus a gain times the unit step
+    for port in inputs:
+        name = port.lower()
+        lines += [f"vside_{name} side_{name} 0 dc 0", f"vbase_{name} base_{name} 0 dc 0",
+                  f"estep_{name} din_{name} base_{name} unit 0 0"]
+
+    # one block for each driven input and driver, carrying the driver's fan-out limit
+    blocks = []
+    for port in inputs:
+        for kind, copies in bench.PASS_FANOUT.items():
+            block = f"{port.lower()}_{bench.short(kind)}"
+            lines.append(bench.driver(kind, f"xdrive_{block}", f"{block}_in", f"din_{port.lower()}",
+                                      "vdrive"))
+            for copy in range(copies):
+                nets = {other.lower(): f"side_{other.lower()}" for other in inputs}
+                nets[port.lower()] = f"{block}_in"
+                nets.update({out.lower(): f"{block}{copy}_{out.lower()}" for out in outputs})
+                lines.append(bench.instance(f"x{block}{copy}", subckt, nets, cell,
+                                            [f"kg{index}" for index in range(len(keepers))]))
+                lines += [bench.load(f"xload_{block}{copy}_{out.lower()}", nets[out.lower()], "vdrive")
+                          for out in outputs]
+            blocks.append((port, kind, block))
+
+    # each restoring stage alone, for its trip point
+    lines.append("vtrip trip_in 0 dc 0")
+    for number, keeper in enumerate(unique_nodes(keepers)):
+        rename = {keeper.node: "trip_in", keeper.output: f"trip{number}_out", "vss": "0"}
+        lines += [device.line(rename, name=f"Xtrip{number}_{device.name}") for device in keeper.stage]
+        lines.append(f"btrip{number} trip{number}_diff 0 v=v(trip{number}_out)-v(trip_in)")
+    return lines, inputs, blocks, nodes
+
+
+def set_vector(control, inputs, vector, vdd):
+    for port in inputs:
+        control.append(f"alter vside_{port.lower()} dc = {vdd * vector[port]:g}")
+        control.append(f"alter vbase_{port.lower()} dc = {vdd * (1 - vector[port]):g}")
+
+
+def set_keepers(control, keepers, on, vdd):
+    for index, keeper in enumerate(keepers):
+        level = (keeper.kind == "n") == on
+        control.append(f"alter vkg{index} dc = {vdd if level else 0:g}")
+
+
+def sense(keeper):
+    """+1 where the node is degraded high, so that sense * (v - trip) > 0 on the degraded side."""
+    return 1 if keeper.degraded == "high" else -1
+
+
+def dc_control(keepers, inputs, blocks, nodes, vectors, vdd):
+    control = [f"dc vtrip 0 {vdd:g} 5m"]
+    for number in range(len(nodes)):
+        control += [f"meas dc trip{number} find v(trip_in) when v(trip{number}_diff)=0",
+                    f'echo "FLIP trip {number} $&trip{number}"']
+
+    # every vector, keepers off and then held fully on
+    for number, vector in enumerate(vectors):
+        set_vector(control, inputs, vector, vdd)
+        for state in ("off", "on"):
+            set_keepers(control, keepers, state == "on", vdd)
+            control.append("op")
+            for _, kind, block in blocks:
+                for copy in range(bench.PASS_FANOUT[kind]):
+                    for node in nodes:
+                        control.append(f'echo "FLIP dc {state} {number} {block} {copy} {node} '
+                                       f'$&v(x{block}{copy}.{node})"')
+    return control
+
+
+def restore_control(keepers, inputs, blocks, vectors, levels, trips, vdd):
+    """Every single-input edge that moves a node from its full level to its degraded side."""
+    control, runs, count = [], [], 0
+    set_keepers(control, keepers, False, vdd)
+    for port in inputs:
+        for before in vectors:
+            after = dict(before, **{port: 1 - before[port]})
+            start, end = vectors.index(before), vectors.index(after)
+            wanted = [(block, copy, keeper.node) for name, kind, block in blocks if name == port
+                      for copy in range(bench.PASS_FANOUT[kind]) for keeper in unique_nodes(keepers)
+                      if sense(keeper) * (levels[("off", start, block, copy, keeper.node)]
+                                          - trips[keeper.node]) < 0
+                      and sense(keeper) * (levels[("off", end, block, copy, keeper.node)]
+                                           - trips[keeper.node]) > 0]
+            if not wanted:
+                continue
+            set_vector(control, inputs, before, vdd)
+            control += [f"alter estep_{port.lower()} gain = {vdd * (2 * before[port] - 1):g}",
+                        f"tran 5p {STOP:g} 0 10p"]
+            for block, copy, node in wanted:
+                control += [f"meas tran cross when v({block}_in)={vdd / 2:g} cross=1",
+                            f"let probe_at = cross + {RESTORE_AFTER:g}",
+                            f"meas tran level find v(x{block}{copy}.{node}) at=$&probe_at",
+                            f'echo "FLIP tran {len(runs)} {block} {copy} {node} $&level"']
+            control.append(f"alter estep_{port.lower()} gain = 0")
+            runs.append((port, after))
+            count += len(wanted)
+    return control, runs, count
+
+
+def run(subckt, vdd, directory, header):
+    keepers = find_keepers(subckt)
+    lines, inputs, blocks, nodes = build_deck(subckt, keepers, header, vdd)
+    vectors = bench.vectors(inputs)
+    directory = ngspice.workdir(directory)
+
+    # every keeper gate becomes a port of its own, which breaks the loop
+    (directory / "dut.spice").write_text(
+        subckt.text(f"{subckt.name}_open", [f"kg{index}" for index in range(len(keepers))],
+                    {keeper.device: f"kg{index}" for index, keeper in enumerate(keepers)}))
+    (directory / "drivers.spice").write_text(bench.library())
+    body = "\n".join(lines) + "\n\n"
+
+    control = dc_control(keepers, inputs, blocks, nodes, vectors, vdd)
+    records = ngspice.run(directory, "flip_dc", body + ngspice.control(control), "FLIP")
+    trips = {nodes[int(fields[1])]: value for fields, value in records if fields[0] == "trip"}
+    levels = {(fields[1], int(fields[2]), fields[3], int(fields[4]), fields[5]): value
+              for fields, value in records if fields[0] == "dc"}
+    expected = 2 * len(vectors) * len(nodes) * sum(bench.PASS_FANOUT[kind] for _, kind, _ in blocks)
+    if len(trips) != len(nodes) or len(levels) != expected:
+        raise BenchError("missing DC results")
+
+    by_block = {block: (port, kind) for port, kind, block in blocks}
+    by_node = {keeper.node: keeper for keeper in keepers}
+    flips = []
+    for (state, number, block, copy, node), value in levels.items():
+        keeper = by_node[node]
+        off = levels[("off", number, block, copy, node)]
+        # a flip case is one where the node, left alone, sits on the side the keeper fights
+        if state != "on" or sense(keeper) * (off - trips[node]) >= 0:
+            continue
+        port, kind = by_block[block]
+        vector = vectors[number]
+        flips.append(Case(1e3 * sense(keeper) * (trips[node] - value), "flip", node, kind,
+                          f"{port}={vector[port]}", side_name(vector, port)))
+
+    control, runs, count = restore_control(keepers, inputs, blocks, vectors, levels, trips, vdd)
+    restores = []
+    if runs:
+        records = ngspice.run(directory, "restore", body + ngspice.control(control), "FLIP")
+        if len(records) != count:
+            raise BenchError("missing restore measurements")
+        for fields, value in records:
+            number, block, node = int(fields[1]), fields[2], fields[4]
+            port, after = runs[number]
+            restores.append(Case(1e3 * sense(by_node[node]) * (value - trips[node]), "restore", node,
+                                 by_block[block][1], f"{port} {'rising' if after[port] else 'falling'}",
+                                 side_name(after, port)))
+
+    for node in nodes:
+        if not any(case.node == node for case in flips):
+            raise BenchError(f"no input vector flips {node} against its keeper")
+        if not any(case.node == node for case in restores):
+            raise BenchError(f"no input edge moves {node} to its degraded level")
+    return keepers, trips, worst_of_copies(flips), worst_of_copies(restores)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Keeper flip margin bench")
-    parser.add_argument("--cell", default="ev_p_x1")
-    parser.add_argument("--schematic", default="evelm/cells/ev_p_x1.spice")
-    parser.add_argument("--keeper", default="MPK")
-    parser.add_argument("--restoring", nargs=2, default=["MN4", "MP4"])
-    parser.add_argument("--pass-input", default="P")
-    parser.add_argument("--select-input", default="Q")
-    parser.add_argument("--corner", default="slow")
-    parser.add_argument("--vdd", type=float, default=1.08)
-    parser.add_argument("--temp", type=float)
+    parser = argparse.ArgumentParser(description="Keeper flip and restore margins")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else evelm/cells/CELL.spice")
+    parser.add_argument("--corner", default="slow", help="typ, slow or a process: tt ss ff sf fs")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float, default=125.0)
     parser.add_argument("--dir")
     args = parser.parse_args(argv)
 
-    directory = args.dir or tempfile.mkdtemp(prefix="flip_margin_")
+    environment = os.environ
+    netlist = args.netlist or environment.get("SIGNOFF_NETLIST") or f"evelm/cells/{args.cell}.spice"
     try:
-        figures = flip_margin(args.cell, args.schematic, args.keeper, args.restoring,
-                              args.pass_input, args.select_input, args.vdd, args.corner,
-                              args.temp, directory)
-    except (BenchError, OSError, ValueError) as error:
-        fail(str(error))
+        vdd = args.vdd if args.vdd is not None else float(environment.get("SIGNOFF_VDD", 1.08))
+        directory = Path(args.dir or environment.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="flip_"))
+        header = environment.get("SIGNOFF_HEADER")
+        if header:
+            header = Path(header).resolve()
+            if not header.is_file():
+                raise BenchError(f"header not found: {header}")
+        else:
+            header = ngspice.workdir(directory) / "header.spice"
+            header.write_text(ngspice.header(args.corner, args.temp))
+        subckt = spice.read(netlist, args.cell)
+        keepers, trips, flips, restores = run(subckt, vdd, directory, header)
+    except (BenchError, spice.SpiceError, ngspice.SimulationError, OSError, ValueError) as error:
+        print(f"flip_margin.py: {error}", file=sys.stderr)
+        return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    for keeper in keepers:
+        print(f"keeper {keeper.device} on {keeper.node}, gated by {keeper.output}, "
+              f"restores a degraded {keeper.degraded}")
+    for case in flips + restores:
+        print(case.line())
+    for node, trip in trips.items():
+        print(f"trip_{node}_mv = {1e3 * trip:.1f}")
+    flip, restore = worst(flips), worst(restores)
+    print(f"worst {flip.line()}")
+    print(f"worst {restore.line()}")
+    print(f"flip_margin_mv = {flip.margin_mv:.1f}")
+    print(f"restore_margin_mv = {restore.margin_mv:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
