@@ -1,5 +1,9 @@
 PYTHON ?= python3
 CELLS ?= all
+SHELL := /bin/bash
+
+# wall and CPU time of each step, children included
+export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
 .PHONY: all lib test unit signoff pending clean
 
@@ -9,11 +13,11 @@ lib:
 	evelm build $(CELLS)
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	time $(PYTHON) -m pytest -q -rx tests
 
 signoff:
 	mkdir -p build
-	signoff run signoff/evelm.toml | tee build/signoff.log; \
+	time signoff run signoff/evelm.toml | tee build/signoff.log; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending:

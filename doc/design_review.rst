@@ -16,12 +16,12 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - A bound of twice the DC supply current 5 ns after an edge fails healthy static cells, whose stacked inner nodes charge by leakage (sg13g2_nand2_1 at 238 times at typ).
      - high
      - The locked row is the gate swing (at most 50 mV); the settle current is printed for datasheets only.
-     - Rows rails_ev_p_x1.gate_swing_mv at both corners; tests/test_rails.py on sg13g2_xor2_1 and sg13g2_and2_1 (pass) and the keeperless Wang probe (fail). The rails rows of the other nine cells stand on signoff/pending.
+     - Rows rails_ev_p_x1.gate_swing_mv at both corners; tests/test_rails.py on sg13g2_xor2_1 and sg13g2_and2_1 (pass at all eighteen points) and the keeperless Wang probe (fail, within 5% of the review's 380 mV and 359 mV). The rails rows of the other nine cells stand on signoff/pending.
    * - R2
      - Two half keepers on one single-rail pass node form a latch that the pass devices cannot flip at slow.
      - high
      - Each pass node is degraded one way only, with one half keeper against that direction and a flip-margin run at slow.
-     - ev_p_x1's node n is pulled to VSS by an nMOS when Q is low, so it is degraded high only; benches/flip_margin.py and tests/test_flip_margin.py.
+     - ev_p_x1's node n is pulled to VSS by an nMOS when Q is low, so it is degraded high only. benches/flip_margin.py refuses a node with keepers of both kinds; tests/test_flip_margin.py.
    * - R3
      - Characterisation was budgeted at a third of its cost.
      - high
@@ -53,7 +53,83 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - The adder generator derives the drive from the fan-out.
      - Not built yet; pending rows plan:adder and evelm:routed.
 
-Cases from the second review
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - sg13g2_nand4_1 and sg13g2_nor4_1 drive through four series devices, so a keeper proved against sg13g2_inv_1 alone can hold its node in a block. ev_p_x1's 0.15/0.13 um keeper gave -63 mV against one nand4_1 pin at sf, -40 C, 1.08 V.
+     - high
+     - Flip margin against inv_1, nand4_1 and nor4_1 at tt, ss, ff, sf and fs, 1.08 V and 1.32 V, -40 C and 125 C. Keepers may be longer than 0.13 um.
+     - tests/test_flip_margin.py sweeps ev_p_x1 and the 0.15/0.30 um case design at all twenty points. The bench reproduces the review's one-pin figures (285 mV, -63 mV, 401 mV) within 3 mV. Rows ev_p_x1_flip_margin and ev_p_x1_restore_margin of signoff/evelm.toml run the bench on the extracted netlist once it exists (pending evelm:spec:ev_p_x1_*). Locked rows: plan:margin_rows.
+   * - S2
+     - A = 0x7F with B toggling switches 11 of the adder's 40 cells, and no ev_e_x2 leaf.
+     - high
+     - 0x7F for the S7 delay only; current and energy also from a fixed-seed sequence of 64 operand pairs that switches every cell.
+     - Not built yet; pending row plan:noise.
+   * - C1
+     - With the drivers on the cell's supply, sg13g2_and2_1 reads 41.9 fJ against 29.2 fJ from Liberty and its load, so no cell can meet the check against Liberty.
+     - medium
+     - Cell, drivers and loads on their own supplies; cell energy against Liberty, cell plus drivers compared.
+     - Not built yet; pending row plan:compare. The rails and flip benches already keep drivers and loads on their own supply.
+   * - C2
+     - One driver fights every keeper on its net. A 0.15/0.30 um keeper had 457 mV with one nand4_1 pin, 311 mV with two and -116 mV with three.
+     - medium
+     - sg13g2_inv_1 carries four pass pins and nand4_1 and nor4_1 two each, every keeper held on at once. These are the library's pass-pin fan-out limits.
+     - The limits live once in evelm/bench.py and every flip and restore case names its pin count (test_every_driver_and_edge_reported). The adder's pass-pin test waits for plan:adder.
+   * - C3
+     - At ss, -40 C, 1.08 V an nMOS pass node creeps to the restoring trip point. ev_p_x1 reads a gate swing of 529 mV there, against 0.013 mV at ss and 125 C.
+     - high
+     - Rails rows at both corners at -40, 25 and 125 C and 1.08, 1.2 and 1.32 V (locked). Restore margin with the keeper off, 100 mV past the trip point 1 ns after the input edge.
+     - The locked rows (ev_p_x1 pending); tests/test_rails.py at all eighteen points, with ev_p_x1's miss listed as miss:rails:ev_p_x1/ss_1p08V_m40C; restore cases of tests/test_flip_margin.py, checked against a separate deck within 2 mV. The cold slow corner is decided in the circuit study (plan:compare).
+   * - C4
+     - A nand4_1 output draws 11.7 nA of its own 5 ns after its edge, so drivers on the cell's supply would put kit cells over 10 nA.
+     - low
+     - Drivers and loads on their own supply.
+     - benches/rails.py gives each copy of the cell its own supply. tests/test_rails.py holds a lone sg13g2_inv_1's settle current to its DC leakage within 10%.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - ev_p_x1's keeper does not flip at sf, while the landed test ran at ss only.
+     - high
+     - As S1; the keeper is redesigned in the circuit study.
+     - Listed misses miss:flip_margin:ev_p_x1/* and the restore misses of ev_p_x1 in signoff/pending; plan:compare.
+   * - L2
+     - An output stuck at one level read 0 mV for the other level and passed its row.
+     - medium
+     - An output with no vector at one of its levels fails the bench.
+     - tests/test_rails.py::test_stuck_output_fails on tests/cases/stuck_high.spice.
+   * - L3
+     - benches/rails.py carried its own SPICE reader and ngspice runner beside evelm/netlist.py.
+     - low
+     - One reader (evelm/spice.py) and one runner (evelm/ngspice.py), used by every bench.
+     - tests/test_spice.py; both benches import them.
+   * - L4
+     - ev_p_x1 rises in 468 ps against sg13g2_and2_1's 105 ps and takes 47.6 fJ against 42.9 fJ per cycle.
+     - high
+     - The circuits are chosen on one bench against the kit's gates before more layout is drawn.
+     - Not built yet; pending row plan:compare.
+
+Cases filed against the plan
 ----------------------------
 
 .. list-table::
@@ -65,7 +141,7 @@ Cases from the second review
      - where it stands
    * - 1
      - sg13g2_inv_1 is not the kit's weakest driver. A four-input NAND or NOR drives a keeper's node through four series devices, so a keeper sized against inv_1 alone can hold a node in a real block.
-     - benches/flip_margin.py drives the pass input from sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1, and the worst margin is the one reported.
+     - Fixed in the bench. benches/flip_margin.py finds each keeper by its nets and drives every input from inv_1 (four pins), nand4_1 and nor4_1 (two pins each), and reports the worst. On the schematics it runs at all twenty corner, supply and temperature points in tests/test_flip_margin.py, where ev_p_x1's worst flip margin is -342 mV (listed). As a gating bench on the extracted netlist it runs through rows ev_p_x1_flip_margin and ev_p_x1_restore_margin, which wait for the layout (pending evelm:spec:ev_p_x1_*).
    * - 2
      - The 0x7F pattern switches only 11 of the adder's 40 cells, so no ev_e_x2 and only one P cell ever switch, while peak current and energy come from it alone.
      - Not built yet. The noise study will keep 0x7F for the S7 delay and take energy, peak IDD and di/dt also from a fixed-seed operand sequence that toggles every cell, identical for all styles. Pending row plan:noise.

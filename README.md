@@ -12,14 +12,14 @@ make          # builds every cell: build/gds, build/cdl, build/lef
 make test     # unit tests, the library build and signoff run
 ```
 
-`bash .ci/run` does the same in a fresh virtual environment, as CI does.
+`bash .ci/run` does the same in a fresh virtual environment, as CI does. The `evelm` command and the cell generators are not in yet, so `make` stops at its first step (row plan:build in signoff/pending).
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | signoff | the project's sign-off (`signoff run signoff/evelm.toml`) |
-| ngspice 45 | rails and flip-margin benches |
+| ngspice 45 | rails and flip-margin benches, on the kit's models |
 | KLayout, Magic, netgen | run by signoff for DRC, extraction and LVS |
 | Python 3.11 with gdstk and klayout | the generators and the LEF writer |
 
@@ -31,10 +31,25 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 
 | folder | holds |
 |---|---|
-| evelm/ | the package: command line, kit template, rules.toml, drawing primitives, LEF writer |
+| evelm/ | the package: kit template, rules.toml, the SPICE reader (spice.py), the ngspice runner (ngspice.py) and the bench drivers (bench.py) |
 | evelm/cells/ | one generator (CELL.py) and one hand-written schematic (CELL.spice) per cell |
 | views/ | committed LEF and Verilog, each naming its generator on its first line |
-| benches/ | the rails bench and the keeper flip-margin bench |
+| benches/ | the rails bench and the keeper flip and restore bench |
 | signoff/ | evelm.toml, the locked evelm.limits.toml, and pending |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted bugs |
 | doc/ | design_review.rst |
+
+## Benches
+
+`benches/rails.py` prints each output's DC distance from its rail over every input vector and the gate swing 5 ns after every single-input edge, with each edge driven in turn from sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1. `benches/flip_margin.py` finds every keeper by its nets and prints the flip margin (keeper held on, node driven past the restoring stage's trip point in DC) and the restore margin (keeper off, node past the trip point 1 ns after the input's 50% crossing). Both run on a schematic or, under signoff, on `$SIGNOFF_NETLIST`:
+
+```
+python3 benches/rails.py --cell ev_p_x1 --corner ss --vdd 1.08 --temp -40
+python3 benches/flip_margin.py --cell ev_p_x1 --corner sf --vdd 1.08 --temp -40
+```
+
+A driver carries at most four pass pins (sg13g2_inv_1) or two (sg13g2_nand4_1, sg13g2_nor4_1); the flip bench loads each driver with exactly that many.
+
+## Open items
+
+signoff/pending holds everything that is not met yet, and `make test` prints it first. Rows keyed `evelm:` are signoff's items. Rows keyed `plan:` are parts of the architecture not built yet. Rows keyed `miss:` are cases of our own tests that miss their limit: such a test is reported as an expected failure while its row stands, and fails once the case is met and the row is still there.
