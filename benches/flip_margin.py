@@ -5,7 +5,6 @@ import os
 import sys
 import tempfile
 from dataclasses import dataclass
-from pathlib import Path
 
 from evelm import bench, ngspice, spice
 
@@ -300,15 +299,10 @@ def main(argv=None):
     netlist = args.netlist or environment.get("SIGNOFF_NETLIST") or f"evelm/cells/{args.cell}.spice"
     try:
         vdd = args.vdd if args.vdd is not None else float(environment.get("SIGNOFF_VDD", 1.08))
-        directory = Path(args.dir or environment.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="flip_"))
-        header = environment.get("SIGNOFF_HEADER")
-        if header:
-            header = Path(header).resolve()
-            if not header.is_file():
-                raise BenchError(f"header not found: {header}")
-        else:
-            header = ngspice.workdir(directory) / "header.spice"
-            header.write_text(ngspice.header(args.corner, args.temp))
+        directory = ngspice.workdir(args.dir or environment.get("SIGNOFF_DIR")
+                                    or tempfile.mkdtemp(prefix="flip_"))
+        header = ngspice.header_file(directory, environment.get("SIGNOFF_HEADER"), args.corner,
+                                     args.temp)
         subckt = spice.read(netlist, args.cell)
         keepers, trips, flips, restores = run(subckt, vdd, directory, header)
     except (BenchError, spice.SpiceError, ngspice.SimulationError, OSError, ValueError) as error:

@@ -4,7 +4,6 @@ import argparse
 import os
 import sys
 import tempfile
-from pathlib import Path
 
 from evelm import bench, ngspice, spice
 
@@ -122,13 +121,7 @@ def rails(cell, netlist_path, schematic_path, vdd, directory, header=None, corne
         raise BenchError(f"netlist ports of {cell} do not match the schematic")
 
     directory = ngspice.workdir(directory)
-    if header:
-        header = Path(header).resolve()
-        if not header.is_file():
-            raise BenchError(f"header not found: {header}")
-    else:
-        header = directory / "header.spice"
-        header.write_text(ngspice.header(corner, temperature))
+    header = ngspice.header_file(directory, header, corner, temperature)
     (directory / "dut.spice").write_text(extracted.text())
     (directory / "drivers.spice").write_text(bench.library())
 

@@ -30,6 +30,18 @@ def header(corner, temperature):
     return f".lib {models} mos_{process_name(corner)}\n.temp {float(temperature):g}\n"
 
 
+def header_file(directory, given, corner, temperature):
+    """The model header signoff gives (its path), else one written for corner and temperature."""
+    if given:
+        path = Path(given).resolve()
+        if not path.is_file():
+            raise SimulationError(f"header not found: {path}")
+        return path
+    path = Path(directory) / "header.spice"
+    path.write_text(header(corner, temperature))
+    return path
+
+
 def workdir(path):
     directory = Path(path).resolve()
     directory.mkdir(parents=True, exist_ok=True)
