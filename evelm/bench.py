@@ -19,17 +19,12 @@ DRIVERS = {
 # Pass inputs one driver may carry: the library's pass-pin fan-out limits.
 PASS_FANOUT = {"sg13g2_inv_1": 4, "sg13g2_nand4_1": 2, "sg13g2_nor4_1": 2}
 
-_ports = {}
-
-
 def short(driver):
     return driver.removeprefix("sg13g2_").removesuffix("_1")
 
 
 def kit_ports(name):
-    if name not in _ports:
-        _ports[name] = spice.kit_cell(name).ports
-    return _ports[name]
+    return spice.kit_cell(name).ports
 
 
 def library():

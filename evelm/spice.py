@@ -1,5 +1,6 @@
 """SPICE subcircuits: reading, device lists and the text ngspice is given."""
 
+import functools
 import os
 import re
 from dataclasses import dataclass, field
@@ -194,7 +195,13 @@ def kit_root():
 
 
 def kit_cell(name):
-    return read(kit_root() / KIT_CELLS, name)
+    return _kit_cell(kit_root() / KIT_CELLS, name)
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_cell(path, name):
+    # every bench deck asks for the same few kit cells, and the kit's netlist is large
+    return read(path, name)
 
 
 def count(path, name):
