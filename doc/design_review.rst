@@ -69,7 +69,7 @@ Second review of the plan
      - sg13g2_nand4_1 and sg13g2_nor4_1 drive through four series devices, so a keeper proved against sg13g2_inv_1 alone can hold its node in a block. ev_p_x1's 0.15/0.13 um keeper gave -63 mV against one nand4_1 pin at sf, -40 C, 1.08 V.
      - high
      - Flip margin against inv_1, nand4_1 and nor4_1 at tt, ss, ff, sf and fs, 1.08 V and 1.32 V, -40 C and 125 C. Keepers may be longer than 0.13 um.
-     - tests/test_flip_margin.py sweeps ev_p_x1 and the 0.15/0.30 um case design at all twenty points. The bench reproduces the review's one-pin figures (285 mV, -63 mV, 401 mV) within 3 mV. Rows ev_p_x1_flip_margin and ev_p_x1_restore_margin of signoff/evelm.toml run the bench on the extracted netlist once it exists (pending evelm:spec:ev_p_x1_*). Locked rows: plan:margin_rows.
+     - tests/test_flip_margin.py sweeps the first ev_p_x1 schematic (benches/study/ev_p_x1_keeper.spice) and the 0.15/0.30 um case design at all twenty points. The bench reproduces the review's one-pin figures (285 mV, -63 mV, 401 mV) within 3 mV. The circuit study chose cells without a keeper (doc/cells.rst), so no cell has margin rows, and the test checks that the bench finds no keeper in any chosen schematic.
    * - S2
      - A = 0x7F with B toggling switches 11 of the adder's 40 cells, and no ev_e_x2 leaf.
      - high
@@ -79,7 +79,7 @@ Second review of the plan
      - With the drivers on the cell's supply, sg13g2_and2_1 reads 41.9 fJ against 29.2 fJ from Liberty and its load, so no cell can meet the check against Liberty.
      - medium
      - Cell, drivers and loads on their own supplies; cell energy against Liberty, cell plus drivers compared.
-     - Not built yet; pending row plan:compare. The rails and flip benches already keep drivers and loads on their own supply.
+     - benches/compare.py gives cell, drivers and loads their own supplies. tests/test_compare.py holds sg13g2_inv_1's cell energy to its internal power plus C V^2 within 15% (37.19 fJ against 37.16 fJ at typ) and sg13g2_and2_1's delay and transition to the typical Liberty within 5%.
    * - C2
      - One driver fights every keeper on its net. A 0.15/0.30 um keeper had 457 mV with one nand4_1 pin, 311 mV with two and -116 mV with three.
      - medium
@@ -89,7 +89,7 @@ Second review of the plan
      - At ss, -40 C, 1.08 V an nMOS pass node creeps to the restoring trip point. ev_p_x1 reads a gate swing of 529 mV there, against 0.013 mV at ss and 125 C.
      - high
      - Rails rows at both corners at -40, 25 and 125 C and 1.08, 1.2 and 1.32 V (locked). Restore margin with the keeper off, 100 mV past the trip point 1 ns after the input edge.
-     - The locked rows (ev_p_x1 pending); tests/test_rails.py at all eighteen points, with ev_p_x1's miss listed as miss:rails:ev_p_x1/ss_1p08V_m40C; restore cases of tests/test_flip_margin.py, checked against a separate deck within 2 mV. The cold slow corner is decided in the circuit study (plan:compare).
+     - The locked rows (pending until the layouts); tests/test_rails.py runs the four chosen schematics at all eighteen points, and all meet the rows; restore cases of tests/test_flip_margin.py, checked against a separate deck within 2 mV. No chosen cell is more than 10% slower at ss, -40 C, 1.08 V than at slow, so no cold corner is added (doc/cells.rst).
    * - C4
      - A nand4_1 output draws 11.7 nA of its own 5 ns after its edge, so drivers on the cell's supply would put kit cells over 10 nA.
      - low
@@ -112,7 +112,7 @@ Review of the first landing
      - ev_p_x1's keeper does not flip at sf, while the landed test ran at ss only.
      - high
      - As S1; the keeper is redesigned in the circuit study.
-     - Listed misses miss:flip_margin:ev_p_x1/* and the restore misses of ev_p_x1 in signoff/pending; plan:compare.
+     - The keeper topology stays as a study case with its misses listed (miss:flip_margin:ev_p_x1_keeper/* and the restore rows); the chosen ev_p_x1 is a transmission-gate AND with no keeper (doc/cells.rst).
    * - L2
      - An output stuck at one level read 0 mV for the other level and passed its row.
      - medium
@@ -127,7 +127,7 @@ Review of the first landing
      - ev_p_x1 rises in 468 ps against sg13g2_and2_1's 105 ps and takes 47.6 fJ against 42.9 fJ per cycle.
      - high
      - The circuits are chosen on one bench against the kit's gates before more layout is drawn.
-     - Not built yet; pending row plan:compare.
+     - benches/compare.py and doc/cells.rst. The transmission-gate AND is even with sg13g2_and2_1 on energy and lower on peak current but still 43% to 45% slower (row plan:compare:ev_p_x1).
 
 Cases filed against the plan
 ----------------------------

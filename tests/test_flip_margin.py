@@ -14,13 +14,18 @@ CASES = ROOT / "tests" / "cases"
 LIMIT_MV = 100.0
 POINTS = [(process, vdd, temp) for process in ngspice.PROCESSES
           for vdd in (1.08, 1.32) for temp in (-40, 125)]
+# The chosen cells carry no keeper, so the bench is held to the keeper topologies of the study.
 DESIGNS = {
-    "ev_p_x1": ROOT / "evelm/cells/ev_p_x1.spice",
-    "ev_p_x1_long_keeper": CASES / "ev_p_x1_long_keeper.spice",
+    "ev_p_x1_keeper": ("ev_p_x1", ROOT / "benches/study/ev_p_x1_keeper.spice"),
+    "ev_p_x1_long_keeper": ("ev_p_x1_long_keeper", CASES / "ev_p_x1_long_keeper.spice"),
 }
 
 
-def command(cell, netlist, process, vdd, temp, directory):
+def command(design, process, vdd, temp, directory):
+    return bench_command(*DESIGNS[design], process, vdd, temp, directory)
+
+
+def bench_command(cell, netlist, process, vdd, temp, directory):
     return [sys.executable, BENCH, "--cell", cell, "--netlist", str(netlist), "--corner", process,
             "--vdd", str(vdd), "--temp", str(temp), "--dir", str(directory)]
 
@@ -29,7 +34,7 @@ def command(cell, netlist, process, vdd, temp, directory):
 def sweep(tmp_path_factory):
     work = tmp_path_factory.mktemp("flip")
     keys = [(design, point) for design in DESIGNS for point in POINTS]
-    results = run_all([command(design, DESIGNS[design], *point, work / design / point_name(*point))
+    results = run_all([command(design, *point, work / design / point_name(*point))
                        for design, point in keys])
     return {(design, point_name(*point)): result for (design, point), result in zip(keys, results)}
 
@@ -58,7 +63,7 @@ def test_no_stale_miss_rows(margin):
 
 
 def test_every_driver_and_edge_reported(sweep):
-    result = sweep[("ev_p_x1", "ss_1p08V_125C")]
+    result = sweep[("ev_p_x1_keeper", "ss_1p08V_125C")]
     for driver, pins in bench.PASS_FANOUT.items():
         assert case_lines(result, f"flip n: P=0 from {driver} ({pins} pins), Q=1")
         assert case_lines(result, f"restore n: P rising from {driver} ({pins} pins), Q=1")
@@ -68,7 +73,8 @@ def test_every_driver_and_edge_reported(sweep):
 
 # second sources
 
-def run_in_process(cell, netlist, process, vdd, temp, directory):
+def run_in_process(design, process, vdd, temp, directory):
+    cell, netlist = DESIGNS[design]
     directory = ngspice.workdir(directory)
     header = directory / "header.spice"
     header.write_text(ngspice.header(process, temp))
@@ -91,8 +97,7 @@ def test_against_separate_deck(tmp_path):
     flip_reference = 1e3 * (trip - records[("flip_node",)])
     restore_reference = 1e3 * (records[("restore_node",)] - trip)
 
-    _, _, flips, restores = run_in_process("ev_p_x1_long_keeper", DESIGNS["ev_p_x1_long_keeper"],
-                                           "ss", 1.08, -40, tmp_path / "bench")
+    _, _, flips, restores = run_in_process("ev_p_x1_long_keeper", "ss", 1.08, -40, tmp_path / "bench")
     flip = find(flips, "flip n: P=0 from sg13g2_inv_1 (4 pins), Q=1")
     restore = find(restores, "restore n: P rising from sg13g2_inv_1 (4 pins), Q=1")
     print(f"flip {flip:.1f} against {flip_reference:.1f}, restore {restore:.1f} against {restore_reference:.1f}")
@@ -101,14 +106,14 @@ def test_against_separate_deck(tmp_path):
 
 
 @pytest.mark.parametrize("design, process, vdd, temp, review_mv", [
-    ("ev_p_x1", "ss", 1.08, 125, 285.0),
-    ("ev_p_x1", "sf", 1.08, -40, -63.0),
+    ("ev_p_x1_keeper", "ss", 1.08, 125, 285.0),
+    ("ev_p_x1_keeper", "sf", 1.08, -40, -63.0),
     ("ev_p_x1_long_keeper", "sf", 1.08, -40, 401.0),
 ])
 def test_one_pin_against_design_review(monkeypatch, tmp_path, design, process, vdd, temp, review_mv):
     # the design review measured one pass pin on sg13g2_nand4_1
     monkeypatch.setitem(bench.PASS_FANOUT, "sg13g2_nand4_1", 1)
-    _, _, flips, _ = run_in_process(design, DESIGNS[design], process, vdd, temp, tmp_path)
+    _, _, flips, _ = run_in_process(design, process, vdd, temp, tmp_path)
     margin = find(flips, "flip n: P=0 from sg13g2_nand4_1 (1 pins), Q=1")
     assert margin == pytest.approx(review_mv, abs=3.0)
 
@@ -144,7 +149,7 @@ def test_worst_of_nothing_fails():
 # bad input
 
 def failure(tmp_path, cell, netlist, **variables):
-    result = subprocess.run(command(cell, netlist, "tt", 1.2, 25, tmp_path / "run"), cwd=ROOT,
+    result = subprocess.run(bench_command(cell, netlist, "tt", 1.2, 25, tmp_path / "run"), cwd=ROOT,
                             env=dict(os.environ, **variables), capture_output=True, text=True)
     assert result.returncode != 0
     assert "margin_mv" not in result.stdout
@@ -155,6 +160,11 @@ def test_no_keeper_fails(tmp_path):
     netlist = tmp_path / "and2.spice"
     netlist.write_text(spice.kit_cell("sg13g2_and2_1").text())
     assert "no keeper found in sg13g2_and2_1" in failure(tmp_path, "sg13g2_and2_1", netlist)
+
+
+@pytest.mark.parametrize("cell", ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1"])
+def test_chosen_cells_carry_no_keeper(tmp_path, cell):
+    assert f"no keeper found in {cell}" in failure(tmp_path, cell, ROOT / "evelm/cells" / f"{cell}.spice")
 
 
 def test_keeper_on_a_node_its_stage_does_not_read_fails(tmp_path):
@@ -174,7 +184,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_failed_simulation_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(ngspice.header("tt", 25).replace("mos_tt", "mos_nokit"))
-    assert "ngspice" in failure(tmp_path, "ev_p_x1", DESIGNS["ev_p_x1"], SIGNOFF_HEADER=str(header))
+    assert "ngspice" in failure(tmp_path, *DESIGNS["ev_p_x1_keeper"], SIGNOFF_HEADER=str(header))
 
 
 def test_tools_present():

@@ -11,6 +11,7 @@ from evelm import ngspice, spice
 BENCH = "benches/rails.py"
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "evelm" / "cells" / "ev_p_x1.spice"
+CELLS = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1"]
 WANG = CASES / "wang_xnor_nokeeper.spice"
 RAIL_LIMIT_MV = 10.0
 SWING_LIMIT_MV = 50.0
@@ -37,7 +38,7 @@ def kit_netlist(name, directory):
 def sweep(tmp_path_factory):
     work = tmp_path_factory.mktemp("rails")
     netlists = {name: kit_netlist(name, work) for name in KIT_CELLS}
-    netlists["ev_p_x1"] = SCHEMATIC
+    netlists.update({cell: ROOT / "evelm" / "cells" / f"{cell}.spice" for cell in CELLS})
     keys = [(cell, point) for cell in netlists for point in POINTS]
     results = run_all([command(cell, netlists[cell], *point, work / cell / point_name(*point))
                        for cell, point in keys])
@@ -52,7 +53,7 @@ def problems(values):
     return found
 
 
-# kit cells and ev_p_x1 at all eighteen points, each edge from all three drivers
+# kit cells and our schematics at all eighteen points, each edge from all three drivers
 
 @pytest.mark.parametrize("point", [point_name(*point) for point in POINTS])
 @pytest.mark.parametrize("cell", KIT_CELLS)
@@ -64,14 +65,15 @@ def test_kit_cell_meets_limits(sweep, cell, point):
 
 
 @pytest.mark.parametrize("point", [point_name(*point) for point in POINTS])
-def test_ev_p_x1_schematic(sweep, point):
-    values = figures(sweep[("ev_p_x1", point)])
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic(sweep, cell, point):
+    values = figures(sweep[(cell, point)])
     found = problems(values)
-    judge(f"rails:ev_p_x1/{point}", not found, ", ".join(found))
+    judge(f"rails:{cell}/{point}", not found, ", ".join(found))
 
 
 def test_no_stale_miss_rows():
-    keys = [f"rails:ev_p_x1/{point_name(*point)}" for point in POINTS]
+    keys = [f"rails:{cell}/{point_name(*point)}" for cell in CELLS for point in POINTS]
     assert stale_rows("rails:", keys) == []
 
 

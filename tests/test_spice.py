@@ -3,7 +3,8 @@ import pytest
 from conftest import ROOT
 from evelm import spice
 
-SCHEMATIC = ROOT / "evelm/cells/ev_p_x1.spice"
+SCHEMATIC = ROOT / "benches/study/ev_p_x1_keeper.spice"
+CELLS = ROOT / "evelm/cells"
 
 
 def write(tmp_path, text):
@@ -12,8 +13,14 @@ def write(tmp_path, text):
     return path
 
 
-def test_ev_p_x1_counts():
-    assert spice.count(SCHEMATIC, "ev_p_x1") == {"sg13_lv_nmos": 5, "sg13_lv_pmos": 4}
+@pytest.mark.parametrize("cell, nmos, pmos", [("ev_e_x1", 4, 4), ("ev_g_x1", 4, 4), ("ev_p_x1", 5, 4),
+                                              ("ev_s_x1", 6, 6)])
+def test_device_totals(cell, nmos, pmos):
+    path = CELLS / f"{cell}.spice"
+    assert spice.count(path, cell) == {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos}
+    # second source: the device lines of the file itself
+    lines = [line for line in path.read_text().splitlines() if line[:1].upper() == "M"]
+    assert len(lines) == nmos + pmos
 
 
 def test_kit_and2_counts():

@@ -1,0 +1,38 @@
+"""The library's cells: function, nearest kit cells, and the input on the adder's carry path."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+
+@dataclass(frozen=True)
+class Neighbour:
+    """A kit cell, or a chain of kit cells, with the cell's input pins mapped onto it."""
+
+    name: str
+    pins: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Cell:
+    output: str
+    function: str
+    neighbours: tuple
+    carry: str = ""
+
+
+CELLS = {
+    "ev_e_x1": Cell("X", "PS^G", (Neighbour("sg13g2_xor2_1", {"PS": "A", "G": "B"}),), carry="G"),
+    "ev_g_x1": Cell("X", "G|(P&H)", (Neighbour("sg13g2_a21o_1", {"G": "B1", "P": "A1", "H": "A2"}),),
+                    carry="H"),
+    "ev_p_x1": Cell("X", "P&Q", (Neighbour("sg13g2_and2_1", {"P": "A", "Q": "B"}),)),
+    # The adder's S job is done in kit cells by an and2_1 driving an xor2_1, and the xor2_1
+    # alone is the datasheet neighbour, with its own pins and arcs.
+    "ev_s_x1": Cell("X", "PS^(P&G)", (Neighbour("sg13g2_and2_1+sg13g2_xor2_1", {"PS": "PS", "P": "P", "G": "G"}),
+                                     Neighbour("sg13g2_xor2_1")), carry="G"),
+}
+
+
+def schematic(name):
+    return HERE / f"{name}.spice"

@@ -1,0 +1,164 @@
+The hybrid cells' circuits
+==========================
+
+The four hybrid cells carry no keeper and leave no node degraded. Every pass node is a transmission
+gate or a node that a pass device drives only to the level it passes fully, and every pass node is
+followed by an inverter before it reaches the output. We reached these circuits by putting each
+candidate beside its nearest kit cell on one bench and choosing by the energy that the cell and its
+drivers draw in an input cycle and by the peak current from the cell's supply, with delay second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 10 30
+
+   * - cell
+     - circuit
+     - devices
+     - pass pins
+   * - ev_e_x1
+     - PS inverter, transmission-gate XNOR with G as the passed input, output inverter
+     - 8
+     - G (transmission gate), PS (source of the inverting pair)
+   * - ev_g_x1
+     - AOI21 and inverter, H next to the output node in both stacks
+     - 8
+     - none
+   * - ev_p_x1
+     - Q inverter, transmission gate passing P, pull-down while Q is low, two inverters
+     - 9
+     - P
+   * - ev_s_x1
+     - NAND2 of P and G, PS inverter, transmission-gate XOR of PS and the NAND output, output inverter
+     - 12
+     - PS (source of the inverting pair)
+
+Device counts are the number of MOS lines that evelm/spice.py reads from each schematic.
+
+No chosen cell has a keeper, so none needs a flip or restore margin and the keeper fight that set
+the library's pass-pin fan-out limits does not arise. The limits (four pass pins on sg13g2_inv_1,
+two on sg13g2_nand4_1 and sg13g2_nor4_1) still apply to the pins above, as the library's rule for
+the adder netlist. A pass pin loads its driver with the inner node, so its capacitance depends on
+the other inputs, and characterisation reports the largest value.
+
+The comparison bench
+--------------------
+
+benches/compare.py puts our cell and its kit neighbours in one ngspice deck. Each arc (an input and a
+state of the other inputs that lets it switch the output) is a copy of its own. Every input of the
+copy is driven by sg13g2_inv_1 from a 100 ps ramp, the output is loaded by four sg13g2_inv_1 inputs,
+and the cell, its drivers and the loads each have their own supply. The input rises 0.2 ns into the
+run and falls 5 ns later, and the run stops 5 ns after that, so each copy sees one full input cycle
+of 10 ns. For every arc the bench prints:
+
+* the delay from the input pin's 50% crossing to the output's, and the output transition from 20% to
+  80%, for both edges,
+* the energy drawn from the cell's supply and from the drivers' supply over the cycle, and their sum,
+* the peak current drawn from the cell's supply,
+* and the cell's leakage in every input state, from the operating point with ideal inputs.
+
+The summary takes the slowest arc, the cycle with the largest sum of cell and driver energy, the
+largest peak and the largest leakage. For the carry-path input (G of ev_e_x1 and ev_s_x1, H of
+ev_g_x1) it also gives the slowest delay from that pin alone. The three points are typ (tt, 1.2 V,
+25 C), slow (ss, 1.08 V, 125 C) and ss at -40 C and 1.08 V::
+
+   evelm datasheet ev_e_x1 ev_g_x1 ev_p_x1 ev_s_x1 --schematic
+   python3 benches/compare.py --cell ev_e_x1 --netlist benches/study/ev_e_x1_wang_keeper.spice
+
+``make study`` runs the chosen schematics and every topology under benches/study/, then writes the
+tables below (doc/study/*.rst) and the full printouts of the chosen cells (doc/study/*.txt). ev_s_x1
+is set beside sg13g2_and2_1 driving sg13g2_xor2_1, which is how the kit-cell adder forms S, and beside
+sg13g2_xor2_1 alone, which has only two inputs and its own arcs.
+
+The bench is held to the kit in tests/test_compare.py. sg13g2_and2_1 on both sides of one deck gives
+the same figures within 0.1 ps and 0.1%. With an ideal 0.0966 ns input ramp and a 23.4 fF load (the
+second index point of each axis of the typical Liberty), the delay and transition of sg13g2_and2_1
+from A lie within 5% of the kit's tables, and the cell energy of sg13g2_inv_1 lies within 15% of its
+internal power on both edges plus the load's C V^2.
+
+Sizes were chosen from grids of widths run on this bench at typ and at ss, -40 C, 1.08 V (inverter
+and transmission-gate widths of 0.3 um and 0.42 um for nMOS and 0.45 um and 0.64 um for pMOS, output
+stages of 0.5 um or 0.74 um against 0.75 um or 1.12 um). The grid script is not kept in the
+repository, and the tables below come from the committed schematics alone.
+
+ev_e_x1
+-------
+
+The transmission-gate XNOR won over the Wang core with a half keeper. The Wang core passes a high
+through its nMOS devices, so the node creeps toward VDD - Vtn and its inverter switches late: 500 ps
+at typ, 990 ps at slow, and at ss, -40 C, 1.08 V no output edge within 5 ns of PS rising with G
+high. The transmission-gate circuit has no degraded node. With PS as the select and G as the passed
+input, the carry input G goes through one pass stage and the output inverter, 127 ps at typ against
+140 ps from PS. Swapping the roles gives the same worst figures with the slow pin on G.
+
+Against sg13g2_xor2_1 the cell and its drivers take 16% less energy in the largest cycle (40.8 fJ
+against 48.9 fJ at typ) and the cell's leakage in its worst state is lower. The kit cell wins on three figures.
+Its drivers take 16% to 17% less energy, because our G driver charges the inner node through the
+transmission gate. Its peak current is 6% lower at slow and 7% lower at ss, -40 C, 1.08 V (72.5 uA
+against 77.7 uA), and it is 2% faster at ss, -40 C, 1.08 V (215.7 ps against 220.1 ps).
+
+.. include:: study/ev_e_x1.rst
+
+ev_g_x1
+-------
+
+ev_g_x1 is static CMOS as in the paper, and the study compares two sizings of one topology. The
+uniform sizing is sg13g2_a21o_1's, which the static twin ev_gs_x1 will take, and it gives the kit
+cell's figures exactly. The carry sizing puts H next to the output node in both stacks, so the
+inner nodes have settled by the time the carry arrives, and it uses a 0.74/0.75 um output inverter.
+The carry delay from H falls from 134.6 ps to 115.3 ps at typ, the largest cycle takes 44.2 fJ
+against 46.7 fJ and the peak current falls from 204 uA to 138 uA.
+
+The kit cell wins on output transition, 35% to 37% faster at every point, because its output pMOS is
+1.12 um wide against our 0.75 um. That narrower device is what lowers the peak current.
+
+.. include:: study/ev_g_x1.rst
+
+ev_p_x1
+-------
+
+The first schematic's nMOS pass with pull-down and half keeper rose in 494 ps at typ and gave no
+output edge within 5 ns of P rising at ss, -40 C, 1.08 V, and its keeper failed the flip margin at
+every corner (the miss rows of ev_p_x1_keeper in signoff/pending). The transmission-gate AND passes
+P through both devices and holds the node at VSS through a pull-down while Q is low.
+
+Against sg13g2_and2_1 the transmission-gate AND is about even on energy (42.8 fJ against 43.3 fJ at
+typ) and lower on peak current (138 uA against 183 uA), but it is slower. The kit cell is 43% to 45%
+faster, its output transition is 34% to 36% shorter, and its drivers take 40% less energy. A static
+NAND2 and inverter at our output sizing (benches/study/ev_p_x1_static.spice) beats the
+transmission-gate AND on every figure but a 2 ps longer transition (36.5 fJ, 123 ps and 131 uA at
+typ), and beats sg13g2_and2_1 on energy and peak current. The hybrid P cell is therefore kept
+for the hybrid style, and the static twin ev_ps_x1 is the better AND for the adder's P and g cells.
+Which one the hybrid adder uses is decided with the block.
+
+.. include:: study/ev_p_x1.rst
+
+ev_s_x1
+-------
+
+Both transmission-gate circuits form P & G in a NAND2 first. Feeding the NAND output in as the
+passed input, with PS as the select, leaves the carry G two stages from the output (185 ps at typ)
+and needs no inverter on the NAND output. Selecting with P & G instead needs that inverter and is
+slower and heavier (206 ps, 45.7 fJ). The Wang core with a keeper failed at ss, -40 C, 1.08 V as it
+did for ev_e_x1.
+
+Against sg13g2_and2_1 driving sg13g2_xor2_1 the cell wins on delay (192.6 ps against 236.1 ps at
+typ), energy (43.2 fJ against 65.2 fJ), peak current and leakage, but its drivers take 68% to 70%
+more energy in the largest cycle, because PS drives the inverting pair. sg13g2_xor2_1 alone is
+faster (142.9 ps against 192.6 ps at typ) and its drivers take 7% to 9% less energy, while it does
+only half of the job. At ss, -40 C, 1.08 V the two peak currents are equal (72.50 uA against
+72.46 uA).
+
+.. include:: study/ev_s_x1.rst
+
+The cold slow point
+-------------------
+
+No chosen cell is more than 10% slower at ss, -40 C, 1.08 V than at the slow corner. The largest
+change is ev_e_x1 at +0.7% (220.1 ps against 218.5 ps), and the others are faster cold. The library
+therefore adds no slow_1p08V_m40C corner for these cells. The keeper topologies failed at that
+point, which is why none was kept.
+
+Every chosen schematic meets its rails rows at both corners and at all nine supply and temperature
+points (``signoff sim signoff/evelm.toml rails_CELL --schematic``, run on 2026-12-22): the worst
+gate swing is 0.1 mV against 50 mV, and the worst rail distance 0.004 mV against 10 mV.
+tests/test_rails.py runs the same eighteen points in CI.

@@ -1,0 +1,54 @@
+"""The evelm command, run from the project's root."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from evelm.cells import CELLS
+
+EXTRACTED = "build/extracted/{cell}.spice"
+
+
+def datasheet(args):
+    benches = Path.cwd() / "benches"
+    if not (benches / "compare.py").is_file():
+        print("evelm: no benches/compare.py here; run evelm from the project's root", file=sys.stderr)
+        return 2
+    sys.path.insert(0, str(benches))
+    import compare
+
+    cells = sorted(CELLS) if args.cells == ["all"] else args.cells
+    status = 0
+    for cell in cells:
+        if cell not in CELLS:
+            print(f"evelm: unknown cell {cell}; the library has {', '.join(sorted(CELLS))}", file=sys.stderr)
+            return 2
+        netlist = str(Path("evelm/cells") / f"{cell}.spice") if args.schematic else EXTRACTED.format(cell=cell)
+        if not Path(netlist).is_file():
+            print(f"evelm: no netlist {netlist} for {cell}; run signoff extract first, or give --schematic",
+                  file=sys.stderr)
+            return 2
+        out = Path(args.out)
+        argv = ["--cell", cell, "--netlist", netlist, "--save", str(out / f"{cell}.json"),
+                "--dir", str(out / cell)]
+        for point in args.point or ():
+            argv += ["--point", point]
+        status = max(status, compare.main(argv))
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="evelm")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sheet = commands.add_parser("datasheet", help="each cell beside its nearest kit cells on one bench")
+    sheet.add_argument("cells", nargs="+", help="cell names, or all")
+    sheet.add_argument("--schematic", action="store_true", help="the hand-written schematic, not the "
+                       "extracted netlist")
+    sheet.add_argument("--point", action="append", help="typ, slow or cold (default: all three)")
+    sheet.add_argument("--out", default="build/compare", help="folder for the runs and CELL.json")
+    args = parser.parse_args(argv)
+    return datasheet(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,254 @@
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+import compare
+import study_tables
+from conftest import PENDING, ROOT, run_all
+from evelm import liberty
+from evelm.cells import CELLS
+
+CHOSEN = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1"]
+TYPICAL = "typ_1p20V_25C"
+# words a plan:compare row must use for each figure it lists
+WORDS = {"delay_ps": "delay", "carry_delay_ps": "carry", "transition_ps": "transition",
+         "total_fj": "energy", "cell_fj": "cell energy", "drivers_fj": "driver energy",
+         "peak_ua": "peak", "leakage_pw": "leakage"}
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    work = tmp_path_factory.mktemp("compare")
+    results = run_all([[sys.executable, "-m", "evelm.cli", "datasheet", cell, "--schematic", "--point", "typ",
+                        "--out", str(work)] for cell in CHOSEN])
+    runs = {}
+    for cell, result in zip(CHOSEN, results):
+        assert result.returncode == 0, result.stderr
+        runs[cell] = (result.stdout, json.loads((work / f"{cell}.json").read_text()))
+    return runs
+
+
+# the four schematics and their kit cells at the typical point
+
+@pytest.mark.parametrize("cell", CHOSEN)
+def test_bench_runs_on_schematic(typical, cell):
+    stdout, saved = typical[cell]
+    print(stdout)
+    record, = saved["records"]
+    labels = [side["label"] for side in record["sides"]]
+    assert labels == [cell] + [neighbour.name for neighbour in CELLS[cell].neighbours]
+    assert "worst" in stdout and "leakage" in stdout
+
+
+def compare_rows():
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith("plan:compare:"):
+            rows[words[0].removeprefix("plan:compare:")] = words[1] if len(words) > 1 else ""
+    return rows
+
+
+@pytest.mark.parametrize("cell", CHOSEN)
+def test_every_loss_is_pending(typical, cell):
+    record, = typical[cell][1]["records"]
+    rows = compare_rows()
+    for key, kit, ours, theirs, percent in record["losses"]:
+        assert cell in rows, f"{cell} loses {key} to {kit} by {percent:.1f}% but has no plan:compare row"
+        assert WORDS[key] in rows[cell] and kit in rows[cell], \
+            f"plan:compare:{cell} does not name {WORDS[key]} against {kit} ({ours:.2f} against {theirs:.2f})"
+
+
+# the bench against itself and against the kit's Liberty
+
+def test_kit_cell_on_both_sides_is_equal(tmp_path):
+    first, second = compare.kit_side("sg13g2_and2_1"), compare.kit_side("sg13g2_and2_1")
+    second.label = "sg13g2_and2_1 again"
+    result = compare.run([first, second], TYPICAL, tmp_path)
+    edges = {(edge.side, edge.pin, edge.state, edge.edge): edge for edge in result.edges}
+    cycles = {(cycle.side, cycle.pin, cycle.state): cycle for cycle in result.cycles}
+    assert len(edges) == 8 and len(cycles) == 4
+    for (side, *arc), edge in edges.items():
+        if side == first.label:
+            other = edges[(second.label, *arc)]
+            assert edge.delay_ps == pytest.approx(other.delay_ps, abs=0.1)
+            assert edge.transition_ps == pytest.approx(other.transition_ps, abs=0.1)
+    for (side, *arc), cycle in cycles.items():
+        if side == first.label:
+            other = cycles[(second.label, *arc)]
+            for figure in ("cell_fj", "drivers_fj", "peak_ua"):
+                assert getattr(cycle, figure) == pytest.approx(getattr(other, figure), rel=1e-3)
+    for (side, state), value in result.leakage.items():
+        if side == first.label:
+            assert value == pytest.approx(result.leakage[(second.label, state)], rel=1e-3)
+
+
+# one index point of the typical Liberty: second transition, second load
+TRANSITION_NS = 0.0966
+LOAD_PF = 0.0234
+
+
+def liberty_value(cell, pin, related, kind):
+    return liberty.interpolate(*liberty.table(cell, pin, related, kind), TRANSITION_NS, LOAD_PF)
+
+
+def test_and2_delay_and_transition_against_liberty(tmp_path):
+    side = compare.kit_side("sg13g2_and2_1")
+    result = compare.run([side], TYPICAL, tmp_path, TRANSITION_NS * 1e-9 / 0.6, LOAD_PF * 1e3)
+    for edge in (edge for edge in result.edges if edge.pin == "A"):
+        delay = 1e3 * liberty_value("sg13g2_and2_1", "X", "A", f"cell_{edge.output_edge}")
+        transition = 1e3 * liberty_value("sg13g2_and2_1", "X", "A", f"{edge.output_edge}_transition")
+        print(f"A {edge.edge}: delay {edge.delay_ps:.1f} against {delay:.1f} ps, "
+              f"transition {edge.transition_ps:.1f} against {transition:.1f} ps")
+        assert edge.delay_ps == pytest.approx(delay, rel=0.05)
+        assert edge.transition_ps == pytest.approx(transition, rel=0.05)
+
+
+def test_inverter_energy_against_liberty(tmp_path):
+    side = compare.kit_side("sg13g2_inv_1")
+    result = compare.run([side], TYPICAL, tmp_path, TRANSITION_NS * 1e-9 / 0.6, LOAD_PF * 1e3)
+    cycle, = result.cycles
+    internal = sum(liberty_value("sg13g2_inv_1", "Y", "A", kind) for kind in ("rise_power", "fall_power"))
+    vdd = compare.POINTS[TYPICAL][1]
+    expected = 1e3 * internal + 1e3 * LOAD_PF * vdd ** 2
+    print(f"cell energy {cycle.cell_fj:.2f} fJ against {expected:.2f} fJ (internal {1e3 * internal:.2f} fJ)")
+    assert cycle.cell_fj == pytest.approx(expected, rel=0.15)
+
+
+# worst picks
+
+def edge(delay, pin="A"):
+    return compare.Edge("x", pin, "B=1", "rise", "rise", delay, 50.0)
+
+
+def cycle(total, peak, pin="A"):
+    return compare.Cycle("x", pin, "B=1", total - 5.0, 5.0, peak)
+
+
+@pytest.mark.parametrize("delays", [(120.0, 80.0), (80.0, 120.0)])
+def test_slowest_in_either_order(delays):
+    edges = [edge(delay, pin) for delay, pin in zip(delays, "AB")]
+    picked = compare.slowest(edges)
+    assert picked.delay_ps == 120.0 and picked.pin == "AB"[delays.index(120.0)]
+
+
+@pytest.mark.parametrize("values", [((40.0, 90.0), (30.0, 150.0)), ((30.0, 150.0), (40.0, 90.0))])
+def test_largest_in_either_order(values):
+    cycles = [cycle(total, peak, pin) for (total, peak), pin in zip(values, "AB")]
+    assert compare.largest(cycles, "total_fj").total_fj == 40.0
+    assert compare.largest(cycles, "peak_ua").peak_ua == 150.0
+
+
+def test_nothing_to_pick_fails():
+    with pytest.raises(compare.BenchError):
+        compare.slowest([])
+    with pytest.raises(compare.BenchError):
+        compare.largest([], "total_fj")
+
+
+# bad input
+
+def run_bench(*arguments, **variables):
+    return subprocess.run([sys.executable, "benches/compare.py", *arguments], cwd=ROOT,
+                          env=dict(os.environ, **variables), capture_output=True, text=True)
+
+
+def test_unknown_cell_fails(tmp_path):
+    result = run_bench("--cell", "ev_nothing", "--dir", str(tmp_path))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "unknown cell ev_nothing" in result.stderr
+
+
+def test_missing_kit_cell_fails(tmp_path):
+    result = run_bench("--cell", "ev_p_x1", "--kit", "sg13g2_absent_1", "--dir", str(tmp_path))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "no kit cell sg13g2_absent_1" in result.stderr
+
+
+def test_missing_kit_fails(tmp_path):
+    result = run_bench("--cell", "ev_p_x1", "--dir", str(tmp_path), PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "PDK_ROOT" in result.stderr
+
+
+def test_failed_simulation_fails(tmp_path):
+    netlist = tmp_path / "ev_p_x1.spice"
+    text = (ROOT / "evelm/cells/ev_p_x1.spice").read_text()
+    netlist.write_text(text.replace(".ends", "R1 X VSS bogus\n.ends"))
+    saved = tmp_path / "saved.json"
+    result = run_bench("--cell", "ev_p_x1", "--netlist", str(netlist), "--point", "typ", "--save", str(saved),
+                       "--dir", str(tmp_path / "run"))
+    assert result.returncode != 0 and "worst" not in result.stdout
+    assert "ngspice" in result.stderr
+    assert "failed" in json.loads(saved.read_text())["records"][0]
+
+
+def test_stuck_output_fails(tmp_path):
+    netlist = tmp_path / "ev_p_x1.spice"
+    text = (ROOT / "evelm/cells/ev_p_x1.spice").read_text()
+    netlist.write_text(text.replace("MN5 X nb VSS", "MN5 X VDD VSS"))
+    result = run_bench("--cell", "ev_p_x1", "--netlist", str(netlist), "--point", "typ", "--dir", str(tmp_path))
+    assert result.returncode != 0 and "worst" not in result.stdout
+    assert "no X edge within" in result.stderr
+
+
+def test_netlist_with_other_inputs_fails(tmp_path):
+    netlist = tmp_path / "ev_p_x1.spice"
+    netlist.write_text((ROOT / "evelm/cells/ev_p_x1.spice").read_text().replace(" Q ", " R "))
+    result = run_bench("--cell", "ev_p_x1", "--netlist", str(netlist), "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "its function reads" in result.stderr
+
+
+def test_datasheet_command_errors(tmp_path):
+    def evelm(*arguments):
+        return subprocess.run([sys.executable, "-m", "evelm.cli", "datasheet", *arguments, "--out", str(tmp_path)],
+                              cwd=ROOT, capture_output=True, text=True)
+
+    unknown = evelm("ev_nothing", "--schematic")
+    assert unknown.returncode == 2 and "unknown cell ev_nothing" in unknown.stderr
+    unextracted = evelm("ev_p_x1")
+    assert unextracted.returncode == 2 and "run signoff extract first" in unextracted.stderr
+    assert not list(tmp_path.iterdir())
+
+
+# Liberty functions
+
+@pytest.mark.parametrize("text, levels, expected", [
+    ("A|B&C", {"A": 0, "B": 1, "C": 0}, 0),
+    ("(A|B)&C", {"A": 1, "B": 0, "C": 0}, 0),
+    ("!A^B", {"A": 0, "B": 1}, 0),
+    ("((A1*A2)+B1)", {"A1": 1, "A2": 1, "B1": 0}, 1),
+    ("A B'", {"A": 1, "B": 0}, 1),
+])
+def test_functions(text, levels, expected):
+    logic, pins = liberty.expression(text)
+    assert logic(levels) == expected
+    assert sorted(pins) == sorted(levels)
+
+
+@pytest.mark.parametrize("text", ["A&(B", "A&", "A#B", ""])
+def test_garbled_function_fails(text):
+    with pytest.raises(liberty.LibertyError):
+        liberty.expression(text)
+
+
+# study tables
+
+def write_run(path, cell, records):
+    path.write_text(json.dumps({"cell": cell, "netlist": "x", "records": records}))
+
+
+def test_study_tables_refuse_a_failed_chosen_cell(tmp_path):
+    write_run(tmp_path / "ev_p_x1.json", "ev_p_x1", [{"point": TYPICAL, "devices": 9, "failed": "no X edge"}])
+    write_run(tmp_path / "ev_p_x1_keeper.json", "ev_p_x1", [{"point": TYPICAL, "devices": 9, "failed": "no X edge"}])
+    assert study_tables.main([str(tmp_path), str(tmp_path / "out"), "--stamp", "test", "ev_p_x1"]) == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_study_tables_refuse_a_missing_run(tmp_path):
+    assert study_tables.main([str(tmp_path), str(tmp_path / "out"), "--stamp", "test", "ev_p_x1"]) == 1
+    assert not (tmp_path / "out").exists()

@@ -12,14 +12,14 @@ make          # builds every cell: build/gds, build/cdl, build/lef
 make test     # unit tests, the library build and signoff run
 ```
 
-`bash .ci/run` does the same in a fresh virtual environment, as CI does. The `evelm` command and the cell generators are not in yet, so `make` stops at its first step (row plan:build in signoff/pending).
+`bash .ci/run` does the same in a fresh virtual environment, as CI does. `evelm build` and the cell generators are not in yet, so `make` stops at its first step (row plan:build in signoff/pending). `make study` reruns the circuit study of doc/cells.rst (76 s of wall time and 340 s of CPU on eight cores).
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | signoff | the project's sign-off (`signoff run signoff/evelm.toml`) |
-| ngspice 45 | rails and flip-margin benches, on the kit's models |
+| ngspice 45 | rails, flip-margin and comparison benches, on the kit's models |
 | KLayout, Magic, netgen | run by signoff for DRC, extraction and LVS |
 | Python 3.11 with gdstk and klayout | the generators and the LEF writer |
 
@@ -31,13 +31,13 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 
 | folder | holds |
 |---|---|
-| evelm/ | the package: kit template, rules.toml, the SPICE reader (spice.py), the ngspice runner (ngspice.py) and the bench drivers (bench.py) |
-| evelm/cells/ | one generator (CELL.py) and one hand-written schematic (CELL.spice) per cell |
+| evelm/ | the package: the evelm command (cli.py), kit template, rules.toml, the SPICE reader (spice.py), the ngspice runner (ngspice.py), the kit's Liberty reader (liberty.py) and the bench drivers (bench.py) |
+| evelm/cells/ | one generator (CELL.py) and one hand-written schematic (CELL.spice) per cell, and the cells' functions and kit neighbours (__init__.py) |
 | views/ | committed LEF and Verilog, each naming its generator on its first line |
-| benches/ | the rails bench and the keeper flip and restore bench |
+| benches/ | the rails bench, the keeper flip and restore bench, the comparison bench, and the study's other topologies (benches/study/) |
 | signoff/ | evelm.toml, the locked evelm.limits.toml, and pending |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted bugs |
-| doc/ | design_review.rst |
+| doc/ | cells.rst (the circuit study), design_review.rst |
 
 ## Benches
 
@@ -45,11 +45,18 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 
 ```
 python3 benches/rails.py --cell ev_p_x1 --corner ss --vdd 1.08 --temp -40
-python3 benches/flip_margin.py --cell ev_p_x1 --corner sf --vdd 1.08 --temp -40
+python3 benches/flip_margin.py --cell ev_p_x1 --netlist benches/study/ev_p_x1_keeper.spice --corner sf --vdd 1.08 --temp -40
+```
+
+`benches/compare.py` runs a cell beside its nearest kit cells, every input from sg13g2_inv_1 and the output into four sg13g2_inv_1, and prints delay, transition, cell and driver energy, peak current and leakage for every arc (doc/cells.rst):
+
+```
+evelm datasheet ev_p_x1 --schematic --point typ
+python3 benches/compare.py --cell ev_e_x1 --netlist benches/study/ev_e_x1_wang_keeper.spice
 ```
 
 A driver carries at most four pass pins (sg13g2_inv_1) or two (sg13g2_nand4_1, sg13g2_nor4_1); the flip bench loads each driver with exactly that many.
 
 ## Open items
 
-signoff/pending holds everything that is not met yet, and `make test` prints it first. Rows keyed `evelm:` are signoff's items. Rows keyed `plan:` are parts of the architecture not built yet. Rows keyed `miss:` are cases of our own tests that miss their limit: such a test is reported as an expected failure while its row stands, and fails once the case is met and the row is still there.
+signoff/pending holds everything that is not met yet, and `make test` prints it first. Rows keyed `evelm:` are signoff's items. Rows keyed `plan:` are parts of the architecture not built yet, and `plan:compare:CELL` rows name the figures in which a chosen cell is worse than its kit cell. Rows keyed `miss:` are cases of our own tests that miss their limit: such a test is reported as an expected failure while its row stands, and fails once the case is met and the row is still there.
