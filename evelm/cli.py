@@ -37,9 +37,25 @@ def datasheet(args):
     return status
 
 
+def build(args):
+    from evelm.build import BuildError, build as build_cells
+
+    try:
+        built = build_cells(args.cells, Path(args.out))
+    except BuildError as error:
+        print(f"evelm: {error}", file=sys.stderr)
+        return 2
+    for name in built:
+        print(f"built {name}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="evelm")
     commands = parser.add_subparsers(dest="command", required=True)
+    maker = commands.add_parser("build", help="GDS, CDL and LEF of each cell from its generator")
+    maker.add_argument("cells", nargs="+", help="cell names, or all")
+    maker.add_argument("--out", default="build", help="folder for gds/, cdl/ and lef/")
     sheet = commands.add_parser("datasheet", help="each cell beside its nearest kit cells on one bench")
     sheet.add_argument("cells", nargs="+", help="cell names, or all")
     sheet.add_argument("--schematic", action="store_true", help="the hand-written schematic, not the "
@@ -47,7 +63,7 @@ def main(argv=None):
     sheet.add_argument("--point", action="append", help="typ, slow or cold (default: all three)")
     sheet.add_argument("--out", default="build/compare", help="folder for the runs and CELL.json")
     args = parser.parse_args(argv)
-    return datasheet(args)
+    return build(args) if args.command == "build" else datasheet(args)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,99 @@
+"""Drawing primitives on the 5 nm grid."""
+
+import gdstk
+
+GRID = 0.005
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_LABEL = (8, 25)
+PSD = (14, 0)
+NWELL = (31, 0)
+BOUNDARY = (189, 4)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, left, bottom, right, top):
+    shape = gdstk.rectangle((snap(left), snap(bottom)), (snap(right), snap(top)),
+                            layer=layer[0], datatype=layer[1])
+    cell.add(shape)
+    return shape
+
+
+def contact(cell, rules, x, y):
+    half = rules["cont_size"] / 2
+    rect(cell, CONT, x - half, y - half, x + half, y + half)
+
+
+def contact_column(rules, bottom, top):
+    """Centres of as many contacts as fit between two enclosing Activ edges."""
+    size = rules["cont_size"]
+    pitch = size + rules["cont_space"]
+    room = top - bottom - 2 * rules["cont_active_enclosure"]
+    if room < size - 1e-9:
+        raise ValueError(f"no room for a contact between {bottom} and {top}")
+    count = int((room - size) / pitch + 1e-6) + 1
+    span = size + (count - 1) * pitch
+    first = (bottom + top) / 2 - span / 2 + size / 2
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def diffusion_contacts(cell, rules, x, bottom, top):
+    """Contacts on a source/drain column and their Metal1; returns the Metal1 extent."""
+    centres = contact_column(rules, bottom, top)
+    for y in centres:
+        contact(cell, rules, x, y)
+    cap = rules["cont_size"] / 2 + rules["metal1_endcap"]
+    low, high = centres[0] - cap, centres[-1] + cap
+    half = rules["metal1_width"] / 2
+    rect(cell, METAL1, x - half, low, x + half, high)
+    return snap(low), snap(high)
+
+
+def gate_contact(cell, rules, x, y):
+    """Poly pad with one contact, and the contact's Metal1."""
+    half = rules["cont_size"] / 2 + rules["cont_poly_enclosure"]
+    rect(cell, GATPOLY, x - half, y - half, x + half, y + half)
+    contact(cell, rules, x, y)
+    cap = rules["cont_size"] / 2 + rules["metal1_endcap"]
+    rect(cell, METAL1, x - rules["metal1_width"] / 2, y - cap, x + rules["metal1_width"] / 2, y + cap)
+
+
+def label(cell, name, x, y):
+    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=METAL1_LABEL[0], texttype=METAL1_LABEL[1]))
+
+
+def pin(cell, name, shapes):
+    """Copy a net's Metal1 shapes to the pin purpose and label the first."""
+    for shape in shapes:
+        cell.add(gdstk.Polygon(shape.points, layer=METAL1_PIN[0], datatype=METAL1_PIN[1]))
+    (left, bottom), (right, top) = shapes[0].bounding_box()
+    label(cell, name, (left + right) / 2, (bottom + top) / 2)
+
+
+def rails_and_taps(cell, template, width):
+    """Rails, tap strips, implant and well, placed as the kit places them; returns the two rails."""
+    rails = [rect(cell, METAL1, *band.box(width)) for band in template.rails]
+    for band in template.taps:
+        rect(cell, ACTIV, *band.box(width))
+    for band in template.psd:
+        rect(cell, PSD, *band.box(width))
+    rect(cell, NWELL, *template.nwell.box(width))
+
+    size = template.cont_size
+    x = template.cont_offset
+    while x + size <= width - template.cont_offset + 1e-6:
+        for bottom in template.tap_cont_rows:
+            rect(cell, CONT, x, bottom, x + size, bottom + size)
+        x += template.cont_pitch
+    return rails
+
+
+def boundary(cell, width, height):
+    rect(cell, BOUNDARY, 0, 0, width, height)

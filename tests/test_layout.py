@@ -1,0 +1,149 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import gdstk
+import klayout.db as kdb
+import pytest
+
+from conftest import ROOT
+from evelm import build, draw, lef, ruletable, template
+from evelm.cells import ev_p_x1
+
+DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+
+def evelm(*arguments, **variables):
+    return subprocess.run([sys.executable, "-m", "evelm.cli", *arguments], cwd=ROOT,
+                          env=dict(os.environ, **variables), capture_output=True, text=True)
+
+
+def files(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+# evelm build
+
+def test_build_writes_three_views(tmp_path):
+    result = evelm("build", "all", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert files(tmp_path) == ["cdl/ev_p_x1.cdl", "gds/ev_p_x1.gds", "lef/ev_p_x1.lef"]
+    assert (tmp_path / "lef/ev_p_x1.lef").read_text().startswith("# written by evelm build")
+    assert "MN2 n Q P VSS sg13_lv_nmos" in (tmp_path / "cdl/ev_p_x1.cdl").read_text()
+
+
+@pytest.mark.parametrize("cell, message", [("ev_nothing", "unknown cell ev_nothing"),
+                                           ("ev_s_x1", "ev_s_x1 has no generator yet")])
+def test_cell_not_drawn_fails(tmp_path, cell, message):
+    result = evelm("build", cell, "--out", str(tmp_path))
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"evelm: {message}")
+    assert files(tmp_path) == []
+
+
+def test_wrong_kit_fails(tmp_path):
+    result = evelm("build", "ev_p_x1", "--out", str(tmp_path / "out"), PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1 and "no ihp-sg13g2 kit" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_garbled_kit_file_fails(tmp_path):
+    kit = tmp_path / "kit"
+    lef_path = kit / template.kit_root().name / template.LEF
+    lef_path.parent.mkdir(parents=True)
+    lef_path.write_text("VERSION 5.7 ;\nSITE CoreSite\n  CLASS CORE ;\n")
+    result = evelm("build", "ev_p_x1", "--out", str(tmp_path / "out"), PDK_ROOT=str(kit))
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1 and "SITE CoreSite not found" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_failure_leaves_no_partial_file(tmp_path, monkeypatch):
+    def broken(*_arguments):
+        raise lef.LefError("label X of ev_p_x1 is on no pin shape")
+
+    monkeypatch.setattr(lef, "write", broken)
+    with pytest.raises(build.BuildError, match="on no pin shape"):
+        build.build(["ev_p_x1"], tmp_path)
+    assert files(tmp_path) == []
+
+
+# the drawn cell
+
+def rules_from(path=None):
+    return {name: entry["value"] for name, entry in ruletable.load_rules(path).items()}
+
+
+def poly(cell, directory):
+    path = directory / "cell.gds"
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(path))
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return kdb.Region(top.begin_shapes_rec(layout.find_layer(*draw.GATPOLY))).merged(), layout.dbu
+
+
+def space_violations(region, dbu, space_um):
+    return region.space_check(round(space_um / dbu)).count()
+
+
+def deck_gat_b():
+    values = json.loads((ruletable.deck_folder() / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    return values["Gat_b"]
+
+
+def test_gate_pads_sit_exactly_gat_b_from_gates(tmp_path):
+    region, dbu = poly(ev_p_x1.build(template.load(), rules_from()), tmp_path)
+    gat_b = deck_gat_b()
+    assert space_violations(region, dbu, gat_b) == 0
+    assert space_violations(region, dbu, gat_b + 0.005) > 0
+
+
+def test_planted_gat_b_patch_draws_pads_too_close(tmp_path):
+    # the planted Gat.b bug, applied to a copy of the table; signoff's drc entry for it is a tool: row
+    copy = tmp_path / "copy"
+    (copy / "evelm").mkdir(parents=True)
+    shutil.copy(ROOT / "evelm/rules.toml", copy / "evelm/rules.toml")
+    patch = (ROOT / "tests/faults/gat_b_below_deck.patch").read_text()
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy)], input=patch, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    region, dbu = poly(ev_p_x1.build(template.load(), rules_from(copy / "evelm/rules.toml")), tmp_path)
+    assert space_violations(region, dbu, deck_gat_b()) > 0
+
+
+def test_cell_is_whole_sites():
+    kit = template.load()
+    cell = ev_p_x1.build(kit, rules_from())
+    outline = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == draw.BOUNDARY]
+    (_, _), (width, height) = outline[0].bounding_box()
+    assert height == pytest.approx(kit.height)
+    assert width / kit.site_width == pytest.approx(ev_p_x1.SITES)
+
+
+# LEF writer
+
+def test_lef_without_pins_fails(tmp_path):
+    cell = gdstk.Cell("ev_p_x1")
+    draw.boundary(cell, 4.32, 3.78)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(tmp_path / "bare.gds"))
+    with pytest.raises(lef.LefError, match="has no pin for"):
+        lef.write(tmp_path / "bare.gds", "ev_p_x1", "CoreSite", {"X": "OUTPUT"}, tmp_path / "bare.lef")
+    assert not (tmp_path / "bare.lef").exists()
+
+
+def test_lef_of_absent_cell_fails(tmp_path):
+    cell = gdstk.Cell("other")
+    draw.boundary(cell, 0.48, 3.78)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(tmp_path / "other.gds"))
+    with pytest.raises(lef.LefError, match="has no cell ev_p_x1"):
+        lef.write(tmp_path / "other.gds", "ev_p_x1", "CoreSite", {}, tmp_path / "x.lef")
