@@ -104,12 +104,59 @@ ev_g_x1
 ev_g_x1 is static CMOS as in the paper, and the study compares two sizings of one topology. The
 uniform sizing is sg13g2_a21o_1's, which the static twin ev_gs_x1 will take, and it gives the kit
 cell's figures exactly. The carry sizing puts H next to the output node in both stacks, so the
-inner nodes have settled by the time the carry arrives, and it uses a 0.74/0.75 um output inverter.
-The carry delay from H falls from 134.6 ps to 115.3 ps at typ, the largest cycle takes 44.2 fJ
-against 46.7 fJ and the peak current falls from 204 uA to 138 uA.
+inner nodes have settled by the time the carry arrives, and it uses a 0.64/0.75 um output inverter.
+The carry delay from H falls from 134.6 ps to 114.5 ps at typ, the largest cycle takes 43.7 fJ
+against 46.7 fJ and the peak current falls from 204 uA to 139 uA.
 
-The kit cell wins on output transition, 35% to 37% faster at every point, because its output pMOS is
-1.12 um wide against our 0.75 um. That narrower device is what lowers the peak current.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 10 30
+
+   * - device
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - role
+   * - MN1
+     - nb, G, VSS
+     - 0.42
+     - 0.13
+     - G pulls nb low
+   * - MN2, MN3
+     - nb, H, m and m, P, VSS
+     - 0.64
+     - 0.13
+     - P and H in series, H next to nb
+   * - MP1
+     - j, G, VDD
+     - 1.2
+     - 0.13
+     - series with the P and H pair, so it is the widest
+   * - MP2, MP3
+     - nb, P, j and nb, H, j
+     - 0.64
+     - 0.13
+     - P and H in parallel
+   * - MN4, MP4
+     - X, nb, VSS and X, nb, VDD
+     - 0.64, 0.75
+     - 0.13
+     - output inverter, narrow for peak current
+
+The kit cell wins on output transition, 34% to 36% faster at every point, because its output
+inverter is 0.74/1.12 um against our 0.64/0.75 um. That narrower stage is what lowers the peak
+current. Its slowest arc (H falling, 134.6 ps at typ) is also 1% to 2% faster than ours (G falling
+with P low and H high, 136.6 ps), because our G devices are sized down in favour of H.
+
+ev_g_x1 is drawn by evelm/cells/ev_g_x1.py in 6 sites (2.88 um), against 7 sites for
+sg13g2_a21o_1, with 8 devices in both. Each row is one diffusion in the stripe order P, H, G, nb.
+In the pMOS row the two j contacts are joined by a strap along the top edge, above nb's contact,
+and H's pin sits under the nMOS row. The output nMOS was first 0.74 um, which put the nMOS row
+within NW.d of the NWell once H's pin took the space under it, so it was narrowed to 0.64 um and
+the study run again. signoff passes ev_g_x1 in drc, abutment, lvs, pex, lef, original, logic at
+both corners and its rails rows on the extracted netlist, from `signoff run signoff/evelm.toml` on
+2026-12-22. Over both corners and the nine supply and temperature points the worst rail distance is
+0.003 mV and the worst gate swing 0.1 mV (slow, 125 C, 1.08 V), against limits of 10 mV and 50 mV.
 
 .. include:: study/ev_g_x1.rst
 
@@ -120,6 +167,41 @@ The first schematic's nMOS pass with pull-down and half keeper rose in 494 ps at
 output edge within 5 ns of P rising at ss, -40 C, 1.08 V, and its keeper failed the flip margin at
 every corner (the miss rows of ev_p_x1_keeper in signoff/pending). The transmission-gate AND passes
 P through both devices and holds the node at VSS through a pull-down while Q is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 10 30
+
+   * - device
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - role
+   * - MN1, MP1
+     - qb, Q, VSS and qb, Q, VDD
+     - 0.3, 0.45
+     - 0.13
+     - Q inverter for the transmission gate's pMOS
+   * - MN2, MP2
+     - n, Q, P and n, qb, P
+     - 0.3, 0.45
+     - 0.13
+     - transmission gate passing P while Q is high
+   * - MN3
+     - n, qb, VSS
+     - 0.3
+     - 0.13
+     - holds n low while Q is low
+   * - MN4, MP4
+     - nb, n, VSS and nb, n, VDD
+     - 0.3, 0.45
+     - 0.13
+     - restoring inverter
+   * - MN5, MP5
+     - X, nb, VSS and X, nb, VDD
+     - 0.5, 0.75
+     - 0.13
+     - output inverter, narrow for peak current
 
 Against sg13g2_and2_1 the transmission-gate AND is about even on energy (42.8 fJ against 43.3 fJ at
 typ) and lower on peak current (138 uA against 183 uA), but it is slower. The kit cell is 43% to 45%

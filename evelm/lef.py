@@ -46,8 +46,7 @@ def write(gds, name, site, directions, path):
             labels[shape.text_string] = shape.text.trans.disp
     ports = {}
     for pin, point in labels.items():
-        touched = [polygon for polygon in pins_region.each() if polygon.inside(kdb.Point(point.x, point.y))
-                   or polygon.bbox().contains(kdb.Point(point.x, point.y))]
+        touched = [polygon for polygon in pins_region.each() if polygon.inside(kdb.Point(point.x, point.y))]
         if not touched:
             raise LefError(f"label {pin} of {name} is on no pin shape")
         net = kdb.Region()

@@ -8,6 +8,6 @@ MP1 j G VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 MP2 nb P j VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
 MP3 nb H j VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
 * output
-MN4 X nb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN4 X nb VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 MP4 X nb VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
 .ends ev_g_x1
