@@ -87,14 +87,59 @@ The transmission-gate XNOR won over the Wang core with a half keeper. The Wang c
 through its nMOS devices, so the node creeps toward VDD - Vtn and its inverter switches late: 500 ps
 at typ, 990 ps at slow, and at ss, -40 C, 1.08 V no output edge within 5 ns of PS rising with G
 high. The transmission-gate circuit has no degraded node. With PS as the select and G as the passed
-input, the carry input G goes through one pass stage and the output inverter, 127 ps at typ against
-140 ps from PS. Swapping the roles gives the same worst figures with the slow pin on G.
+input, the carry input G goes through one pass stage and the output inverter, 129.6 ps at typ
+against 142.8 ps from PS. Swapping the roles (select g in the table) gives nearly the same worst
+figures with the slow pin on G.
 
-Against sg13g2_xor2_1 the cell and its drivers take 16% less energy in the largest cycle (40.8 fJ
-against 48.9 fJ at typ) and the cell's leakage in its worst state is lower. The kit cell wins on three figures.
-Its drivers take 16% to 17% less energy, because our G driver charges the inner node through the
-transmission gate. Its peak current is 6% lower at slow and 7% lower at ss, -40 C, 1.08 V (72.5 uA
-against 77.7 uA), and it is 2% faster at ss, -40 C, 1.08 V (215.7 ps against 220.1 ps).
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 10 30
+
+   * - device
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - role
+   * - MN1, MP1
+     - psb, PS, VSS and psb, PS, VDD
+     - 0.3, 0.64
+     - 0.13
+     - PS inverter
+   * - MN2, MP2
+     - n, PS, G and n, psb, G
+     - 0.3, 0.45
+     - 0.13
+     - transmission gate passing G while PS is high
+   * - MN3, MP3
+     - n, G, PS and n, G, psb
+     - 0.3, 0.45
+     - 0.13
+     - G inverted between PS and psb while PS is low
+   * - MN4, MP4
+     - X, n, VSS and X, n, VDD
+     - 0.64, 0.75
+     - 0.13
+     - output inverter, narrow for peak current
+
+Against sg13g2_xor2_1 the cell and its drivers take 17% less energy in the largest cycle (40.4 fJ
+against 48.9 fJ at typ) and the cell's leakage in its worst state is lower. The kit cell wins on
+three figures. Its drivers take 13% to 15% less energy, because our G driver charges the inner node
+through the transmission gate. Its peak current is 1% lower at typ, 7% lower at slow and 8% lower
+at ss, -40 C, 1.08 V (72.5 uA against 78.2 uA). Its slowest arc is 1% faster at slow and 3% faster
+at ss, -40 C, 1.08 V (215.7 ps against 223.0 ps), while our carry input G is 6% to 9% faster than
+either of its inputs.
+
+ev_e_x1 is drawn by evelm/cells/ev_e_x1.py in 8 sites (3.84 um), the same as sg13g2_xor2_1, with 8
+devices against the kit cell's 10. The nMOS row needs a break between the XNOR's PS contact and the
+inverter's psb contact, because no nMOS has both nets. PS reaches the XNOR's nMOS gate through a
+GatPoly bus under the nMOS row, psb reaches the XNOR's pMOS gate through a bus over the pMOS row,
+and G's two contacts are joined by GatPoly pads under the n line, from which a branch runs between
+the split gate's halves to the G stripe. The output nMOS was first 0.74 um and was narrowed to
+0.64 um so that the nMOS row keeps NW.d with the PS bus under it, and the study was run again.
+signoff passes ev_e_x1 in drc, abutment, lvs, pex, lef, original, logic at both corners and its
+rails rows on the extracted netlist, from `signoff run signoff/evelm.toml` on 2026-12-22. Over the
+nine supply and temperature points the worst rail distance is 0.003 mV at typ and 0.001 mV at slow,
+and the worst gate swing 0.09 mV at both corners, against limits of 10 mV and 50 mV.
 
 .. include:: study/ev_e_x1.rst
 
@@ -254,7 +299,7 @@ The cold slow point
 -------------------
 
 No chosen cell is more than 10% slower at ss, -40 C, 1.08 V than at the slow corner. The largest
-change is ev_e_x1 at +0.7% (220.1 ps against 218.5 ps), and the others are faster cold. The library
+change is ev_e_x1 at +0.1% (223.0 ps against 222.7 ps), and the others are faster cold. The library
 therefore adds no slow_1p08V_m40C corner for these cells. The keeper topologies failed at that
 point, which is why none was kept.
 

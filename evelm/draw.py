@@ -95,5 +95,25 @@ def rails_and_taps(cell, template, width):
     return rails
 
 
+def diffusion(cell, rules, gates, widths, ends, rows):
+    """One Activ along a row of gates. A device wider than its neighbour stops Act.c past its gate."""
+    gate = rules["gate_length"]
+    for index, (x, width) in enumerate(zip(gates, widths)):
+        if index == 0:
+            left = ends[0]
+        elif widths[index - 1] >= width:
+            left = gates[index - 1] + gate / 2
+        else:
+            left = x - gate / 2 - rules["active_extension"]
+        if index == len(gates) - 1:
+            right = ends[1]
+        elif widths[index + 1] >= width:
+            right = gates[index + 1] - gate / 2
+        else:
+            right = x + gate / 2 + rules["active_extension"]
+        bottom, top = rows(width)
+        rect(cell, ACTIV, left, bottom, right, top)
+
+
 def boundary(cell, width, height):
     rect(cell, BOUNDARY, 0, 0, width, height)

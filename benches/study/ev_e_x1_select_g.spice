@@ -6,6 +6,6 @@ MN2 n G PS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MP2 n gb PS VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 MN3 n PS G VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MP3 n PS gb VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MN4 X n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN4 X n VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 MP4 X n VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
 .ends ev_e_x1

@@ -9,6 +9,6 @@ MP2 n psb G VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 MN3 n G PS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MP3 n G psb VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 * output
-MN4 X n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN4 X n VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 MP4 X n VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1
 .ends ev_e_x1

@@ -6,33 +6,13 @@ import gdstk
 
 from evelm import draw, spice
 from evelm.cells import schematic
-from evelm.draw import ACTIV, GATPOLY, GRID, METAL1, rect, snap
+from evelm.draw import GATPOLY, GRID, METAL1, rect, snap
 
 NAME = "ev_g_x1"
 SITES = 6
 
 # stripes left to right, each with its nMOS and pMOS device
 STRIPES = (("P", "MN3", "MP2"), ("H", "MN2", "MP3"), ("G", "MN1", "MP1"), ("NB", "MN4", "MP4"))
-
-
-def diffusion(cell, rules, gates, widths, ends, rows):
-    """One Activ along a row of gates. A device wider than its neighbour stops Act.c past its gate."""
-    gate = rules["gate_length"]
-    for index, (x, width) in enumerate(zip(gates, widths)):
-        if index == 0:
-            left = ends[0]
-        elif widths[index - 1] >= width:
-            left = gates[index - 1] + gate / 2
-        else:
-            left = x - gate / 2 - rules["active_extension"]
-        if index == len(gates) - 1:
-            right = ends[1]
-        elif widths[index + 1] >= width:
-            right = gates[index + 1] - gate / 2
-        else:
-            right = x + gate / 2 + rules["active_extension"]
-        bottom, top = rows(width)
-        rect(cell, ACTIV, left, bottom, right, top)
 
 
 def build(template, rules):
@@ -89,9 +69,9 @@ def build(template, rules):
 
     gates = [x[name] for name, _, _ in STRIPES]
     ends = (x["c0"] - extension, x["c4"] + extension)
-    diffusion(cell, rules, gates, [width_of[n] for _, n, _ in STRIPES], ends,
+    draw.diffusion(cell, rules, gates, [width_of[n] for _, n, _ in STRIPES], ends,
               lambda size: (n_bottom, snap(n_bottom + size)))
-    diffusion(cell, rules, gates, [width_of[p] for _, _, p in STRIPES], ends,
+    draw.diffusion(cell, rules, gates, [width_of[p] for _, _, p in STRIPES], ends,
               lambda size: (snap(p_top - size), p_top))
 
     for name, _, _ in STRIPES:
