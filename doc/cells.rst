@@ -263,17 +263,69 @@ ev_s_x1
 -------
 
 Both transmission-gate circuits form P & G in a NAND2 first. Feeding the NAND output in as the
-passed input, with PS as the select, leaves the carry G two stages from the output (185 ps at typ)
+passed input, with PS as the select, leaves the carry G two stages from the output (181 ps at typ)
 and needs no inverter on the NAND output. Selecting with P & G instead needs that inverter and is
-slower and heavier (206 ps, 45.7 fJ). The Wang core with a keeper failed at ss, -40 C, 1.08 V as it
+slower and heavier (202 ps, 45.2 fJ). The Wang core with a keeper failed at ss, -40 C, 1.08 V as it
 did for ev_e_x1.
 
-Against sg13g2_and2_1 driving sg13g2_xor2_1 the cell wins on delay (192.6 ps against 236.1 ps at
-typ), energy (43.2 fJ against 65.2 fJ), peak current and leakage, but its drivers take 68% to 70%
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 10 30
+
+   * - device
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - role
+   * - MN1, MN2
+     - kb, G, m and m, P, VSS
+     - 0.42
+     - 0.13
+     - NAND2 pull-down, G next to kb
+   * - MP1, MP2
+     - kb, P, VDD and kb, G, VDD
+     - 0.45
+     - 0.13
+     - NAND2 pull-up
+   * - MN3, MP3
+     - psb, PS, VSS and psb, PS, VDD
+     - 0.3, 0.45
+     - 0.13
+     - PS inverter
+   * - MN4, MP4
+     - n, psb, kb and n, PS, kb
+     - 0.3, 0.45
+     - 0.13
+     - transmission gate passing kb while PS is low
+   * - MN5, MP5
+     - n, kb, psb and n, kb, PS
+     - 0.3, 0.45
+     - 0.13
+     - kb inverted between PS and psb while PS is high
+   * - MN6, MP6
+     - X, n, VSS and X, n, VDD
+     - 0.64, 0.75
+     - 0.13
+     - output inverter, narrow for peak current
+
+Against sg13g2_and2_1 driving sg13g2_xor2_1 the cell wins on delay (188.4 ps against 236.1 ps at
+typ), energy (42.7 fJ against 65.2 fJ), peak current and leakage, but its drivers take 64% to 65%
 more energy in the largest cycle, because PS drives the inverting pair. sg13g2_xor2_1 alone is
-faster (142.9 ps against 192.6 ps at typ) and its drivers take 7% to 9% less energy, while it does
-only half of the job. At ss, -40 C, 1.08 V the two peak currents are equal (72.50 uA against
-72.46 uA).
+faster (142.9 ps against 188.4 ps at typ) and its drivers take 4% to 6% less energy, while it does
+only half of the job. At ss, -40 C, 1.08 V its peak current is also 1% lower (72.5 uA against
+73.1 uA).
+
+ev_s_x1 is drawn by evelm/cells/ev_s_x1.py in 11 sites (5.28 um) with 12 devices, against 6.24 um
+and 16 devices for sg13g2_and2_1 and sg13g2_xor2_1 side by side (2.4 um and 3.84 um in the kit's
+LEF). The XOR is ev_e_x1's with the rows' roles swapped: psb now reaches the split gate's nMOS half
+through a bus under the nMOS row, and PS reaches its pMOS half through a bus along the top edge,
+with PS's pad under it. The NAND shares the kb diffusion with the transmission gate, its far kb
+contact joins through a Metal1 strap between the rows, and G's stripe stands Gat.b clear of kb's
+pads. The nMOS row is one diffusion, the pMOS row three. The output nMOS was narrowed from 0.74 um
+to 0.64 um for NW.d, as in the other cells, and the study was run again. signoff passes ev_s_x1 in
+drc, abutment, lvs, pex, lef, original, logic at both corners and its rails rows on the extracted
+netlist, from `signoff run signoff/evelm.toml` on 2026-12-22. The worst rail distance is 0.003 mV and
+the worst gate swing 0.09 mV, both at typ, 125 C, 1.08 V.
 
 .. include:: study/ev_s_x1.rst
 

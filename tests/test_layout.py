@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT
 from evelm import build, draw, lef, ruletable, template
-from evelm.cells import ev_e_x1, ev_g_x1, ev_p_x1
+from evelm.cells import ev_e_x1, ev_g_x1, ev_p_x1, ev_s_x1
 
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
@@ -30,18 +30,24 @@ def test_build_writes_three_views(tmp_path):
     result = evelm("build", "all", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert files(tmp_path) == [f"{view}/{cell}.{view}" for view in ("cdl", "gds", "lef")
-                               for cell in ("ev_e_x1", "ev_g_x1", "ev_p_x1")]
+                               for cell in ("ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1")]
     assert (tmp_path / "lef/ev_p_x1.lef").read_text().startswith("# written by evelm build")
     assert "MN2 n Q P VSS sg13_lv_nmos" in (tmp_path / "cdl/ev_p_x1.cdl").read_text()
 
 
-@pytest.mark.parametrize("cell, message", [("ev_nothing", "unknown cell ev_nothing"),
-                                           ("ev_s_x1", "ev_s_x1 has no generator yet")])
+@pytest.mark.parametrize("cell, message", [("ev_nothing", "unknown cell ev_nothing")])
 def test_cell_not_drawn_fails(tmp_path, cell, message):
     result = evelm("build", cell, "--out", str(tmp_path))
     assert result.returncode == 2
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"evelm: {message}")
+    assert files(tmp_path) == []
+
+
+def test_cell_without_generator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "drawn", lambda: [])
+    with pytest.raises(build.BuildError, match="ev_p_x1 has no generator yet"):
+        build.build(["ev_p_x1"], tmp_path)
     assert files(tmp_path) == []
 
 
@@ -107,7 +113,7 @@ def test_gate_pads_sit_exactly_gat_b_from_gates(tmp_path):
 
 
 def test_planted_gat_b_patch_draws_pads_too_close(tmp_path):
-    # the planted Gat.b bug, applied to a copy of the table; signoff's drc entry for it is a tool: row
+    # the planted Gat.b bug, applied to a copy of the table, pulls the pads inside Gat.b
     copy = tmp_path / "copy"
     (copy / "evelm").mkdir(parents=True)
     shutil.copy(ROOT / "evelm/rules.toml", copy / "evelm/rules.toml")
@@ -118,7 +124,7 @@ def test_planted_gat_b_patch_draws_pads_too_close(tmp_path):
     assert space_violations(region, dbu, deck_gat_b()) > 0
 
 
-@pytest.mark.parametrize("generator", [ev_e_x1, ev_g_x1, ev_p_x1])
+@pytest.mark.parametrize("generator", [ev_e_x1, ev_g_x1, ev_p_x1, ev_s_x1])
 def test_cell_is_whole_sites(generator):
     kit = template.load()
     cell = generator.build(kit, rules_from())

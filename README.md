@@ -12,7 +12,7 @@ make          # builds every cell: build/gds, build/cdl, build/lef
 make test     # unit tests, the library build and signoff run
 ```
 
-`bash .ci/run` does the same in a fresh virtual environment, as CI does. `make` runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (ev_p_x1 so far; the rows plan:cell:CELL in signoff/pending list the rest). `evelm build ev_p_x1` builds one cell. Copy a rebuilt LEF to views/lef when a generator changes, because signoff's rebuilt check holds the two equal. `make study` reruns the circuit study of doc/cells.rst (76 s of wall time and 340 s of CPU on eight cores).
+`bash .ci/run` does the same in a fresh virtual environment, as CI does. `make` runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 so far; the rows plan:cell:CELL in signoff/pending list the rest). `evelm build ev_s_x1` builds one cell. Copy a rebuilt LEF to views/lef when a generator changes, because signoff's rebuilt check holds the two equal. `make study` reruns the circuit study of doc/cells.rst (76 s of wall time and 340 s of CPU on eight cores).
 
 ## Tools
 
