@@ -1,5 +1,7 @@
 """Drawing primitives on the 5 nm grid."""
 
+from typing import NamedTuple
+
 import gdstk
 
 GRID = 0.005
@@ -13,6 +15,52 @@ METAL1_LABEL = (8, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
 BOUNDARY = (189, 4)
+
+
+class Figures(NamedTuple):
+    """Composite dimensions of every generator, from the rule table and the row template."""
+
+    gate: float
+    cont: float
+    metal: float
+    half_metal: float
+    pad: float
+    endcap: float
+    extension: float
+    cap: float
+    space: float
+    half_pitch: float
+    gap: float
+    first: float
+
+
+def figures(template, rules):
+    gate, cont, metal = rules["gate_length"], rules["cont_size"], rules["metal1_width"]
+    extension = cont / 2 + rules["cont_active_enclosure"]
+    # the first contact column: Act.b half a spacing from the cell edge, or pSD.c inside the
+    # implant's overhang, whichever is further in
+    first = extension + max(rules["active_space"] / 2, rules["psd_active_enclosure"] + template.psd[-1].left)
+    return Figures(gate, cont, metal, metal / 2, cont / 2 + rules["cont_poly_enclosure"], rules["poly_endcap"],
+                   extension, cont / 2 + rules["metal1_endcap"], rules["metal1_space"],
+                   gate / 2 + rules["cont_gate_space"] + cont / 2, 2 * extension + rules["active_space"], first)
+
+
+def check_rows(template, rules, name, n_top, p_bottom):
+    """The nMOS row keeps NW.d and pSD.j from the well edge, and the pMOS gates keep pSD.i."""
+    if n_top > template.nwell.bottom - max(rules["nwell_active_space"], rules["psd_ngate_space"]) + 1e-9:
+        raise ValueError(f"the nMOS row of {name} crosses into the NWell's spacing")
+    if p_bottom < template.psd[-1].bottom + rules["psd_gate_enclosure"] - 1e-9:
+        raise ValueError(f"the pMOS row of {name} reaches below the pSD edge")
+
+
+def strip(cell, figures, centre, bottom, top, grow_left=0.0, grow_right=0.0):
+    """A vertical Metal1 strip of the least width, optionally widened on either side."""
+    return rect(cell, METAL1, centre - figures.half_metal - grow_left, bottom,
+                centre + figures.half_metal + grow_right, top)
+
+
+def line(cell, figures, y, left, right):
+    return rect(cell, METAL1, left, y - figures.half_metal, right, y + figures.half_metal)
 
 
 def snap(value):

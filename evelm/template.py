@@ -7,17 +7,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from evelm.draw import ACTIV, BOUNDARY, CONT, METAL1, NWELL, PSD
+
 LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 SITE = "CoreSite"
 REFERENCE = "sg13g2_inv_1"
-
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-BOUNDARY = (189, 4)
 
 
 class KitError(Exception):

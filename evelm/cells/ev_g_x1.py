@@ -16,26 +16,19 @@ STRIPES = (("P", "MN3", "MP2"), ("H", "MN2", "MP3"), ("G", "MN1", "MP1"), ("NB",
 
 
 def build(template, rules):
-    width_of = {device.name: device.w_um for device in spice.read(schematic(NAME), NAME).devices}
+    devices = spice.read(schematic(NAME), NAME).devices
+    width_of = {device.name: device.w_um for device in devices}
     cell = gdstk.Cell(NAME)
     width = template.width(SITES)
 
-    gate = rules["gate_length"]
-    cont = rules["cont_size"]
-    metal = rules["metal1_width"]
-    half_metal = metal / 2
-    pad = cont / 2 + rules["cont_poly_enclosure"]
-    endcap = rules["poly_endcap"]
-    extension = cont / 2 + rules["cont_active_enclosure"]
-    cap = cont / 2 + rules["metal1_endcap"]
-    half_pitch = gate / 2 + rules["cont_gate_space"] + cont / 2
+    f = draw.figures(template, rules)
+    gate, cont, metal, half_metal, pad, endcap, extension, cap, space, half_pitch, gap, first = f
 
     # G's pad sits on its stripe between the nb column at c2 and the VSS contact at c3, so the
     # stripe moves right of c2 until the pad's Metal1 clears that column, and c3 moves one grid
     # step further so the pad's contact keeps Cnt.e from NB's wider diffusion
     pad_clearance = half_metal + rules["metal1_space"] + half_metal
-    psd_left = template.psd[-1].left
-    x = {"c0": snap(extension + max(rules["active_space"] / 2, rules["psd_active_enclosure"] + psd_left))}
+    x = {"c0": snap(first)}
     x["P"] = snap(x["c0"] + half_pitch)
     x["c1"] = snap(x["P"] + half_pitch)
     x["H"] = snap(x["c1"] + half_pitch)
@@ -60,9 +53,8 @@ def build(template, rules):
         return snap(n_bottom + width_of[device])
 
     # nMOS gates keep NW.d and pSD.j from the NWell and pSD edge between the rows
-    widest = max(width_of[n] for _, n, _ in STRIPES)
-    if n_bottom + widest > template.nwell.bottom - max(rules["nwell_active_space"], rules["psd_ngate_space"]):
-        raise ValueError(f"the nMOS row of {NAME} crosses into the NWell's spacing")
+    draw.check_rows(template, rules, NAME, n_bottom + max(d.w_um for d in devices if d.kind == "n"),
+                    p_top - max(d.w_um for d in devices if d.kind == "p"))
 
     def p_bottom(device):
         return snap(p_top - width_of[device])
@@ -78,10 +70,10 @@ def build(template, rules):
         rect(cell, GATPOLY, x[name] - gate / 2, n_bottom - endcap, x[name] + gate / 2, p_top + endcap)
 
     def strip(centre, bottom, top):
-        return rect(cell, METAL1, centre - half_metal, bottom, centre + half_metal, top)
+        return draw.strip(cell, f, centre, bottom, top)
 
     def line(y, left, right):
-        return rect(cell, METAL1, left, y - half_metal, right, y + half_metal)
+        return draw.line(cell, f, y, left, right)
 
     # source and drain contacts; a shared column takes the narrower device
     def n_column(name, *devices):

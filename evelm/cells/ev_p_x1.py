@@ -11,26 +11,19 @@ SITES = 9
 
 
 def build(template, rules):
-    width_of = {device.name: device.w_um for device in spice.read(schematic(NAME), NAME).devices}
+    devices = spice.read(schematic(NAME), NAME).devices
+    width_of = {device.name: device.w_um for device in devices}
     cell = gdstk.Cell(NAME)
     width = template.width(SITES)
     height = template.height
 
-    gate = rules["gate_length"]
-    cont = rules["cont_size"]
-    metal = rules["metal1_width"]
-    half_metal = metal / 2
-    pad = cont / 2 + rules["cont_poly_enclosure"]
-    endcap = rules["poly_endcap"]
-    extension = cont / 2 + rules["cont_active_enclosure"]
+    f = draw.figures(template, rules)
+    gate, cont, metal, half_metal, pad, endcap, extension, cap, space, half_pitch, gap, first = f
 
     # columns: contacts and gates alternate at the contacted half pitch, and a break between
     # diffusions costs the same, because two contact ends and Act.b add up to two half pitches
-    half_pitch = gate / 2 + rules["cont_gate_space"] + cont / 2
-    gap = 2 * extension + rules["active_space"]
     x = {}
-    psd_left = template.psd[-1].left
-    position = extension + max(rules["active_space"] / 2, rules["psd_active_enclosure"] + psd_left)
+    position = first
     for name, step in (("c0", 0), ("A", half_pitch), ("c1", half_pitch), ("c2", gap), ("C", half_pitch),
                        ("c3", half_pitch), ("B", half_pitch), ("c4", half_pitch), ("c5", gap),
                        ("D", half_pitch), ("c6", half_pitch), ("E", half_pitch), ("c7", half_pitch)):
@@ -56,6 +49,9 @@ def build(template, rules):
 
     def p_bottom(device):
         return snap(p_top - width_of[device])
+
+    draw.check_rows(template, rules, NAME, n_bottom + max(d.w_um for d in devices if d.kind == "n"),
+                    p_top - max(d.w_um for d in devices if d.kind == "p"))
 
     # Activ, each device from its left contact to its right one. MN5 and MP5 are wider than their
     # neighbours and step out just far enough from E for Act.c, which also clears D for Gat.d.
@@ -99,10 +95,10 @@ def build(template, rules):
 
     def strip(name_or_x, bottom, top, grow_left=0.0, grow_right=0.0):
         centre = x[name_or_x] if isinstance(name_or_x, str) else name_or_x
-        return rect(cell, METAL1, centre - half_metal - grow_left, bottom, centre + half_metal + grow_right, top)
+        return draw.strip(cell, f, centre, bottom, top, grow_left, grow_right)
 
     def line(y, left, right):
-        return rect(cell, METAL1, left, y - half_metal, right, y + half_metal)
+        return draw.line(cell, f, y, left, right)
 
     # routing tracks between the rows, lowest first
     track = metal + rules["metal1_space"]

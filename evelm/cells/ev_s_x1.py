@@ -13,29 +13,21 @@ SITES = 11
 
 
 def build(template, rules):
-    width_of = {device.name: device.w_um for device in spice.read(schematic(NAME), NAME).devices}
+    devices = spice.read(schematic(NAME), NAME).devices
+    width_of = {device.name: device.w_um for device in devices}
     cell = gdstk.Cell(NAME)
     width = template.width(SITES)
 
-    gate = rules["gate_length"]
-    cont = rules["cont_size"]
-    metal = rules["metal1_width"]
-    half_metal = metal / 2
-    pad = cont / 2 + rules["cont_poly_enclosure"]
-    endcap = rules["poly_endcap"]
-    extension = cont / 2 + rules["cont_active_enclosure"]
-    cap = cont / 2 + rules["metal1_endcap"]
-    space = rules["metal1_space"]
+    f = draw.figures(template, rules)
+    gate, cont, metal, half_metal, pad, endcap, extension, cap, space, half_pitch, gap, first = f
     poly_space = rules["poly_space"]
-    half_pitch = gate / 2 + rules["cont_gate_space"] + cont / 2
     gap = 2 * extension + rules["active_space"]
 
     # columns: PS inverter (sPS), the XOR (s2 is kb, s1 splits into psb under PS), the NAND (sG,
     # sP) and the output (sN). kb's pads sit right of cE, so G's stripe keeps Gat.b from them.
     kb_pad_offset = gate / 2 + poly_space + pad - half_pitch
-    psd_left = template.psd[-1].left
     x = {}
-    position = extension + max(rules["active_space"] / 2, rules["psd_active_enclosure"] + psd_left)
+    position = first
     for name, step in (("cA", 0), ("sPS", half_pitch), ("cB", half_pitch), ("cC", gap), ("s2", half_pitch),
                        ("cD", half_pitch), ("s1", half_pitch), ("cE", half_pitch),
                        ("sG", kb_pad_offset + pad + poly_space + gate / 2), ("cM", half_pitch),
@@ -63,11 +55,8 @@ def build(template, rules):
     def p_bottom(device):
         return snap(p_top - width_of[device])
 
-    widest = max(width_of[name] for name in width_of if name.startswith("MN"))
-    if n_bottom + widest > template.nwell.bottom - max(rules["nwell_active_space"], rules["psd_ngate_space"]):
-        raise ValueError(f"the nMOS row of {NAME} crosses into the NWell's spacing")
-    if p_bottom("MP6") < template.psd[-1].bottom + rules["psd_gate_enclosure"]:
-        raise ValueError(f"the pMOS row of {NAME} reaches below the pSD edge")
+    draw.check_rows(template, rules, NAME, n_bottom + max(d.w_um for d in devices if d.kind == "n"),
+                    p_top - max(d.w_um for d in devices if d.kind == "p"))
 
     # Activ: the nMOS row is one diffusion, the pMOS row three
     def n_rows(size):
@@ -116,10 +105,10 @@ def build(template, rules):
          "cF": p_column("cF", "MP1"), "cH": p_column("cH", "MP6"), "cG": p_column("cG", "MP6")}
 
     def strip(centre, bottom, top):
-        return rect(cell, METAL1, centre - half_metal, bottom, centre + half_metal, top)
+        return draw.strip(cell, f, centre, bottom, top)
 
     def line(y, left, right):
-        return rect(cell, METAL1, left, y - half_metal, right, y + half_metal)
+        return draw.line(cell, f, y, left, right)
 
     # psb: column at cB, down to a pad on the bus under the nMOS row, which runs to s1's nMOS half
     psb_pad = snap(x["cB"] + gap / 2)
