@@ -16,12 +16,12 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - A bound of twice the DC supply current 5 ns after an edge fails healthy static cells, whose stacked inner nodes charge by leakage (sg13g2_nand2_1 at 238 times at typ).
      - high
      - The locked row is the gate swing (at most 50 mV); the settle current is printed for datasheets only.
-     - Rows rails_ev_p_x1.gate_swing_mv at both corners; tests/test_rails.py on sg13g2_xor2_1 and sg13g2_and2_1 (pass at all eighteen points) and the keeperless Wang probe (fail, within 5% of the review's 380 mV and 359 mV). The rails rows of the other nine cells stand on signoff/pending.
+     - The gate_swing rows of ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 pass on the extracted netlists at both corners and all nine supply and temperature points (at most 0.1 mV); tests/test_rails.py on sg13g2_xor2_1 and sg13g2_and2_1 (pass at all eighteen points) and the keeperless Wang probe (fail, within 5% of the review's 380 mV and 359 mV). The rails rows of the five cells not drawn yet stand on signoff/pending.
    * - R2
      - Two half keepers on one single-rail pass node form a latch that the pass devices cannot flip at slow.
      - high
      - Each pass node is degraded one way only, with one half keeper against that direction and a flip-margin run at slow.
-     - ev_p_x1's node n is pulled to VSS by an nMOS when Q is low, so it is degraded high only. benches/flip_margin.py refuses a node with keepers of both kinds; tests/test_flip_margin.py.
+     - The chosen cells pass both levels through transmission gates and carry no keeper (doc/cells.rst). The first ev_p_x1 schematic, kept as benches/study/ev_p_x1_keeper.spice, pulls its node n to VSS through an nMOS while Q is low, so n is degraded high only. benches/flip_margin.py refuses a node with keepers of both kinds; tests/test_flip_margin.py.
    * - R3
      - Characterisation was budgeted at a third of its cost.
      - high
@@ -89,7 +89,7 @@ Second review of the plan
      - At ss, -40 C, 1.08 V an nMOS pass node creeps to the restoring trip point. ev_p_x1 reads a gate swing of 529 mV there, against 0.013 mV at ss and 125 C.
      - high
      - Rails rows at both corners at -40, 25 and 125 C and 1.08, 1.2 and 1.32 V (locked). Restore margin with the keeper off, 100 mV past the trip point 1 ns after the input edge.
-     - The locked rows (pending until the layouts); tests/test_rails.py runs the four chosen schematics at all eighteen points, and all meet the rows; restore cases of tests/test_flip_margin.py, checked against a separate deck within 2 mV. No chosen cell is more than 10% slower at ss, -40 C, 1.08 V than at slow, so no cold corner is added (doc/cells.rst).
+     - The locked rows pass on the extracted netlists of the four hybrid cells; tests/test_rails.py runs the four chosen schematics at all eighteen points, and all meet the rows; restore cases of tests/test_flip_margin.py, checked against a separate deck within 2 mV. No chosen cell is more than 10% slower at ss, -40 C, 1.08 V than at slow, so no cold corner is added (doc/cells.rst).
    * - C4
      - A nand4_1 output draws 11.7 nA of its own 5 ns after its edge, so drivers on the cell's supply would put kit cells over 10 nA.
      - low
