@@ -1,4 +1,4 @@
-// evelm functional models, written by hand until the characteriser writes this file with specify delays
+// evelm functional models, kept here as source until the characteriser writes this file with specify delays
 `timescale 1ns/1ps
 
 module ev_e_x1 (X, PS, G);
