@@ -10,7 +10,7 @@ export TIMEFORMAT = == %R s wall, %U s user + %S s system
 all: lib
 
 lib:
-	$(PYTHON) -m evelm.cli build $(CELLS)
+	time $(PYTHON) -m evelm.cli build $(CELLS)
 
 unit:
 	time $(PYTHON) -m pytest -q -rx tests
