@@ -259,6 +259,21 @@ Which one the hybrid adder uses is decided with the block.
 
 .. include:: study/ev_p_x1.rst
 
+ev_p_x1 is drawn by evelm/cells/ev_p_x1.py in 9 sites (4.32 um, 16.33 um2), against 5 sites for
+sg13g2_and2_1, with 9 devices against the kit cell's 6. The nMOS row holds three diffusions (the Q
+inverter, the transmission gate's nMOS with the pull-down, and the two output inverters) and the
+pMOS row three (the Q inverter, the transmission gate's pMOS, the output inverters). The
+transmission gate's pMOS shares no net with any other pMOS, so its diffusion stands alone, and that
+break is most of the width beyond the kit cell's.
+
+Q reaches the nMOS of the transmission gate through a GatPoly bus under the nMOS row. P and n each
+climb between the rows in a Metal1 staircase, and n crosses the nb column to the restoring
+inverter's gate in GatPoly. The two gate pads beside the Q inverter and beside the transmission
+gate sit exactly Gat.b from the neighbouring gates, which is what the planted Gat.b fault moves.
+signoff passes ev_p_x1 in drc, abutment, lvs, pex, lef, original, logic at both corners, and the
+rails rows on the extracted netlist (worst gate swing 0.09 mV at slow, 125 C, 1.08 V; worst rail
+distance 0.004 mV), from `signoff run signoff/evelm.toml` on 2026-12-22.
+
 ev_s_x1
 -------
 
@@ -328,24 +343,6 @@ netlist, from `signoff run signoff/evelm.toml` on 2026-12-22. The worst rail dis
 the worst gate swing 0.09 mV, both at typ, 125 C, 1.08 V.
 
 .. include:: study/ev_s_x1.rst
-
-Layout of ev_p_x1
------------------
-
-ev_p_x1 is drawn by evelm/cells/ev_p_x1.py in 9 sites (4.32 um, 16.33 um2), against 5 sites for
-sg13g2_and2_1, with 9 devices against the kit cell's 6. The nMOS row holds three diffusions (the Q
-inverter, the transmission gate's nMOS with the pull-down, and the two output inverters) and the
-pMOS row three (the Q inverter, the transmission gate's pMOS, the output inverters). The
-transmission gate's pMOS shares no net with any other pMOS, so its diffusion stands alone, and that
-break is most of the width beyond the kit cell's.
-
-Q reaches the nMOS of the transmission gate through a GatPoly bus under the nMOS row. P and n each
-climb between the rows in a Metal1 staircase, and n crosses the nb column to the restoring
-inverter's gate in GatPoly. The two gate pads beside the Q inverter and beside the transmission
-gate sit exactly Gat.b from the neighbouring gates, which is what the planted Gat.b fault moves.
-signoff passes ev_p_x1 in drc, abutment, lvs, pex, lef, original, logic at both corners, and the
-rails rows on the extracted netlist (worst gate swing 0.09 mV at slow, 125 C, 1.08 V; worst rail
-distance 0.004 mV), from `signoff run signoff/evelm.toml` on 2026-12-22.
 
 The cold slow point
 -------------------
