@@ -27,9 +27,10 @@ def _text(path):
         raise LibertyError(f"cannot read {path}: {error}") from None
 
 
-def group(text, keyword, name):
-    """The body of the group `keyword (name) { ... }`, braces balanced."""
-    match = re.search(rf"\b{keyword}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{", text)
+def group(text, keyword, name, pattern=None):
+    """The body of the group `keyword (name) { ... }`, braces balanced; pattern matches any name."""
+    label = pattern if pattern is not None else rf"\"?{re.escape(name)}\"?"
+    match = re.search(rf"\b{keyword}\s*\(\s*{label}\s*\)\s*\{{", text)
     if not match:
         raise LibertyError(f"no {keyword} ({name})")
     depth, start = 1, match.end()
@@ -69,7 +70,7 @@ def table(cell, pin, related, kind, corner="typ"):
                 continue
             if not re.search(rf"\b{kind}\s*\(", part):
                 continue
-            values = _table_body(part, kind)
+            values = group(part, kind, kind, pattern=r"[^)]*")
             index_1 = numbers(re.search(r'index_1\s*\(\s*"([^"]+)"', values).group(1))
             index_2 = numbers(re.search(r'index_2\s*\(\s*"([^"]+)"', values).group(1))
             rows = [numbers(row) for row in re.findall(r'"([^"]+)"', values.split("values", 1)[1])]
@@ -77,19 +78,6 @@ def table(cell, pin, related, kind, corner="typ"):
                 raise LibertyError(f"{cell} {kind} from {related}: table does not match its indices")
             return index_1, index_2, rows
     raise LibertyError(f"{cell} pin {pin} has no {kind} table from {related}")
-
-
-def _table_body(part, kind):
-    match = re.search(rf"\b{kind}\s*\([^)]*\)\s*\{{", part)
-    depth, start = 1, match.end()
-    for position in range(start, len(part)):
-        if part[position] == "{":
-            depth += 1
-        elif part[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return part[start:position]
-    raise LibertyError(f"{kind} table is not closed")
 
 
 # Boolean expressions: ! and ' negate, ^ is exclusive or, & * or a space is and, | + is or
