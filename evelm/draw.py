@@ -45,8 +45,16 @@ def figures(template, rules):
                    gate / 2 + rules["cont_gate_space"] + cont / 2, 2 * extension + rules["active_space"], first)
 
 
-def check_rows(template, rules, name, n_top, p_bottom):
+def row_edges(n_bottom, p_top, width_of):
+    """Top of each nMOS device and bottom of each pMOS one, by name, from the rows' outer edges."""
+    return (lambda device: snap(n_bottom + width_of[device]),
+            lambda device: snap(p_top - width_of[device]))
+
+
+def check_rows(template, rules, name, n_bottom, p_top, devices):
     """The nMOS row keeps NW.d and pSD.j from the well edge, and the pMOS gates keep pSD.i."""
+    n_top = n_bottom + max(device.w_um for device in devices if device.kind == "n")
+    p_bottom = p_top - max(device.w_um for device in devices if device.kind == "p")
     if n_top > template.nwell.bottom - max(rules["nwell_active_space"], rules["psd_ngate_space"]) + 1e-9:
         raise ValueError(f"the nMOS row of {name} crosses into the NWell's spacing")
     if p_bottom < template.psd[-1].bottom + rules["psd_gate_enclosure"] - 1e-9:

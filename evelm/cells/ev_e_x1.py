@@ -18,7 +18,6 @@ def build(template, rules):
 
     f = draw.figures(template, rules)
     gate, cont, metal, half_metal, pad, endcap, extension, cap, space, half_pitch, gap, first = f
-    gap = 2 * extension + rules["active_space"]
 
     # columns: PS inverter (sPS), the XNOR (s2 is G, s1 splits into PS under psb), output (sN)
     x = {}
@@ -39,14 +38,9 @@ def build(template, rules):
     p_top = snap(min(y_psb - gate / 2 - rules["poly_space"] - endcap,
                      template.psd[-1].top - rules["psd_gate_enclosure"]))
 
-    def n_top(device):
-        return snap(n_bottom + width_of[device])
+    n_top, p_bottom = draw.row_edges(n_bottom, p_top, width_of)
 
-    def p_bottom(device):
-        return snap(p_top - width_of[device])
-
-    draw.check_rows(template, rules, NAME, n_bottom + max(d.w_um for d in devices if d.kind == "n"),
-                    p_top - max(d.w_um for d in devices if d.kind == "p"))
+    draw.check_rows(template, rules, NAME, n_bottom, p_top, devices)
 
     # Activ
     def n_rows(size):

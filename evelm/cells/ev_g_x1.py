@@ -49,15 +49,8 @@ def build(template, rules):
     p_top = snap(min(template.taps[1].bottom - rules["poly_active_space"] - endcap,
                      template.psd[-1].top - rules["psd_gate_enclosure"]))
 
-    def n_top(device):
-        return snap(n_bottom + width_of[device])
-
-    # nMOS gates keep NW.d and pSD.j from the NWell and pSD edge between the rows
-    draw.check_rows(template, rules, NAME, n_bottom + max(d.w_um for d in devices if d.kind == "n"),
-                    p_top - max(d.w_um for d in devices if d.kind == "p"))
-
-    def p_bottom(device):
-        return snap(p_top - width_of[device])
+    n_top, p_bottom = draw.row_edges(n_bottom, p_top, width_of)
+    draw.check_rows(template, rules, NAME, n_bottom, p_top, devices)
 
     gates = [x[name] for name, _, _ in STRIPES]
     ends = (x["c0"] - extension, x["c4"] + extension)

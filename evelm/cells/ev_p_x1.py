@@ -44,14 +44,9 @@ def build(template, rules):
                      + rules["cont_active_enclosure"]))
     gate_high = snap(p_top + endcap)
 
-    def n_top(device):
-        return snap(n_bottom + width_of[device])
+    n_top, p_bottom = draw.row_edges(n_bottom, p_top, width_of)
 
-    def p_bottom(device):
-        return snap(p_top - width_of[device])
-
-    draw.check_rows(template, rules, NAME, n_bottom + max(d.w_um for d in devices if d.kind == "n"),
-                    p_top - max(d.w_um for d in devices if d.kind == "p"))
+    draw.check_rows(template, rules, NAME, n_bottom, p_top, devices)
 
     # Activ, each device from its left contact to its right one. MN5 and MP5 are wider than their
     # neighbours and step out just far enough from E for Act.c, which also clears D for Gat.d.

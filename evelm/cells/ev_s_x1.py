@@ -21,7 +21,6 @@ def build(template, rules):
     f = draw.figures(template, rules)
     gate, cont, metal, half_metal, pad, endcap, extension, cap, space, half_pitch, gap, first = f
     poly_space = rules["poly_space"]
-    gap = 2 * extension + rules["active_space"]
 
     # columns: PS inverter (sPS), the XOR (s2 is kb, s1 splits into psb under PS), the NAND (sG,
     # sP) and the output (sN). kb's pads sit right of cE, so G's stripe keeps Gat.b from them.
@@ -49,14 +48,9 @@ def build(template, rules):
                      y_ps - pad - rules["poly_active_space"],
                      template.psd[-1].top - rules["psd_gate_enclosure"]))
 
-    def n_top(device):
-        return snap(n_bottom + width_of[device])
+    n_top, p_bottom = draw.row_edges(n_bottom, p_top, width_of)
 
-    def p_bottom(device):
-        return snap(p_top - width_of[device])
-
-    draw.check_rows(template, rules, NAME, n_bottom + max(d.w_um for d in devices if d.kind == "n"),
-                    p_top - max(d.w_um for d in devices if d.kind == "p"))
+    draw.check_rows(template, rules, NAME, n_bottom, p_top, devices)
 
     # Activ: the nMOS row is one diffusion, the pMOS row three
     def n_rows(size):
