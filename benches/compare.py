@@ -130,16 +130,13 @@ def kit_side(name, pins=None):
 def pair_side():
     """sg13g2_and2_1 (P, G) driving sg13g2_xor2_1 (PS), as the kit-cell adder forms S."""
     gate, xor = kit_side("sg13g2_and2_1"), kit_side("sg13g2_xor2_1")
-    ports = ["X", "PS", "P", "G", "VDD", "VSS"]
-    lines = [f".subckt and2_xor2 {' '.join(ports)}",
-             bench.instance("xand", gate.subckt, {"x": "k", "a": "p", "b": "g", "vdd": "vdd", "vss": "vss"},
-                            gate.label),
-             bench.instance("xxor", xor.subckt, {"x": "x", "a": "ps", "b": "k", "vdd": "vdd", "vss": "vss"},
-                            xor.label),
-             ".ends"]
-    subckt = spice.Subckt("and2_xor2", ports)
+    instances = [bench.instance("xand", gate.subckt, {"x": "k", "a": "p", "b": "g", "vdd": "vdd", "vss": "vss"},
+                                gate.label),
+                 bench.instance("xxor", xor.subckt, {"x": "x", "a": "ps", "b": "k", "vdd": "vdd", "vss": "vss"},
+                                xor.label)]
+    subckt = spice.Subckt("and2_xor2", ["X", "PS", "P", "G", "VDD", "VSS"], others=instances)
     logic = lambda levels: xor.logic({"A": levels["PS"], "B": gate.logic({"A": levels["P"], "B": levels["G"]})})
-    definitions = [gate.subckt.text(), xor.subckt.text(), "\n".join(lines) + "\n"]
+    definitions = [gate.subckt.text(), xor.subckt.text()]
     return Side(PAIR, subckt, definitions, ["PS", "P", "G"], {pin: pin for pin in ("PS", "P", "G")}, "X", logic)
 
 
@@ -167,9 +164,8 @@ def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERI
     copies, leaks = [], []
     for number, side in enumerate(sides):
         deck_name = f"cell{number}"
-        definitions = side.definitions or [side.subckt.text()]
         # the side's top subcircuit goes in under its deck name, so a kit cell can face itself
-        library[deck_name] = "".join(definitions[:-1]) + rename(definitions[-1], side.subckt.name, deck_name)
+        library[deck_name] = "".join(side.definitions) + side.subckt.text(name=deck_name)
 
         for index, (pin, state) in enumerate(side.arcs()):
             tag = f"s{number}a{index}"
@@ -211,14 +207,6 @@ def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERI
         control.append(f"wrdata {tag}.dat v({tag}_{pin.lower()}) v({tag}_out) i(vc_{tag}) i(vd_{tag})")
     deck = "\n".join(lines) + "\n\n" + ngspice.control(control)
     return deck, "".join(library.values()), copies, leaks, stop
-
-
-def rename(text, old, new):
-    head, _, rest = text.partition("\n")
-    words = head.split()
-    if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != old:
-        raise BenchError(f"expected .subckt {old}")
-    return " ".join([words[0], new] + words[2:]) + "\n" + rest
 
 
 # measurements
