@@ -5,12 +5,26 @@ SHELL := /bin/bash
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all lib test unit signoff pending study clean
+.PHONY: all lib views bench-char test unit signoff pending study clean
 
 all: lib
 
+# layout and LEF, the extracted netlists, then Liberty at both corners and the Verilog models
 lib:
 	time $(PYTHON) -m evelm.cli build $(CELLS)
+	time signoff extract signoff/evelm.toml
+	time $(PYTHON) -m evelm.cli char --corner typ,slow
+
+# the committed views, after a change that moves them
+views: lib
+	cp build/lef/*.lef views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/evelm.v views/verilog/evelm.v
+
+# characterisation alone, for comparing its run time run against run
+bench-char:
+	time signoff extract signoff/evelm.toml
+	time $(PYTHON) -m evelm.cli char --corner typ,slow --out build/bench-char
 
 unit:
 	time $(PYTHON) -m pytest -q -rx tests

@@ -50,6 +50,46 @@ def build(args):
     return 0
 
 
+def char(args):
+    import os
+    import tempfile
+
+    from evelm import views
+    from evelm.char import CharError, characterise, target
+
+    cells = sorted(CELLS) if args.cells == ["all"] else args.cells
+    corners = [name for name in args.corner.split(",") if name]
+    jobs = args.jobs or os.cpu_count() or 1
+    out = Path(args.out)
+    try:
+        if not corners:
+            raise CharError("no corner given")
+        targets = [target(cell, Path(args.netlists) / f"{cell}.spice", Path(args.lef) / f"{cell}.lef")
+                   for cell in cells]
+        done, figures = characterise(targets, corners, jobs, out / "char", args.max_step_ps * 1e-12)
+        texts = {}
+        for name, (corner, results) in done.items():
+            texts[out / "lib" / f"{corner.library}.lib"] = views.liberty_text(results, corner, args.netlists)
+        with tempfile.TemporaryDirectory() as scratch:
+            if "typ" in done:
+                corner = done["typ"][0]
+                lib = Path(scratch) / f"{corner.library}.lib"
+                lib.write_text(texts[out / "lib" / lib.name])
+                texts[out / "verilog" / "evelm.v"] = views.verilog_text(lib, targets, corner)
+    except CharError as error:
+        print(f"evelm: {error}", file=sys.stderr)
+        return 2
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(path.suffix + ".partial")
+        partial.write_text(text)
+        partial.replace(path)
+        print(f"wrote {path}")
+    for figure in figures:
+        print(figure.line())
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="evelm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,8 +102,16 @@ def main(argv=None):
                        "extracted netlist")
     sheet.add_argument("--point", action="append", help="typ, slow or cold (default: all three)")
     sheet.add_argument("--out", default="build/compare", help="folder for the runs and CELL.json")
+    characteriser = commands.add_parser("char", help="Liberty at each corner, and the Verilog models")
+    characteriser.add_argument("cells", nargs="*", default=["all"], help="cell names, or all (default)")
+    characteriser.add_argument("--corner", default="typ,slow", help="kit corners, comma separated")
+    characteriser.add_argument("--jobs", type=int, default=0, help="ngspice sessions at once (default: cores)")
+    characteriser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
+    characteriser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")
+    characteriser.add_argument("--max-step-ps", type=float, default=20.0, help="largest transient step")
+    characteriser.add_argument("--out", default="build", help="folder for lib/, verilog/ and char/")
     args = parser.parse_args(argv)
-    return build(args) if args.command == "build" else datasheet(args)
+    return {"build": build, "datasheet": datasheet, "char": char}[args.command](args)
 
 
 if __name__ == "__main__":

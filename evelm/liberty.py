@@ -7,6 +7,7 @@ from evelm import spice
 
 KIT_LIBS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 CORNER_FILES = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
 class LibertyError(Exception):
@@ -54,6 +55,19 @@ def function(cell, pin, corner="typ"):
     if not match:
         raise LibertyError(f"{cell} pin {pin} has no function")
     return match.group(1)
+
+
+def output(cell, corner="typ"):
+    """(pin, function) of a kit cell's one output."""
+    body = kit_cell_text(cell, corner)
+    found = []
+    for match in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
+        part = group(body[match.start():], "pin", match.group(1))
+        if re.search(r'direction\s*:\s*"?output"?', part):
+            found.append(match.group(1))
+    if len(found) != 1:
+        raise LibertyError(f"{cell} has {len(found)} outputs; one is needed")
+    return found[0], function(cell, found[0], corner)
 
 
 def numbers(text):

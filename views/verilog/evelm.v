@@ -1,34 +1,71 @@
-// evelm functional models, kept here as source until the characteriser writes this file with specify delays
+// written by evelm char: functions, and specify delays from evelm_typ_1p20V_25C.lib at input transition 0.0966 ns and load 0.039 pF
 `timescale 1ns/1ps
 
 module ev_e_x1 (X, PS, G);
   output X;
   input PS, G;
 
-  xor (X, PS, G);
+  assign X = PS^G;
+
+  specify
+    if (G == 1'b0) (PS +=> X) = (0.2454, 0.2440);
+    if (G == 1'b1) (PS -=> X) = (0.2577, 0.2005);
+    ifnone (PS => X) = (0.2577, 0.2440);
+    if (PS == 1'b0) (G +=> X) = (0.2523, 0.2321);
+    if (PS == 1'b1) (G -=> X) = (0.2340, 0.1797);
+    ifnone (G => X) = (0.2523, 0.2321);
+  endspecify
 endmodule
 
 module ev_g_x1 (X, G, P, H);
   output X;
   input G, P, H;
-  wire carry;
 
-  and (carry, P, H);
-  or (X, G, carry);
+  assign X = G|(P&H);
+
+  specify
+    if (P == 1'b0 && H == 1'b0) (G +=> X) = (0.2564, 0.1939);
+    if (P == 1'b0 && H == 1'b1) (G +=> X) = (0.2609, 0.2197);
+    if (P == 1'b1 && H == 1'b0) (G +=> X) = (0.2546, 0.2087);
+    ifnone (G +=> X) = (0.2609, 0.2197);
+    if (G == 1'b0 && H == 1'b1) (P +=> X) = (0.2502, 0.2210);
+    ifnone (P +=> X) = (0.2502, 0.2210);
+    if (G == 1'b0 && P == 1'b1) (H +=> X) = (0.2472, 0.2101);
+    ifnone (H +=> X) = (0.2472, 0.2101);
+  endspecify
 endmodule
 
 module ev_p_x1 (X, P, Q);
   output X;
   input P, Q;
 
-  and (X, P, Q);
+  assign X = P&Q;
+
+  specify
+    if (Q == 1'b1) (P +=> X) = (0.2733, 0.2462);
+    ifnone (P +=> X) = (0.2733, 0.2462);
+    if (P == 1'b1) (Q +=> X) = (0.3068, 0.2945);
+    ifnone (Q +=> X) = (0.3068, 0.2945);
+  endspecify
 endmodule
 
 module ev_s_x1 (X, PS, P, G);
   output X;
   input PS, P, G;
-  wire select;
 
-  and (select, P, G);
-  xor (X, PS, select);
+  assign X = PS^(P&G);
+
+  specify
+    if (P == 1'b0 && G == 1'b0) (PS +=> X) = (0.3070, 0.2105);
+    if (P == 1'b0 && G == 1'b1) (PS +=> X) = (0.3093, 0.2240);
+    if (P == 1'b1 && G == 1'b0) (PS +=> X) = (0.3093, 0.2240);
+    if (P == 1'b1 && G == 1'b1) (PS -=> X) = (0.2815, 0.2160);
+    ifnone (PS => X) = (0.3093, 0.2240);
+    if (PS == 1'b0 && G == 1'b1) (P +=> X) = (0.3188, 0.2661);
+    if (PS == 1'b1 && G == 1'b1) (P -=> X) = (0.3517, 0.2653);
+    ifnone (P => X) = (0.3517, 0.2661);
+    if (PS == 1'b0 && P == 1'b1) (G +=> X) = (0.3170, 0.2613);
+    if (PS == 1'b1 && P == 1'b1) (G -=> X) = (0.3470, 0.2635);
+    ifnone (G => X) = (0.3470, 0.2635);
+  endspecify
 endmodule

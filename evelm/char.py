@@ -1,0 +1,596 @@
+"""Characterisation in ngspice: delay, transition and internal power tables, leakage and pin capacitance."""
+
+import functools
+import math
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from evelm import liberty, ngspice, spice
+from evelm.cells import CELLS
+
+MAX_STEP = 20e-12
+STEPS_PER_EDGE = 10
+FIRST_STEP = 1e-12
+START = 0.1e-9
+MARGIN = 0.1e-9
+SETTLED = 0.02
+ABORTS = ("timestep too small", "simulation(s) aborted")
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+FIELDS = {"arc": 8, "capacitance": 2, "leakage": 1}
+
+
+class CharError(Exception):
+    pass
+
+
+# corner, from the kit's Liberty of the same name
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    library: str
+    process: str
+    vdd: float
+    temp: float
+    transitions: tuple
+    loads: tuple
+    attributes: dict
+    time_unit: float
+    capacitance_unit: float
+    leakage_unit: float
+
+    @property
+    def energy_unit(self):
+        return self.capacitance_unit
+
+    def threshold(self, key):
+        return float(self.attributes[key]) / 100
+
+    def ramp(self, transition):
+        """Full 0 to 100% time of a straight edge with the given table transition, in seconds."""
+        share = self.threshold("slew_upper_threshold_pct_rise") - self.threshold("slew_lower_threshold_pct_rise")
+        return transition * self.time_unit / share
+
+
+HEADER_KEYS = (
+    "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+    "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+    "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+    "nom_process", "nom_temperature", "nom_voltage", "default_max_transition", "default_max_capacitance")
+
+
+def unit(text, base):
+    match = re.fullmatch(rf'"?\s*1\s*([fpnum]?){base}"?', text.strip(), re.IGNORECASE)
+    if not match:
+        raise CharError(f"cannot read unit {text!r}")
+    return PREFIXES[match.group(1).lower()]
+
+
+def corner(name):
+    try:
+        path = liberty.kit_lib(name)
+        text = liberty._text(path)
+    except liberty.LibertyError as error:
+        raise CharError(str(error)) from None
+    head = text[:text.find("cell (") if "cell (" in text else len(text)]
+    attributes = {}
+    for key in HEADER_KEYS:
+        match = re.search(rf"\b{key}\s*:\s*([^;]+);", head)
+        if not match:
+            raise CharError(f"{path.name} has no {key}")
+        attributes[key] = match.group(1).strip().strip('"')
+    load = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", head)
+    template = liberty.group(head, "lu_table_template", "TIMING_DELAY_7x7ds1")
+    if not load:
+        raise CharError(f"{path.name} has no capacitive_load_unit")
+    transitions = liberty.numbers(re.search(r'index_1\s*\(\s*"([^"]+)"', template).group(1))
+    loads = liberty.numbers(re.search(r'index_2\s*\(\s*"([^"]+)"', template).group(1))
+    if unit(attributes["voltage_unit"], "V") != 1.0:
+        raise CharError(f"{path.name}: voltage unit {attributes['voltage_unit']} is not 1V")
+    return Corner(
+        name=name, library=path.stem.replace("sg13g2_stdcell", "evelm"), process=ngspice.process_name(name),
+        vdd=float(attributes["nom_voltage"]), temp=float(attributes["nom_temperature"]),
+        transitions=tuple(transitions), loads=tuple(loads), attributes=attributes,
+        time_unit=unit(attributes["time_unit"], "s"), capacitance_unit=unit("1" + load.group(1), "f"),
+        leakage_unit=unit(attributes["leakage_power_unit"], "W"))
+
+
+# cells and their arcs
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    side: tuple
+    sense: str
+
+    def state(self, level):
+        return dict(self.side, **{self.pin: level})
+
+    @property
+    def key(self):
+        return (self.pin,) + tuple(f"{pin}={level}" for pin, level in self.side)
+
+
+@dataclass
+class Target:
+    name: str
+    output: str
+    function: str
+    netlist: Path
+    ports: list
+    reference: str
+    area: float
+    text: str = ""
+    inputs: list = field(default_factory=list)
+
+    def __post_init__(self):
+        logic, pins = liberty.expression(self.function)
+        self.logic = logic
+        missing = [pin for pin in pins + [self.output] if pin not in self.ports]
+        if missing:
+            raise CharError(f"{self.name}: netlist {self.netlist} has no port {', '.join(missing)}")
+        self.inputs = [port for port in self.ports if port in pins]
+        others = [port for port in self.ports if port not in pins + [self.output, "VDD", "VSS"]]
+        if others:
+            raise CharError(f"{self.name}: ports {', '.join(others)} are neither pins of {self.function} nor supplies")
+
+    def states(self, pins=None):
+        pins = self.inputs if pins is None else pins
+        return [dict(zip(pins, levels)) for levels in product((0, 1), repeat=len(pins))]
+
+    def arcs(self):
+        found = []
+        for pin in self.inputs:
+            others = [other for other in self.inputs if other != pin]
+            for side in self.states(others):
+                low, high = self.logic({**side, pin: 0}), self.logic({**side, pin: 1})
+                if low != high:
+                    sense = "positive_unate" if high else "negative_unate"
+                    found.append(Arc(pin, tuple(side.items()), sense))
+        if not found:
+            raise CharError(f"{self.name}: {self.function} has no arc")
+        return found
+
+
+def lef_area(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharError(f"cannot read {path}: {error.strerror}") from None
+    match = re.search(r"\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text)
+    if not match:
+        raise CharError(f"{path} has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def target(name, netlist, lef=None, corner_name="typ"):
+    """A library cell from CELLS, or a kit cell with its function, area and tables from the kit's Liberty."""
+    try:
+        subckt = spice.read(netlist, name)
+    except spice.SpiceError as error:
+        raise CharError(str(error)) from None
+    ports, text = subckt.ports, subckt.text()
+    if name in CELLS:
+        cell = CELLS[name]
+        reference = next(n.name for n in cell.neighbours if "+" not in n.name)
+        if lef is None:
+            raise CharError(f"{name}: no LEF given for its area")
+        return Target(name, cell.output, cell.function, Path(netlist), ports, reference, lef_area(lef), text)
+    try:
+        output, function = liberty.output(name, corner_name)
+        area = float(re.search(r"\barea\s*:\s*([0-9.]+)", liberty.kit_cell_text(name, corner_name)).group(1))
+    except liberty.LibertyError as error:
+        raise CharError(f"{name} is neither a library cell nor a kit cell: {error}") from None
+    return Target(name, output, function, Path(netlist), ports, name, area, text)
+
+
+# the work: one item is one transient or one operating point
+
+@dataclass
+class Item:
+    number: int
+    kind: str
+    target: Target
+    state: dict
+    pin: str = ""
+    arc: Arc = None
+    row: int = 0
+    column: int = 0
+    ramp: float = 0.0
+    load: float = 0.0
+    second: float = 0.0
+    stop: float = 0.0
+    step: float = MAX_STEP
+
+    def describe(self):
+        where = " ".join(f"{pin}={level}" for pin, level in self.state.items())
+        if self.kind == "leakage":
+            return f"{self.target.name} leakage {where}"
+        return (f"{self.target.name} {self.kind} {self.pin} with {where or 'no side input'}"
+                f" at transition {self.row + 1}, load {self.column + 1}")
+
+
+@functools.lru_cache(maxsize=None)
+def kit_worst(corner_name, reference):
+    """Per grid point, the kit cell's largest delay plus 2.5 transitions over its arcs, and its shortest
+    transition, in table units."""
+    output, function = liberty.output(reference, corner_name)
+    _, pins = liberty.expression(function)
+    worst, fastest = None, None
+    for pin in pins:
+        for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            delays = liberty.table(reference, output, pin, delay, corner_name)[2]
+            slews = liberty.table(reference, output, pin, slew, corner_name)[2]
+            sums = [[d + 2.5 * t for d, t in zip(*pair)] for pair in zip(delays, slews)]
+            worst = sums if worst is None else [[max(a, b) for a, b in zip(*pair)] for pair in zip(worst, sums)]
+            fastest = slews if fastest is None else [[min(a, b) for a, b in zip(*pair)]
+                                                     for pair in zip(fastest, slews)]
+    return worst, fastest
+
+
+def settling(corner, reference, row, column):
+    """Window for one edge, in seconds, from the kit cell's slowest delay and transition at the point."""
+    ramp = corner.ramp(corner.transitions[row])
+    return ramp + 2 * kit_worst(corner.name, reference)[0][row][column] * corner.time_unit + MARGIN
+
+
+def step(corner, reference, row, column, max_step):
+    """The largest time step: the cap, or a tenth of the kit cell's fastest output transition at the point.
+
+    An output edge of 20 ps into the smallest load read 45% slow at a 20 ps step."""
+    fastest = kit_worst(corner.name, reference)[1][row][column] * corner.time_unit
+    return min(max_step, fastest / STEPS_PER_EDGE)
+
+
+def plan(targets, corner, points=None, max_step=MAX_STEP):
+    """Every item for targets at corner; points limits the grid to (row, column) pairs."""
+    grid = points or list(product(range(len(corner.transitions)), range(len(corner.loads))))
+    items = []
+
+    def add(**fields):
+        items.append(Item(number=len(items) + 1, **fields))
+
+    for cell in targets:
+        for state in cell.states():
+            add(kind="leakage", target=cell, state=state)
+        first = settling(corner, cell.reference, 0, 0)
+        for pin in cell.inputs:
+            for side in cell.states([other for other in cell.inputs if other != pin]):
+                add(kind="capacitance", target=cell, state=side, pin=pin, ramp=corner.ramp(corner.transitions[0]),
+                    load=corner.loads[0] * corner.capacitance_unit, second=START + first, stop=START + 2 * first,
+                    step=step(corner, cell.reference, 0, 0, max_step))
+        for arc in cell.arcs():
+            for row, column in grid:
+                window = settling(corner, cell.reference, row, column)
+                add(kind="arc", target=cell, state=dict(arc.side), pin=arc.pin, arc=arc, row=row, column=column,
+                    ramp=corner.ramp(corner.transitions[row]), load=corner.loads[column] * corner.capacitance_unit,
+                    second=START + window, stop=START + 2 * window,
+                    step=step(corner, cell.reference, row, column, max_step))
+    return items
+
+
+# decks
+
+def node(pin):
+    return f"in_{pin.lower()}"
+
+
+def pwl(levels):
+    return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in levels) + " ]"
+
+
+def edges(item, vdd):
+    """The switching pin rises at START and falls at the second edge."""
+    return [(0, 0), (START, 0), (START + item.ramp, vdd), (item.second, vdd), (item.second + item.ramp, 0)]
+
+
+def measures(item, corner):
+    vdd = corner.vdd
+    middle = vdd * corner.threshold("input_threshold_pct_rise")
+    output = vdd * corner.threshold("output_threshold_pct_rise")
+    low, high = (vdd * corner.threshold("slew_lower_threshold_pct_rise"),
+                 vdd * corner.threshold("slew_upper_threshold_pct_rise"))
+    first_out, second_out = ("rise", "fall") if item.arc.sense == "positive_unate" else ("fall", "rise")
+    start, second, stop = START, item.second, item.stop
+    pin = f"v({node(item.pin)})"
+
+    def slew(name, edge, at):
+        trig, targ = (low, high) if edge == "rise" else (high, low)
+        return (f"meas tran {name} trig v(out) val={trig:.6g} td={at:.6g} {edge}=1 "
+                f"targ v(out) val={targ:.6g} td={at:.6g} {edge}=1")
+
+    return [
+        f"meas tran d1 trig {pin} val={middle:.6g} rise=1 targ v(out) val={output:.6g} td={start:.6g} {first_out}=1",
+        f"meas tran d2 trig {pin} val={middle:.6g} fall=1 targ v(out) val={output:.6g} td={second:.6g} {second_out}=1",
+        slew("s1", first_out, start),
+        slew("s2", second_out, second),
+        f"meas tran q1 integ i(vvdd) from={start:.6g} to={second:.6g}",
+        f"meas tran q2 integ i(vvdd) from={second:.6g} to={stop:.6g}",
+        f"meas tran v1 find v(out) at={second:.6g}",
+        f"meas tran v2 find v(out) at={stop - FIRST_STEP:.6g}",
+    ]
+
+
+def deck(cell, corner, items):
+    vdd = corner.vdd
+    nets = {"VDD": "vdd", "VSS": "vss", cell.output: "out", **{pin: node(pin) for pin in cell.inputs}}
+    lines = [f"* evelm char: {cell.name} at {corner.library}",
+             ngspice.header(corner.process, corner.temp).rstrip(),
+             cell.text.rstrip(),
+             f"VVDD vdd 0 {vdd:g}",
+             "VVSS vss 0 0"]
+    lines += [f"VIN_{pin} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    lines += [f"X1 {' '.join(nets[port] for port in cell.ports)} {cell.name}",
+              "CL out 0 1f",
+              ".control",
+              "set num_threads=1",
+              "set rndseed=1"]
+    for item in items:
+        lines.append(f'echo "EVB {item.number}"')
+        for pin in cell.inputs:
+            if pin == item.pin and item.kind != "leakage":
+                levels = edges(item, vdd)
+            else:
+                level = vdd * item.state[pin]
+                levels = [(0, level), (1, level)]
+            lines.append(f"alter @vin_{pin.lower()}[pwl] = {pwl(levels)}")
+        if item.kind == "leakage":
+            lines += ["op", f'echo "EVC {item.number} $&i(vvdd)"', "destroy all"]
+            continue
+        lines.append(f"alter @cl[capacitance] = {item.load:.6g}")
+        lines.append(f"tran {FIRST_STEP:g} {item.stop:.6g} 0 {item.step:.6g}")
+        if item.kind == "capacitance":
+            current = f"i(vin_{item.pin.lower()})"
+            lines += [f"meas tran q1 integ {current} from={START:.6g} to={item.second:.6g}",
+                      f"meas tran q2 integ {current} from={item.second:.6g} to={item.stop:.6g}",
+                      f'echo "EVC {item.number} $&q1 $&q2"']
+        else:
+            lines += measures(item, corner)
+            lines.append(f'echo "EVC {item.number} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&v1 $&v2"')
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# a session's log
+
+def parse(log, items):
+    """(values by item number, numbers of the items that aborted); anything else unread fails."""
+    wanted = {item.number: item for item in items}
+    values, aborted, current, segment = {}, set(), None, []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["EVB"]:
+            if current is not None or len(words) != 2 or not words[1].isdigit() or int(words[1]) not in wanted:
+                raise CharError(f"garbled ngspice line: {line.strip()}")
+            current, segment = int(words[1]), []
+            continue
+        if current is None:
+            if re.search(r"\berror\b|\baborted\b|too small", line, re.IGNORECASE):
+                raise CharError(f"ngspice: {line.strip()}")
+            continue
+        if words[:1] != ["EVC"]:
+            segment.append(line)
+            continue
+        item = wanted[current]
+        if len(words) < 2 or words[1] != str(current):
+            raise CharError(f"garbled ngspice line for {item.describe()}: {line.strip()}")
+        text = "\n".join(segment).lower()
+        if any(word in text for word in ABORTS):
+            aborted.add(current)
+        else:
+            errors = [entry.strip() for entry in segment if re.search(r"\berror\b|failed", entry, re.IGNORECASE)]
+            if errors:
+                raise CharError(f"ngspice, {item.describe()}: {errors[0]}")
+            try:
+                numbers = [float(word) for word in words[2:]]
+            except ValueError:
+                raise CharError(f"garbled ngspice line for {item.describe()}: {line.strip()}") from None
+            if len(numbers) != FIELDS[item.kind] or not all(math.isfinite(number) for number in numbers):
+                raise CharError(f"garbled ngspice line for {item.describe()}: {line.strip()}")
+            values[current] = numbers
+        current = None
+    if current is not None:
+        raise CharError(f"ngspice stopped inside {wanted[current].describe()}")
+    missing = [number for number in wanted if number not in values and number not in aborted]
+    if missing:
+        raise CharError(f"ngspice gave nothing for {wanted[missing[0]].describe()}")
+    return values, aborted
+
+
+def simulate(directory, name, text):
+    """Run one deck; return its merged output, which is also left in the folder."""
+    directory = ngspice.workdir(directory)
+    (directory / f"{name}.sp").write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.kit_root()), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise CharError("ngspice not found on PATH") from None
+    (directory / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise CharError(f"ngspice exited with {result.returncode} ({directory / name}.log)")
+    return result.stdout
+
+
+@dataclass
+class Session:
+    directory: Path
+    cell: Target
+    items: list
+
+
+def run_session(session, corner, record, runner=simulate):
+    """Values of every item; an aborted item is tried once more with its stop time one step later."""
+    text = deck(session.cell, corner, session.items)
+    values, aborted = parse(runner(session.directory, "session", text), session.items)
+    if not aborted:
+        return values
+    again = []
+    for item in session.items:
+        if item.number in aborted:
+            record(f"retry: {item.describe()} aborted, stop time {item.stop * 1e9:.4f} ns"
+                   f" moved to {(item.stop + item.step) * 1e9:.4f} ns")
+            item.stop += item.step
+            again.append(item)
+    text = deck(session.cell, corner, again)
+    retried, aborted = parse(runner(session.directory, "retry", text), again)
+    if aborted:
+        failed = next(item for item in again if item.number in aborted)
+        raise CharError(f"{failed.describe()} aborted twice ({session.directory}/retry.log)")
+    values.update(retried)
+    return values
+
+
+def sessions(items, jobs, directory):
+    """Items split by cell into about two sessions a job, so the longest cells don't run alone."""
+    size = max(1, math.ceil(len(items) / (2 * jobs)))
+    found = []
+    for cell in dict.fromkeys(item.target.name for item in items):
+        mine = [item for item in items if item.target.name == cell]
+        for start in range(0, len(mine), size):
+            chunk = mine[start:start + size]
+            found.append(Session(Path(directory) / f"{cell}-{len(found) + 1}", chunk[0].target, chunk))
+    return found
+
+
+def simulate_all(items, corner, jobs, directory, record=print, runner=simulate):
+    values = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_session, session, corner, record, runner)
+                   for session in sessions(items, jobs, directory)]
+        for future in futures:
+            values.update(future.result())
+    return values
+
+
+# results into tables
+
+def slowest(states):
+    """Per table entry, the delay and transition of the state with the largest delay.
+
+    states: list of (delays, transitions), each rows of columns."""
+    if not states:
+        raise CharError("no side state to merge")
+    rows, columns = len(states[0][0]), len(states[0][0][0])
+    delays = [[0.0] * columns for _ in range(rows)]
+    slews = [[0.0] * columns for _ in range(rows)]
+    for row, column in product(range(rows), range(columns)):
+        delay, slew = max(((state[0][row][column], state[1][row][column]) for state in states),
+                          key=lambda pair: pair[0])
+        delays[row][column], slews[row][column] = delay, slew
+    return delays, slews
+
+
+def mean(tables):
+    rows, columns = len(tables[0]), len(tables[0][0])
+    return [[sum(table[row][column] for table in tables) / len(tables) for column in range(columns)]
+            for row in range(rows)]
+
+
+@dataclass
+class Result:
+    cell: Target
+    leakage: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    arcs: dict = field(default_factory=dict)
+
+
+def state_key(state):
+    return tuple(sorted(state.items()))
+
+
+def assemble(items, values, corner):
+    """Per cell: leakage by state (leakage unit), pin capacitance (rise, fall lists), and arc tables."""
+    vdd = corner.vdd
+    results = {}
+    size = (len(corner.transitions), len(corner.loads))
+    for item in items:
+        result = results.setdefault(item.target.name, Result(item.target))
+        if item.kind == "leakage":
+            power = -values[item.number][0] * vdd
+            result.leakage[state_key(item.state)] = power / corner.leakage_unit
+    for item in items:
+        result = results[item.target.name]
+        numbers = values[item.number]
+        if item.kind == "capacitance":
+            rise, fall = -numbers[0] / vdd, numbers[1] / vdd
+            if rise <= 0 or fall <= 0:
+                raise CharError(f"{item.describe()}: input charge {numbers} has the wrong sign")
+            entry = result.capacitance.setdefault(item.pin, ([], []))
+            entry[0].append(rise / corner.capacitance_unit)
+            entry[1].append(fall / corner.capacitance_unit)
+        elif item.kind == "arc":
+            delay_1, delay_2, slew_1, slew_2, charge_1, charge_2, level_1, level_2 = numbers
+            rising = item.arc.sense == "positive_unate"
+            for level, high in ((level_1, rising), (level_2, not rising)):
+                if abs(level - (vdd if high else 0.0)) > SETTLED * vdd:
+                    raise CharError(f"{item.describe()}: output at {level:.4g} V has not settled by the"
+                                    f" end of its window")
+            if min(delay_1, delay_2, slew_1, slew_2) < 0:
+                raise CharError(f"{item.describe()}: negative delay or transition {numbers[:4]}")
+            leak = {level: result.leakage[state_key(item.arc.state(level))] * corner.leakage_unit
+                    for level in (0, 1)}
+            energy_1 = -charge_1 * vdd - leak[1] * (item.second - START) - (item.load * vdd ** 2 if rising else 0)
+            energy_2 = (-charge_2 * vdd - leak[0] * (item.stop - item.second)
+                        - (0 if rising else item.load * vdd ** 2))
+            tables = result.arcs.setdefault(item.arc, {kind: [[None] * size[1] for _ in range(size[0])]
+                                                       for kind in liberty.TABLES})
+            rise, fall = ((delay_1, slew_1, energy_1), (delay_2, slew_2, energy_2))[::1 if rising else -1]
+            for kind, value in zip(liberty.TABLES, (rise[0], fall[0], rise[1], fall[1], rise[2], fall[2])):
+                scale = corner.energy_unit if kind.endswith("power") else corner.time_unit
+                tables[kind][item.row][item.column] = value / scale
+    return results
+
+
+# the command
+
+@dataclass
+class Figures:
+    corner: str
+    transients: int
+    points: int
+    arcs: int
+    sessions: int
+    wall: float
+    cpu: float
+
+    def line(self):
+        return (f"{self.corner}: {self.transients} transients and {self.points} operating points in "
+                f"{self.sessions} sessions, {self.wall:.1f} s wall, {self.cpu:.1f} s CPU, "
+                f"{self.cpu / self.arcs:.2f} s CPU per arc ({self.arcs} arcs)")
+
+
+def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, points=None, log=print):
+    """{corner name: (Corner, results by cell)} and the figures of each corner's run."""
+    done, figures = {}, []
+    for name in corner_names:
+        place = Path(directory) / name
+        place.mkdir(parents=True, exist_ok=True)
+        retries = []
+
+        def record(line):
+            retries.append(line)
+            log(f"{name} {line}")
+
+        at = corner(name)
+        items = plan(targets, at, points, max_step)
+        clock, before = time.monotonic(), os.times()
+        values = simulate_all(items, at, jobs, place, record)
+        after = os.times()
+        (place / "char.log").write_text("".join(line + "\n" for line in retries) or "no retry\n")
+        done[name] = (at, assemble(items, values, at))
+        figures.append(Figures(
+            at.library, sum(item.kind != "leakage" for item in items), sum(item.kind == "leakage" for item in items),
+            sum(len(cell.arcs()) for cell in targets), len(sessions(items, jobs, place)),
+            time.monotonic() - clock,
+            after.children_user + after.children_system - before.children_user - before.children_system))
+    return done, figures

@@ -1,0 +1,220 @@
+"""Liberty and Verilog text from characterised cells."""
+
+import re
+
+from evelm import liberty
+from evelm.char import CharError, mean, slowest
+
+DELAY_TEMPLATE = "delay_7x7"
+POWER_TEMPLATE = "power_7x7"
+SPECIFY_POINT = (1, 2)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+def when(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state)
+
+
+def sdf_cond(state):
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in state)
+
+
+def table(name, template, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{",
+             f'{pad}  values ( \\']
+    lines += [f'{pad}    "{row(values)}"' + (", \\" if position < len(rows) - 1 else " \\")
+              for position, values in enumerate(rows)]
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def timing(pin, sense, tables, state=None):
+    lines = ["      timing () {", f'        related_pin : "{pin}";']
+    if state:
+        lines.append(f'        sdf_cond : "{sdf_cond(state)}";')
+    lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
+    if state:
+        lines.append(f'        when : "{when(state)}";')
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += table(kind, DELAY_TEMPLATE, tables[kind], 8)
+    return lines + ["      }"]
+
+
+def power(pin, tables, state=None):
+    lines = ["      internal_power () {", f'        related_pin : "{pin}";']
+    if state:
+        lines.append(f'        when : "{when(state)}";')
+    for kind in ("rise_power", "fall_power"):
+        lines += table(kind, POWER_TEMPLATE, tables[kind], 8)
+    return lines + ["      }"]
+
+
+def merged(arcs):
+    """The table set of a group without `when`: the slowest state's delay and transition per entry, and
+    the mean internal power of the states."""
+    tables = {}
+    for edge in ("rise", "fall"):
+        delays, slews = slowest([(arc[f"cell_{edge}"], arc[f"{edge}_transition"]) for arc in arcs])
+        tables[f"cell_{edge}"], tables[f"{edge}_transition"] = delays, slews
+        tables[f"{edge}_power"] = mean([arc[f"{edge}_power"] for arc in arcs])
+    return tables
+
+
+def cell_text(result, corner):
+    cell = result.cell
+    for arc, tables in result.arcs.items():
+        for kind, rows in tables.items():
+            if any(value is None for values in rows for value in values):
+                raise CharError(f"{cell.name}: {kind} of {arc.pin} has an entry that was not simulated")
+    states = [sorted(state) for state in result.leakage]
+    leakages = list(result.leakage.values())
+    lines = [f"  cell ({cell.name}) {{",
+             f"    area : {number(cell.area)};",
+             f"    cell_leakage_power : {number(sum(leakages) / len(leakages))};"]
+    for state, value in zip(states, leakages):
+        ordered = [(pin, dict(state)[pin]) for pin in cell.inputs]
+        lines += ["    leakage_power () {", f"      value : {number(value)};",
+                  f'      when : "{when(ordered)}";', "    }"]
+
+    lines += [f"    pin ({cell.output}) {{", "      direction : output;",
+              f'      function : "{cell.function}";',
+              f"      min_capacitance : {number(corner.loads[0])};",
+              f"      max_capacitance : {number(corner.loads[-1])};"]
+    groups = []
+    for pin in cell.inputs:
+        arcs = [(arc, tables) for arc, tables in result.arcs.items() if arc.pin == pin]
+        senses = {arc.sense for arc, _ in arcs}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        groups.append((pin, arcs, sense))
+    for pin, arcs, sense in groups:
+        for arc, tables in arcs:
+            lines += timing(pin, arc.sense, tables, arc.side)
+        lines += timing(pin, sense, merged([tables for _, tables in arcs]))
+    for pin, arcs, _ in groups:
+        for arc, tables in arcs:
+            lines += power(pin, tables, arc.side)
+        lines += power(pin, merged([tables for _, tables in arcs]))
+    lines.append("    }")
+
+    for pin in cell.inputs:
+        rise, fall = result.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      max_transition : {number(corner.transitions[-1])};",
+                  f"      capacitance : {number(max(rise + fall))};",
+                  f"      rise_capacitance : {number(max(rise))};",
+                  f"      rise_capacitance_range ({number(min(rise))}, {number(max(rise))});",
+                  f"      fall_capacitance : {number(max(fall))};",
+                  f"      fall_capacitance_range ({number(min(fall))}, {number(max(fall))});",
+                  "    }"]
+    return lines + ["  }"]
+
+
+def liberty_text(results, corner, source):
+    attributes = corner.attributes
+    transitions, loads = row(corner.transitions), row(corner.loads)
+    lines = [f"/* written by evelm char from {source}, on the kit's index and thresholds of this corner */",
+             f"library ({corner.library}) {{",
+             "  delay_model : table_lookup;",
+             f"  capacitive_load_unit (1,{'pf' if corner.capacitance_unit == 1e-12 else 'ff'});"]
+    for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        lines.append(f'  {key} : "{attributes[key]}";')
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+                "default_max_transition", "default_max_capacitance"):
+        lines.append(f"  {key} : {attributes[key]};")
+    lines += [f"  nom_process : {attributes['nom_process']};",
+              f"  nom_temperature : {number(corner.temp)};",
+              f"  nom_voltage : {number(corner.vdd)};",
+              f"  operating_conditions ({corner.library}) {{",
+              f"    process : {attributes['nom_process']};",
+              f"    temperature : {number(corner.temp)};",
+              f"    voltage : {number(corner.vdd)};",
+              "  }",
+              f"  default_operating_conditions : {corner.library};",
+              f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+              "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;",
+              f'    index_1 ("{transitions}");',
+              f'    index_2 ("{loads}");',
+              "  }",
+              f"  power_lut_template ({POWER_TEMPLATE}) {{",
+              "    variable_1 : input_transition_time;",
+              "    variable_2 : total_output_net_capacitance;",
+              f'    index_1 ("{transitions}");',
+              f'    index_2 ("{loads}");',
+              "  }"]
+    for name in sorted(results):
+        lines += cell_text(results[name], corner)
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+# Verilog read back from a Liberty file
+
+def attribute(text, key):
+    match = re.search(rf'\b{key}\s*:\s*"?([^";]+)"?\s*;', text)
+    return match.group(1).strip() if match else None
+
+
+def delays(text, cell, point=SPECIFY_POINT):
+    """(related pin, sdf_cond or None, sense, rise, fall) of every timing group of the cell, at point."""
+    body = liberty.group(text, "cell", cell)
+    found = []
+    for match in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
+        pin = liberty.group(body[match.start():], "pin", match.group(1))
+        if attribute(pin, "direction") != "output":
+            continue
+        for start in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin):
+            part = liberty.group(pin[start.start():], "timing", "")
+            values = []
+            for kind in ("cell_rise", "cell_fall"):
+                rows = liberty.group(part, kind, kind, pattern=r"[^)]*")
+                numbers = [liberty.numbers(line) for line in re.findall(r'"([^"]+)"', rows)]
+                try:
+                    values.append(numbers[point[0]][point[1]])
+                except IndexError:
+                    raise CharError(f"{cell}: {kind} table has no entry {point}") from None
+            found.append((attribute(part, "related_pin"), attribute(part, "sdf_cond"),
+                          attribute(part, "timing_sense"), *values))
+    if not found:
+        raise CharError(f"{cell} has no timing group")
+    return found
+
+
+def verilog_expression(function):
+    if "'" in function:
+        raise CharError(f"cannot write {function!r} as Verilog")
+    return function.replace("*", "&").replace("+", "|")
+
+
+POLARITY = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+
+
+def verilog_text(lib_path, targets, corner):
+    text = lib_path.read_text()
+    transition, load = corner.transitions[SPECIFY_POINT[0]], corner.loads[SPECIFY_POINT[1]]
+    lines = [f"// written by evelm char: functions, and specify delays from {lib_path.name} at input transition "
+             f"{number(transition)} ns and load {number(load)} pF",
+             "`timescale 1ns/1ps"]
+    for cell in sorted(targets, key=lambda target: target.name):
+        pins = [cell.output] + cell.inputs
+        lines += ["", f"module {cell.name} ({', '.join(pins)});",
+                  f"  output {cell.output};",
+                  f"  input {', '.join(cell.inputs)};",
+                  "",
+                  f"  assign {cell.output} = {verilog_expression(cell.function)};",
+                  "",
+                  "  specify"]
+        for related, condition, sense, rise, fall in delays(text, cell.name):
+            prefix = f"if ({condition})" if condition else "ifnone"
+            lines.append(f"    {prefix} ({related} {POLARITY[sense]} {cell.output}) = ({rise:.4f}, {fall:.4f});")
+        lines += ["  endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"

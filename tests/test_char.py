@@ -1,0 +1,243 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from evelm import char, cli, liberty, spice, views
+from evelm.cells import schematic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+
+import char_abort  # noqa: E402
+
+
+def quiet(line):
+    pass
+
+
+def e_cell():
+    return char.target("ev_e_x1", schematic("ev_e_x1"), ROOT / "views" / "lef" / "ev_e_x1.lef")
+
+
+# the time step
+
+def test_capped_step_within_1_ps_of_a_2_ps_run(tmp_path):
+    corner = char.corner("typ")
+    cell = e_cell()
+    points = [(3, 3), (1, 2)]
+    capped = [item for item in char.plan([cell], corner, points) if item.kind == "arc" and item.pin == "PS"]
+    fine = [item for item in char.plan([cell], corner, points) if item.kind == "arc" and item.pin == "PS"]
+    for item in fine:
+        item.step = 2e-12
+    assert any(item.step == char.MAX_STEP for item in capped)
+
+    first = char.simulate_all(capped, corner, 4, tmp_path / "capped", quiet)
+    second = char.simulate_all(fine, corner, 4, tmp_path / "fine", quiet)
+    for item in capped:
+        for coarse, reference in zip(first[item.number][:4], second[item.number][:4]):
+            assert abs(coarse - reference) < 1e-12, item.describe()
+
+
+# the slowest side state
+
+SLOW = ([[2.0, 3.0]], [[20.0, 30.0]])
+FAST = ([[1.0, 1.0]], [[99.0, 99.0]])
+
+
+@pytest.mark.parametrize("states", [[SLOW, FAST], [FAST, SLOW]])
+def test_slowest_takes_the_slower_state_in_either_order(states):
+    assert char.slowest(states) == SLOW
+
+
+def test_slowest_picks_each_entry_on_its_own():
+    first = ([[2.0, 1.0]], [[20.0, 10.0]])
+    second = ([[1.0, 3.0]], [[11.0, 33.0]])
+    assert char.slowest([first, second]) == ([[2.0, 3.0]], [[20.0, 33.0]])
+    assert char.slowest([second, first]) == ([[2.0, 3.0]], [[20.0, 33.0]])
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(char.CharError):
+        char.slowest([])
+
+
+# sg13g2_inv_1 against the kit's own Liberty
+
+def test_inv_1_delay_and_energy_against_the_kit_liberty(tmp_path):
+    corner = char.corner("typ")
+    cell = char.target("sg13g2_inv_1", spice.kit_root() / spice.KIT_CELLS)
+    delay_point, energy_point = (1, 5), (1, 3)
+    items = char.plan([cell], corner, [delay_point, energy_point])
+    values = char.simulate_all(items, corner, 4, tmp_path, quiet)
+    (arc, tables), = char.assemble(items, values, corner)["sg13g2_inv_1"].arcs.items()
+    assert arc.sense == "negative_unate"
+
+    # rise and fall differ by 20% here, so a swap shows
+    row, column = delay_point
+    for kind in ("cell_rise", "cell_fall"):
+        kit = liberty.table("sg13g2_inv_1", "Y", "A", kind)[2][row][column]
+        assert tables[kind][row][column] == pytest.approx(kit, rel=0.05), kind
+
+    # the kit splits a cycle's internal energy between the edges otherwise, so the sum is compared
+    row, column = energy_point
+    ours = tables["rise_power"][row][column] + tables["fall_power"][row][column]
+    kit = sum(liberty.table("sg13g2_inv_1", "Y", "A", kind)[2][row][column] for kind in ("rise_power", "fall_power"))
+    assert ours == pytest.approx(kit, rel=0.10)
+
+
+# ngspice aborts
+
+def replay(*logs):
+    answers = [(CASES / log).read_text() for log in logs]
+
+    def runner(directory, name, text):
+        return answers.pop(0)
+    return runner
+
+
+def test_captured_abort_is_detected_and_retried(tmp_path):
+    cell, corner, items = char_abort.items(char_abort.CASES["char_abort"])
+    first = (CASES / "char_abort.log").read_text()
+    values, aborted = char.parse(first, items)
+    assert aborted == {items[0].number}
+
+    lines = []
+    session = char.Session(tmp_path, cell, items)
+    values = char.run_session(session, corner, lines.append, replay("char_abort.log", "char_abort_retry.log"))
+    assert sorted(values) == [item.number for item in items]
+    assert len(lines) == 1 and lines[0].startswith("retry:") and "21.0020 ns" in lines[0]
+    assert items[0].stop == pytest.approx(21e-9 + 2e-12)
+
+
+def test_two_aborts_fail_the_run(tmp_path):
+    cell, corner, items = char_abort.items(char_abort.CASES["char_abort_twice"])
+    session = char.Session(tmp_path, cell, items)
+    with pytest.raises(char.CharError, match="aborted twice"):
+        char.run_session(session, corner, quiet, replay("char_abort_twice.log", "char_abort_twice_retry.log"))
+
+
+def test_garbled_measurement_fails():
+    _, _, items = char_abort.items(char_abort.CASES["char_abort"])
+    text = (CASES / "char_abort_retry.log").read_text()
+    garbled = text.replace("EVC 9 2.90655E-10", "EVC 9 2.90655E-1O")
+    assert garbled != text
+    with pytest.raises(char.CharError, match="garbled"):
+        char.parse(garbled, items[:1])
+
+
+def test_short_measurement_line_fails():
+    _, _, items = char_abort.items(char_abort.CASES["char_abort"])
+    text = (CASES / "char_abort_retry.log").read_text()
+    cut = "\n".join(line.rsplit(" ", 1)[0] if line.startswith("EVC") else line for line in text.splitlines())
+    with pytest.raises(char.CharError, match="garbled"):
+        char.parse(cut, items[:1])
+
+
+def test_failed_measure_fails():
+    _, _, items = char_abort.items(char_abort.CASES["char_abort"])
+    text = (CASES / "char_abort_retry.log").read_text()
+    failed = text.replace("EVC 9", " meas tran d1 trig v(in_a) val=0.6 rise=1 failed!\nEVC 9")
+    with pytest.raises(char.CharError, match="failed"):
+        char.parse(failed, items[:1])
+
+
+def test_missing_point_fails():
+    _, _, items = char_abort.items(char_abort.CASES["char_abort"])
+    with pytest.raises(char.CharError, match="nothing for"):
+        char.parse((CASES / "char_abort_retry.log").read_text(), items)
+
+
+# views
+
+def fake_result(cell, corner):
+    """Tables whose every entry says which arc, edge and point it is, so a misread entry shows."""
+    result = char.Result(cell)
+    for state in cell.states():
+        result.leakage[char.state_key(state)] = 100.0
+    for pin in cell.inputs:
+        result.capacitance[pin] = ([0.002, 0.003], [0.0025, 0.0028])
+    size = range(len(corner.transitions)), range(len(corner.loads))
+    for number, arc in enumerate(cell.arcs()):
+        result.arcs[arc] = {kind: [[number + 0.1 * position + 0.01 * row + 0.001 * column for column in size[1]]
+                                   for row in size[0]]
+                            for position, kind in enumerate(liberty.TABLES)}
+    return result
+
+
+def test_specify_delays_are_the_typical_tables_at_the_stated_point(tmp_path):
+    corner = char.corner("typ")
+    cell = e_cell()
+    result = fake_result(cell, corner)
+    path = tmp_path / "typ.lib"
+    path.write_text(views.liberty_text({cell.name: result}, corner, "test"))
+    text = views.verilog_text(path, [cell], corner)
+    assert "input transition 0.0966 ns and load 0.039 pF" in text
+
+    row, column = views.SPECIFY_POINT
+    for number, arc in enumerate(cell.arcs()):
+        rise, fall = number + 0.01 * row + 0.001 * column, number + 0.1 + 0.01 * row + 0.001 * column
+        condition = views.sdf_cond(arc.side)
+        polarity = "+=>" if arc.sense == "positive_unate" else "-=>"
+        assert f"if ({condition}) ({arc.pin} {polarity} X) = ({rise:.4f}, {fall:.4f});" in text
+
+    # without a when, the slowest state at each entry: here the higher-numbered arc of each pin
+    numbers = {pin: max(n for n, arc in enumerate(cell.arcs()) if arc.pin == pin) for pin in cell.inputs}
+    for pin, number in numbers.items():
+        rise, fall = number + 0.01 * row + 0.001 * column, number + 0.1 + 0.01 * row + 0.001 * column
+        assert f"ifnone ({pin} => X) = ({rise:.4f}, {fall:.4f});" in text
+
+
+def test_unsimulated_entry_fails():
+    corner = char.corner("typ")
+    cell = e_cell()
+    result = fake_result(cell, corner)
+    next(iter(result.arcs.values()))["cell_rise"][2][3] = None
+    with pytest.raises(char.CharError, match="not simulated"):
+        views.liberty_text({cell.name: result}, corner, "test")
+
+
+def test_arcs_of_the_s_cell():
+    cell = char.target("ev_s_x1", schematic("ev_s_x1"), ROOT / "views" / "lef" / "ev_s_x1.lef")
+    arcs = cell.arcs()
+    senses = {(arc.pin, arc.side): arc.sense for arc in arcs}
+    assert len(arcs) == 8
+    assert senses[("PS", (("P", 1), ("G", 1)))] == "negative_unate"
+    assert senses[("PS", (("P", 0), ("G", 1)))] == "positive_unate"
+    assert ("P", (("PS", 0), ("G", 0))) not in senses
+
+
+# the command
+
+def test_unknown_cell_fails_and_writes_nothing(tmp_path, capsys):
+    assert cli.main(["char", "nokit_x1", "--corner", "typ", "--out", str(tmp_path)]) == 2
+    assert "nokit_x1" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_unknown_corner_fails(tmp_path, capsys):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "ev_e_x1.spice").write_text(schematic("ev_e_x1").read_text())
+    argv = ["char", "ev_e_x1", "--corner", "nokit", "--netlists", str(netlists), "--lef", str(ROOT / "views" / "lef"),
+            "--out", str(tmp_path)]
+    assert cli.main(argv) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    argv = ["char", "ev_e_x1", "--corner", "typ", "--netlists", str(tmp_path), "--out", str(tmp_path)]
+    assert cli.main(argv) == 2
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_missing_lef_fails(tmp_path, capsys):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "ev_e_x1.spice").write_text(schematic("ev_e_x1").read_text())
+    argv = ["char", "ev_e_x1", "--corner", "typ", "--netlists", str(netlists), "--lef", str(tmp_path),
+            "--out", str(tmp_path)]
+    assert cli.main(argv) == 2
+    assert "cannot read" in capsys.readouterr().err
