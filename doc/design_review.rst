@@ -26,7 +26,7 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - Characterisation was budgeted at a third of its cost.
      - high
      - Both edges in one transient, stop time from the kit's table, step capped at 20 ps, sessions split by cell group.
-     - Not built yet; pending rows plan:char, evelm:liberty and evelm:arcs.
+     - evelm char (doc/characterisation.rst): both edges in one transient, windows from the kit neighbour's table, the step capped at 20 ps and at a tenth of the neighbour's fastest output transition, two sessions a job. ``make bench-char`` and every ``make lib`` print the transient count and the wall and CPU time per corner. tests/test_char.py holds two grid points of ev_e_x1 at the capped step within 1 ps of a 2 ps run.
    * - R4
      - The CI total passed 60 minutes and the 2-core estimate was wrong.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - ngspice 45 aborts some transients at their stop time.
      - medium
      - Any abort fails the point, one retry with the stop time moved by a step, a second abort fails the run.
-     - Not built yet (pending row plan:char); the rails bench already treats an abort as a failure.
+     - evelm char fails a point on "Timestep too small" or "simulation(s) aborted" in its part of the log, retries it once one step later in a second session, fails the run on a second abort, and writes each retry to build/char/CORNER/char.log. tests/test_char.py replays logs captured from sg13g2_nand2_1 at a 2 ps step (tests/cases/char_abort.py): one abort that is retried, one point that aborts twice, and garbled, short and failed measurement lines. The rails bench treats an abort as a failure too.
    * - R8
      - The list of ev_e_x2 leaves disagreed with the fan-out rule.
      - medium

@@ -241,3 +241,66 @@ def test_missing_lef_fails(tmp_path, capsys):
             "--out", str(tmp_path)]
     assert cli.main(argv) == 2
     assert "cannot read" in capsys.readouterr().err
+
+
+# results
+
+def one_point():
+    corner = char.corner("typ")
+    cell = e_cell()
+    items = char.plan([cell], corner, [(0, 0)])
+    values = {}
+    for item in items:
+        if item.kind == "leakage":
+            values[item.number] = [-50e-12]
+        elif item.kind == "capacitance":
+            values[item.number] = [-2e-15 * corner.vdd, 2e-15 * corner.vdd]
+        else:
+            rising = item.arc.sense == "positive_unate"
+            high, low = (corner.vdd, 0.0) if rising else (0.0, corner.vdd)
+            values[item.number] = [50e-12, 60e-12, 30e-12, 40e-12, -20e-15, -1e-15, high, low]
+    return corner, items, values
+
+
+def test_assembled_point_reads_edges_by_sense():
+    corner, items, values = one_point()
+    results = char.assemble(items, values, corner)["ev_e_x1"]
+    for arc, tables in results.arcs.items():
+        first, second = ("cell_rise", "cell_fall") if arc.sense == "positive_unate" else ("cell_fall", "cell_rise")
+        assert tables[first][0][0] == pytest.approx(0.050)
+        assert tables[second][0][0] == pytest.approx(0.060)
+    assert results.capacitance["PS"][0] == [pytest.approx(0.002)] * 2
+
+
+def test_load_energy_comes_off_the_edge_that_charges_it():
+    corner, items, values = one_point()
+    results = char.assemble(items, values, corner)["ev_e_x1"]
+    load = corner.loads[0] * 1e-12 * corner.vdd ** 2
+    for arc, tables in results.arcs.items():
+        item = next(item for item in items if item.arc == arc)
+        leak = 50e-12 * corner.vdd
+        first = 20e-15 * corner.vdd - leak * (item.second - char.START)
+        second = 1e-15 * corner.vdd - leak * (item.stop - item.second)
+        rise, fall = (first - load, second) if arc.sense == "positive_unate" else (second - load, first)
+        assert tables["rise_power"][0][0] == pytest.approx(rise / 1e-12)
+        assert tables["fall_power"][0][0] == pytest.approx(fall / 1e-12)
+
+
+@pytest.mark.parametrize("share, settled", [(0.0199, True), (0.0201, False)])
+def test_output_must_settle_within_2_percent_of_the_swing(share, settled):
+    corner, items, values = one_point()
+    item = next(item for item in items if item.kind == "arc" and item.arc.sense == "positive_unate")
+    values[item.number][6] = corner.vdd * (1 - share)
+    if settled:
+        char.assemble(items, values, corner)
+    else:
+        with pytest.raises(char.CharError, match="not settled"):
+            char.assemble(items, values, corner)
+
+
+def test_input_charge_of_the_wrong_sign_fails():
+    corner, items, values = one_point()
+    item = next(item for item in items if item.kind == "capacitance")
+    values[item.number][0] = 1e-18
+    with pytest.raises(char.CharError, match="wrong sign"):
+        char.assemble(items, values, corner)

@@ -1,0 +1,106 @@
+Characterisation
+================
+
+``evelm char`` turns the netlists that ``signoff extract`` writes into one Liberty file per corner and the
+Verilog models. ``make lib`` runs it after the layout build and the extraction:
+
+.. code-block:: sh
+
+   make lib                                # build, signoff extract, evelm char --corner typ,slow
+   make views                              # copy build/lef, build/lib and build/verilog into views/
+   evelm char ev_s_x1 --corner slow --jobs 4
+
+The committed views/lib/evelm_typ_1p20V_25C.lib, views/lib/evelm_slow_1p08V_125C.lib and views/verilog/evelm.v
+are copies of what ``make lib`` writes under build/, and signoff's rebuilt check holds them equal.
+
+Grid and waveforms
+------------------
+
+The index values, the thresholds and the units are read from the kit's Liberty of the same corner, so our
+tables sit on sg13g2_stdcell's grid: 7 input transitions from 18.6 ps to 2.51 ns and 7 loads from 1 fF to
+300 fF, delay at 50% and transition from 20% to 80%. The input edge is a straight ramp whose 0 to 100% time
+is the table transition divided by 0.6, which is also the driver signoff's arcs check uses.
+
+Each transient drives the switching pin up and then down, so one run gives both edges. Its two windows are
+each as long as the ramp plus twice the kit neighbour's slowest delay plus 2.5 times its transition at that
+grid point, plus 0.1 ns. The neighbour is sg13g2_xor2_1 for E and S, sg13g2_a21o_1 for G and
+sg13g2_and2_1 for P. At the end of each window the output must be within 2% of its rail, or the run fails.
+
+The time step is capped at 20 ps, and at a tenth of the neighbour's fastest output transition where that is
+shorter. The second cap is needed at the smallest loads: with 20 ps alone, an output edge of 18 ps read
+26 ps, and signoff's arcs check failed 17 slew items there.
+
+Each ngspice session holds one corner and one cell, runs one thread with a fixed seed, and takes a slice
+of that cell's grid points. Sessions run side by side, two for every job (``--jobs``, by default the core
+count), so the largest cell does not run alone at the end.
+
+Arcs, power, leakage and capacitance
+------------------------------------
+
+Every input is switched under every state of the other inputs that lets the output follow it. Each such
+state gets its own timing group with a ``when`` and an ``sdf_cond``, as the kit's cells do, so the XOR
+arcs of E and S are split into their unate halves. A group without ``when`` follows for every pin. It
+covers all of the pin's states, so each of its table entries is the delay and transition of the slowest
+state at that entry. Its internal power is the mean of the states.
+
+Internal power is the energy drawn from VDD over the edge's window, less the leakage of the state after
+the edge over that window, and less C_load * VDD^2 on the edge that charges the load. On the other edge a
+cell can give charge back to VDD through its gate overlaps, so a fall_power entry can be negative. The sum
+of the two edges is the figure to compare, and for sg13g2_inv_1 our sum is within 10% of the kit's at
+one point (tests/test_char.py).
+
+Leakage is the VDD current times VDD at a DC operating point, for every input state, and the cell figure
+is their mean. Pin capacitance is the charge that the input's source delivers over an edge divided by the
+swing, at the fastest transition and the smallest load, for every state of the other inputs. The rise and
+fall figures are the largest over those states, and the ranges give the smallest and the largest.
+
+Aborted transients
+------------------
+
+ngspice 45 sometimes ends a transient exactly at its stop time with "Timestep too small", while the
+measurements on the truncated run still print. Any abort fails that point. The point is run again, in a
+second session, with its stop time moved out by one time step, and a second abort fails the whole run.
+Every retry is written to build/char/CORNER/char.log. A point whose log holds a measure error or a line
+that does not parse also fails the run. tests/cases/char_abort.py captures both kinds of abort from real
+runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. No retry was needed for the four cells at
+either corner.
+
+Verilog models
+--------------
+
+views/verilog/evelm.v gives every cell an ``assign`` of its Liberty function and a ``specify`` block with
+one path for every timing group. The delays are read back from the typical Liberty file at the second
+transition and the third load (96.6 ps and 39 fF), so every one lies inside its table. A path with a
+``when`` becomes ``if (sdf_cond)`` with the arc's polarity, and the group without one becomes ``ifnone``.
+
+Figures
+-------
+
+Run time of ``make bench-char`` on eight cores, 2026-12-22:
+
+=====================  ==========  ==========  ======  ======  ===========
+corner                 transients  op. points  wall    CPU     CPU per arc
+=====================  ==========  ==========  ======  ======  ===========
+typ_1p20V_25C          963         24          15.5 s  100 s   5.3 s
+slow_1p08V_125C        963         24          18.9 s  130 s   6.9 s
+=====================  ==========  ==========  ======  ======  ===========
+
+The 963 transients are 19 arcs (pin and side state) at 49 grid points, plus 32 capacitance runs. With a
+2 ps step on long windows the same decks abort often, which is why that step is only used in the test
+that holds the capped step within 1 ps of it (design review, R3 and R7).
+
+From views/lib as committed (``make lib``, 2026-12-22): the slowest delay at the Verilog point (rise/fall,
+over each pin's groups without ``when``), the largest pin capacitance and the mean leakage.
+
+=======  ================================  ================================  =======================  ================
+cell     delay at typ (ps)                 delay at slow (ps)                capacitance at typ (fF)  leakage typ/slow
+=======  ================================  ================================  =======================  ================
+ev_e_x1  PS 258/244, G 252/232             PS 382/377, G 379/356             PS 6.79, G 4.91          81 / 545 pW
+ev_g_x1  G 261/220, P 250/221, H 247/210   G 392/344, P 380/337, H 372/321   G 2.66, P 2.31, H 2.34   90 / 592 pW
+ev_p_x1  P 273/246, Q 307/295              P 412/382, Q 468/464              P 4.00, Q 2.40           84 / 501 pW
+ev_s_x1  PS 309/224, P 352/266, G 347/264  PS 479/346, P 544/420, G 538/415  PS 6.95, P 1.81, G 2.06  111 / 648 pW
+=======  ================================  ================================  =======================  ================
+
+PS of E and S and P of ev_p_x1 are pass inputs. Besides the gates they drive, their source charges the
+transmission gate's output node and the output inverter's input through the gate, which is why they carry
+4 fF to 7 fF against 2 fF to 3 fF for a pin that only drives gates.
