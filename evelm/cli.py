@@ -90,6 +90,25 @@ def char(args):
     return 0
 
 
+def adder(args):
+    from evelm.adder import AdderError, build as build_adder, verilog
+
+    try:
+        text = verilog(build_adder(args.bits), args.style)
+    except AdderError as error:
+        print(f"evelm: {error}", file=sys.stderr)
+        return 2
+    if args.out:
+        path = Path(args.out)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(path.suffix + ".partial")
+        partial.write_text(text)
+        partial.replace(path)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="evelm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -110,8 +129,12 @@ def main(argv=None):
     characteriser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")
     characteriser.add_argument("--max-step-ps", type=float, default=20.0, help="largest transient step")
     characteriser.add_argument("--out", default="build", help="folder for lib/, verilog/ and char/")
+    writer = commands.add_parser("adder", help="structural Verilog of an ELM adder")
+    writer.add_argument("--bits", type=int, default=8, help="operand width, a power of two")
+    writer.add_argument("--style", choices=("hybrid", "static", "kit"), default="hybrid")
+    writer.add_argument("--out", help="file to write (default: standard output)")
     args = parser.parse_args(argv)
-    return {"build": build, "datasheet": datasheet, "char": char}[args.command](args)
+    return {"build": build, "datasheet": datasheet, "char": char, "adder": adder}[args.command](args)
 
 
 if __name__ == "__main__":
