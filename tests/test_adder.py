@@ -1,9 +1,12 @@
 from itertools import product
+from pathlib import Path
 
 import pytest
 
 from evelm import adder, cli, liberty
 from evelm.cells import CELLS
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def evaluate(built, a, b):
@@ -81,3 +84,45 @@ def test_width_must_be_a_power_of_two_from_2(bits, tmp_path, capsys):
 def test_unknown_style_fails():
     with pytest.raises(adder.AdderError, match="unknown style"):
         adder.verilog(adder.build(2), "nokit")
+
+
+TESTBENCH = """`timescale 1ns/1ps
+module tb;
+  reg [7:0] a, b;
+  wire [7:0] s;
+  wire cout;
+  integer i, wrong;
+  ADDER dut (.a(a), .b(b), .s(s), .cout(cout));
+  initial begin
+    wrong = 0;
+    for (i = 0; i < 65536; i = i + 1) begin
+      {a, b} = i;
+      #1;
+      if ({cout, s} !== a + b) wrong = wrong + 1;
+    end
+    $display("wrong %0d", wrong);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("style", ["hybrid", "kit"])
+def test_every_operand_pair_in_icarus(style, tmp_path):
+    import re
+    import subprocess
+
+    from evelm import spice
+
+    kit = spice.kit_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    # Icarus 13 refuses the kit's ifnone paths, all of which have zero delay
+    models = tmp_path / "kit.v"
+    models.write_text(re.sub(r"\bifnone\s*\([^;]*;", "", (kit / "sg13g2_stdcell.v").read_text()))
+    (tmp_path / "adder.v").write_text(adder.verilog(adder.build(8), style))
+    (tmp_path / "tb.v").write_text(TESTBENCH.replace("ADDER", f"elm_adder8_{style}"))
+    sources = ["tb.v", "adder.v", str(models), str(kit / "sg13g2_udp.v")]
+    if style == "hybrid":
+        sources.append(str(ROOT / "views" / "verilog" / "evelm.v"))
+    subprocess.run(["iverilog", "-g2012", "-o", "sim.vvp", "-s", "tb", *sources], cwd=tmp_path, check=True)
+    result = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    assert "wrong 0" in result.stdout
