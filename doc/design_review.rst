@@ -51,7 +51,7 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - The list of ev_e_x2 leaves disagreed with the fan-out rule.
      - medium
      - The adder generator derives the drive from the fan-out.
-     - Not built yet; pending rows plan:adder and evelm:routed.
+     - evelm adder picks each leaf's drive from its fan-out, and tests/test_adder.py holds the 8-bit fan-out table (1, 2, 3, 3, 3, 3, 4, 3). ev_e_x2 is not drawn yet, so the leaves p2 to p7 use ev_e_x1 (pending row plan:adder:ev_e_x2).
 
 Second review of the plan
 -------------------------

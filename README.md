@@ -9,10 +9,12 @@ On a fresh machine with the kit under `$PDK_ROOT` and the tools below on `PATH`:
 ```
 pip install ".[test]"
 make          # every cell's layout, the extracted netlists, Liberty and Verilog under build/
-make test     # unit tests, the library build and signoff run
+make test     # unit tests, the library, the block and its tests, and signoff run
 ```
 
 `bash .ci/run` does the same in a fresh virtual environment, as CI does. `make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 so far; the rows plan:cell:CELL in signoff/pending list the rest). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `make views` copies the built LEF, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make study` reruns the circuit study of doc/cells.rst (76 s of wall time and 340 s of CPU on eight cores).
+
+`evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder. `make block` (after `make lib`) takes evelm_block, the 8-bit hybrid adder between registers, through ORFS into build/block. `make sta` reports its S7 paths in OpenSTA at typ and slow, and `make gatelevel` runs every operand pair on the routed netlist in Icarus through cocotb (doc/block.rst). `make test` runs them all, in the order pending, unit, lib, block, sta, gatelevel and signoff.
 
 ## Tools
 
@@ -21,6 +23,8 @@ make test     # unit tests, the library build and signoff run
 | signoff | the project's sign-off (`signoff run signoff/evelm.toml`) |
 | ngspice 45 | characterisation and the rails, flip-margin and comparison benches, on the kit's models |
 | KLayout, Magic, netgen | run by signoff for DRC, extraction and LVS |
+| OpenROAD-flow-scripts, OpenSTA | the block (`make block`) and its S7 paths (`make sta`) |
+| Icarus Verilog 13 and cocotb | gate-level tests of the adder and the routed block |
 | Python 3.11 with gdstk and klayout | the generators and the LEF writer |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failure stands on signoff/pending with its reason; CI accepts that and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -31,13 +35,14 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 
 | folder | holds |
 |---|---|
-| evelm/ | the package: the evelm command (cli.py), kit template, rules.toml, the SPICE reader (spice.py), the ngspice runner (ngspice.py), the kit's Liberty reader (liberty.py), the bench drivers (bench.py), the characteriser (char.py) and the Liberty and Verilog writers (views.py) |
+| evelm/ | the package: the evelm command (cli.py), kit template, rules.toml, the SPICE reader (spice.py), the ngspice runner (ngspice.py), the kit's Liberty reader (liberty.py), the bench drivers (bench.py), the characteriser (char.py), the Liberty and Verilog writers (views.py) and the adder generator (adder.py) |
+| block/ | the ORFS configuration of evelm_block, its top, SDC, hook scripts, the adder check and the S7 timing script |
 | evelm/cells/ | one generator (CELL.py) and one hand-written schematic (CELL.spice) per cell, and the cells' functions and kit neighbours (__init__.py) |
 | views/ | committed LEF, Liberty and Verilog, each naming its generator on its first line |
 | benches/ | the rails bench, the keeper flip and restore bench, the comparison bench, and the study's other topologies (benches/study/) |
 | signoff/ | evelm.toml, the locked evelm.limits.toml, and pending |
-| tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted bugs |
-| doc/ | cells.rst (the circuit study), characterisation.rst, design_review.rst |
+| tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted bugs, gatelevel/ for the tests that need the routed block |
+| doc/ | cells.rst (the circuit study), characterisation.rst, block.rst, design_review.rst |
 
 ## Benches
 
