@@ -73,7 +73,7 @@ block:
 KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 sta:
-	for corner in typ_1p20V_25C slow_1p08V_125C; do \
+	time for corner in typ_1p20V_25C slow_1p08V_125C; do \
 	  mkdir -p $(BLOCK)/sta/$$corner; \
 	  CORNER=$$corner OUT=$(BLOCK)/sta/$$corner NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	    SPEF=$(BLOCK_RESULTS)/6_final.spef SDC=$(BLOCK_RESULTS)/6_final.sdc \
