@@ -87,13 +87,20 @@ def corner(name):
             raise CharError(f"{path.name} has no {key}")
         attributes[key] = match.group(1).strip().strip('"')
     load = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", head)
-    template = liberty.group(head, "lu_table_template", "TIMING_DELAY_7x7ds1")
     if not load:
         raise CharError(f"{path.name} has no capacitive_load_unit")
+    try:
+        template = liberty.group(head, "lu_table_template", "TIMING_DELAY_7x7ds1")
+    except liberty.LibertyError as error:
+        raise CharError(f"{path.name}: {error}") from None
     transitions = liberty.numbers(re.search(r'index_1\s*\(\s*"([^"]+)"', template).group(1))
     loads = liberty.numbers(re.search(r'index_2\s*\(\s*"([^"]+)"', template).group(1))
     if unit(attributes["voltage_unit"], "V") != 1.0:
         raise CharError(f"{path.name}: voltage unit {attributes['voltage_unit']} is not 1V")
+    # the measurements take the rising edge's thresholds for both edges
+    for key in [key for key in HEADER_KEYS if key.endswith("_rise")]:
+        if attributes[key] != attributes[key.replace("_rise", "_fall")]:
+            raise CharError(f"{path.name}: {key} differs from its falling edge's")
     return Corner(
         name=name, library=path.stem.replace("sg13g2_stdcell", "evelm"), process=ngspice.process_name(name),
         vdd=float(attributes["nom_voltage"]), temp=float(attributes["nom_temperature"]),
@@ -112,10 +119,6 @@ class Arc:
 
     def state(self, level):
         return dict(self.side, **{self.pin: level})
-
-    @property
-    def key(self):
-        return (self.pin,) + tuple(f"{pin}={level}" for pin, level in self.side)
 
 
 @dataclass

@@ -54,7 +54,7 @@ def char(args):
     import os
     import tempfile
 
-    from evelm import views
+    from evelm import liberty, ngspice, spice, views
     from evelm.char import CharError, characterise, target
 
     cells = sorted(CELLS) if args.cells == ["all"] else args.cells
@@ -76,7 +76,7 @@ def char(args):
                 lib = Path(scratch) / f"{corner.library}.lib"
                 lib.write_text(texts[out / "lib" / lib.name])
                 texts[out / "verilog" / "evelm.v"] = views.verilog_text(lib, targets, corner)
-    except CharError as error:
+    except (CharError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError) as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
     for path, text in texts.items():

@@ -304,3 +304,15 @@ def test_input_charge_of_the_wrong_sign_fails():
     values[item.number][0] = 1e-18
     with pytest.raises(char.CharError, match="wrong sign"):
         char.assemble(items, values, corner)
+
+
+@pytest.mark.parametrize("text, base, scale", [('"1ns"', "s", 1e-9), ("1pW", "W", 1e-12), ("1pf", "f", 1e-12),
+                                               ('"1V"', "V", 1.0)])
+def test_units(text, base, scale):
+    assert char.unit(text, base) == scale
+
+
+@pytest.mark.parametrize("text", ['"10ps"', '"1xs"', '"ns"', ""])
+def test_garbled_unit_fails(text):
+    with pytest.raises(char.CharError, match="cannot read unit"):
+        char.unit(text, "s")
