@@ -4,7 +4,6 @@ import functools
 import math
 import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -411,17 +410,13 @@ def parse(log, items):
 def simulate(directory, name, text):
     """Run one deck; return its merged output, which is also left in the folder."""
     directory = ngspice.workdir(directory)
-    (directory / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.kit_root()), OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise CharError("ngspice not found on PATH") from None
-    (directory / f"{name}.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise CharError(f"ngspice exited with {result.returncode} ({directory / name}.log)")
-    return result.stdout
+        code, log = ngspice.batch(directory, name, text)
+    except ngspice.SimulationError as error:
+        raise CharError(str(error)) from None
+    if code != 0:
+        raise CharError(f"ngspice exited with {code} ({directory / name}.log)")
+    return log
 
 
 @dataclass

@@ -49,31 +49,36 @@ def workdir(path):
     return directory
 
 
-def run(directory, name, deck, marker):
-    """Run deck in directory; return (fields, value) for every line that starts with marker."""
+def batch(directory, name, deck):
+    """Write deck into directory and run it; (exit code, output with stderr merged in order), the output
+    also left beside the deck."""
     directory = Path(directory)
     (directory / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.kit_root()),
                        OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, env=environment,
-                                capture_output=True, text=True)
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice not found on PATH") from None
-    log = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(log)
+    (directory / f"{name}.log").write_text(result.stdout)
+    return result.returncode, result.stdout
 
+
+def run(directory, name, deck, marker):
+    """Run deck in directory; return (fields, value) for every line that starts with marker."""
+    code, log = batch(directory, name, deck)
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith(marker.lower() + " "):
             continue
         if any(word in lowered for word in FAILURES):
-            raise SimulationError(f"ngspice ({directory / name}.log): {line.strip()}")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} ({directory / name}.log)")
+            raise SimulationError(f"ngspice ({Path(directory) / name}.log): {line.strip()}")
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} ({Path(directory) / name}.log)")
 
     records = []
-    for line in result.stdout.splitlines():
+    for line in log.splitlines():
         if not line.startswith(marker + " "):
             continue
         fields = line.split()
@@ -83,7 +88,7 @@ def run(directory, name, deck, marker):
             raise SimulationError(f"unparsed ngspice line: {line.strip()}") from None
         records.append((tuple(fields[1:-1]), value))
     if not records:
-        raise SimulationError(f"ngspice printed no {marker} result ({directory / name}.log)")
+        raise SimulationError(f"ngspice printed no {marker} result ({Path(directory) / name}.log)")
     return records
 
 
