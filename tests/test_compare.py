@@ -204,15 +204,21 @@ def test_netlist_with_other_inputs_fails(tmp_path):
 
 
 def test_datasheet_command_errors(tmp_path):
+    # a project folder of its own, so a build/extracted left by make lib can't answer for the missing netlist
+    project, out = tmp_path / "project", tmp_path / "out"
+    project.mkdir()
+    out.mkdir()
+    (project / "benches").symlink_to(ROOT / "benches")
+
     def evelm(*arguments):
-        return subprocess.run([sys.executable, "-m", "evelm.cli", "datasheet", *arguments, "--out", str(tmp_path)],
-                              cwd=ROOT, capture_output=True, text=True)
+        return subprocess.run([sys.executable, "-m", "evelm.cli", "datasheet", *arguments, "--out", str(out)],
+                              cwd=project, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
 
     unknown = evelm("ev_nothing", "--schematic")
     assert unknown.returncode == 2 and "unknown cell ev_nothing" in unknown.stderr
     unextracted = evelm("ev_p_x1")
     assert unextracted.returncode == 2 and "run signoff extract first" in unextracted.stderr
-    assert not list(tmp_path.iterdir())
+    assert not list(out.iterdir())
 
 
 # Liberty functions
