@@ -45,6 +45,30 @@ def group(text, keyword, name, pattern=None):
     raise LibertyError(f"{keyword} ({name}) is not closed")
 
 
+def groups(body, keyword):
+    """The text of every unnamed group `keyword () { ... }` in body, in order."""
+    for match in re.finditer(rf"\b{keyword}\s*\(\s*\)\s*\{{", body):
+        yield group(body[match.start():], keyword, "")
+
+
+def pins(body):
+    """(name, text) of every pin group in a cell's body, in order."""
+    for match in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
+        yield match.group(1), group(body[match.start():], "pin", match.group(1))
+
+
+def is_output(pin_text):
+    return bool(re.search(r'direction\s*:\s*"?output"?', pin_text))
+
+
+def table_rows(part, kind):
+    """(the table's text, its values as rows) of the table kind inside a timing or power group."""
+    text = group(part, kind, kind, pattern=r"[^)]*")
+    if "values" not in text:
+        raise LibertyError(f"{kind} table has no values")
+    return text, [numbers(row) for row in re.findall(r'"([^"]+)"', text.split("values", 1)[1])]
+
+
 def kit_cell_text(cell, corner="typ"):
     return group(_text(kit_lib(corner)), "cell", cell)
 
@@ -59,12 +83,7 @@ def function(cell, pin, corner="typ"):
 
 def output(cell, corner="typ"):
     """(pin, function) of a kit cell's one output."""
-    body = kit_cell_text(cell, corner)
-    found = []
-    for match in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
-        part = group(body[match.start():], "pin", match.group(1))
-        if re.search(r'direction\s*:\s*"?output"?', part):
-            found.append(match.group(1))
+    found = [name for name, text in pins(kit_cell_text(cell, corner)) if is_output(text)]
     if len(found) != 1:
         raise LibertyError(f"{cell} has {len(found)} outputs; one is needed")
     return found[0], function(cell, found[0], corner)
@@ -78,16 +97,14 @@ def table(cell, pin, related, kind, corner="typ"):
     """(index_1, index_2, rows) of one timing or internal_power table of an output pin."""
     body = group(kit_cell_text(cell, corner), "pin", pin)
     for block in ("timing", "internal_power"):
-        for match in re.finditer(rf"\b{block}\s*\(\s*\)\s*\{{", body):
-            part = group(body[match.start():], block, "")
+        for part in groups(body, block):
             if not re.search(rf'related_pin\s*:\s*"{re.escape(related)}"', part):
                 continue
             if not re.search(rf"\b{kind}\s*\(", part):
                 continue
-            values = group(part, kind, kind, pattern=r"[^)]*")
+            values, rows = table_rows(part, kind)
             index_1 = numbers(re.search(r'index_1\s*\(\s*"([^"]+)"', values).group(1))
             index_2 = numbers(re.search(r'index_2\s*\(\s*"([^"]+)"', values).group(1))
-            rows = [numbers(row) for row in re.findall(r'"([^"]+)"', values.split("values", 1)[1])]
             if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
                 raise LibertyError(f"{cell} {kind} from {related}: table does not match its indices")
             return index_1, index_2, rows

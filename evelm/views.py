@@ -166,20 +166,15 @@ def attribute(text, key):
 
 def delays(text, cell, point=SPECIFY_POINT):
     """(related pin, sdf_cond or None, sense, rise, fall) of every timing group of the cell, at point."""
-    body = liberty.group(text, "cell", cell)
     found = []
-    for match in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
-        pin = liberty.group(body[match.start():], "pin", match.group(1))
-        if attribute(pin, "direction") != "output":
+    for _, pin in liberty.pins(liberty.group(text, "cell", cell)):
+        if not liberty.is_output(pin):
             continue
-        for start in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin):
-            part = liberty.group(pin[start.start():], "timing", "")
+        for part in liberty.groups(pin, "timing"):
             values = []
             for kind in ("cell_rise", "cell_fall"):
-                rows = liberty.group(part, kind, kind, pattern=r"[^)]*")
-                numbers = [liberty.numbers(line) for line in re.findall(r'"([^"]+)"', rows)]
                 try:
-                    values.append(numbers[point[0]][point[1]])
+                    values.append(liberty.table_rows(part, kind)[1][point[0]][point[1]])
                 except IndexError:
                     raise CharError(f"{cell}: {kind} table has no entry {point}") from None
             found.append((attribute(part, "related_pin"), attribute(part, "sdf_cond"),

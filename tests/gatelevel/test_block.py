@@ -122,11 +122,9 @@ def stages(report):
 def table_delay(text, cell, pin, edge, slew, load):
     """Delay of the timing group without `when` from pin, at slew and load, from a Liberty text."""
     output = liberty.group(liberty.group(text, "cell", cell), "pin", "X")
-    for match in re.finditer(r"\btiming\s*\(\s*\)\s*\{", output):
-        group = liberty.group(output[match.start():], "timing", "")
+    for group in liberty.groups(output, "timing"):
         if f'related_pin : "{pin}"' in group and "when :" not in group:
-            rows = liberty.group(group, f"cell_{edge}", "", pattern=r"[^)]*")
-            values = [liberty.numbers(row) for row in re.findall(r'"([^"]+)"', rows)]
+            values = liberty.table_rows(group, f"cell_{edge}")[1]
             index_1, index_2 = (liberty.numbers(found) for found in re.findall(r'index_\d\s*\(\s*"([^"]+)"', text)[:2])
             return liberty.interpolate(index_1, index_2, values, slew, load)
     raise AssertionError(f"{cell} has no timing group from {pin} without when")
