@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 PENDING = ROOT / "signoff" / "pending"
 MISS_PREFIX = "miss:"
+KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
 def point_name(process, vdd, temp):
@@ -39,6 +40,20 @@ def figures(result):
             values[match.group(1)] = float(match.group(2))
     assert values, f"no figures in {result.stdout!r}"
     return values
+
+
+def kit_models(folder):
+    """The kit's cell models for Icarus, in folder: a copy without their ifnone paths, which Icarus 13
+    refuses ('sorry: ifnone with an edge-sensitive path is not supported'), every one with a zero delay."""
+    from evelm import spice
+
+    kit = spice.kit_root() / KIT_VERILOG
+    stripped, count = re.subn(r"\bifnone\s*\([^;]*;", "", (kit / "sg13g2_stdcell.v").read_text())
+    if not count:
+        raise RuntimeError("the kit's models have no ifnone path any more; drop this copy")
+    path = Path(folder) / "sg13g2_stdcell.v"
+    path.write_text(stripped)
+    return [path, kit / "sg13g2_udp.v"]
 
 
 def listed_misses():

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import kit_models
 from evelm import adder, cli, liberty
 from evelm.cells import CELLS
 
@@ -109,18 +110,11 @@ endmodule
 
 @pytest.mark.parametrize("style", ["hybrid", "kit"])
 def test_every_operand_pair_in_icarus(style, tmp_path):
-    import re
     import subprocess
 
-    from evelm import spice
-
-    kit = spice.kit_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-    # Icarus 13 refuses the kit's ifnone paths, all of which have zero delay
-    models = tmp_path / "kit.v"
-    models.write_text(re.sub(r"\bifnone\s*\([^;]*;", "", (kit / "sg13g2_stdcell.v").read_text()))
     (tmp_path / "adder.v").write_text(adder.verilog(adder.build(8), style))
     (tmp_path / "tb.v").write_text(TESTBENCH.replace("ADDER", f"elm_adder8_{style}"))
-    sources = ["tb.v", "adder.v", str(models), str(kit / "sg13g2_udp.v")]
+    sources = ["tb.v", "adder.v", *map(str, kit_models(tmp_path))]
     if style == "hybrid":
         sources.append(str(ROOT / "views" / "verilog" / "evelm.v"))
     subprocess.run(["iverilog", "-g2012", "-o", "sim.vvp", "-s", "tb", *sources], cwd=tmp_path, check=True)

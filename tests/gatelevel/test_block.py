@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import kit_models
 from evelm import liberty, spice
 
 HERE = Path(__file__).resolve().parent
@@ -17,20 +18,7 @@ ADDER = ROOT / "build" / "block" / "src" / "elm_adder8_hybrid.v"
 STA = ROOT / "build" / "block" / "sta"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 MODELS = ROOT / "views" / "verilog" / "evelm.v"
-KIT = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 FAULT = ROOT / "tests" / "faults" / "wrong_sum.patch"
-
-
-def kit_models(folder):
-    """The kit's cell models without their ifnone paths, which Icarus 13 refuses ('sorry: ifnone with an
-    edge-sensitive path is not supported'); every one of those paths has a zero delay."""
-    text = (spice.kit_root() / KIT / "sg13g2_stdcell.v").read_text()
-    stripped, count = re.subn(r"\bifnone\s*\([^;]*;", "", text)
-    if not count:
-        raise RuntimeError("the kit's models have no ifnone path any more; drop this copy")
-    path = folder / "sg13g2_stdcell.v"
-    path.write_text(stripped)
-    return [path, spice.kit_root() / KIT / "sg13g2_udp.v"]
 
 
 def simulate(harness, build):
