@@ -37,6 +37,14 @@ def datasheet(args):
     return status
 
 
+def write(path, text):
+    """Write text under a temporary name, then rename it, so a reader never sees half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(path.suffix + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
 def build(args):
     from evelm.build import BuildError, build as build_cells
 
@@ -80,10 +88,7 @@ def char(args):
         print(f"evelm: {error}", file=sys.stderr)
         return 2
     for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(path.suffix + ".partial")
-        partial.write_text(text)
-        partial.replace(path)
+        write(path, text)
         print(f"wrote {path}")
     for figure in figures:
         print(figure.line())
@@ -99,11 +104,7 @@ def adder(args):
         print(f"evelm: {error}", file=sys.stderr)
         return 2
     if args.out:
-        path = Path(args.out)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(path.suffix + ".partial")
-        partial.write_text(text)
-        partial.replace(path)
+        write(Path(args.out), text)
     else:
         sys.stdout.write(text)
     return 0
