@@ -4,15 +4,16 @@ evelm is a small standard-cell library for IHP SG13G2 that carries the hybrid-lo
 
 ## Set-up and use
 
-On a fresh machine with the kit under `$PDK_ROOT` and the tools below on `PATH`:
+On a fresh machine with the kit under `$PDK_ROOT`, the flow under `$FLOW_HOME` and the tools below on `PATH`, two commands build and test everything:
 
 ```
-pip install ".[test]"
-make          # every cell's layout, the extracted netlists, Liberty and Verilog under build/
+make          # set-up, then every cell's layout, the extracted netlists, Liberty and Verilog under build/
 make test     # unit tests, the library, the block and its tests, and signoff run
 ```
 
-`bash .ci/run` does the same in a fresh virtual environment, as CI does. `make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 so far; the rows plan:cell:CELL in signoff/pending list the rest). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `make views` copies the built LEF, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make study` reruns the circuit study of doc/cells.rst (76 s of wall time and 340 s of CPU on eight cores).
+`make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the ORFS flow and the test fixtures (default: the core count, for example `make test JOBS=2`). `bash .ci/run` runs `make venv` and `make test`, as CI does.
+
+`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 so far; the rows plan:cell:CELL in signoff/pending list the rest). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows.
 
 `evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder. `make block` (after `make lib`) takes evelm_block, the 8-bit hybrid adder between registers, through ORFS into build/block. `make sta` reports its S7 paths in OpenSTA at typ and slow, and `make gatelevel` runs every operand pair on the routed netlist in Icarus through cocotb (doc/block.rst). `make test` runs them all, in the order pending, unit, lib, block, sta, gatelevel and signoff.
 
@@ -25,7 +26,7 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 | KLayout, Magic, netgen | run by signoff for DRC, extraction and LVS |
 | OpenROAD-flow-scripts, OpenSTA | the block (`make block`) and its S7 paths (`make sta`) |
 | Icarus Verilog 13 and cocotb | gate-level tests of the adder and the routed block |
-| Python 3.11 with gdstk and klayout | the generators and the LEF writer |
+| Python 3.11 with gdstk, klayout and liberty-parser | the generators, the LEF writer, and reading the kit's and our Liberty |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failure stands on signoff/pending with its reason; CI accepts that and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -49,15 +50,15 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 `benches/rails.py` prints each output's DC distance from its rail over every input vector and the gate swing 5 ns after every single-input edge, with each edge driven in turn from sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1. `benches/flip_margin.py` finds every keeper by its nets and prints the flip margin (keeper held on, node driven past the restoring stage's trip point in DC) and the restore margin (keeper off, node past the trip point 1 ns after the input's 50% crossing). Both run on a schematic or, under signoff, on `$SIGNOFF_NETLIST`:
 
 ```
-python3 benches/rails.py --cell ev_p_x1 --corner ss --vdd 1.08 --temp -40
-python3 benches/flip_margin.py --cell ev_p_x1 --netlist benches/study/ev_p_x1_keeper.spice --corner sf --vdd 1.08 --temp -40
+.venv/bin/python benches/rails.py --cell ev_p_x1 --corner ss --vdd 1.08 --temp -40
+.venv/bin/python benches/flip_margin.py --cell ev_p_x1 --netlist benches/study/ev_p_x1_keeper.spice --corner sf --vdd 1.08 --temp -40
 ```
 
 `benches/compare.py` runs a cell beside its nearest kit cells, every input from sg13g2_inv_1 and the output into four sg13g2_inv_1, and prints delay, transition, cell and driver energy, peak current and leakage for every arc (doc/cells.rst):
 
 ```
 evelm datasheet ev_p_x1 --schematic --point typ
-python3 benches/compare.py --cell ev_e_x1 --netlist benches/study/ev_e_x1_wang_keeper.spice
+.venv/bin/python benches/compare.py --cell ev_e_x1 --netlist benches/study/ev_e_x1_wang_keeper.spice
 ```
 
 A driver carries at most four pass pins (sg13g2_inv_1) or two (sg13g2_nand4_1, sg13g2_nor4_1); the flip bench loads each driver with exactly that many.
