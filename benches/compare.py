@@ -409,12 +409,14 @@ def sides_for(cell, netlist, kits):
     return sides
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="A cell beside its nearest kit cells on one bench")
+def main(argv=None, prog="compare.py"):
+    """0, or 2 with one line on stderr per failure, each beginning with prog."""
+    accepted = ", ".join(f"{alias} or {point}" for alias, point in ALIASES.items())
+    parser = argparse.ArgumentParser(prog=prog, description="A cell beside its nearest kit cells on one bench")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--netlist", help="default: the cell's schematic, evelm/cells/CELL.spice")
     parser.add_argument("--kit", action="append", help="kit cell to face it (default: its neighbours)")
-    parser.add_argument("--point", action="append", help=f"{', '.join(POINTS)} (default: all)")
+    parser.add_argument("--point", action="append", help=f"{accepted} (default: all)")
     parser.add_argument("--ramp", type=float, help="drive the inputs by an ideal ramp of this 20-80%% "
                         "transition in ns, instead of sg13g2_inv_1")
     parser.add_argument("--load", type=float, help="load by a capacitor of this many fF, instead of "
@@ -426,18 +428,18 @@ def main(argv=None):
     failed = False
     records = []
     try:
-        points = [ALIASES.get(point, point) for point in (args.point or POINTS)]
-        for point in points:
-            if point not in POINTS:
-                raise BenchError(f"unknown point {point}; the bench has {', '.join(POINTS)}")
+        for point in args.point or ():
+            if ALIASES.get(point, point) not in POINTS:
+                raise BenchError(f"unknown point {point}; the bench has {accepted}")
+        points = list(dict.fromkeys(ALIASES.get(point, point) for point in (args.point or POINTS)))
         netlist = args.netlist or str(schematic(args.cell))
         sides = sides_for(args.cell, netlist, args.kit)
         devices = len(sides[0].subckt.devices)
         directory = Path(args.dir or tempfile.mkdtemp(prefix="compare_"))
         ideal = args.ramp * 1e-9 / 0.6 if args.ramp else None
     except (BenchError, liberty.LibertyError, spice.SpiceError, OSError) as error:
-        print(f"compare.py: {error}", file=sys.stderr)
-        return 1
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 2
 
     # a point that fails is reported, and the others still run
     for point in points:
@@ -445,7 +447,7 @@ def main(argv=None):
             result = run(sides, point, directory / point, ideal, args.load)
         except (BenchError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError,
                 OSError) as error:
-            print(f"compare.py: {point}: {error}", file=sys.stderr)
+            print(f"{prog}: {point}: {error}", file=sys.stderr)
             records.append({"point": point, "devices": devices, "failed": str(error)})
             failed = True
             continue
@@ -454,12 +456,19 @@ def main(argv=None):
 
     if args.save:
         path = Path(args.save)
-        path.parent.mkdir(parents=True, exist_ok=True)
         temporary = path.with_name(path.name + ".tmp")
-        temporary.write_text(json.dumps({"cell": args.cell, "netlist": netlist, "records": records},
-                                        indent=1) + "\n")
-        temporary.replace(path)
-    return 1 if failed else 0
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            try:
+                temporary.write_text(json.dumps({"cell": args.cell, "netlist": netlist, "records": records},
+                                                indent=1) + "\n")
+                temporary.replace(path)
+            finally:
+                temporary.unlink(missing_ok=True)
+        except OSError as error:
+            print(f"{prog}: cannot write {path}: {error.strerror or error}", file=sys.stderr)
+            return 2
+    return 2 if failed else 0
 
 
 if __name__ == "__main__":

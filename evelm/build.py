@@ -9,10 +9,22 @@ from evelm import lef, ruletable, spice, template
 from evelm.cells import CELLS, HERE, schematic
 
 SITE = "CoreSite"
+RULES = Path(ruletable.__file__).with_name("rules.toml")
 
 
 class BuildError(Exception):
     pass
+
+
+class Rules(dict):
+    """Rule values by entry; a generator asking for an entry the table lacks gets a BuildError."""
+
+    def __init__(self, values, table):
+        super().__init__(values)
+        self.table = table
+
+    def __missing__(self, name):
+        raise BuildError(f"the rule table {self.table} has no entry {name}")
 
 
 def drawn():
@@ -31,11 +43,15 @@ def resolve(names):
     return names
 
 
+def temporary(path):
+    return Path(str(path) + ".tmp")
+
+
 def build(names, out=Path("build")):
     names = resolve(names)
     try:
         kit = template.load()
-        rules = {name: entry["value"] for name, entry in ruletable.load_rules().items()}
+        rules = Rules({name: entry["value"] for name, entry in ruletable.load_rules(RULES).items()}, RULES)
     except (template.KitError, ruletable.RuleError) as error:
         raise BuildError(str(error)) from None
 
@@ -54,22 +70,23 @@ def build(names, out=Path("build")):
                 path.parent.mkdir(parents=True, exist_ok=True)
             library = gdstk.Library(unit=1e-6, precision=1e-9)
             library.add(cell)
-            library.write_gds(str(gds) + ".tmp")
             pending.append(gds)
+            library.write_gds(str(temporary(gds)))
 
             text = schematic(name).read_text()
-            Path(str(cdl) + ".tmp").write_text(f"* written by evelm build from evelm/cells/{name}.spice\n{text}")
             pending.append(cdl)
+            temporary(cdl).write_text(f"* written by evelm build from evelm/cells/{name}.spice\n{text}")
 
             output = CELLS[name].output
             directions = {port: "OUTPUT" if port == output else "INPUT"
                           for port in subckt.ports if port.lower() not in spice.RAILS}
-            lef.write(str(gds) + ".tmp", name, SITE, directions, Path(str(abstract) + ".tmp"))
             pending.append(abstract)
-    except (spice.SpiceError, lef.LefError, ValueError, OSError) as error:
+            lef.write(str(temporary(gds)), name, SITE, directions, temporary(abstract))
         for path in pending:
-            Path(str(path) + ".tmp").unlink(missing_ok=True)
+            temporary(path).replace(path)
+    except (spice.SpiceError, lef.LefError, ValueError, OSError) as error:
         raise BuildError(str(error)) from None
-    for path in pending:
-        Path(str(path) + ".tmp").replace(path)
+    finally:
+        for path in pending:
+            temporary(path).unlink(missing_ok=True)
     return names

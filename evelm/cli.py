@@ -1,6 +1,8 @@
 """The evelm command, run from the project's root."""
 
 import argparse
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -33,16 +35,39 @@ def datasheet(args):
                 "--dir", str(out / cell)]
         for point in args.point or ():
             argv += ["--point", point]
-        status = max(status, compare.main(argv))
+        status = max(status, compare.main(argv, prog="evelm"))
     return status
 
 
-def write(path, text):
-    """Write text under a temporary name, then rename it, so a reader never sees half a file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(path.suffix + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
+class WriteError(Exception):
+    pass
+
+
+def write(texts):
+    """Write each text of {path: text} under a temporary name, and rename them only once all are written,
+    so a reader never sees half a file, nor one file of the set without the others."""
+    partials = {}
+    try:
+        for path, text in texts.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            partials[path] = path.with_name(path.name + ".partial")
+            partials[path].write_text(text)
+        for path, partial in partials.items():
+            partial.replace(path)
+    except OSError as error:
+        raise WriteError(f"cannot write {path}: {error.strerror or error}") from None
+    finally:
+        for partial in partials.values():
+            partial.unlink(missing_ok=True)
+
+
+def writable(folder):
+    """Fail unless folder is, or can be made, a folder that takes files."""
+    for place in (folder, *folder.parents):
+        if place.exists():
+            if not place.is_dir() or not os.access(place, os.W_OK | os.X_OK):
+                raise WriteError(f"cannot write to {folder}: {place} is not a writable folder")
+            return
 
 
 def build(args):
@@ -59,36 +84,65 @@ def build(args):
 
 
 def char(args):
-    import os
     import tempfile
 
     from evelm import liberty, ngspice, spice, views
+    from evelm.build import drawn
     from evelm.char import CharError, characterise, target
 
-    cells = sorted(CELLS) if args.cells == ["all"] else args.cells
+    library = drawn()
+    cells = library if args.cells == ["all"] else list(dict.fromkeys(args.cells))
     corners = [name for name in args.corner.split(",") if name]
     jobs = args.jobs or os.cpu_count() or 1
     out = Path(args.out)
+    # a few cells must not stand in for the library under its own file names
+    whole = sorted(cells) == library
+    views_out = out if whole else out / "subset"
     try:
         if not corners:
             raise CharError("no corner given")
-        targets = [target(cell, Path(args.netlists) / f"{cell}.spice", Path(args.lef) / f"{cell}.lef")
-                   for cell in cells]
+        if args.jobs is not None and args.jobs < 1:
+            raise CharError(f"--jobs {args.jobs}: at least one ngspice session is needed")
+        if not (args.max_step_ps > 0 and math.isfinite(args.max_step_ps)):
+            raise CharError(f"--max-step-ps {args.max_step_ps:g}: the largest step must be above 0 ps")
+        targets = []
+        for cell in cells:
+            if cell not in CELLS:
+                # a missing kit must not read as an unknown cell
+                spice.kit_root()
+                try:
+                    spice.kit_cell(cell)
+                except spice.SpiceError:
+                    raise CharError(f"{cell} is neither a library cell ({', '.join(sorted(CELLS))}) "
+                                    f"nor a kit cell") from None
+            netlist = Path(args.netlists) / f"{cell}.spice"
+            if not netlist.is_file():
+                to = "" if Path(args.netlists) == Path(EXTRACTED).parent else f" --to {args.netlists}"
+                raise CharError(f"cannot read {netlist}; run signoff extract signoff/evelm.toml {cell}{to} first")
+            targets.append(target(cell, netlist, Path(args.lef) / f"{cell}.lef"))
+        for folder in (views_out / "lib", views_out / "verilog", out / "char"):
+            writable(folder)
         done, figures = characterise(targets, corners, jobs, out / "char", args.max_step_ps * 1e-12)
         texts = {}
         for name, (corner, results) in done.items():
-            texts[out / "lib" / f"{corner.library}.lib"] = views.liberty_text(results, corner, args.netlists)
+            texts[views_out / "lib" / f"{corner.library}.lib"] = views.liberty_text(results, corner, args.netlists)
         with tempfile.TemporaryDirectory() as scratch:
             if "typ" in done:
                 corner = done["typ"][0]
                 lib = Path(scratch) / f"{corner.library}.lib"
-                lib.write_text(texts[out / "lib" / lib.name])
-                texts[out / "verilog" / "evelm.v"] = views.verilog_text(lib, targets, corner)
-    except (CharError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError) as error:
+                lib.write_text(texts[views_out / "lib" / lib.name])
+                texts[views_out / "verilog" / "evelm.v"] = views.verilog_text(lib, targets, corner)
+        write(texts)
+    except (CharError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError, WriteError,
+            OSError) as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
-    for path, text in texts.items():
-        write(path, text)
+    except KeyboardInterrupt:
+        print("evelm: interrupted", file=sys.stderr)
+        return 130
+    if not whole:
+        print(f"not the whole library: the views went under {views_out}, not {out / 'lib'} and {out / 'verilog'}")
+    for path in texts:
         print(f"wrote {path}")
     for figure in figures:
         print(figure.line())
@@ -104,7 +158,11 @@ def adder(args):
         print(f"evelm: {error}", file=sys.stderr)
         return 2
     if args.out:
-        write(Path(args.out), text)
+        try:
+            write({Path(args.out): text})
+        except WriteError as error:
+            print(f"evelm: {error}", file=sys.stderr)
+            return 2
     else:
         sys.stdout.write(text)
     return 0
@@ -120,15 +178,16 @@ def main(argv=None):
     sheet.add_argument("cells", nargs="+", help="cell names, or all")
     sheet.add_argument("--schematic", action="store_true", help="the hand-written schematic, not the "
                        "extracted netlist")
-    sheet.add_argument("--point", action="append", help="typ, slow or cold (default: all three)")
+    sheet.add_argument("--point", action="append", help="typ, slow or cold, or in full typ_1p20V_25C, "
+                       "slow_1p08V_125C or slow_1p08V_m40C (default: all three)")
     sheet.add_argument("--out", default="build/compare", help="folder for the runs and CELL.json")
     characteriser = commands.add_parser("char", help="Liberty at each corner, and the Verilog models")
     characteriser.add_argument("cells", nargs="*", default=["all"], help="cell names, or all (default)")
     characteriser.add_argument("--corner", default="typ,slow", help="kit corners, comma separated")
-    characteriser.add_argument("--jobs", type=int, default=0, help="ngspice sessions at once (default: cores)")
+    characteriser.add_argument("--jobs", type=int, help="ngspice sessions at once, 1 or more (default: cores)")
     characteriser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
     characteriser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")
-    characteriser.add_argument("--max-step-ps", type=float, default=20.0, help="largest transient step")
+    characteriser.add_argument("--max-step-ps", type=float, default=20.0, help="largest transient step, above 0")
     characteriser.add_argument("--out", default="build", help="folder for lib/, verilog/ and char/")
     writer = commands.add_parser("adder", help="structural Verilog of an ELM adder")
     writer.add_argument("--bits", type=int, default=8, help="operand width, a power of two")

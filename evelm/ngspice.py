@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from evelm import spice
@@ -12,6 +13,11 @@ CORNER_PROCESS = {"typ": "tt", "slow": "ss", "fast": "ff"}
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 FAILURES = ("error", "timestep too small", "abort", "failed", "fatal")
+
+# runs in flight, so that stop() can end them from another thread
+RUNNING = set()
+GUARD = threading.Lock()
+STOPPED = threading.Event()
 
 
 class SimulationError(Exception):
@@ -53,16 +59,37 @@ def batch(directory, name, deck):
     """Write deck into directory and run it; (exit code, output with stderr merged in order), the output
     also left beside the deck."""
     directory = Path(directory)
-    (directory / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.kit_root()),
                        OMP_NUM_THREADS="1")
+    with GUARD:
+        if STOPPED.is_set():
+            raise SimulationError("ngspice runs were stopped")
+        (directory / f"{name}.sp").write_text(deck)
+        try:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory, env=environment,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError:
+            raise SimulationError("ngspice not found on PATH") from None
+        RUNNING.add(process)
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise SimulationError("ngspice not found on PATH") from None
-    (directory / f"{name}.log").write_text(result.stdout)
-    return result.returncode, result.stdout
+        output, _ = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        with GUARD:
+            RUNNING.discard(process)
+    (directory / f"{name}.log").write_text(output)
+    return process.returncode, output
+
+
+def stop():
+    """End every run in flight; no run starts after this, for the rest of the process."""
+    with GUARD:
+        STOPPED.set()
+        for process in RUNNING:
+            process.kill()
 
 
 def run(directory, name, deck, marker):

@@ -1,0 +1,271 @@
+import dataclasses
+import errno
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+import compare
+from evelm import build, char, cli, ruletable, spice, views
+from evelm.cells import CELLS, Neighbour, schematic
+
+ROOT = Path(__file__).resolve().parents[1]
+LEF = ROOT / "views" / "lef"
+LIBRARY = "evelm_typ_1p20V_25C"
+
+
+def refused(capsys, *words):
+    err = capsys.readouterr().err
+    assert err.startswith("evelm: ") and err.count("\n") == 1, err
+    for word in words:
+        assert word in err, err
+
+
+def files(folder):
+    return sorted(path for path in Path(folder).rglob("*") if path.is_file())
+
+
+@pytest.fixture
+def netlists(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    for cell in build.drawn():
+        (folder / f"{cell}.spice").write_text(schematic(cell).read_text())
+    return folder
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    """The characterisation and the views writers stood in for, so no ngspice runs."""
+    calls = []
+
+    def characterise(targets, corners, jobs, directory, max_step):
+        calls.append({"cells": [target.name for target in targets], "jobs": jobs, "max_step": max_step})
+        return {"typ": (SimpleNamespace(library=LIBRARY), {})}, []
+
+    monkeypatch.setattr(char, "characterise", characterise)
+    monkeypatch.setattr(views, "liberty_text", lambda results, corner, source: f"library ({LIBRARY}) {{}}\n")
+    monkeypatch.setattr(views, "verilog_text", lambda lib, targets, corner: "module evelm; endmodule\n")
+    return calls
+
+
+def run_char(netlists, out, *arguments):
+    return cli.main(["char", *arguments, "--corner", "typ", "--netlists", str(netlists), "--lef", str(LEF),
+                     "--out", str(out)])
+
+
+# build
+
+def test_missing_rule_entry_names_it_and_leaves_nothing(tmp_path, monkeypatch, capsys):
+    table = {name: entry for name, entry in ruletable.load_rules().items() if name != "metal1_width"}
+    monkeypatch.setattr(ruletable, "load_rules", lambda path=None: table)
+    assert cli.main(["build", "ev_e_x1", "--out", str(tmp_path)]) == 2
+    refused(capsys, "metal1_width", "rules.toml")
+    assert not list(tmp_path.iterdir())
+
+
+def test_failed_build_leaves_no_temporary(tmp_path, monkeypatch):
+    def broken(gds, name, site, directions, path):
+        path.write_text("half a LEF")
+        raise RuntimeError("LEF writer broke")
+
+    monkeypatch.setattr(build.lef, "write", broken)
+    with pytest.raises(RuntimeError):
+        build.build(["ev_e_x1"], tmp_path)
+    assert not files(tmp_path)
+
+
+# char arguments
+
+@pytest.mark.parametrize("arguments", [["--jobs", "0"], ["--jobs", "-1"], ["--max-step-ps", "0"],
+                                       ["--max-step-ps", "-5"]])
+def test_bad_limit_fails_before_anything_runs(tmp_path, netlists, fake, capsys, arguments):
+    out = tmp_path / "out"
+    assert run_char(netlists, out, "ev_p_x1", *arguments) == 2
+    refused(capsys, arguments[0])
+    assert not fake and not out.exists()
+
+
+def test_smallest_limits_are_taken(tmp_path, netlists, fake):
+    assert run_char(netlists, tmp_path / "out", "ev_p_x1", "--jobs", "1", "--max-step-ps", "0.001") == 0
+    assert fake == [{"cells": ["ev_p_x1"], "jobs": 1, "max_step": pytest.approx(1e-15)}]
+
+
+# output that cannot be written; as root a folder of mode 0o555 still takes files, so the parent of
+# each output is a regular file instead
+
+def test_adder_into_a_file_fails(tmp_path, capsys):
+    (tmp_path / "file").write_text("")
+    assert cli.main(["adder", "--out", str(tmp_path / "file" / "sub" / "adder.v")]) == 2
+    refused(capsys, "cannot write")
+    assert files(tmp_path) == [tmp_path / "file"]
+
+
+def test_char_into_a_file_fails_before_simulating(tmp_path, netlists, fake, capsys):
+    (tmp_path / "file").write_text("")
+    assert run_char(netlists, tmp_path / "file" / "sub") == 2
+    refused(capsys, "cannot write to")
+    assert not fake
+
+
+# all files or none
+
+def test_set_is_written_whole_or_not_at_all(tmp_path, monkeypatch):
+    first, second = tmp_path / "first.lib", tmp_path / "second.v"
+    original = Path.write_text
+
+    def write_text(path, text, *rest, **options):
+        if path.name == "second.v.partial":
+            raise OSError(errno.ENOSPC, "No space left on device")
+        return original(path, text, *rest, **options)
+
+    monkeypatch.setattr(Path, "write_text", write_text)
+    with pytest.raises(cli.WriteError, match="second.v"):
+        cli.write({first: "library\n", second: "module\n"})
+    assert not files(tmp_path)
+
+
+def test_char_leaves_the_older_liberty_when_the_verilog_fails(tmp_path, netlists, fake, monkeypatch, capsys):
+    out = tmp_path / "out"
+    older = out / "lib" / f"{LIBRARY}.lib"
+    older.parent.mkdir(parents=True)
+    older.write_text("older\n")
+    original = Path.write_text
+
+    def write_text(path, text, *rest, **options):
+        if path.name == "evelm.v.partial":
+            raise OSError(errno.ENOSPC, "No space left on device")
+        return original(path, text, *rest, **options)
+
+    monkeypatch.setattr(Path, "write_text", write_text)
+    assert run_char(netlists, out) == 2
+    refused(capsys, "evelm.v", "No space left on device")
+    assert files(out) == [older] and older.read_text() == "older\n"
+
+
+# a subset of the library
+
+def test_subset_goes_under_subset(tmp_path, netlists, fake, capsys):
+    out = tmp_path / "out"
+    assert run_char(netlists, out, "ev_p_x1") == 0
+    assert fake[0]["cells"] == ["ev_p_x1"]
+    assert files(out) == [out / "subset" / "lib" / f"{LIBRARY}.lib", out / "subset" / "verilog" / "evelm.v"]
+    assert str(out / "subset") in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cells", [[], ["all"], sorted(CELLS, reverse=True)])
+def test_whole_library_goes_under_lib(tmp_path, netlists, fake, cells):
+    out = tmp_path / "out"
+    assert run_char(netlists, out, *cells) == 0
+    assert sorted(fake[0]["cells"]) == build.drawn()
+    assert files(out) == [out / "lib" / f"{LIBRARY}.lib", out / "verilog" / "evelm.v"]
+
+
+# cell names
+
+def test_unknown_cell_is_neither_kind(tmp_path, capsys):
+    assert cli.main(["char", "ev_x_x1", "--corner", "typ", "--out", str(tmp_path)]) == 2
+    refused(capsys, "ev_x_x1 is neither a library cell", "nor a kit cell")
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("cell", ["ev_p_x1", "sg13g2_inv_1"])
+def test_unextracted_cell_names_the_extraction(tmp_path, capsys, cell):
+    assert run_char(tmp_path / "extracted", tmp_path / "out", cell) == 2
+    refused(capsys, f"run signoff extract signoff/evelm.toml {cell}")
+
+
+# datasheet
+
+def datasheet(out, *arguments):
+    return cli.main(["datasheet", "ev_p_x1", "--schematic", *arguments, "--out", str(out)])
+
+
+def test_missing_kit_neighbour_exits_2(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    cell = dataclasses.replace(CELLS["ev_p_x1"], neighbours=(Neighbour("sg13g2_absent_1"),))
+    monkeypatch.setitem(CELLS, "ev_p_x1", cell)
+    assert datasheet(tmp_path, "--point", "typ") == 2
+    refused(capsys, "no kit cell sg13g2_absent_1")
+    assert not list(tmp_path.iterdir())
+
+
+def test_failed_point_exits_2(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    points = []
+
+    def run(sides, point, *rest):
+        points.append(point)
+        raise compare.BenchError("not simulated")
+
+    monkeypatch.setattr(compare, "run", run)
+    assert datasheet(tmp_path, "--point", "cold") == 2
+    refused(capsys, "slow_1p08V_m40C: not simulated")
+    assert points == ["slow_1p08V_m40C"]
+
+
+def test_unknown_point_lists_the_accepted_names(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert datasheet(tmp_path, "--point", "warm") == 2
+    refused(capsys, "unknown point warm", *compare.ALIASES, *compare.POINTS)
+    assert not list(tmp_path.iterdir())
+
+
+def test_help_lists_every_point(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["datasheet", "--help"])
+    text = capsys.readouterr().out
+    for name in [*compare.ALIASES, *compare.POINTS]:
+        assert name in text
+
+
+# interrupt
+
+def ngspice_under(folder):
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            if (entry.name.isdigit() and (entry / "comm").read_text().strip() == "ngspice"
+                    and Path(os.readlink(entry / "cwd")).is_relative_to(folder)):
+                found.append(int(entry.name))
+        except OSError:
+            continue
+    return found
+
+
+def test_interrupt_stops_char_at_once(tmp_path):
+    # kit cells from the kit's netlist, so the test needs no build of ours
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    cells = ["sg13g2_xor2_1", "sg13g2_a21o_1"]
+    for cell in cells:
+        (netlists / f"{cell}.spice").write_text(spice.kit_cell(cell).text())
+    out = (tmp_path / "out").resolve()
+    command = [sys.executable, "-m", "evelm.cli", "char", *cells, "--corner", "typ", "--jobs", "2",
+               "--netlists", str(netlists), "--out", str(out)]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        deadline = time.monotonic() + 60
+        while not list(out.glob("char/*/*/session.sp")):
+            if process.poll() is not None or time.monotonic() > deadline:
+                pytest.fail(f"char wrote no session deck: {process.stderr.read() if process.poll() else ''}")
+            time.sleep(0.05)
+        signalled, start = time.time(), time.monotonic()
+        process.send_signal(signal.SIGINT)
+        stdout, stderr = process.communicate(timeout=60)
+        stop = time.monotonic() - start
+    finally:
+        process.kill()
+    print(f"stopped {stop:.2f} s after SIGINT")
+    assert process.returncode == 130, stderr
+    assert stderr.splitlines()[-1] == "evelm: interrupted"
+    assert stop < 10
+    assert not ngspice_under(out)
+    # a worker may start one run between the signal and its handler, so at most one deck per job is late
+    assert len([deck for deck in out.glob("char/**/*.sp") if deck.stat().st_mtime > signalled]) <= 2
+    assert not [name for name in ("lib", "verilog", "subset") if (out / name).exists()]
