@@ -75,25 +75,20 @@ def unit(text, base):
 def corner(name):
     try:
         path = liberty.kit_lib(name)
-        text = liberty._text(path)
+        library = liberty.read(path)
     except liberty.LibertyError as error:
         raise CharError(str(error)) from None
-    head = text[:text.find("cell (") if "cell (" in text else len(text)]
-    attributes = {}
-    for key in HEADER_KEYS:
-        match = re.search(rf"\b{key}\s*:\s*([^;]+);", head)
-        if not match:
-            raise CharError(f"{path.name} has no {key}")
-        attributes[key] = match.group(1).strip().strip('"')
-    load = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", head)
-    if not load:
-        raise CharError(f"{path.name} has no capacitive_load_unit")
     try:
-        template = liberty.group(head, "lu_table_template", "TIMING_DELAY_7x7ds1")
+        # The written Liberty copies these strings. liberty-parser hands numbers back as int or float, and
+        # str() of those is the kit's spelling only because the kit writes short decimals (50, 1.2, 2.5074).
+        attributes = {key: str(liberty.attribute(library, key)) for key in HEADER_KEYS}
+        load = liberty.attribute(library, "capacitive_load_unit")
+        template = liberty.find(library, "lu_table_template", "TIMING_DELAY_7x7ds1")
+        transitions, loads = liberty.index(template, "index_1"), liberty.index(template, "index_2")
     except liberty.LibertyError as error:
         raise CharError(f"{path.name}: {error}") from None
-    transitions = liberty.numbers(re.search(r'index_1\s*\(\s*"([^"]+)"', template).group(1))
-    loads = liberty.numbers(re.search(r'index_2\s*\(\s*"([^"]+)"', template).group(1))
+    if not (isinstance(load, list) and len(load) == 2 and load[0] == 1):
+        raise CharError(f"{path.name}: capacitive_load_unit is {load}, not (1, unit)")
     if unit(attributes["voltage_unit"], "V") != 1.0:
         raise CharError(f"{path.name}: voltage unit {attributes['voltage_unit']} is not 1V")
     # the measurements take the rising edge's thresholds for both edges
@@ -104,7 +99,7 @@ def corner(name):
         name=name, library=path.stem.replace("sg13g2_stdcell", "evelm"), process=ngspice.process_name(name),
         vdd=float(attributes["nom_voltage"]), temp=float(attributes["nom_temperature"]),
         transitions=tuple(transitions), loads=tuple(loads), attributes=attributes,
-        time_unit=unit(attributes["time_unit"], "s"), capacitance_unit=unit("1" + load.group(1), "f"),
+        time_unit=unit(attributes["time_unit"], "s"), capacitance_unit=unit(f"1{load[1]}", "f"),
         leakage_unit=unit(attributes["leakage_power_unit"], "W"))
 
 
@@ -187,7 +182,7 @@ def target(name, netlist, lef=None, corner_name="typ"):
         return Target(name, cell.output, cell.function, Path(netlist), ports, reference, lef_area(lef), text)
     try:
         output, function = liberty.output(name, corner_name)
-        area = float(re.search(r"\barea\s*:\s*([0-9.]+)", liberty.kit_cell_text(name, corner_name)).group(1))
+        area = liberty.area(name, corner_name)
     except liberty.LibertyError as error:
         raise CharError(f"{name} is neither a library cell nor a kit cell: {error}") from None
     return Target(name, output, function, Path(netlist), ports, name, area, text)
@@ -461,12 +456,20 @@ def sessions(items, jobs, directory):
 
 
 def simulate_all(items, corner, jobs, directory, record=print, runner=simulate):
+    """Values of every item; a failure, or an interrupt, drops the sessions not yet started."""
     values = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
         futures = [pool.submit(run_session, session, corner, record, runner)
                    for session in sessions(items, jobs, directory)]
         for future in futures:
             values.update(future.result())
+    except KeyboardInterrupt:
+        pool.shutdown(wait=False, cancel_futures=True)
+        ngspice.stop()
+        raise
+    finally:
+        pool.shutdown(cancel_futures=True)
     return values
 
 

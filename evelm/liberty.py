@@ -1,13 +1,18 @@
-"""The kit's Liberty: cell functions and table values, and Liberty's Boolean expressions."""
+"""Liberty files read through liberty-parser, the kit's cells and tables, and Liberty's Boolean expressions."""
 
 import functools
 import re
+from pathlib import Path
+
+from liberty.parser import ExceptionWithLineNum, ParserError, UnexpectedToken, parse_liberty
+from liberty.types import EscapedString
 
 from evelm import spice
 
 KIT_LIBS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 CORNER_FILES = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+TEMPLATES = ("lu_table_template", "power_lut_template")
 
 
 class LibertyError(Exception):
@@ -20,94 +25,159 @@ def kit_lib(corner):
     return spice.kit_root() / KIT_LIBS / CORNER_FILES[corner]
 
 
-@functools.lru_cache(maxsize=None)
-def _text(path):
+# reading a file
+
+def read(path):
+    """The library group of a Liberty file, parsed once per process while the file stays unchanged."""
+    path = Path(path)
     try:
-        return path.read_text()
+        status = path.stat()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    return _parse(path, status.st_mtime_ns, status.st_size)
+
+
+@functools.lru_cache(maxsize=None)
+def _parse(path, modified, size):
+    try:
+        text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"cannot read {path}: {error}") from None
+    try:
+        return parse_liberty(text)
+    except ParserError as error:
+        raise LibertyError(f"cannot parse {path}: {_reason(error)}") from None
 
 
-def group(text, keyword, name, pattern=None):
-    """The body of the group `keyword (name) { ... }`, braces balanced; pattern matches any name."""
-    label = pattern if pattern is not None else rf"\"?{re.escape(name)}\"?"
-    match = re.search(rf"\b{keyword}\s*\(\s*{label}\s*\)\s*\{{", text)
-    if not match:
-        raise LibertyError(f"no {keyword} ({name})")
-    depth, start = 1, match.end()
-    for position in range(start, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:position]
-    raise LibertyError(f"{keyword} ({name}) is not closed")
+def _reason(error):
+    inner = getattr(error, "e", error)
+    if isinstance(inner, UnexpectedToken):
+        found = inner.actual if inner.actual is not None else "the end of the file"
+        reason = f"expected {inner.expected}, found {found}"
+    else:
+        reason = str(inner) or type(inner).__name__
+    if isinstance(error, ExceptionWithLineNum):
+        # the parser counts lines from 0
+        reason = f"line {error.line_num + 1}: {reason}"
+    return " ".join(reason.split())
 
 
-def groups(body, keyword):
-    """The text of every unnamed group `keyword () { ... }` in body, in order."""
-    for match in re.finditer(rf"\b{keyword}\s*\(\s*\)\s*\{{", body):
-        yield group(body[match.start():], keyword, "")
+# groups and attributes
+
+def plain(value):
+    """A quoted string without its quotes; names and numbers as they are, lists item by item."""
+    if isinstance(value, list):
+        return [plain(item) for item in value]
+    return value.value if isinstance(value, EscapedString) else value
 
 
-def pins(body):
-    """(name, text) of every pin group in a cell's body, in order."""
-    for match in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
-        yield match.group(1), group(body[match.start():], "pin", match.group(1))
+def label(group):
+    return f"{group.group_name} ({', '.join(str(plain(argument)) for argument in group.args)})"
 
 
-def is_output(pin_text):
-    return bool(re.search(r'direction\s*:\s*"?output"?', pin_text))
+def _one(found, parent, wanted):
+    if not found:
+        raise LibertyError(f"{label(parent)} has no {wanted}")
+    if len(found) > 1:
+        raise LibertyError(f"{label(parent)} has {len(found)} of {wanted}; one is needed")
+    return found[0]
 
 
-def table_rows(part, kind):
-    """(the table's text, its values as rows) of the table kind inside a timing or power group."""
-    text = group(part, kind, kind, pattern=r"[^)]*")
-    if "values" not in text:
-        raise LibertyError(f"{kind} table has no values")
-    return text, [numbers(row) for row in re.findall(r'"([^"]+)"', text.split("values", 1)[1])]
+def find(parent, keyword, name=None):
+    """The one group `keyword (name)` inside parent; without a name, the one group of that keyword."""
+    found = [child for child in parent.groups if child.group_name == keyword
+             and (name is None or (child.args and plain(child.args[0]) == name))]
+    return _one(found, parent, keyword if name is None else f"{keyword} ({name})")
 
 
-def kit_cell_text(cell, corner="typ"):
-    return group(_text(kit_lib(corner)), "cell", cell)
+def attribute(parent, key):
+    """The value of the one attribute key in parent, through plain."""
+    return plain(_one(parent.get_attributes(key), parent, key))
+
+
+def output_pins(cell):
+    return [pin for pin in cell.get_groups("pin") if plain(pin.get_attributes("direction")) == ["output"]]
+
+
+# tables
+
+def array(group, key):
+    """The rows of numbers of an array attribute such as values or index_1."""
+    if not isinstance(attribute(group, key), list):
+        raise LibertyError(f"{label(group)}: {key} is not an array")
+    try:
+        return group.get_array(key).tolist()
+    except (AttributeError, ValueError):
+        raise LibertyError(f"{label(group)}: cannot read {key} as numbers") from None
+
+
+def index(group, key):
+    rows = array(group, key)
+    if len(rows) != 1:
+        raise LibertyError(f"{label(group)}: {key} has {len(rows)} rows; one is needed")
+    return rows[0]
+
+
+def lookup_table(library, table):
+    """(index_1, index_2, rows) of a table group, on its own indices or else its template's."""
+    name = plain(table.args[0]) if table.args else None
+    indices = []
+    for key in ("index_1", "index_2"):
+        if key in table:
+            indices.append(index(table, key))
+            continue
+        templates = [group for group in library.groups
+                     if group.group_name in TEMPLATES and group.args and plain(group.args[0]) == name]
+        if len(templates) != 1:
+            raise LibertyError(f"{label(table)} has no {key}, and {len(templates) or 'no'} templates {name}")
+        indices.append(index(templates[0], key))
+    rows = array(table, "values")
+    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
+        raise LibertyError(f"{label(table)}: values do not match its indices")
+    return indices[0], indices[1], rows
+
+
+# kit cells
+
+def kit_cell(cell, corner="typ"):
+    return find(read(kit_lib(corner)), "cell", cell)
+
+
+def area(cell, corner="typ"):
+    value = attribute(kit_cell(cell, corner), "area")
+    if not isinstance(value, (int, float)):
+        raise LibertyError(f"{cell}: area {value!r} is not a number")
+    return float(value)
 
 
 def function(cell, pin, corner="typ"):
-    body = group(kit_cell_text(cell, corner), "pin", pin)
-    match = re.search(r'function\s*:\s*"([^"]+)"', body)
-    if not match:
+    body = find(kit_cell(cell, corner), "pin", pin)
+    if "function" not in body:
         raise LibertyError(f"{cell} pin {pin} has no function")
-    return match.group(1)
+    return attribute(body, "function")
 
 
 def output(cell, corner="typ"):
     """(pin, function) of a kit cell's one output."""
-    found = [name for name, text in pins(kit_cell_text(cell, corner)) if is_output(text)]
+    found = output_pins(kit_cell(cell, corner))
     if len(found) != 1:
         raise LibertyError(f"{cell} has {len(found)} outputs; one is needed")
-    return found[0], function(cell, found[0], corner)
-
-
-def numbers(text):
-    return [float(value) for value in re.findall(r"[-+0-9.eE]+", text)]
+    name = plain(found[0].args[0])
+    return name, function(cell, name, corner)
 
 
 def table(cell, pin, related, kind, corner="typ"):
     """(index_1, index_2, rows) of one timing or internal_power table of an output pin."""
-    body = group(kit_cell_text(cell, corner), "pin", pin)
+    library = read(kit_lib(corner))
+    body = find(find(library, "cell", cell), "pin", pin)
     for block in ("timing", "internal_power"):
-        for part in groups(body, block):
-            if not re.search(rf'related_pin\s*:\s*"{re.escape(related)}"', part):
+        for part in body.get_groups(block):
+            if plain(part.get_attributes("related_pin")) != [related] or not part.get_groups(kind):
                 continue
-            if not re.search(rf"\b{kind}\s*\(", part):
-                continue
-            values, rows = table_rows(part, kind)
-            index_1 = numbers(re.search(r'index_1\s*\(\s*"([^"]+)"', values).group(1))
-            index_2 = numbers(re.search(r'index_2\s*\(\s*"([^"]+)"', values).group(1))
-            if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-                raise LibertyError(f"{cell} {kind} from {related}: table does not match its indices")
-            return index_1, index_2, rows
+            try:
+                return lookup_table(library, find(part, kind))
+            except LibertyError as error:
+                raise LibertyError(f"{cell} pin {pin} from {related}: {error}") from None
     raise LibertyError(f"{cell} pin {pin} has no {kind} table from {related}")
 
 
@@ -135,29 +205,30 @@ def expression(text):
 
 
 def _or(tokens, pins):
-    left, tokens = _xor(tokens, pins)
+    left, tokens = _and(tokens, pins)
     while tokens and tokens[0] in "|+":
-        right, tokens = _xor(tokens[1:], pins)
+        right, tokens = _and(tokens[1:], pins)
         left = ("or", left, right)
     return left, tokens
 
 
-def _xor(tokens, pins):
-    left, tokens = _and(tokens, pins)
-    while tokens and tokens[0] == "^":
-        right, tokens = _and(tokens[1:], pins)
-        left = ("xor", left, right)
-    return left, tokens
-
-
+# Liberty binds ^ tighter than AND, so A&B^C is A&(B^C)
 def _and(tokens, pins):
-    left, tokens = _not(tokens, pins)
+    left, tokens = _xor(tokens, pins)
     while tokens and (tokens[0] in "&*" or tokens[0] == "(" or tokens[0] == "!"
                       or tokens[0][0].isalpha() or tokens[0][0] == "_"):
         if tokens[0] in "&*":
             tokens = tokens[1:]
-        right, tokens = _not(tokens, pins)
+        right, tokens = _xor(tokens, pins)
         left = ("and", left, right)
+    return left, tokens
+
+
+def _xor(tokens, pins):
+    left, tokens = _not(tokens, pins)
+    while tokens and tokens[0] == "^":
+        right, tokens = _not(tokens[1:], pins)
+        left = ("xor", left, right)
     return left, tokens
 
 

@@ -1,7 +1,5 @@
 """Liberty and Verilog text from characterised cells."""
 
-import re
-
 from evelm import liberty
 from evelm.char import CharError, mean, slowest
 
@@ -159,26 +157,20 @@ def liberty_text(results, corner, source):
 
 # Verilog read back from a Liberty file
 
-def attribute(text, key):
-    match = re.search(rf'\b{key}\s*:\s*"?([^";]+)"?\s*;', text)
-    return match.group(1).strip() if match else None
-
-
-def delays(text, cell, point=SPECIFY_POINT):
+def delays(library, cell, point=SPECIFY_POINT):
     """(related pin, sdf_cond or None, sense, rise, fall) of every timing group of the cell, at point."""
     found = []
-    for _, pin in liberty.pins(liberty.group(text, "cell", cell)):
-        if not liberty.is_output(pin):
-            continue
-        for part in liberty.groups(pin, "timing"):
+    for pin in liberty.output_pins(liberty.find(library, "cell", cell)):
+        for part in pin.get_groups("timing"):
             values = []
             for kind in ("cell_rise", "cell_fall"):
                 try:
-                    values.append(liberty.table_rows(part, kind)[1][point[0]][point[1]])
+                    values.append(liberty.lookup_table(library, liberty.find(part, kind))[2][point[0]][point[1]])
                 except IndexError:
                     raise CharError(f"{cell}: {kind} table has no entry {point}") from None
-            found.append((attribute(part, "related_pin"), attribute(part, "sdf_cond"),
-                          attribute(part, "timing_sense"), *values))
+            condition = liberty.attribute(part, "sdf_cond") if "sdf_cond" in part else None
+            found.append((liberty.attribute(part, "related_pin"), condition,
+                          liberty.attribute(part, "timing_sense"), *values))
     if not found:
         raise CharError(f"{cell} has no timing group")
     return found
@@ -194,7 +186,7 @@ POLARITY = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 
 
 def verilog_text(lib_path, targets, corner):
-    text = lib_path.read_text()
+    library = liberty.read(lib_path)
     transition, load = corner.transitions[SPECIFY_POINT[0]], corner.loads[SPECIFY_POINT[1]]
     lines = [f"// written by evelm char: functions, and specify delays from {lib_path.name} at input transition "
              f"{number(transition)} ns and load {number(load)} pF",
@@ -208,7 +200,7 @@ def verilog_text(lib_path, targets, corner):
                   f"  assign {cell.output} = {verilog_expression(cell.function)};",
                   "",
                   "  specify"]
-        for related, condition, sense, rise, fall in delays(text, cell.name):
+        for related, condition, sense, rise, fall in delays(library, cell.name):
             prefix = f"if ({condition})" if condition else "ifnone"
             lines.append(f"    {prefix} ({related} {POLARITY[sense]} {cell.output}) = ({rise:.4f}, {fall:.4f});")
         lines += ["  endspecify", "endmodule"]

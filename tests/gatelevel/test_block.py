@@ -107,14 +107,13 @@ def stages(report):
     return found
 
 
-def table_delay(text, cell, pin, edge, slew, load):
-    """Delay of the timing group without `when` from pin, at slew and load, from a Liberty text."""
-    output = liberty.group(liberty.group(text, "cell", cell), "pin", "X")
-    for group in liberty.groups(output, "timing"):
-        if f'related_pin : "{pin}"' in group and "when :" not in group:
-            values = liberty.table_rows(group, f"cell_{edge}")[1]
-            index_1, index_2 = (liberty.numbers(found) for found in re.findall(r'index_\d\s*\(\s*"([^"]+)"', text)[:2])
-            return liberty.interpolate(index_1, index_2, values, slew, load)
+def table_delay(library, cell, pin, edge, slew, load):
+    """Delay of the timing group without `when` from pin, at slew and load, from a Liberty library."""
+    output = liberty.find(liberty.find(library, "cell", cell), "pin", "X")
+    for group in output.get_groups("timing"):
+        if liberty.attribute(group, "related_pin") == pin and "when" not in group:
+            table = liberty.lookup_table(library, liberty.find(group, f"cell_{edge}"))
+            return liberty.interpolate(*table, slew, load)
     raise AssertionError(f"{cell} has no timing group from {pin} without when")
 
 
@@ -122,11 +121,11 @@ def table_delay(text, cell, pin, edge, slew, load):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_s7_path_cells_against_our_tables(corner, edge):
     """Each of our cells on the S7 path, recomputed from our Liberty at the slew and load OpenSTA gives."""
-    text = (ROOT / "views" / "lib" / f"evelm_{corner}.lib").read_text()
+    library = liberty.read(ROOT / "views" / "lib" / f"evelm_{corner}.lib")
     ours = [stage for stage in stages((STA / corner / f"s7_{edge}.txt").read_text()) if stage[0].startswith("ev_")]
     assert len(ours) >= 4
     for cell, pin, slew, output, load, delay in ours:
-        expected = table_delay(text, cell, pin, output, slew, load)
+        expected = table_delay(library, cell, pin, output, slew, load)
         assert delay == pytest.approx(expected, rel=0.01, abs=0.0005), (cell, pin, output)
 
 
