@@ -10,7 +10,9 @@ from evelm import bench, ngspice, spice
 
 EDGE_AT = 0.2e-9
 RAMP = 50e-12
-STOP = 3.5e-9
+# The latest probe, 1 ns after the slowest driver's crossing (ss, 1.08 V), falls near 1.5 ns; one
+# after STOP fails its measure.
+STOP = 2e-9
 RESTORE_AFTER = 1e-9
 
 
@@ -124,8 +126,10 @@ def build_deck(subckt, keepers, header, vdd):
     cell = f"{subckt.name}_open"
     nodes = [keeper.node for keeper in unique_nodes(keepers)]
 
+    # Newton from zero fails here at nearly every operating point, so each goes straight to the
+    # gmin stepping it would fall back to.
     lines = [f"* flip and restore margins {subckt.name}", f".include {header}", ".include dut.spice",
-             ".include drivers.spice", "", f"vdd vdd 0 {vdd}", f"vdrive vdrive 0 {vdd}",
+             ".include drivers.spice", ".option noopiter", "", f"vdd vdd 0 {vdd}", f"vdrive vdrive 0 {vdd}",
              f"vunit unit 0 pwl(0 0 {EDGE_AT} 0 {EDGE_AT + RAMP} 1)"]
     lines += [f"vkg{index} kg{index} 0 dc 0" for index in range(len(keepers))]
 
@@ -151,14 +155,21 @@ def build_deck(subckt, keepers, header, vdd):
                 lines += [bench.load(f"xload_{block}{copy}_{out.lower()}", nets[out.lower()], "vdrive")
                           for out in outputs]
             blocks.append((port, kind, block))
+    return lines, inputs, blocks, nodes
 
-    # each restoring stage alone, for its trip point
-    lines.append("vtrip trip_in 0 dc 0")
+
+def trip_deck(subckt, keepers, header, vdd):
+    """Each restoring stage alone, swept for its trip point."""
+    lines = [f"* trip points {subckt.name}", f".include {header}", "", f"vdd vdd 0 {vdd}",
+             "vtrip trip_in 0 dc 0"]
+    control = [f"dc vtrip 0 {vdd:g} 5m"]
     for number, keeper in enumerate(unique_nodes(keepers)):
         rename = {keeper.node: "trip_in", keeper.output: f"trip{number}_out", "vss": "0"}
         lines += [device.line(rename, name=f"Xtrip{number}_{device.name}") for device in keeper.stage]
         lines.append(f"btrip{number} trip{number}_diff 0 v=v(trip{number}_out)-v(trip_in)")
-    return lines, inputs, blocks, nodes
+        control += [f"meas dc trip{number} find v(trip_in) when v(trip{number}_diff)=0",
+                    f'echo "FLIP trip {number} $&trip{number}"']
+    return "\n".join(lines) + "\n\n" + ngspice.control(control)
 
 
 def set_vector(control, inputs, vector, vdd):
@@ -179,12 +190,8 @@ def sense(keeper):
 
 
 def dc_control(keepers, inputs, blocks, nodes, vectors, vdd):
-    control = [f"dc vtrip 0 {vdd:g} 5m"]
-    for number in range(len(nodes)):
-        control += [f"meas dc trip{number} find v(trip_in) when v(trip{number}_diff)=0",
-                    f'echo "FLIP trip {number} $&trip{number}"']
-
-    # every vector, keepers off and then held fully on
+    # every vector, keepers off and then held fully on, each level also kept for restore_control
+    control = []
     for number, vector in enumerate(vectors):
         set_vector(control, inputs, vector, vdd)
         for state in ("off", "on"):
@@ -193,39 +200,57 @@ def dc_control(keepers, inputs, blocks, nodes, vectors, vdd):
             for _, kind, block in blocks:
                 for copy in range(bench.PASS_FANOUT[kind]):
                     for node in nodes:
-                        control.append(f'echo "FLIP dc {state} {number} {block} {copy} {node} '
-                                       f'$&v(x{block}{copy}.{node})"')
+                        name = f"{state}{number}_{block}{copy}_{node}"
+                        control += [f"set {name} = $&v(x{block}{copy}.{node})",
+                                    f'echo "FLIP dc {state} {number} {block} {copy} {node} ${name}"']
     return control
 
 
-def restore_control(keepers, inputs, blocks, vectors, levels, trips, vdd):
-    """Every single-input edge that moves a node from its full level to its degraded side."""
-    control, runs, count = [], [], 0
-    set_keepers(control, keepers, False, vdd)
+def edges(keepers, inputs, blocks, vectors):
+    """Every single-input edge: port, vectors before and after, and the (block, copy, keeper) it drives."""
+    found = []
     for port in inputs:
         for before in vectors:
             after = dict(before, **{port: 1 - before[port]})
-            start, end = vectors.index(before), vectors.index(after)
-            wanted = [(block, copy, keeper.node) for name, kind, block in blocks if name == port
-                      for copy in range(bench.PASS_FANOUT[kind]) for keeper in unique_nodes(keepers)
-                      if sense(keeper) * (levels[("off", start, block, copy, keeper.node)]
-                                          - trips[keeper.node]) < 0
-                      and sense(keeper) * (levels[("off", end, block, copy, keeper.node)]
-                                           - trips[keeper.node]) > 0]
-            if not wanted:
-                continue
-            set_vector(control, inputs, before, vdd)
-            control += [f"alter estep_{port.lower()} gain = {vdd * (2 * before[port] - 1):g}",
-                        f"tran 5p {STOP:g} 0 10p"]
-            for block, copy, node in wanted:
-                control += [f"meas tran cross when v({block}_in)={vdd / 2:g} cross=1",
-                            f"let probe_at = cross + {RESTORE_AFTER:g}",
-                            f"meas tran level find v(x{block}{copy}.{node}) at=$&probe_at",
-                            f'echo "FLIP tran {len(runs)} {block} {copy} {node} $&level"']
-            control.append(f"alter estep_{port.lower()} gain = 0")
-            runs.append((port, after))
-            count += len(wanted)
-    return control, runs, count
+            copies = [(block, copy, keeper) for name, kind, block in blocks if name == port
+                      for copy in range(bench.PASS_FANOUT[kind]) for keeper in unique_nodes(keepers)]
+            found.append((port, before, after, copies))
+    return found
+
+
+def degrades(keeper, trip, before, after):
+    """Whether a node goes from level before, on its full side of the trip point, to level after past it."""
+    return sense(keeper) * (before - trip) < 0 and sense(keeper) * (after - trip) > 0
+
+
+def degrades_in_ngspice(keeper, trip, start, end, block, copy):
+    """degrades() as an ngspice condition on the levels dc_control keeps for vectors start and end."""
+    full, past = ("lt", "gt") if sense(keeper) > 0 else ("gt", "lt")
+    name = f"{block}{copy}_{keeper.node}"
+    return f"($off{start}_{name} {full} {trip}) and ($off{end}_{name} {past} {trip})"
+
+
+def restore_control(keepers, inputs, blocks, vectors, trips, vdd):
+    """Each edge that moves a node from its full level to its degraded side, picked in ngspice from the
+    levels of dc_control, so that both run on one load of the bench."""
+    control = []
+    set_keepers(control, keepers, False, vdd)
+    for number, (port, before, after, copies) in enumerate(edges(keepers, inputs, blocks, vectors)):
+        start, end = vectors.index(before), vectors.index(after)
+        conditions = [degrades_in_ngspice(keeper, trips[keeper.node], start, end, block, copy)
+                      for block, copy, keeper in copies]
+        control.append(f"if {' or '.join(conditions)}")
+        set_vector(control, inputs, before, vdd)
+        control += [f"alter estep_{port.lower()} gain = {vdd * (2 * before[port] - 1):g}",
+                    f"tran 5p {STOP:g} 0 10p"]
+        for (block, copy, keeper), condition in zip(copies, conditions):
+            control += [f"if {condition}",
+                        f"meas tran cross when v({block}_in)={vdd / 2:g} cross=1",
+                        f"let probe_at = cross + {RESTORE_AFTER:g}",
+                        f"meas tran level find v(x{block}{copy}.{keeper.node}) at=$&probe_at",
+                        f'echo "FLIP tran {number} {block} {copy} {keeper.node} $&level"', "end"]
+        control += [f"alter estep_{port.lower()} gain = 0", "end"]
+    return control
 
 
 def run(subckt, vdd, directory, header):
@@ -241,13 +266,18 @@ def run(subckt, vdd, directory, header):
     (directory / "drivers.spice").write_text(bench.library())
     body = "\n".join(lines) + "\n\n"
 
-    control = dc_control(keepers, inputs, blocks, nodes, vectors, vdd)
-    records = ngspice.run(directory, "flip_dc", body + ngspice.control(control), "FLIP")
+    # the stages alone, as the whole bench in a DC sweep costs a model evaluation of every copy a step
+    records = ngspice.run(directory, "flip_trip", trip_deck(subckt, keepers, header, vdd), "FLIP")
     trips = {nodes[int(fields[1])]: value for fields, value in records if fields[0] == "trip"}
+    if len(trips) != len(nodes):
+        raise BenchError("missing trip points")
+    control = (dc_control(keepers, inputs, blocks, nodes, vectors, vdd)
+               + restore_control(keepers, inputs, blocks, vectors, trips, vdd))
+    records = ngspice.run(directory, "flip", body + ngspice.control(control), "FLIP")
     levels = {(fields[1], int(fields[2]), fields[3], int(fields[4]), fields[5]): value
               for fields, value in records if fields[0] == "dc"}
     expected = 2 * len(vectors) * len(nodes) * sum(bench.PASS_FANOUT[kind] for _, kind, _ in blocks)
-    if len(trips) != len(nodes) or len(levels) != expected:
+    if len(levels) != expected:
         raise BenchError("missing DC results")
 
     by_block = {block: (port, kind) for port, kind, block in blocks}
@@ -264,18 +294,25 @@ def run(subckt, vdd, directory, header):
         flips.append(Case(1e3 * sense(keeper) * (trips[node] - value), "flip", node, kind,
                           f"{port}={vector[port]}", side_name(vector, port)))
 
-    control, runs, count = restore_control(keepers, inputs, blocks, vectors, levels, trips, vdd)
+    # the edges ngspice picked, against the same pick from the levels it printed
+    runs = edges(keepers, inputs, blocks, vectors)
+    wanted = []
+    for number, (_, before, after, copies) in enumerate(runs):
+        start, end = vectors.index(before), vectors.index(after)
+        wanted += [(number, block, copy, keeper.node) for block, copy, keeper in copies
+                   if degrades(keeper, trips[keeper.node], levels[("off", start, block, copy, keeper.node)],
+                               levels[("off", end, block, copy, keeper.node)])]
+    measured = [(fields, value) for fields, value in records if fields[0] == "tran"]
+    picked = sorted((int(fields[1]), fields[2], int(fields[3]), fields[4]) for fields, _ in measured)
+    if picked != sorted(wanted):
+        raise BenchError("missing restore measurements")
     restores = []
-    if runs:
-        records = ngspice.run(directory, "restore", body + ngspice.control(control), "FLIP")
-        if len(records) != count:
-            raise BenchError("missing restore measurements")
-        for fields, value in records:
-            number, block, node = int(fields[1]), fields[2], fields[4]
-            port, after = runs[number]
-            restores.append(Case(1e3 * sense(by_node[node]) * (value - trips[node]), "restore", node,
-                                 by_block[block][1], f"{port} {'rising' if after[port] else 'falling'}",
-                                 side_name(after, port)))
+    for fields, value in measured:
+        number, block, node = int(fields[1]), fields[2], fields[4]
+        port, _, after, _ = runs[number]
+        restores.append(Case(1e3 * sense(by_node[node]) * (value - trips[node]), "restore", node,
+                             by_block[block][1], f"{port} {'rising' if after[port] else 'falling'}",
+                             side_name(after, port)))
 
     for node in nodes:
         if not any(case.node == node for case in flips):

@@ -22,12 +22,26 @@ def point_name(process, vdd, temp):
     return f"{process}_{volts}V_{degrees}C"
 
 
+def jobs():
+    """Parallel runs: $JOBS when set, else the core count."""
+    text = os.environ.get("JOBS")
+    if text is None:
+        return os.cpu_count() or 2
+    if not text.isdecimal() or int(text) < 1:
+        raise pytest.UsageError(f"JOBS must be a positive whole number of parallel runs, not {text!r}")
+    return int(text)
+
+
+def pytest_configure(config):
+    jobs()
+
+
 def run_all(commands):
-    """Run every command at once on all cores; one ngspice thread each."""
+    """Run the commands, jobs() at a time; one ngspice thread each."""
     def one(command):
         return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         return list(pool.map(one, commands))
 
 

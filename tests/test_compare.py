@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -7,7 +8,7 @@ import pytest
 
 import compare
 import study_tables
-from conftest import PENDING, ROOT, run_all
+from conftest import PENDING, ROOT
 from evelm import liberty
 from evelm.cells import CELLS
 
@@ -21,26 +22,33 @@ WORDS = {"delay_ps": "delay", "carry_delay_ps": "carry", "transition_ps": "trans
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
+    # the smallest schematic; make study runs all four at every point
     work = tmp_path_factory.mktemp("compare")
-    results = run_all([[sys.executable, "-m", "evelm.cli", "datasheet", cell, "--schematic", "--point", "typ",
-                        "--out", str(work)] for cell in CHOSEN])
-    runs = {}
-    for cell, result in zip(CHOSEN, results):
-        assert result.returncode == 0, result.stderr
-        runs[cell] = (result.stdout, json.loads((work / f"{cell}.json").read_text()))
-    return runs
+    result = subprocess.run([sys.executable, "-m", "evelm.cli", "datasheet", "ev_p_x1", "--schematic",
+                             "--point", "typ", "--out", str(work)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout, json.loads((work / "ev_p_x1.json").read_text())
 
 
-# the four schematics and their kit cells at the typical point
+def saved_study(cell):
+    """Each point's report in the saved output of make study."""
+    text = (ROOT / "doc" / "study" / f"{cell}.txt").read_text()
+    blocks = re.split(r"^(?=point )", text, flags=re.M)[1:]
+    return {block.split(":", 1)[0].removeprefix("point "): block.strip() for block in blocks}
 
-@pytest.mark.parametrize("cell", CHOSEN)
-def test_bench_runs_on_schematic(typical, cell):
-    stdout, saved = typical[cell]
+
+# the smallest schematic and its kit cell at the typical point
+
+def test_bench_runs_on_schematic(typical):
+    stdout, saved = typical
     print(stdout)
     record, = saved["records"]
     labels = [side["label"] for side in record["sides"]]
-    assert labels == [cell] + [neighbour.name for neighbour in CELLS[cell].neighbours]
+    assert labels == ["ev_p_x1"] + [neighbour.name for neighbour in CELLS["ev_p_x1"].neighbours]
     assert "worst" in stdout and "leakage" in stdout
+    # the check of the plan:compare rows reads the saved study, so it must match a fresh run
+    assert stdout.strip() == saved_study("ev_p_x1")[TYPICAL], \
+        "ev_p_x1 at typ differs from doc/study/ev_p_x1.txt; run make study"
 
 
 def compare_rows():
@@ -52,14 +60,33 @@ def compare_rows():
     return rows
 
 
+def saved_losses(cell, report):
+    """(figure, kit cell, ours, theirs) wherever a report's worst lines put the cell behind a neighbour."""
+    keys = {title: key for key, title, _unit in compare.FIGURES}
+    found = []
+    for line in report.partition("\nworst\n")[2].splitlines():
+        match = re.fullmatch(r"  (.+) \[\w+\]: (.+)", line)
+        assert match and match.group(1) in keys, f"garbled line in doc/study/{cell}.txt: {line!r}"
+        sides = [(label, float(value)) for label, value in re.findall(r"(\S+) (-?[\d.]+) \(", match.group(2))]
+        assert len(sides) > 1, f"garbled line in doc/study/{cell}.txt: {line!r}"
+        (_, ours), *others = sides
+        found += [(keys[match.group(1)], label, ours, value) for label, value in others if ours > value]
+    return found
+
+
 @pytest.mark.parametrize("cell", CHOSEN)
-def test_every_loss_is_pending(typical, cell):
-    record, = typical[cell][1]["records"]
+def test_every_loss_is_pending(cell):
+    # make study's figures at every point, as saved in doc/study
+    points = saved_study(cell)
+    assert set(points) == set(compare.POINTS), f"doc/study/{cell}.txt holds {sorted(points)}"
     rows = compare_rows()
-    for key, kit, ours, theirs, percent in record["losses"]:
-        assert cell in rows, f"{cell} loses {key} to {kit} by {percent:.1f}% but has no plan:compare row"
-        assert WORDS[key] in rows[cell] and kit in rows[cell], \
-            f"plan:compare:{cell} does not name {WORDS[key]} against {kit} ({ours:.2f} against {theirs:.2f})"
+    for point, report in points.items():
+        assert "\nworst\n" in report, f"doc/study/{cell}.txt has no worst figures at {point}"
+        for key, kit, ours, theirs in saved_losses(cell, report):
+            loss = f"{key} against {kit} at {point} ({ours:.2f} against {theirs:.2f})"
+            assert cell in rows, f"{cell} loses {loss} but has no plan:compare row"
+            assert WORDS[key] in rows[cell] and kit in rows[cell], \
+                f"plan:compare:{cell} does not name {WORDS[key]}: {loss}"
 
 
 # the bench against itself and against the kit's Liberty
@@ -227,6 +254,8 @@ def test_datasheet_command_errors(tmp_path):
     ("A|B&C", {"A": 0, "B": 1, "C": 0}, 0),
     ("(A|B)&C", {"A": 1, "B": 0, "C": 0}, 0),
     ("!A^B", {"A": 0, "B": 1}, 0),
+    ("A&B^C", {"A": 0, "B": 0, "C": 1}, 0),
+    ("A^B&C", {"A": 1, "B": 0, "C": 0}, 0),
     ("((A1*A2)+B1)", {"A1": 1, "A2": 1, "B1": 0}, 1),
     ("A B'", {"A": 1, "B": 0}, 1),
 ])

@@ -5,21 +5,20 @@ import sys
 
 import pytest
 
-from conftest import ROOT, figures, judge, point_name, run_all, stale_rows
+import conftest
+import study_rails
+from conftest import ROOT, figures, point_name, run_all
 from evelm import ngspice, spice
+from study_rails import SWING_LIMIT_MV, problems
 
 BENCH = "benches/rails.py"
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "evelm" / "cells" / "ev_p_x1.spice"
-CELLS = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1"]
 WANG = CASES / "wang_xnor_nokeeper.spice"
-RAIL_LIMIT_MV = 10.0
-SWING_LIMIT_MV = 50.0
 
-# both sign-off corners at every supply and temperature point of the locked rows
-POINTS = [(process, vdd, temp) for process in ("tt", "ss")
-          for temp in (-40, 25, 125) for vdd in (1.08, 1.2, 1.32)]
-KIT_CELLS = ["sg13g2_and2_1", "sg13g2_xor2_1"]
+# weakest drive and most leakage (ss, 1.08 V, cold and hot), nominal, sharpest edges (ff, 1.32 V, cold)
+POINTS = [("ss", 1.08, -40), ("ss", 1.08, 125), ("tt", 1.2, 25), ("ff", 1.32, -40)]
+KIT_CELLS = ["sg13g2_xor2_1", "sg13g2_a21o_1"]
 
 
 def command(cell, netlist, process, vdd, temp, directory):
@@ -38,22 +37,13 @@ def kit_netlist(name, directory):
 def sweep(tmp_path_factory):
     work = tmp_path_factory.mktemp("rails")
     netlists = {name: kit_netlist(name, work) for name in KIT_CELLS}
-    netlists.update({cell: ROOT / "evelm" / "cells" / f"{cell}.spice" for cell in CELLS})
     keys = [(cell, point) for cell in netlists for point in POINTS]
     results = run_all([command(cell, netlists[cell], *point, work / cell / point_name(*point))
                        for cell, point in keys])
     return {(cell, point_name(*point)): result for (cell, point), result in zip(keys, results)}
 
 
-def problems(values):
-    found = [f"{name} {value:.3f} mV" for name, value in values.items()
-             if name.endswith(("_low_mv", "_high_mv")) and value > RAIL_LIMIT_MV]
-    if values["gate_swing_mv"] > SWING_LIMIT_MV:
-        found.append(f"gate swing {values['gate_swing_mv']:.3f} mV")
-    return found
-
-
-# kit cells and our schematics at all eighteen points, each edge from all three drivers
+# kit cells at the ends of the range, each edge from all three drivers
 
 @pytest.mark.parametrize("point", [point_name(*point) for point in POINTS])
 @pytest.mark.parametrize("cell", KIT_CELLS)
@@ -62,19 +52,6 @@ def test_kit_cell_meets_limits(sweep, cell, point):
     print(cell, point, values)
     assert {"X_low_mv", "X_high_mv", "gate_swing_mv", "settle_na"} <= set(values)
     assert problems(values) == []
-
-
-@pytest.mark.parametrize("point", [point_name(*point) for point in POINTS])
-@pytest.mark.parametrize("cell", CELLS)
-def test_schematic(sweep, cell, point):
-    values = figures(sweep[(cell, point)])
-    found = problems(values)
-    judge(f"rails:{cell}/{point}", not found, ", ".join(found))
-
-
-def test_no_stale_miss_rows():
-    keys = [f"rails:{cell}/{point_name(*point)}" for cell in CELLS for point in POINTS]
-    assert stale_rows("rails:", keys) == []
 
 
 # cases that must fail
@@ -160,3 +137,68 @@ def test_signoff_environment(tmp_path):
 
 def test_tools_present():
     assert shutil.which("ngspice"), "ngspice is not on PATH"
+
+
+# the study's judge of saved runs
+
+PASSING = "X_low_mv = 0.000\nX_high_mv = 10.000\ngate_swing_mv = 50.000\nsettle_na = 5.651\n"
+
+
+def saved_run(folder, text, name="tt_1p20V_25C"):
+    path = folder / f"{name}.txt"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("", "", []),
+    ("X_low_mv = 0.000", "X_low_mv = 10.001", ["X_low_mv 10.001 mV"]),
+    ("X_high_mv = 10.000", "X_high_mv = 10.001", ["X_high_mv 10.001 mV"]),
+    ("gate_swing_mv = 50.000", "gate_swing_mv = 50.001", ["gate_swing_mv 50.001 mV"]),
+])
+def test_study_run_against_limits(tmp_path, old, new, expected):
+    assert study_rails.judge(saved_run(tmp_path, PASSING.replace(old, new))) == expected
+
+
+@pytest.mark.parametrize("text", ["", PASSING[:30], PASSING.replace("50.000", "5O.000"),
+                                  PASSING.replace("gate_swing_mv = 50.000\n", ""),
+                                  PASSING.replace("X_low_mv = 0.000\nX_high_mv = 10.000\n", "")])
+def test_garbled_study_run_fails(tmp_path, text):
+    assert study_rails.judge(saved_run(tmp_path, text))
+
+
+def test_missing_or_failed_study_run_fails(tmp_path):
+    assert study_rails.judge(tmp_path / "absent.txt")
+    path = saved_run(tmp_path, "")
+    path.with_suffix(".err").write_text("rails.py: no subcircuit ev_nothing\n")
+    assert study_rails.judge(path) == ["failed: rails.py: no subcircuit ev_nothing"]
+
+
+def test_study_report(tmp_path):
+    names = [study_rails.point_name(*point) for point in study_rails.POINTS]
+    assert len(set(names)) == 27
+    for cell in ("ev_pass", "ev_high", "ev_garbled"):
+        (tmp_path / cell).mkdir()
+        for name in names:
+            saved_run(tmp_path / cell, PASSING, name)
+    saved_run(tmp_path / "ev_high", PASSING.replace("X_high_mv = 10.000", "X_high_mv = 10.001"), names[4])
+    saved_run(tmp_path / "ev_garbled", PASSING[:30], names[-1])
+    assert study_rails.report(tmp_path, ["ev_pass"]) == []
+    assert study_rails.report(tmp_path, ["ev_pass", "ev_high", "ev_garbled"]) == [
+        f"ev_high {names[4]}: X_high_mv 10.001 mV", f"ev_garbled {names[-1]}: garbled line 'X_high_mv = 1'"]
+
+
+# parallel runs of the sweeps
+
+def test_job_count(monkeypatch):
+    monkeypatch.setenv("JOBS", "3")
+    assert conftest.jobs() == 3
+    monkeypatch.delenv("JOBS")
+    assert conftest.jobs() == os.cpu_count()
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5", ""])
+def test_bad_job_count_fails(monkeypatch, text):
+    monkeypatch.setenv("JOBS", text)
+    with pytest.raises(pytest.UsageError, match="JOBS"):
+        conftest.jobs()
