@@ -352,7 +352,8 @@ change is ev_e_x1 at +0.1% (223.0 ps against 222.7 ps), and the others are faste
 therefore adds no slow_1p08V_m40C corner for these cells. The keeper topologies failed at that
 point, which is why none was kept.
 
-Every chosen schematic meets its rails rows at both corners and at all nine supply and temperature
-points (``signoff sim signoff/evelm.toml rails_CELL --schematic``, run on 2026-12-22): the worst
-gate swing is 0.1 mV against 50 mV, and the worst rail distance 0.004 mV against 10 mV.
-tests/test_rails.py runs the same eighteen points in CI.
+Every chosen schematic meets its rails rows at all three corners and at all nine supply and
+temperature points of each. ``make study`` runs the rails bench on each schematic at those 27
+points through benches/study_rails.py, which fails on any figure past its limit. A run of that script on
+2026-12-23 gave a worst gate swing of 0.42 mV against 50 mV and a worst rail distance of 0.020 mV
+against 10 mV. On the extracted netlists the same rows are signoff's, at the same 27 points.

@@ -16,7 +16,7 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - A bound of twice the DC supply current 5 ns after an edge fails healthy static cells, whose stacked inner nodes charge by leakage (sg13g2_nand2_1 at 238 times at typ).
      - high
      - The locked row is the gate swing (at most 50 mV); the settle current is printed for datasheets only.
-     - The gate_swing rows of ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 pass on the extracted netlists at both corners and all nine supply and temperature points (at most 0.1 mV); tests/test_rails.py on sg13g2_xor2_1 and sg13g2_and2_1 (pass at all eighteen points) and the keeperless Wang probe (fail, within 5% of the review's 380 mV and 359 mV). The rails rows of the five cells not drawn yet stand on signoff/pending.
+     - The gate_swing rows of ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 pass on the extracted netlists at all three corners and the nine supply and temperature points of each (worst 0.42 mV, ev_e_x1 at fast, 125 C, 1.08 V, in the signoff run of 2026-12-23). tests/test_rails.py runs the bench on sg13g2_xor2_1 and sg13g2_a21o_1 at four points (must pass) and on the keeperless Wang probe (must fail, within 5% of the review's 380 mV and 359 mV). The rails rows of the six cells not drawn yet stand on signoff/pending.
    * - R2
      - Two half keepers on one single-rail pass node form a latch that the pass devices cannot flip at slow.
      - high
@@ -88,8 +88,8 @@ Second review of the plan
    * - C3
      - At ss, -40 C, 1.08 V an nMOS pass node creeps to the restoring trip point. ev_p_x1 reads a gate swing of 529 mV there, against 0.013 mV at ss and 125 C.
      - high
-     - Rails rows at both corners at -40, 25 and 125 C and 1.08, 1.2 and 1.32 V (locked). Restore margin with the keeper off, 100 mV past the trip point 1 ns after the input edge.
-     - The locked rows pass on the extracted netlists of the four hybrid cells; tests/test_rails.py runs the four chosen schematics at all eighteen points, and all meet the rows; restore cases of tests/test_flip_margin.py, checked against a separate deck within 2 mV. No chosen cell is more than 10% slower at ss, -40 C, 1.08 V than at slow, so no cold corner is added (doc/cells.rst).
+     - Rails rows at every corner at -40, 25 and 125 C and 1.08, 1.2 and 1.32 V (locked). Restore margin with the keeper off, 100 mV past the trip point 1 ns after the input edge.
+     - The locked rows pass on the extracted netlists of the four hybrid cells at all 27 points; ``make study`` runs the four chosen schematics at the same points through benches/study_rails.py, and all meet the rows; restore cases of tests/test_flip_margin.py, checked against a separate deck within 2 mV. No chosen cell is more than 10% slower at ss, -40 C, 1.08 V than at slow, so no cold corner is added (doc/cells.rst).
    * - C4
      - A nand4_1 output draws 11.7 nA of its own 5 ns after its edge, so drivers on the cell's supply would put kit cells over 10 nA.
      - low
@@ -141,7 +141,45 @@ Cases filed against the plan
      - where it stands
    * - 1
      - sg13g2_inv_1 is not the kit's weakest driver. A four-input NAND or NOR drives a keeper's node through four series devices, so a keeper sized against inv_1 alone can hold a node in a real block.
-     - Fixed in the bench. benches/flip_margin.py finds each keeper by its nets and drives every input from inv_1 (four pins), nand4_1 and nor4_1 (two pins each), and reports the worst. On the schematics it runs at all twenty corner, supply and temperature points in tests/test_flip_margin.py, where ev_p_x1's worst flip margin is -342 mV (listed). As a gating bench on the extracted netlist it runs through rows ev_p_x1_flip_margin and ev_p_x1_restore_margin, which wait for the layout (pending evelm:spec:ev_p_x1_*).
+     - Fixed in the bench. benches/flip_margin.py finds each keeper by its nets and drives every input from inv_1 (four pins), nand4_1 and nor4_1 (two pins each), and reports the worst. tests/test_flip_margin.py runs it on the keeper cases of the circuit study at all twenty corner, supply and temperature points, where ev_p_x1's first schematic has a worst flip margin of -342 mV (listed as a miss). No chosen cell carries a keeper, so the specification has no flip or restore rows, and test_chosen_cells_carry_no_keeper holds that the bench finds none in any chosen schematic. On the extracted netlists the locked rails rows drive every edge from the same three drivers at all three corners and nine supply and temperature points, so a keeper that held a node would show as a gate swing.
    * - 2
      - The 0x7F pattern switches only 11 of the adder's 40 cells, so no ev_e_x2 and only one P cell ever switch, while peak current and energy come from it alone.
      - Not built yet. The noise study will keep 0x7F for the S7 delay and take energy, peak IDD and di/dt also from a fixed-seed operand sequence that toggles every cell, identical for all styles. Pending row plan:noise.
+
+Review of the plan for the rest of the first release
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The noise deck takes each net's wire capacitance from the block, and the Yosys adder was not in the block, so it would have been spared about 10% of its switched capacitance.
+     - high
+     - Yosys and ABC build the adder against the kit's Liberty alone, and the block keeps it as written with its own registers and exhaustive test.
+     - Not built yet; pending rows plan:block:yosys and plan:noise.
+   * - D2
+     - The static twins were given the kit's x1 output stage (0.74/1.12 um) against the hybrid cells' 0.64/0.75 um, which alone made ev_e_x1 draw 6.6% more energy per cycle.
+     - high
+     - Each twin takes its hybrid cell's output inverter and one uniform inner sizing.
+     - Not built yet; pending rows plan:cell:ev_es_x1, plan:cell:ev_gs_x1, plan:cell:ev_ps_x1 and plan:cell:ev_ss_x1.
+   * - D3
+     - One edge's charge over its pulse width sits 1.56 to 2.13 times below the simulated peak, so a factor-of-2 band could not catch a halved peak.
+     - high
+     - Peak IDD against a triangle of the edge's charge over its width at half height, within 30%. The R-L run's di/dt between 0.6 and 1.0 times that of the same deck on ideal rails.
+     - Not built yet; pending row plan:noise.
+   * - D4
+     - With the input drivers off the measured supply, the charge that the hybrid adder's 24 pass pins draw through their drivers would leave its peak and energy.
+     - high
+     - The input drivers stand for the operand registers and sit on the measured R-L supply.
+     - Not built yet; pending row plan:noise.
+   * - D5
+     - Only the hybrid adder has an XOR of drive 2, on leaves that the 0x7F pattern never switches, so its devices and current would count against the logic style.
+     - medium
+     - The study also runs hybrid_x1, the hybrid adder with ev_e_x1 at every leaf, beside the product's row.
+     - Not built yet; pending rows plan:adder:hybrid_x1, plan:block:hybrid_x1 and plan:noise.
