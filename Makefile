@@ -52,7 +52,7 @@ pending:
 
 # circuit study: the chosen schematics and every topology tried, at typ, slow and ss -40 C 1.08 V; then
 # the rails bench on the chosen schematics at tt, ss and ff, -40, 25 and 125 C, 1.08, 1.2 and 1.32 V
-STUDY = ev_e_x1 ev_g_x1 ev_p_x1 ev_s_x1
+STUDY = ev_e_x1 ev_g_x1 ev_p_x1 ev_s_x1 ev_es_x1 ev_gs_x1 ev_ps_x1 ev_ss_x1
 
 study: venv
 	rm -rf build/study && mkdir -p build/study doc/study

@@ -31,7 +31,17 @@ CELLS = {
     # alone is the datasheet neighbour, with its own pins and arcs.
     "ev_s_x1": Cell("X", "PS^(P&G)", (Neighbour("sg13g2_and2_1+sg13g2_xor2_1", {"PS": "PS", "P": "P", "G": "G"}),
                                      Neighbour("sg13g2_xor2_1")), carry="G"),
+    # static twins: plain complementary CMOS at one inner sizing, each with its hybrid cell's output inverter
+    "ev_es_x1": Cell("X", "PS^G", (Neighbour("sg13g2_xor2_1", {"PS": "A", "G": "B"}),), carry="G"),
+    "ev_gs_x1": Cell("X", "G|(P&H)", (Neighbour("sg13g2_a21o_1", {"G": "B1", "P": "A1", "H": "A2"}),),
+                     carry="H"),
+    "ev_ps_x1": Cell("X", "P&Q", (Neighbour("sg13g2_and2_1", {"P": "A", "Q": "B"}),)),
+    "ev_ss_x1": Cell("X", "PS^(P&G)", (Neighbour("sg13g2_and2_1+sg13g2_xor2_1", {"PS": "PS", "P": "P", "G": "G"}),
+                                      Neighbour("sg13g2_xor2_1")), carry="G"),
 }
+
+# each static twin and the hybrid cell it is set beside
+TWINS = {"ev_es_x1": "ev_e_x1", "ev_gs_x1": "ev_g_x1", "ev_ps_x1": "ev_p_x1", "ev_ss_x1": "ev_s_x1"}
 
 
 def schematic(name):

@@ -15,10 +15,11 @@ SITES = 6
 STRIPES = (("P", "MN3", "MP2"), ("H", "MN2", "MP3"), ("G", "MN1", "MP1"), ("NB", "MN4", "MP4"))
 
 
-def build(template, rules):
-    devices = spice.read(schematic(NAME), NAME).devices
+def build(template, rules, name=NAME):
+    """The cell, with its widths from the schematic of name (ev_gs_x1 shares this drawing)."""
+    devices = spice.read(schematic(name), name).devices
     width_of = {device.name: device.w_um for device in devices}
-    cell = gdstk.Cell(NAME)
+    cell = gdstk.Cell(name)
     width = template.width(SITES)
 
     f = draw.figures(template, rules)
@@ -50,7 +51,7 @@ def build(template, rules):
                      template.psd[-1].top - rules["psd_gate_enclosure"]))
 
     n_top, p_bottom = draw.row_edges(n_bottom, p_top, width_of)
-    draw.check_rows(template, rules, NAME, n_bottom, p_top, devices)
+    draw.check_rows(template, rules, name, n_bottom, p_top, devices)
 
     gates = [x[name] for name, _, _ in STRIPES]
     ends = (x["c0"] - extension, x["c4"] + extension)
