@@ -17,6 +17,22 @@ module ev_e_x1 (X, PS, G);
   endspecify
 endmodule
 
+module ev_es_x1 (X, PS, G);
+  output X;
+  input PS, G;
+
+  assign X = PS^G;
+
+  specify
+    if (G == 1'b0) (PS +=> X) = (0.2798, 0.2422);
+    if (G == 1'b1) (PS -=> X) = (0.3094, 0.2407);
+    ifnone (PS => X) = (0.3094, 0.2422);
+    if (PS == 1'b0) (G +=> X) = (0.2864, 0.2433);
+    if (PS == 1'b1) (G -=> X) = (0.3097, 0.2429);
+    ifnone (G => X) = (0.3097, 0.2433);
+  endspecify
+endmodule
+
 module ev_g_x1 (X, G, P, H);
   output X;
   input G, P, H;
@@ -35,6 +51,24 @@ module ev_g_x1 (X, G, P, H);
   endspecify
 endmodule
 
+module ev_gs_x1 (X, G, P, H);
+  output X;
+  input G, P, H;
+
+  assign X = G|(P&H);
+
+  specify
+    if (P == 1'b0 && H == 1'b0) (G +=> X) = (0.2529, 0.2180);
+    if (P == 1'b0 && H == 1'b1) (G +=> X) = (0.2553, 0.2409);
+    if (P == 1'b1 && H == 1'b0) (G +=> X) = (0.2513, 0.2316);
+    ifnone (G +=> X) = (0.2553, 0.2409);
+    if (G == 1'b0 && H == 1'b1) (P +=> X) = (0.2685, 0.2312);
+    ifnone (P +=> X) = (0.2685, 0.2312);
+    if (G == 1'b0 && P == 1'b1) (H +=> X) = (0.2657, 0.2224);
+    ifnone (H +=> X) = (0.2657, 0.2224);
+  endspecify
+endmodule
+
 module ev_p_x1 (X, P, Q);
   output X;
   input P, Q;
@@ -46,6 +80,20 @@ module ev_p_x1 (X, P, Q);
     ifnone (P +=> X) = (0.2733, 0.2462);
     if (P == 1'b1) (Q +=> X) = (0.3068, 0.2945);
     ifnone (Q +=> X) = (0.3068, 0.2945);
+  endspecify
+endmodule
+
+module ev_ps_x1 (X, P, Q);
+  output X;
+  input P, Q;
+
+  assign X = P&Q;
+
+  specify
+    if (Q == 1'b1) (P +=> X) = (0.2659, 0.2201);
+    ifnone (P +=> X) = (0.2659, 0.2201);
+    if (P == 1'b1) (Q +=> X) = (0.2691, 0.2250);
+    ifnone (Q +=> X) = (0.2691, 0.2250);
   endspecify
 endmodule
 
@@ -67,5 +115,26 @@ module ev_s_x1 (X, PS, P, G);
     if (PS == 1'b0 && P == 1'b1) (G +=> X) = (0.3170, 0.2613);
     if (PS == 1'b1 && P == 1'b1) (G -=> X) = (0.3470, 0.2635);
     ifnone (G => X) = (0.3470, 0.2635);
+  endspecify
+endmodule
+
+module ev_ss_x1 (X, PS, P, G);
+  output X;
+  input PS, P, G;
+
+  assign X = PS^(P&G);
+
+  specify
+    if (P == 1'b0 && G == 1'b0) (PS +=> X) = (0.2824, 0.2357);
+    if (P == 1'b0 && G == 1'b1) (PS +=> X) = (0.2825, 0.2357);
+    if (P == 1'b1 && G == 1'b0) (PS +=> X) = (0.2825, 0.2357);
+    if (P == 1'b1 && G == 1'b1) (PS -=> X) = (0.3088, 0.2719);
+    ifnone (PS => X) = (0.3088, 0.2719);
+    if (PS == 1'b0 && G == 1'b1) (P +=> X) = (0.3944, 0.3365);
+    if (PS == 1'b1 && G == 1'b1) (P -=> X) = (0.3377, 0.3248);
+    ifnone (P => X) = (0.3944, 0.3365);
+    if (PS == 1'b0 && P == 1'b1) (G +=> X) = (0.3912, 0.3321);
+    if (PS == 1'b1 && P == 1'b1) (G -=> X) = (0.3332, 0.3214);
+    ifnone (G => X) = (0.3912, 0.3321);
   endspecify
 endmodule
