@@ -9,7 +9,7 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char test unit signoff pending study block sta gatelevel clean
+.PHONY: all venv lib views bench-char test unit built twins signoff pending study block sta gatelevel clean
 
 all: lib
 
@@ -40,7 +40,23 @@ bench-char: venv
 	time $(PYTHON) -m evelm.cli char --corner typ,slow --jobs $(JOBS) --out build/bench-char
 
 unit: venv
-	time $(PYTHON) -m pytest -q -rx tests --ignore=tests/gatelevel
+	time $(PYTHON) -m pytest -q -rx tests --ignore=tests/gatelevel --ignore=tests/built
+
+# tests that need the extracted netlists of make lib
+built: venv
+	time $(PYTHON) -m pytest -q -rx tests/built
+
+# each hybrid cell beside its static twin on the comparison bench, on the extracted netlists (after make lib)
+TWIN_CELLS = ev_e_x1 ev_es_x1 ev_g_x1 ev_gs_x1 ev_p_x1 ev_ps_x1 ev_s_x1 ev_ss_x1
+
+twins: venv
+	rm -rf build/twins && mkdir -p build/twins doc/study/twins
+	time printf '%s\n' $(TWIN_CELLS) | xargs -P $(JOBS) -I{} sh -c '$(PYTHON) benches/compare.py --cell {} \
+	  --netlist build/extracted/{}.spice --point typ --point slow --save build/twins/{}.json \
+	  --dir build/twins/{} > build/twins/{}.txt'
+	cp build/twins/*.json doc/study/twins/
+	$(PYTHON) benches/twin_table.py doc/study/twins doc/study/twins.rst \
+	  --stamp "make twins on the extracted netlists, $$(date +%F), $$(ngspice -v | grep -o 'ngspice-[0-9]*' | head -1)"
 
 signoff: venv
 	mkdir -p build
@@ -102,7 +118,7 @@ sta:
 gatelevel: venv
 	time $(PYTHON) -m pytest -q -rx tests/gatelevel
 
-test: pending unit lib block sta gatelevel signoff
+test: pending unit lib built block sta gatelevel signoff
 
 clean:
 	rm -rf build $(VENV) evelm.egg-info

@@ -12,7 +12,7 @@ from conftest import PENDING, ROOT
 from evelm import liberty
 from evelm.cells import CELLS
 
-CHOSEN = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1"]
+CHOSEN = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1", "ev_es_x1", "ev_gs_x1", "ev_ps_x1", "ev_ss_x1"]
 TYPICAL = "typ_1p20V_25C"
 # words a plan:compare row must use for each figure it lists
 WORDS = {"delay_ps": "delay", "carry_delay_ps": "carry", "transition_ps": "transition",
@@ -287,3 +287,22 @@ def test_study_tables_refuse_a_failed_chosen_cell(tmp_path):
 def test_study_tables_refuse_a_missing_run(tmp_path):
     assert study_tables.main([str(tmp_path), str(tmp_path / "out"), "--stamp", "test", "ev_p_x1"]) == 1
     assert not (tmp_path / "out").exists()
+
+
+def test_study_tables_refuse_a_topology_without_its_run(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "ev_p_x1_keeper.spice").write_text("* a topology whose run is missing\n")
+    write_run(tmp_path / "ev_p_x1.json", "ev_p_x1", [{"point": TYPICAL, "devices": 9, "failed": "no X edge"}])
+    assert study_tables.main([str(tmp_path), str(tmp_path / "out"), "--stamp", "test", "--netlists",
+                              str(netlists), "ev_p_x1"]) == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_study_tables_of_a_cell_without_other_topologies(tmp_path):
+    saved = json.loads((ROOT / "doc" / "study" / "twins" / "ev_ps_x1.json").read_text())
+    write_run(tmp_path / "ev_ps_x1.json", "ev_ps_x1", saved["records"])
+    assert study_tables.main([str(tmp_path), str(tmp_path / "out"), "--stamp", "test", "--netlists",
+                              str(tmp_path), "ev_ps_x1"]) == 0
+    text = (tmp_path / "out" / "ev_ps_x1.rst").read_text()
+    assert "sg13g2_and2_1" in text and "Topologies tried" not in text

@@ -14,7 +14,8 @@ def write(tmp_path, text):
 
 
 @pytest.mark.parametrize("cell, nmos, pmos", [("ev_e_x1", 4, 4), ("ev_g_x1", 4, 4), ("ev_p_x1", 5, 4),
-                                              ("ev_s_x1", 6, 6)])
+                                              ("ev_s_x1", 6, 6), ("ev_es_x1", 6, 6), ("ev_gs_x1", 4, 4),
+                                              ("ev_ps_x1", 3, 3), ("ev_ss_x1", 9, 9)])
 def test_device_totals(cell, nmos, pmos):
     path = CELLS / f"{cell}.spice"
     assert spice.count(path, cell) == {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos}
