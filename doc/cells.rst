@@ -1,5 +1,5 @@
-The hybrid cells' circuits
-==========================
+The cells' circuits
+===================
 
 The four hybrid cells carry no keeper and leave no node degraded. Every pass node is a transmission
 gate or a node that a pass device drives only to the level it passes fully, and every pass node is
@@ -344,16 +344,226 @@ the worst gate swing 0.09 mV, both at typ, 125 C, 1.08 V.
 
 .. include:: study/ev_s_x1.rst
 
+The static twins
+----------------
+
+The static twins are what the paper sets its hybrid cells against, and the static ELM adder is built
+from them. They are plain complementary CMOS at one sizing for all four: every inner nMOS is 0.42 um
+and every inner pMOS 0.64 um, at L = 0.13 um, and each twin ends in its hybrid cell's output
+inverter, so that a comparison of the two shows the logic style and not the sizing. No twin has a
+pass device, a keeper or a degraded node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 10 14 14 14
+
+   * - twin
+     - circuit
+     - devices
+     - width (sites)
+     - hybrid cell (devices, sites)
+     - kit cell (devices, sites)
+   * - ev_es_x1
+     - NAND2 of PS and G into an OAI21, output inverter
+     - 12
+     - 9 (4.32 um, 16.33 um^2)
+     - ev_e_x1: 8, 8
+     - sg13g2_xor2_1: 10, 8
+   * - ev_gs_x1
+     - ev_g_x1's AOI21 and inverter
+     - 8
+     - 6 (2.88 um, 10.89 um^2)
+     - ev_g_x1: 8, 6
+     - sg13g2_a21o_1: 8, 7
+   * - ev_ps_x1
+     - NAND2 and inverter
+     - 6
+     - 5 (2.40 um, 9.07 um^2)
+     - ev_p_x1: 9, 9
+     - sg13g2_and2_1: 6, 5
+   * - ev_ss_x1
+     - NAND2 of P and G, inverters of PS and of the NAND, series-parallel XOR, output inverter
+     - 18
+     - 13 (6.24 um, 23.59 um^2)
+     - ev_s_x1: 12, 11
+     - sg13g2_and2_1 and sg13g2_xor2_1: 16, 13
+
+Device counts are the MOS lines of each schematic, and tests/built/test_extracted.py holds every
+drawn cell's count equal in its schematic and its extracted netlist. The kit's counts are those of
+its spice netlist.
+
+For E and S two static forms each went on the comparison bench (``make study``, 2026-12-23, on the
+schematics), and the one with the lower energy of cell and drivers in the largest cycle was kept.
+For E the NAND2 into an OAI21 (12 devices, 46.3 fJ at typ) beat inverters on both inputs with a
+series-parallel XNOR (14 devices, 47.5 fJ), and it is also faster (162 ps against 183 ps). For S the
+two forms came out within 0.4% on energy at all three points, with the order changing between
+points, so peak current decided. The series-parallel XOR of PS and the NAND output with inverters on
+both (18 devices) peaks at 131.7 uA at typ against 149.6 uA for a NOR2 into an AOI21 (16 devices),
+which is kept under benches/study/.
+
+ev_es_x1
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 10 30
+
+   * - device
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - role
+   * - MN1, MN2
+     - k, PS, m and m, G, VSS
+     - 0.42
+     - 0.13
+     - NAND2 pull-down
+   * - MP1, MP2
+     - k, PS, VDD and k, G, VDD
+     - 0.64
+     - 0.13
+     - NAND2 pull-up
+   * - MN3, MN4, MN5
+     - n, k, q and q, PS, VSS and q, G, VSS
+     - 0.42
+     - 0.13
+     - OAI21 pull-down, k in series with PS or G
+   * - MP3, MP4, MP5
+     - n, k, VDD and n, PS, r and r, G, VDD
+     - 0.64
+     - 0.13
+     - OAI21 pull-up, so n is the XNOR
+   * - MN6, MP6
+     - X, n, VSS and X, n, VDD
+     - 0.64, 0.75
+     - 0.13
+     - ev_e_x1's output inverter
+
+ev_es_x1 is drawn by evelm/cells/ev_es_x1.py in 9 sites. The nMOS network has four nets with an odd
+number of device ends, so its row needs one diffusion break, and six contacted gates with that break
+do not fit in 8 sites. The stripes are G, PS, k, PS, G and the inverter. PS joins its two gates
+through pads under the nMOS row and a Metal1 line that is also its pin, G joins through a GatPoly bus
+over the pMOS row, and k enters GatPoly through a pad on each side of the n column.
+
+.. include:: study/ev_es_x1.rst
+
+ev_gs_x1
+~~~~~~~~
+
+ev_gs_x1 is ev_g_x1's circuit (G pulls nb low, P and H in series below nb with H next to it, the
+pMOS pair in parallel under G's pMOS) with MN1 to MN3 at 0.42 um, MP1 to MP3 at 0.64 um and ev_g_x1's
+0.64/0.75 um output inverter. It is drawn by ev_g_x1's own generator from its schematic's widths, in
+the same 6 sites.
+
+.. include:: study/ev_gs_x1.rst
+
+ev_ps_x1
+~~~~~~~~
+
+ev_ps_x1 is a NAND2 (MN1 nb, P, m and MN2 m, Q, VSS at 0.42 um; MP1 and MP2 from nb to VDD at 0.64 um)
+and ev_p_x1's 0.5/0.75 um output inverter. It is drawn by evelm/cells/ev_ps_x1.py in 5 sites, the
+width of sg13g2_and2_1, with the column order nb/VDD, P, m/nb, Q, VSS/VDD (shared with the inverter),
+the inverter's gate and X. The bottom of its nMOS row is set by pSD.j from the tap's implant and not
+by the gate end rule, because no pad sits under that row.
+
+.. include:: study/ev_ps_x1.rst
+
+ev_ss_x1
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 10 30
+
+   * - device
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - role
+   * - MN1, MN2, MP1, MP2
+     - kb, G, m and m, P, VSS; kb, P, VDD and kb, G, VDD
+     - 0.42, 0.64
+     - 0.13
+     - NAND2, G next to kb
+   * - MN3, MP3
+     - psb, PS, VSS and psb, PS, VDD
+     - 0.42, 0.64
+     - 0.13
+     - PS inverter
+   * - MN4, MP4
+     - k, kb, VSS and k, kb, VDD
+     - 0.42, 0.64
+     - 0.13
+     - NAND inverter
+   * - MN5 to MN8
+     - n, PS, a and a, kb, VSS; n, psb, b and b, k, VSS
+     - 0.42
+     - 0.13
+     - XOR pull-down, n low when PS equals kb
+   * - MP5 to MP8
+     - c, PS, VDD and c, kb, VDD; n, psb, c and n, k, c
+     - 0.64
+     - 0.13
+     - XOR pull-up
+   * - MN9, MP9
+     - X, n, VSS and X, n, VDD
+     - 0.64, 0.75
+     - 0.13
+     - ev_s_x1's output inverter
+
+ev_ss_x1 is drawn by evelm/cells/ev_ss_x1.py in 13 sites, in three diffusions a row: the NAND with the
+kb inverter, the XOR, and the PS inverter with the output inverter. kb, n and PS each reach one gate
+only through a GatPoly bus under or over the rows, and the tracks between the rows leave 0.01 um of
+slack, so wider inner devices would not fit without a new floor plan.
+
+.. include:: study/ev_ss_x1.rst
+
+Sign-off of the twins
+~~~~~~~~~~~~~~~~~~~~~
+
+signoff passes all four twins in drc, abutment (with the other cells and the kit's), lvs, pex, lef,
+original, logic at typ and slow, liberty, arcs and their rails rows on the extracted netlists at all
+27 points, from `signoff run signoff/evelm.toml` on 2026-12-23. The worst rail distance is 0.02 mV
+(ev_ps_x1) and the worst gate swing 0.31 mV (ev_es_x1), both at fast, 125 C, 1.08 V, against limits of
+10 mV and 50 mV. The block does not place the twins yet, so signoff's routed check lists them as
+pending until the static adder joins it.
+
+Hybrid over static
+~~~~~~~~~~~~~~~~~~
+
+The table sets each hybrid cell beside its twin on the comparison bench, both from their extracted
+netlists (``make twins``): each input from sg13g2_inv_1, the output into four sg13g2_inv_1 inputs
+(about 10 fF, against the paper's 500 fF at 5 V in 0.8 um). Delay is the slowest arc, carry delay the
+slowest arc from the carry-path input (G of E and S, H of G; P has none), energy is that of cell and
+drivers in the largest cycle, and the product is their two ratios multiplied. Below 1 the hybrid
+cell is better. tests/built/test_extracted.py checks the delay ratio of P at typ against a deck of
+its own, and tests/test_twin_table.py recomputes the table from the saved figures under
+doc/study/twins.
+
+.. include:: study/twins.rst
+
+The hybrid E and S cells beat their twins on delay, energy and leakage at both points, by more than
+the paper's table 2 claims on delay and energy-delay product and by about the same on energy (0.87
+against 0.90 for E, 0.81 against 0.85 for S). The twin of E draws 1% less peak current. The static
+twins win the other two functions. ev_ps_x1 beats the transmission-gate AND on every figure but
+leakage at typ: the hybrid P is 31% to 32% slower and takes 19% to 20% more energy with its drivers,
+where the paper has the hybrid P 11% faster and 19% lower in energy. ev_gs_x1, at its smaller uniform
+sizing, takes 5% less energy than ev_g_x1, which leaks 10% to 22% more. ev_g_x1 is sized for the
+carry input and is 11% faster overall, 14% to 15% faster from H and 1% lower in peak current. These are the
+figures that make the hybrid adder take ev_ps_x1 for P.
+
 The cold slow point
 -------------------
 
 No chosen cell is more than 10% slower at ss, -40 C, 1.08 V than at the slow corner. The largest
 change is ev_e_x1 at +0.1% (223.0 ps against 222.7 ps), and the others are faster cold. The library
 therefore adds no slow_1p08V_m40C corner for these cells. The keeper topologies failed at that
-point, which is why none was kept.
+point, which is why none was kept. The static twins are faster cold too (ev_ss_x1, the slowest, 387.1
+ps against 389.3 ps at slow on the schematics).
 
-Every chosen schematic meets its rails rows at all three corners and at all nine supply and
-temperature points of each. ``make study`` runs the rails bench on each schematic at those 27
-points through benches/study_rails.py, which fails on any figure past its limit. A run of that script on
-2026-12-23 gave a worst gate swing of 0.42 mV against 50 mV and a worst rail distance of 0.020 mV
-against 10 mV. On the extracted netlists the same rows are signoff's, at the same 27 points.
+Every chosen schematic, the twins' included, meets its rails rows at all three corners and at all
+nine supply and temperature points of each. ``make study`` runs the rails bench on each schematic at
+those 27 points through benches/study_rails.py, which fails on any figure past its limit. Its run on
+2026-12-23 (216 runs of the eight schematics, no problem) gave a worst gate swing of 0.42 mV against
+50 mV and a worst rail distance of 0.020 mV against 10 mV. On the extracted netlists the same rows are
+signoff's, at the same 27 points.

@@ -62,7 +62,7 @@ measurements on the truncated run still print. Any abort fails that point. The p
 second session, with its stop time moved out by one time step, and a second abort fails the whole run.
 Every retry is written to build/char/CORNER/char.log. A point whose log holds a measure error or a line
 that does not parse also fails the run. tests/cases/char_abort.py captures both kinds of abort from real
-runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. No retry was needed for the four cells at
+runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. No retry was needed for the eight cells at
 either corner.
 
 Verilog models
@@ -76,31 +76,36 @@ transition and the third load (96.6 ps and 39 fF), so every one lies inside its 
 Figures
 -------
 
-Run time of ``make bench-char`` on eight cores, 2026-12-22:
+Run time of ``make lib`` on eight cores, 2026-12-23, while other simulations shared the machine:
 
 =====================  ==========  ==========  ======  ======  ===========
 corner                 transients  op. points  wall    CPU     CPU per arc
 =====================  ==========  ==========  ======  ======  ===========
-typ_1p20V_25C          963         24          15.5 s  100 s   5.3 s
-slow_1p08V_125C        963         24          18.9 s  130 s   6.9 s
+typ_1p20V_25C          1926        48          37.9 s  232 s   6.1 s
+slow_1p08V_125C        1926        48          44.3 s  268 s   7.1 s
 =====================  ==========  ==========  ======  ======  ===========
 
-The 963 transients are 19 arcs (pin and side state) at 49 grid points, plus 32 capacitance runs. With a
+The 1926 transients are 38 arcs (pin and side state) at 49 grid points, plus 64 capacitance runs. With a
 2 ps step on long windows the same decks abort often, which is why that step is only used in the test
 that holds the capped step within 1 ps of it (design review, R3 and R7).
 
-From views/lib as committed (``make lib``, 2026-12-22): the slowest delay at the Verilog point (rise/fall,
+From views/lib as committed (``make lib``, 2026-12-23): the slowest delay at the Verilog point (rise/fall,
 over each pin's groups without ``when``), the largest pin capacitance and the mean leakage.
 
-=======  ================================  ================================  =======================  ================
-cell     delay at typ (ps)                 delay at slow (ps)                capacitance at typ (fF)  leakage typ/slow
-=======  ================================  ================================  =======================  ================
-ev_e_x1  PS 258/244, G 252/232             PS 382/377, G 379/356             PS 6.79, G 4.91          81 / 545 pW
-ev_g_x1  G 261/220, P 250/221, H 247/210   G 392/344, P 380/337, H 372/321   G 2.66, P 2.31, H 2.34   90 / 592 pW
-ev_p_x1  P 273/246, Q 307/295              P 412/382, Q 468/464              P 4.00, Q 2.40           84 / 501 pW
-ev_s_x1  PS 309/224, P 352/266, G 347/264  PS 479/346, P 544/420, G 538/415  PS 6.95, P 1.81, G 2.06  111 / 648 pW
-=======  ================================  ================================  =======================  ================
+========  ================================  ================================  =======================  ================
+cell      delay at typ (ps)                 delay at slow (ps)                capacitance at typ (fF)  leakage typ/slow
+========  ================================  ================================  =======================  ================
+ev_e_x1   PS 258/244, G 252/232             PS 382/377, G 379/356             PS 6.79, G 4.91          81 / 545 pW
+ev_g_x1   G 261/220, P 250/221, H 247/210   G 392/344, P 380/337, H 372/321   G 2.66, P 2.31, H 2.34   90 / 592 pW
+ev_p_x1   P 273/246, Q 307/294              P 412/382, Q 468/464              P 4.00, Q 2.40           84 / 501 pW
+ev_s_x1   PS 309/224, P 352/266, G 347/264  PS 479/346, P 544/420, G 538/415  PS 6.95, P 1.81, G 2.06  111 / 648 pW
+ev_es_x1  PS 309/242, G 310/243             PS 475/377, G 474/383             PS 3.63, G 3.83          130 / 714 pW
+ev_gs_x1  G 255/241, P 269/231, H 266/222   G 383/375, P 411/355, H 403/342   G 2.09, P 1.87, H 1.99   76 / 500 pW
+ev_ps_x1  P 266/220, Q 269/225              P 404/341, Q 412/348              P 2.46, Q 2.38           78 / 426 pW
+ev_ss_x1  PS 309/272, P 394/336, G 391/332  PS 476/424, P 620/522, G 611/516  PS 4.16, P 2.17, G 2.12  204 / 1154 pW
+========  ================================  ================================  =======================  ================
 
 PS of E and S and P of ev_p_x1 are pass inputs. Besides the gates they drive, their source charges the
 transmission gate's output node and the output inverter's input through the gate, which is why they carry
-4 fF to 7 fF against 2 fF to 3 fF for a pin that only drives gates.
+4 fF to 7 fF against 2 fF to 3 fF for a pin that only drives gates. The static twins have no pass input, and
+the inputs of ev_es_x1 and ev_ss_x1 that drive two gate pairs (PS and G of E, PS of S) carry 3.6 fF to 4.2 fF.

@@ -16,7 +16,7 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - A bound of twice the DC supply current 5 ns after an edge fails healthy static cells, whose stacked inner nodes charge by leakage (sg13g2_nand2_1 at 238 times at typ).
      - high
      - The locked row is the gate swing (at most 50 mV); the settle current is printed for datasheets only.
-     - The gate_swing rows of ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 pass on the extracted netlists at all three corners and the nine supply and temperature points of each (worst 0.42 mV, ev_e_x1 at fast, 125 C, 1.08 V, in the signoff run of 2026-12-23). tests/test_rails.py runs the bench on sg13g2_xor2_1 and sg13g2_a21o_1 at four points (must pass) and on the keeperless Wang probe (must fail, within 5% of the review's 380 mV and 359 mV). The rails rows of the six cells not drawn yet stand on signoff/pending.
+     - The gate_swing rows of ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 pass on the extracted netlists at all three corners and the nine supply and temperature points of each (worst 0.42 mV, ev_e_x1 at fast, 125 C, 1.08 V, in the signoff run of 2026-12-23). tests/test_rails.py runs the bench on sg13g2_xor2_1 and sg13g2_a21o_1 at four points (must pass) and on the keeperless Wang probe (must fail, within 5% of the review's 380 mV and 359 mV). The static twins' rows pass there too (worst 0.31 mV, same run). The rails rows of ev_e_x2 and ev_fa_x1, not drawn yet, stand on signoff/pending.
    * - R2
      - Two half keepers on one single-rail pass node form a latch that the pass devices cannot flip at slow.
      - high
@@ -167,7 +167,7 @@ Review of the plan for the rest of the first release
      - The static twins were given the kit's x1 output stage (0.74/1.12 um) against the hybrid cells' 0.64/0.75 um, which alone made ev_e_x1 draw 6.6% more energy per cycle.
      - high
      - Each twin takes its hybrid cell's output inverter and one uniform inner sizing.
-     - Not built yet; pending rows plan:cell:ev_es_x1, plan:cell:ev_gs_x1, plan:cell:ev_ps_x1 and plan:cell:ev_ss_x1.
+     - Each twin's schematic in evelm/cells takes its hybrid cell's output inverter and 0.42/0.64 um inner devices (doc/cells.rst, The static twins); tests/built/test_extracted.py checks one hybrid-over-static ratio against a deck of its own.
    * - D3
      - One edge's charge over its pulse width sits 1.56 to 2.13 times below the simulated peak, so a factor-of-2 band could not catch a halved peak.
      - high
