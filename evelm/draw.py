@@ -45,6 +45,26 @@ def figures(template, rules):
                    gate / 2 + rules["cont_gate_space"] + cont / 2, 2 * extension + rules["active_space"], first)
 
 
+def place(first, steps):
+    """Column and stripe centres from (name, step) pairs, left to right from first."""
+    x, position = {}, first
+    for name, step in steps:
+        position += step
+        x[name] = snap(position)
+    return x
+
+
+def columns(cell, rules, x, n_bottom, p_top, n_top, p_bottom):
+    """Contact columns by name for each row; a column shared by devices takes the narrower one."""
+    def n_column(name, *devices):
+        return diffusion_contacts(cell, rules, x[name], n_bottom, min(n_top(device) for device in devices))
+
+    def p_column(name, *devices):
+        return diffusion_contacts(cell, rules, x[name], max(p_bottom(device) for device in devices), p_top)
+
+    return n_column, p_column
+
+
 def row_edges(n_bottom, p_top, width_of):
     """Top of each nMOS device and bottom of each pMOS one, by name, from the rows' outer edges."""
     return (lambda device: snap(n_bottom + width_of[device]),

@@ -20,13 +20,9 @@ def build(template, rules):
     gate, cont, metal, half_metal, pad, endcap, extension, cap, space, half_pitch, gap, first = f
 
     # columns: PS inverter (sPS), the XNOR (s2 is G, s1 splits into PS under psb), output (sN)
-    x = {}
-    position = first
-    for name, step in (("cA", 0), ("sPS", half_pitch), ("cB", half_pitch), ("cC", gap), ("s2", half_pitch),
-                       ("cD", half_pitch), ("s1", half_pitch), ("cE", half_pitch), ("cF", gap),
-                       ("sN", half_pitch), ("cG", half_pitch)):
-        position += step
-        x[name] = snap(position)
+    x = draw.place(first, (("cA", 0), ("sPS", half_pitch), ("cB", half_pitch), ("cC", gap), ("s2", half_pitch),
+                           ("cD", half_pitch), ("s1", half_pitch), ("cE", half_pitch), ("cF", gap),
+                           ("sN", half_pitch), ("cG", half_pitch)))
 
     # rows: a PS bus under the nMOS row and a psb bus over the pMOS row
     vss_rail, vdd_rail = template.rails
@@ -73,8 +69,7 @@ def build(template, rules):
     def n_column(name, device):
         return draw.diffusion_contacts(cell, rules, x[name], n_bottom, n_top(device))
 
-    def p_column(name, *devices):
-        return draw.diffusion_contacts(cell, rules, x[name], max(p_bottom(d) for d in devices), p_top)
+    _, p_column = draw.columns(cell, rules, x, n_bottom, p_top, n_top, p_bottom)
 
     n = {name: n_column(name, device) for name, device in
          (("cA", "MN1"), ("cB", "MN1"), ("cC", "MN3"), ("cD", "MN3"), ("cE", "MN2"), ("cF", "MN4"), ("cG", "MN4"))}

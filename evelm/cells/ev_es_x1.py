@@ -26,14 +26,10 @@ def build(template, rules):
 
     # columns: the nMOS row breaks between c3 (n) and c4 (k), where the pMOS row runs on as n;
     # m and r, the only inner nodes, sit uncontacted between sPS2 and sG2
-    x = {}
-    position = first
-    for name, step in (("c0", 0), ("sG1", half_pitch), ("c1", half_pitch), ("sPS1", half_pitch),
-                       ("c2", half_pitch), ("sK", half_pitch), ("c3", half_pitch), ("c4", gap),
-                       ("sPS2", half_pitch), ("sG2", gate + poly_space), ("c5", half_pitch), ("sN", half_pitch),
-                       ("c6", half_pitch)):
-        position += step
-        x[name] = snap(position)
+    x = draw.place(first, (("c0", 0), ("sG1", half_pitch), ("c1", half_pitch), ("sPS1", half_pitch),
+                           ("c2", half_pitch), ("sK", half_pitch), ("c3", half_pitch), ("c4", gap),
+                           ("sPS2", half_pitch), ("sG2", gate + poly_space), ("c5", half_pitch), ("sN", half_pitch),
+                           ("c6", half_pitch)))
     if x["c6"] + first > width + 1e-9:
         raise ValueError(f"{NAME} does not fit in {SITES} sites")
     if half_pitch - gate / 2 + pad - metal < space - 1e-9:
@@ -83,11 +79,7 @@ def build(template, rules):
     rect(cell, GATPOLY, x["sG1"] - gate / 2, bus_low, x["sG2"] + gate / 2, bus_high)
 
     # contacts; a shared column takes the narrower device
-    def n_column(name, *devices):
-        return draw.diffusion_contacts(cell, rules, x[name], n_bottom, min(n_top(d) for d in devices))
-
-    def p_column(name, *devices):
-        return draw.diffusion_contacts(cell, rules, x[name], max(p_bottom(d) for d in devices), p_top)
+    n_column, p_column = draw.columns(cell, rules, x, n_bottom, p_top, n_top, p_bottom)
 
     n = {name: n_column(name, *devices) for name, devices in
          (("c0", ("MN5",)), ("c1", ("MN5", "MN4")), ("c2", ("MN4", "MN3")), ("c3", ("MN3",)), ("c4", ("MN1",)),

@@ -70,11 +70,7 @@ def build(template, rules, name=NAME):
         return draw.line(cell, f, y, left, right)
 
     # source and drain contacts; a shared column takes the narrower device
-    def n_column(name, *devices):
-        return draw.diffusion_contacts(cell, rules, x[name], n_bottom, min(n_top(d) for d in devices))
-
-    def p_column(name, *devices):
-        return draw.diffusion_contacts(cell, rules, x[name], max(p_bottom(d) for d in devices), p_top)
+    n_column, p_column = draw.columns(cell, rules, x, n_bottom, p_top, n_top, p_bottom)
 
     n_vss_left = n_column("c0", "MN3")
     # nb's nMOS contact sits at the top of its column and the VSS contact at c3 at the bottom,

@@ -22,13 +22,9 @@ def build(template, rules):
 
     # columns: contacts and gates alternate at the contacted half pitch, and a break between
     # diffusions costs the same, because two contact ends and Act.b add up to two half pitches
-    x = {}
-    position = first
-    for name, step in (("c0", 0), ("A", half_pitch), ("c1", half_pitch), ("c2", gap), ("C", half_pitch),
-                       ("c3", half_pitch), ("B", half_pitch), ("c4", half_pitch), ("c5", gap),
-                       ("D", half_pitch), ("c6", half_pitch), ("E", half_pitch), ("c7", half_pitch)):
-        position += step
-        x[name] = snap(position)
+    x = draw.place(first, (("c0", 0), ("A", half_pitch), ("c1", half_pitch), ("c2", gap), ("C", half_pitch),
+                           ("c3", half_pitch), ("B", half_pitch), ("c4", half_pitch), ("c5", gap),
+                           ("D", half_pitch), ("c6", half_pitch), ("E", half_pitch), ("c7", half_pitch)))
     if x["c7"] + extension + rules["active_space"] / 2 > width + 1e-9:
         raise ValueError(f"{NAME} does not fit in {SITES} sites")
 

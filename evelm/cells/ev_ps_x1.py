@@ -21,12 +21,8 @@ def build(template, rules):
 
     # columns: nb, P, m (no contact in the nMOS row, nb in the pMOS row), Q, the supplies shared
     # with the inverter, N, X
-    x = {}
-    position = first
-    for name, step in (("c0", 0), ("P", half_pitch), ("c1", half_pitch), ("Q", half_pitch), ("c2", half_pitch),
-                       ("N", half_pitch), ("c3", half_pitch)):
-        position += step
-        x[name] = snap(position)
+    x = draw.place(first, (("c0", 0), ("P", half_pitch), ("c1", half_pitch), ("Q", half_pitch), ("c2", half_pitch),
+                           ("N", half_pitch), ("c3", half_pitch)))
     if x["c3"] + extension + rules["active_space"] / 2 > width + 1e-9:
         raise ValueError(f"{NAME} does not fit in {SITES} sites")
 
@@ -53,11 +49,7 @@ def build(template, rules):
         rect(cell, GATPOLY, x[name] - gate / 2, n_bottom - endcap, x[name] + gate / 2, p_top + endcap)
 
     # contacts; a shared column takes the narrower device
-    def n_column(name, *devices):
-        return draw.diffusion_contacts(cell, rules, x[name], n_bottom, min(n_top(d) for d in devices))
-
-    def p_column(name, *devices):
-        return draw.diffusion_contacts(cell, rules, x[name], max(p_bottom(d) for d in devices), p_top)
+    n_column, p_column = draw.columns(cell, rules, x, n_bottom, p_top, n_top, p_bottom)
 
     n = {"c0": n_column("c0", "MN1"), "c2": n_column("c2", "MN2", "MN3"), "c3": n_column("c3", "MN3")}
     p = {"c0": p_column("c0", "MP1"), "c1": p_column("c1", "MP1", "MP2"), "c2": p_column("c2", "MP2", "MP3"),

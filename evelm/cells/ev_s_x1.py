@@ -25,15 +25,11 @@ def build(template, rules):
     # columns: PS inverter (sPS), the XOR (s2 is kb, s1 splits into psb under PS), the NAND (sG,
     # sP) and the output (sN). kb's pads sit right of cE, so G's stripe keeps Gat.b from them.
     kb_pad_offset = gate / 2 + poly_space + pad - half_pitch
-    x = {}
-    position = first
-    for name, step in (("cA", 0), ("sPS", half_pitch), ("cB", half_pitch), ("cC", gap), ("s2", half_pitch),
-                       ("cD", half_pitch), ("s1", half_pitch), ("cE", half_pitch),
-                       ("sG", kb_pad_offset + pad + poly_space + gate / 2), ("cM", half_pitch),
-                       ("sP", half_pitch), ("cF", half_pitch), ("cH", gap), ("sN", half_pitch),
-                       ("cG", half_pitch)):
-        position += step
-        x[name] = snap(position)
+    x = draw.place(first, (("cA", 0), ("sPS", half_pitch), ("cB", half_pitch), ("cC", gap), ("s2", half_pitch),
+                           ("cD", half_pitch), ("s1", half_pitch), ("cE", half_pitch),
+                           ("sG", kb_pad_offset + pad + poly_space + gate / 2), ("cM", half_pitch),
+                           ("sP", half_pitch), ("cF", half_pitch), ("cH", gap), ("sN", half_pitch),
+                           ("cG", half_pitch)))
 
     # rows: a psb bus under the nMOS row, and a PS bus along the top edge with its pad below it
     vss_rail, vdd_rail = template.rails
@@ -88,8 +84,7 @@ def build(template, rules):
             top = snap(n_bottom + cont + 2 * rules["cont_active_enclosure"])
         return draw.diffusion_contacts(cell, rules, x[name], n_bottom, top)
 
-    def p_column(name, *devices):
-        return draw.diffusion_contacts(cell, rules, x[name], max(p_bottom(d) for d in devices), p_top)
+    _, p_column = draw.columns(cell, rules, x, n_bottom, p_top, n_top, p_bottom)
 
     n = {"cA": n_column("cA", "MN3"), "cB": n_column("cB", "MN3"), "cD": n_column("cD", "MN5"),
          "cE": n_column("cE", "MN4"), "cF": n_column("cF", "MN2", low=True), "cH": n_column("cH", "MN2"),

@@ -29,16 +29,12 @@ def build(template, rules):
     # columns: NAND (G, P) and kb inverter on one diffusion, the XOR (PS, kb, k, psb) on a second,
     # the PS inverter and the output on a third. Column nets, nMOS/pMOS: c0 kb/VDD, c1 m/kb,
     # c2 VSS/VDD, c3 k, c4 n/c, c5 a/VDD, c6 VSS/c, c7 b/n, c8 n/c, c9 psb, c10 VSS/VDD, c11 X.
-    x = {}
-    position = first
-    for name, step in (("c0", 0), ("MN1", half_pitch), ("c1", half_pitch), ("MN2", half_pitch),
-                       ("c2", half_pitch), ("MN4", half_pitch), ("c3", half_pitch), ("c4", gap),
-                       ("MN5", half_pitch), ("c5", half_pitch), ("MN6", half_pitch), ("c6", half_pitch),
-                       ("MN8", half_pitch), ("c7", half_pitch), ("MN7", half_pitch), ("c8", half_pitch),
-                       ("c9", gap), ("MN3", half_pitch), ("c10", half_pitch), ("MN9", half_pitch),
-                       ("c11", half_pitch)):
-        position += step
-        x[name] = snap(position)
+    x = draw.place(first, (("c0", 0), ("MN1", half_pitch), ("c1", half_pitch), ("MN2", half_pitch),
+                           ("c2", half_pitch), ("MN4", half_pitch), ("c3", half_pitch), ("c4", gap),
+                           ("MN5", half_pitch), ("c5", half_pitch), ("MN6", half_pitch), ("c6", half_pitch),
+                           ("MN8", half_pitch), ("c7", half_pitch), ("MN7", half_pitch), ("c8", half_pitch),
+                           ("c9", gap), ("MN3", half_pitch), ("c10", half_pitch), ("MN9", half_pitch),
+                           ("c11", half_pitch)))
     if x["c11"] + first > width + 1e-9:
         raise ValueError(f"{NAME} does not fit in {SITES} sites")
 
@@ -86,11 +82,7 @@ def build(template, rules):
     rect(cell, GATPOLY, x["MN5"] - gate / 2, top_bus_low, x["MN3"] + gate / 2, top_bus_high)
 
     # source and drain contacts; a shared column takes the narrower device
-    def n_column(name, *names):
-        return draw.diffusion_contacts(cell, rules, x[name], n_bottom, min(n_top(d) for d in names))
-
-    def p_column(name, *names):
-        return draw.diffusion_contacts(cell, rules, x[name], max(p_bottom(d) for d in names), p_top)
+    n_column, p_column = draw.columns(cell, rules, x, n_bottom, p_top, n_top, p_bottom)
 
     n = {name: n_column(name, *names) for name, names in
          (("c0", ("MN1",)), ("c2", ("MN2", "MN4")), ("c3", ("MN4",)), ("c4", ("MN5",)), ("c6", ("MN6", "MN8")),
