@@ -148,7 +148,7 @@ def neighbour_side(neighbour):
 
 # the deck
 
-def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERIOD):
+def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS):
     """Every (side, arc) as its own copy on its own cell and driver supplies, then leakage copies."""
     lines = ["* comparison bench", f".include {header}", ".include library.spice", "",
              f"vhi hi 0 {vdd}", f"vload load 0 {vdd}"]
@@ -187,7 +187,7 @@ def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERI
             if load_ff is not None:
                 lines.append(f"cl_{tag} {tag}_out 0 {load_ff}f")
             else:
-                lines += [bench.load(f"xl_{tag}_{load}", f"{tag}_out", "load") for load in range(LOADS)]
+                lines += [bench.load(f"xl_{tag}_{load}", f"{tag}_out", "load") for load in range(loads)]
             copies.append((side, pin, state, tag))
 
         for index, state in enumerate(bench.vectors(side.inputs)):
@@ -291,11 +291,11 @@ class Result:
     leakage: dict
 
 
-def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD):
+def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS):
     process, vdd, temperature = POINTS[point]
     directory = ngspice.workdir(directory)
     header = ngspice.header_file(directory, None, process, temperature)
-    deck, library, copies, leaks, _stop = build_deck(sides, header, vdd, ideal_ramp, load_ff, half)
+    deck, library, copies, leaks, _stop = build_deck(sides, header, vdd, ideal_ramp, load_ff, half, loads)
     (directory / "library.spice").write_text(library)
     records = ngspice.run(directory, "compare", deck, "COMPARE")
 
@@ -421,6 +421,8 @@ def main(argv=None, prog="compare.py"):
                         "transition in ns, instead of sg13g2_inv_1")
     parser.add_argument("--load", type=float, help="load by a capacitor of this many fF, instead of "
                         f"{LOADS} x {bench.LOAD}")
+    parser.add_argument("--loads", type=int, default=LOADS, help=f"how many {bench.LOAD} inputs load the output "
+                        f"(default {LOADS})")
     parser.add_argument("--save", help="write the worst figures of every point to this JSON file")
     parser.add_argument("--dir")
     args = parser.parse_args(argv)
@@ -432,6 +434,10 @@ def main(argv=None, prog="compare.py"):
             if ALIASES.get(point, point) not in POINTS:
                 raise BenchError(f"unknown point {point}; the bench has {accepted}")
         points = list(dict.fromkeys(ALIASES.get(point, point) for point in (args.point or POINTS)))
+        if args.loads < 1:
+            raise BenchError(f"--loads {args.loads}: at least one load is needed")
+        if args.load is not None and args.loads != LOADS:
+            raise BenchError("--load and --loads both set the load; give one")
         netlist = args.netlist or str(schematic(args.cell))
         sides = sides_for(args.cell, netlist, args.kit)
         devices = len(sides[0].subckt.devices)
@@ -444,7 +450,7 @@ def main(argv=None, prog="compare.py"):
     # a point that fails is reported, and the others still run
     for point in points:
         try:
-            result = run(sides, point, directory / point, ideal, args.load)
+            result = run(sides, point, directory / point, ideal, args.load, loads=args.loads)
         except (BenchError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError,
                 OSError) as error:
             print(f"{prog}: {point}: {error}", file=sys.stderr)

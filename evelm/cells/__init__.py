@@ -31,6 +31,8 @@ CELLS = {
     # alone is the datasheet neighbour, with its own pins and arcs.
     "ev_s_x1": Cell("X", "PS^(P&G)", (Neighbour("sg13g2_and2_1+sg13g2_xor2_1", {"PS": "PS", "P": "P", "G": "G"}),
                                      Neighbour("sg13g2_xor2_1")), carry="G"),
+    # ev_e_x1 with twice the output drive, for the adder's leaves that fan out three times or more
+    "ev_e_x2": Cell("X", "PS^G", (Neighbour("sg13g2_xor2_1", {"PS": "A", "G": "B"}),), carry="G"),
     # static twins: plain complementary CMOS at one inner sizing, each with its hybrid cell's output inverter
     "ev_es_x1": Cell("X", "PS^G", (Neighbour("sg13g2_xor2_1", {"PS": "A", "G": "B"}),), carry="G"),
     "ev_gs_x1": Cell("X", "G|(P&H)", (Neighbour("sg13g2_a21o_1", {"G": "B1", "P": "A1", "H": "A2"}),),
