@@ -1,5 +1,5 @@
 REPOSITORY := $(abspath $(dir $(DESIGN_CONFIG))/..)
-ROW_CELLS = ev_e_x1 ev_g_x1 ev_p_x1 ev_s_x1
+ROW_CELLS = ev_e_x1 ev_e_x2 ev_g_x1 ev_p_x1 ev_s_x1
 
 export DESIGN_NAME = evelm_block
 export PLATFORM = ihp-sg13g2

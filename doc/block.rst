@@ -16,8 +16,8 @@ tree's.
 
 For 8 bits that gives 15 E, 13 P, 7 G and 5 S cells, and the longest path in cells runs from b0 through
 g0, G(1,0), G(3,0) and the S cell of bit 7. The leaf XORs p0 to p7 fan out 1, 2, 3, 3, 3, 3, 4 and 3
-times. The generator picks the leaf's drive from its fan-out: from three loads on, the hybrid adder wants
-ev_e_x2, and until that cell is drawn it uses ev_e_x1 (pending row plan:adder:ev_e_x2). The kit style
+times. The generator picks the leaf's drive from its fan-out: from three loads on, the hybrid adder takes
+ev_e_x2, so p2 to p7 are ev_e_x2 and the other nine E cells ev_e_x1. The kit style
 uses sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, with an S cell built as sg13g2_and2_1 into
 sg13g2_xor2_1.
 
@@ -56,15 +56,14 @@ The core is 100.8 um by 102.06 um (27 rows), 20 um inside the die, for the power
 sg13g2_fill_1 to sg13g2_fill_8 fill the rows, because the decap cells break M1.b. The tracks sit on the
 cells' 0.48 um and 0.42 um grid.
 
-Figures of ``make block`` on eight cores, 2026-12-22:
+Figures of ``make block`` on eight cores, 2026-12-23, with ev_e_x2 on the leaves p2 to p7:
 
 ==============================  ===========================================================
 flow wall time                  42 s to 46 s over five runs
-cells                           102 (40 of ours, 25 sg13g2_dfrbpq_1, 29 sg13g2_buf_1,
-                                5 sg13g2_buf_4 and 3 sg13g2_inv_1 in the clock tree), and
-                                666 fill cells
-cell area                       2130.1 um^2, of which the adder is 606.0 um^2
-core area                       10287.6 um^2, utilisation 20.7%
+cells                           102 (40 of ours, 62 of the kit's in registers, buffers and the
+                                clock tree), and 663 fill cells
+cell area                       2141.0 um^2, of which the adder is 616.9 um^2
+core area                       10287.6 um^2, utilisation 20.8%
 clock period                    2.5 ns in the SDC
 ==============================  ===========================================================
 
@@ -81,14 +80,16 @@ figure is the path from the launching register's Q to the result register's D:
 ===============  =========================  ===============  =========================================
 corner           S7 rising / falling        worst start      setup slack at 2.5 ns, shortest period
 ===============  =========================  ===============  =========================================
-typ_1p20V_25C    0.647 ns / 0.621 ns        b[0] register    1.538 ns, 0.962 ns
-slow_1p08V_125C  1.043 ns / 1.004 ns        a[4] register    0.940 ns, 1.560 ns
+typ_1p20V_25C    0.653 ns / 0.627 ns        b[0] register    1.521 ns, 0.979 ns
+slow_1p08V_125C  1.055 ns / 1.013 ns        b[0] register    0.913 ns, 1.587 ns
 ===============  =========================  ===============  =========================================
 
-At typ the worst S7 path is the carry path, b0 through g0, G(1,0) and G(3,0) into the G pin of S7. At
-slow it is the propagate path, a4 through p4, P(5,4) and P(6,4) into the P pin of S7. The two lie within
-12 ps of each other at typ and 4 ps at slow (arrival at the result register's D through each pin), so
-they change places between the corners. The shortest period is the SDC period less the worst
+At both corners the worst S7 path is the carry path, b0 through g0, G(1,0) and G(3,0) into the G pin of
+S7. With ev_e_x1 on every leaf (``make block`` of 2026-12-22) the propagate path through p4, P(5,4) and
+P(6,4) was the worst at slow, 4 ps ahead of the carry path, and ev_e_x2 on p4 has taken it out of
+first place. The carry path passes no ev_e_x2, yet S7 is 6 ps slower at typ and 9 ps to 12 ps slower at
+slow than in that run. The placement and routing changed with the wider leaves, and the cause of the
+difference has not been traced. The 0x7F pattern of the paper switches none of these leaves. The shortest period is the SDC period less the worst
 setup slack of the whole block at that corner. tests/gatelevel/test_block.py recomputes each of our
 cells on the four S7 paths from our Liberty, at the input slew and the load that OpenSTA reports, and holds
 OpenSTA within 1%.

@@ -344,6 +344,75 @@ the worst gate swing 0.09 mV, both at typ, 125 C, 1.08 V.
 
 .. include:: study/ev_s_x1.rst
 
+ev_e_x2
+-------
+
+ev_e_x2 is ev_e_x1 with twice the output drive, for the hybrid adder's leaf XORs p2 to p7, which fan
+out three or four times. The kit has no XOR of drive 2, so it is set beside sg13g2_xor2_1 at four and
+at eight sg13g2_inv_1 loads, and beside ev_e_x1 at eight.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 10 30
+
+   * - device
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - role
+   * - MN1, MP1
+     - psb, PS, VSS and psb, PS, VDD
+     - 0.42, 0.9
+     - 0.13
+     - PS inverter
+   * - MN2, MP2
+     - n, PS, G and n, psb, G
+     - 0.42, 0.64
+     - 0.13
+     - transmission gate passing G while PS is high
+   * - MN3, MP3
+     - n, G, PS and n, G, psb
+     - 0.42, 0.64
+     - 0.13
+     - G inverted between PS and psb while PS is low
+   * - MN4, MN5, MP4, MP5
+     - X, n, VSS and X, n, VDD, twice
+     - 0.64, 0.75
+     - 0.13
+     - output inverter in two fingers
+
+Doubling the output inverter alone doubles the load on the XNOR node n, and the transmission gate
+then charges it slowly. With ev_e_x1's inner devices the two-finger cell into eight loads took
+187.8 ps at typ against 175.3 ps for ev_e_x1 itself, and with only the transmission gate and
+inverting pair widened it still took 180.0 ps (both kept under benches/study/). Widening the PS
+inverter as well, which drives psb into the pMOS of the transmission gate and the source of the
+inverting pair, brought it to 163.5 ps. That is the only sizing tried that is faster than ev_e_x1 at
+the load it is meant for, so it is kept although it draws the most energy of the three (50.2 fJ
+against 46.5 fJ into four loads at typ).
+
+Into eight loads (doc/study/ev_e_x1_loads8.txt and ev_e_x2_loads8.txt, ``make study`` on the
+schematics, 2026-12-23) the slowest delay is 163.5 ps at typ against 213.0 ps for sg13g2_xor2_1 and
+175.3 ps for ev_e_x1, 17% to 23% shorter than the kit cell's and 4% to 7% shorter than ev_e_x1's over
+the three points. The output transition is 125 ps against 315 ps and 223 ps. The price is supply
+current: the peak from the cell's supply is 244 uA against 131 uA and 143 uA, and the largest cycle
+takes 72.1 fJ with its drivers against 70.6 fJ and 62.1 fJ. Into four loads (the table below) the kit
+cell wins on peak current by 59% to 68%, on its drivers' energy by 69% to 70%, on cell and driver
+energy by 3% to 4%, on its slowest delay by 0.3% to 6% and on leakage at typ by 14% (row
+plan:compare:ev_e_x2). For a block that counts supply current, ev_e_x2 pays only where the fan-out
+is high, which is why the adder uses it on those leaves alone.
+
+ev_e_x2 is drawn by evelm/cells/ev_e_x2.py in 9 sites (4.32 um, 16.33 um^2) with 10 devices. It
+cannot share ev_e_x1's drawing: ev_e_x1's psb bus over the pMOS row holds the row's top lower than
+MP1's 0.9 um allows, so here the psb bus runs along the top edge with its pad below it, as in
+ev_s_x1. The two output fingers share the X column, with a supply column on each side, and a GatPoly
+bar under the X column carries n to the second finger. signoff passes ev_e_x2 in drc, abutment, lvs,
+pex, lef, original, logic at typ and slow, liberty, arcs, routed (the block places it on the six
+leaves) and its rails rows on the extracted netlist at all 27 points (worst gate swing 0.45 mV and
+worst rail distance 0.016 mV, at fast, 125 C, 1.08 V), from `signoff run signoff/evelm.toml` on
+2026-12-23.
+
+.. include:: study/ev_e_x2.rst
+
 The static twins
 ----------------
 

@@ -104,8 +104,7 @@ def cell_of(adder, instance, style):
         raise AdderError(f"unknown style {style}; the styles are {', '.join(STYLES)}")
     strong = STRONG.get(style)
     if instance.kind == "E" and strong and adder.fanout(instance.output) >= STRONG_FANOUT:
-        # until the x2 cell is drawn the x1 cell stands in (pending row plan:adder:ev_e_x2)
-        return strong if strong in CELLS else STYLES[style]["E"]
+        return strong
     return STYLES[style][instance.kind]
 
 

@@ -41,8 +41,8 @@ def test_leaf_drive_follows_fanout():
     built = adder.build(8)
     cells = {instance.output: adder.cell_of(built, instance, "hybrid") for instance in built.instances}
     assert cells["p0"] == cells["p1"] == "ev_e_x1"
-    strong = "ev_e_x2" if "ev_e_x2" in CELLS else "ev_e_x1"
-    assert all(cells[f"p{bit}"] == strong for bit in range(2, 8))
+    assert all(cells[f"p{bit}"] == "ev_e_x2" for bit in range(2, 8))
+    assert sum(cell == "ev_e_x1" for cell in cells.values()) == 15 - 6
 
 
 @pytest.mark.parametrize("bits", [2, 4, 8])
@@ -72,6 +72,7 @@ def test_hybrid_verilog_names_every_output():
     assert text.startswith("// written by evelm adder --bits 8 --style hybrid\nmodule elm_adder8_hybrid")
     assert all(f".X(s[{bit}])" in text for bit in range(8)) and ".X(cout)" in text
     assert text.count("ev_s_x1 ") == 5
+    assert text.count("ev_e_x2 ") == 6
 
 
 @pytest.mark.parametrize("bits", [0, 1, 3, 6, 12])

@@ -199,7 +199,7 @@ def test_failed_point_exits_2(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     points = []
 
-    def run(sides, point, *rest):
+    def run(sides, point, *rest, **options):
         points.append(point)
         raise compare.BenchError("not simulated")
 

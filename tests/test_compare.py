@@ -12,7 +12,7 @@ from conftest import PENDING, ROOT
 from evelm import liberty
 from evelm.cells import CELLS
 
-CHOSEN = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1", "ev_es_x1", "ev_gs_x1", "ev_ps_x1", "ev_ss_x1"]
+CHOSEN = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1", "ev_es_x1", "ev_gs_x1", "ev_ps_x1", "ev_ss_x1", "ev_e_x2"]
 TYPICAL = "typ_1p20V_25C"
 # words a plan:compare row must use for each figure it lists
 WORDS = {"delay_ps": "delay", "carry_delay_ps": "carry", "transition_ps": "transition",
@@ -187,6 +187,21 @@ def test_unknown_cell_fails(tmp_path):
     result = run_bench("--cell", "ev_nothing", "--dir", str(tmp_path))
     assert result.returncode != 0 and result.stdout == ""
     assert "unknown cell ev_nothing" in result.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [(["--loads", "0"], "at least one load"),
+                                                (["--loads", "8", "--load", "10"], "give one")])
+def test_bad_load_fails(tmp_path, arguments, message):
+    result = run_bench("--cell", "ev_p_x1", "--dir", str(tmp_path), *arguments)
+    assert result.returncode == 2 and result.stdout == ""
+    assert message in result.stderr
+
+
+def test_more_loads_are_slower(tmp_path):
+    inverter = compare.kit_side("sg13g2_inv_1")
+    delays = [compare.slowest(compare.run([inverter], TYPICAL, tmp_path / str(loads), loads=loads).edges).delay_ps
+              for loads in (1, 4)]
+    assert delays[1] > 1.5 * delays[0]
 
 
 def test_missing_kit_cell_fails(tmp_path):

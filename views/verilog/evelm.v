@@ -17,6 +17,22 @@ module ev_e_x1 (X, PS, G);
   endspecify
 endmodule
 
+module ev_e_x2 (X, PS, G);
+  output X;
+  input PS, G;
+
+  assign X = PS^G;
+
+  specify
+    if (G == 1'b0) (PS +=> X) = (0.1702, 0.2015);
+    if (G == 1'b1) (PS -=> X) = (0.1826, 0.1527);
+    ifnone (PS => X) = (0.1826, 0.2015);
+    if (PS == 1'b0) (G +=> X) = (0.1778, 0.1908);
+    if (PS == 1'b1) (G -=> X) = (0.1579, 0.1348);
+    ifnone (G => X) = (0.1778, 0.1908);
+  endspecify
+endmodule
+
 module ev_es_x1 (X, PS, G);
   output X;
   input PS, G;
