@@ -77,8 +77,8 @@ def build(names, out=Path("build")):
             pending.append(cdl)
             temporary(cdl).write_text(f"* written by evelm build from evelm/cells/{name}.spice\n{text}")
 
-            output = CELLS[name].output
-            directions = {port: "OUTPUT" if port == output else "INPUT"
+            outputs = dict(CELLS[name].outputs)
+            directions = {port: "OUTPUT" if port in outputs else "INPUT"
                           for port in subckt.ports if port.lower() not in spice.RAILS}
             pending.append(abstract)
             lef.write(str(temporary(gds)), name, SITE, directions, temporary(abstract))

@@ -20,6 +20,12 @@ class Cell:
     function: str
     neighbours: tuple
     carry: str = ""
+    # a multi-output cell's further (output, function) pairs
+    more: tuple = ()
+
+    @property
+    def outputs(self):
+        return ((self.output, self.function),) + self.more
 
 
 CELLS = {
@@ -33,6 +39,9 @@ CELLS = {
                                      Neighbour("sg13g2_xor2_1")), carry="G"),
     # ev_e_x1 with twice the output drive, for the adder's leaves that fan out three times or more
     "ev_e_x2": Cell("X", "PS^G", (Neighbour("sg13g2_xor2_1", {"PS": "A", "G": "B"}),), carry="G"),
+    # the transistor-sharing full adder, beside the same job in kit cells and beside sg13g2_xor2_1
+    "ev_fa_x1": Cell("S", "A^B^CI", (Neighbour("kit_full_adder"), Neighbour("sg13g2_xor2_1")), carry="CI",
+                     more=(("CO", "(A&B)|(CI&(A|B))"),)),
     # static twins: plain complementary CMOS at one inner sizing, each with its hybrid cell's output inverter
     "ev_es_x1": Cell("X", "PS^G", (Neighbour("sg13g2_xor2_1", {"PS": "A", "G": "B"}),), carry="G"),
     "ev_gs_x1": Cell("X", "G|(P&H)", (Neighbour("sg13g2_a21o_1", {"G": "B1", "P": "A1", "H": "A2"}),),
