@@ -19,7 +19,9 @@ def datasheet(args):
     sys.path.insert(0, str(benches))
     import compare
 
-    cells = sorted(CELLS) if args.cells == ["all"] else args.cells
+    from evelm.build import drawn
+
+    cells = drawn() if args.cells == ["all"] else args.cells
     status = 0
     for cell in cells:
         if cell not in CELLS:
