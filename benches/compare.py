@@ -23,6 +23,7 @@ SOURCE_RAMP = 100e-12
 HALF_PERIOD = 5e-9
 STEP = 5e-12
 PAIR = "sg13g2_and2_1+sg13g2_xor2_1"
+FULL_ADDER = "kit_full_adder"
 
 
 class BenchError(Exception):
@@ -36,19 +37,35 @@ class Side:
     definitions: list
     inputs: list
     ports: dict
-    output: str
-    logic: object
+    # each output's function of the input levels, in the cell's order of outputs
+    outputs: dict
     carry: str = ""
 
+    @property
+    def output(self):
+        return next(iter(self.outputs))
+
+    @property
+    def logic(self):
+        return self.outputs[self.output]
+
+    def switching(self, pin, state):
+        return [output for output, logic in self.outputs.items()
+                if logic({**state, pin: 0}) != logic({**state, pin: 1})]
+
     def arcs(self):
-        """(pin, side state) for every input and every state of the others that lets it switch."""
+        """(pin, side state) for every input and every state of the others that lets an output switch."""
         found = []
         for pin in self.inputs:
             others = [other for other in self.inputs if other != pin]
             for state in bench.vectors(others):
-                if self.logic({**state, pin: 0}) != self.logic({**state, pin: 1}):
+                if self.switching(pin, state):
                     found.append((pin, state))
         return found
+
+    def net(self, tag, output):
+        """A copy's net of an output: TAG_out for the first, TAG_out_NAME for the others."""
+        return f"{tag}_out" if output == self.output else f"{tag}_out_{output.lower()}"
 
 
 @dataclass
@@ -60,6 +77,7 @@ class Edge:
     output_edge: str
     delay_ps: float
     transition_ps: float
+    output: str = ""
 
 
 @dataclass
@@ -99,14 +117,17 @@ def our_side(cell, netlist):
         raise BenchError(f"unknown cell {cell}; the library has {', '.join(sorted(CELLS))}")
     subckt = spice.read(netlist, cell)
     inputs, outputs = bench.ports_of(subckt)
-    output = CELLS[cell].output
-    if outputs != [output]:
-        raise BenchError(f"{cell} in {netlist} has outputs {' '.join(outputs)}, not {output}")
-    logic, pins = liberty.expression(CELLS[cell].function)
+    names = [output for output, _ in CELLS[cell].outputs]
+    if sorted(outputs) != sorted(names):
+        raise BenchError(f"{cell} in {netlist} has outputs {' '.join(outputs)}, not {' '.join(names)}")
+    logics, pins = {}, []
+    for output, function in CELLS[cell].outputs:
+        logics[output], read = liberty.expression(function)
+        pins += [pin for pin in read if pin not in pins]
     if sorted(pins) != sorted(inputs):
         raise BenchError(f"{cell} in {netlist} has inputs {' '.join(inputs)}, "
                          f"its function reads {' '.join(pins)}")
-    return Side(cell, subckt, [], inputs, {pin: pin for pin in inputs}, output, logic)
+    return Side(cell, subckt, [], inputs, {pin: pin for pin in inputs}, logics)
 
 
 def kit_side(name, pins=None):
@@ -124,7 +145,7 @@ def kit_side(name, pins=None):
     if sorted(pins.values()) != sorted(inputs):
         raise BenchError(f"{name} has inputs {' '.join(inputs)}, not {' '.join(pins.values())}")
     logic = lambda levels: kit_logic({pins[pin]: level for pin, level in levels.items()})
-    return Side(name, subckt, [], list(pins), pins, outputs[0], logic)
+    return Side(name, subckt, [], list(pins), pins, {outputs[0]: logic})
 
 
 def pair_side():
@@ -137,12 +158,42 @@ def pair_side():
     subckt = spice.Subckt("and2_xor2", ["X", "PS", "P", "G", "VDD", "VSS"], others=instances)
     logic = lambda levels: xor.logic({"A": levels["PS"], "B": gate.logic({"A": levels["P"], "B": levels["G"]})})
     definitions = [gate.subckt.text(), xor.subckt.text()]
-    return Side(PAIR, subckt, definitions, ["PS", "P", "G"], {pin: pin for pin in ("PS", "P", "G")}, "X", logic)
+    return Side(PAIR, subckt, definitions, ["PS", "P", "G"], {pin: pin for pin in ("PS", "P", "G")},
+                {"X": logic})
+
+
+def full_adder_side():
+    """A full adder in kit cells: S = (A ^ B) ^ CI by two sg13g2_xor2_1, and CO = A & B | (A ^ B) & CI by
+    sg13g2_and2_1 into B1 of sg13g2_a21o_1."""
+    xor, gate, carry = kit_side("sg13g2_xor2_1"), kit_side("sg13g2_and2_1"), kit_side("sg13g2_a21o_1")
+    rails = {"vdd": "vdd", "vss": "vss"}
+    instances = [bench.instance("xhalf", xor.subckt, {"x": "p", "a": "a", "b": "b", **rails}, xor.label),
+                 bench.instance("xsum", xor.subckt, {"x": "s", "a": "p", "b": "ci", **rails}, xor.label),
+                 bench.instance("xand", gate.subckt, {"x": "g", "a": "a", "b": "b", **rails}, gate.label),
+                 bench.instance("xcarry", carry.subckt, {"x": "co", "a1": "p", "a2": "ci", "b1": "g", **rails},
+                                carry.label)]
+    subckt = spice.Subckt("full_adder", ["S", "CO", "A", "B", "CI", "VDD", "VSS"], others=instances)
+
+    def half(levels):
+        return xor.logic({"A": levels["A"], "B": levels["B"]})
+
+    def total(levels):
+        return xor.logic({"A": half(levels), "B": levels["CI"]})
+
+    def carry_out(levels):
+        return carry.logic({"A1": half(levels), "A2": levels["CI"],
+                            "B1": gate.logic({"A": levels["A"], "B": levels["B"]})})
+
+    definitions = [xor.subckt.text(), gate.subckt.text(), carry.subckt.text()]
+    return Side(FULL_ADDER, subckt, definitions, ["A", "B", "CI"], {pin: pin for pin in ("A", "B", "CI")},
+                {"S": total, "CO": carry_out})
 
 
 def neighbour_side(neighbour):
     if neighbour.name == PAIR:
         return pair_side()
+    if neighbour.name == FULL_ADDER:
+        return full_adder_side()
     return kit_side(neighbour.name, neighbour.pins or None)
 
 
@@ -169,7 +220,7 @@ def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERI
 
         for index, (pin, state) in enumerate(side.arcs()):
             tag = f"s{number}a{index}"
-            nets = {"vdd": f"vc_{tag}", "vss": "0", side.output.lower(): f"{tag}_out"}
+            nets = {"vdd": f"vc_{tag}", "vss": "0", **{output.lower(): side.net(tag, output) for output in side.outputs}}
             lines += ["", f"* {side.label} {pin} {state_name(state)}",
                       f"vc_{tag} vc_{tag} 0 {vdd}", f"vd_{tag} vd_{tag} 0 {vdd}"]
             for input_pin in side.inputs:
@@ -185,14 +236,18 @@ def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERI
                                               f"vd_{tag}"))
             lines.append(bench.instance(f"x{tag}", side.subckt, nets, deck_name))
             if load_ff is not None:
-                lines.append(f"cl_{tag} {tag}_out 0 {load_ff}f")
+                for output in side.outputs:
+                    label = tag if output == side.output else f"{tag}_{output.lower()}"
+                    lines.append(f"cl_{label} {side.net(tag, output)} 0 {load_ff}f")
             else:
-                lines += [bench.load(f"xl_{tag}_{load}", f"{tag}_out", "load") for load in range(loads)]
+                for output in side.outputs:
+                    label = tag if output == side.output else f"{tag}_{output.lower()}"
+                    lines += [bench.load(f"xl_{label}_{load}", side.net(tag, output), "load") for load in range(loads)]
             copies.append((side, pin, state, tag))
 
         for index, state in enumerate(bench.vectors(side.inputs)):
             tag = f"s{number}l{index}"
-            nets = {"vdd": f"vl_{tag}", "vss": "0", side.output.lower(): f"{tag}_out"}
+            nets = {"vdd": f"vl_{tag}", "vss": "0", **{output.lower(): side.net(tag, output) for output in side.outputs}}
             for input_pin in side.inputs:
                 nets[side.ports[input_pin].lower()] = "hi" if state[input_pin] else "0"
             lines += [f"vl_{tag} vl_{tag} 0 {vdd}", bench.instance(f"x{tag}", side.subckt, nets, deck_name)]
@@ -203,21 +258,23 @@ def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERI
     control += [f'echo "COMPARE leak {tag} $&i(vl_{tag})"' for _side, _state, tag in leaks]
     control.append(f"tran {STEP:g} {stop:g} 0 {STEP:g}")
     control.append("set wr_singlescale")
-    for _side, pin, _state, tag in copies:
-        control.append(f"wrdata {tag}.dat v({tag}_{pin.lower()}) v({tag}_out) i(vc_{tag}) i(vd_{tag})")
+    # further outputs go after the supply currents
+    for side, pin, _state, tag in copies:
+        further = "".join(f" v({side.net(tag, output)})" for output in list(side.outputs)[1:])
+        control.append(f"wrdata {tag}.dat v({tag}_{pin.lower()}) v({tag}_out) i(vc_{tag}) i(vd_{tag}){further}")
     deck = "\n".join(lines) + "\n\n" + ngspice.control(control)
     return deck, "".join(library.values()), copies, leaks, stop
 
 
 # measurements
 
-def read_waves(path):
+def read_waves(path, outputs=1):
     try:
         rows = [[float(value) for value in line.split()] for line in Path(path).read_text().splitlines()
                 if line.strip()]
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read waveform {path}: {error}") from None
-    if len(rows) < 10 or any(len(row) != 5 for row in rows):
+    if len(rows) < 10 or any(len(row) != 4 + outputs for row in rows):
         raise BenchError(f"waveform {path} is short or garbled")
     return list(zip(*rows))
 
@@ -256,7 +313,8 @@ def energy(times, currents, vdd):
 
 
 def measure(side, pin, state, waves, vdd, half):
-    times, pin_wave, out_wave, cell_current, driver_current = waves
+    times, pin_wave, first_wave, cell_current, driver_current, *further = waves
+    out_waves = dict(zip(side.outputs, [first_wave] + further))
     edges = []
     second_edge = EDGE_AT + half
     for rising, after in ((True, 0.0), (False, second_edge - 1e-12)):
@@ -264,19 +322,21 @@ def measure(side, pin, state, waves, vdd, half):
         start = crossing(times, pin_wave, vdd / 2, rising, after)
         if start is None:
             raise BenchError(f"{side.label}: input {pin} never crossed 50% on its {edge}")
-        out_rising = bool(side.logic({**state, pin: int(rising)}))
-        end = crossing(times, out_wave, vdd / 2, out_rising, start,
-                       second_edge if rising else None)
-        if end is None:
-            raise BenchError(f"{side.label}: no {side.output} edge within {half * 1e9:g} ns of "
-                             f"{pin} {edge} ({state_name(state)})")
-        low, high = (0.2 * vdd, 0.8 * vdd) if out_rising else (0.8 * vdd, 0.2 * vdd)
-        first = last_crossing(times, out_wave, low, out_rising, end)
-        last = crossing(times, out_wave, high, out_rising, end)
-        if first is None or last is None:
-            raise BenchError(f"{side.label}: {side.output} does not pass 20% and 80% after {pin} {edge}")
-        edges.append(Edge(side.label, pin, state_name(state), edge, "rise" if out_rising else "fall",
-                          1e12 * (end - start), 1e12 * (last - first)))
+        for output in side.switching(pin, state):
+            out_wave = out_waves[output]
+            out_rising = bool(side.outputs[output]({**state, pin: int(rising)}))
+            end = crossing(times, out_wave, vdd / 2, out_rising, start,
+                           second_edge if rising else None)
+            if end is None:
+                raise BenchError(f"{side.label}: no {output} edge within {half * 1e9:g} ns of "
+                                 f"{pin} {edge} ({state_name(state)})")
+            low, high = (0.2 * vdd, 0.8 * vdd) if out_rising else (0.8 * vdd, 0.2 * vdd)
+            first = last_crossing(times, out_wave, low, out_rising, end)
+            last = crossing(times, out_wave, high, out_rising, end)
+            if first is None or last is None:
+                raise BenchError(f"{side.label}: {output} does not pass 20% and 80% after {pin} {edge}")
+            edges.append(Edge(side.label, pin, state_name(state), edge, "rise" if out_rising else "fall",
+                              1e12 * (end - start), 1e12 * (last - first), output))
     cycle = Cycle(side.label, pin, state_name(state), 1e15 * energy(times, cell_current, vdd),
                   1e15 * energy(times, driver_current, vdd), 1e6 * max(-value for value in cell_current))
     return edges, cycle
@@ -308,7 +368,7 @@ def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD
 
     edges, cycles = [], []
     for side, pin, state, tag in copies:
-        found, cycle = measure(side, pin, state, read_waves(directory / f"{tag}.dat"), vdd, half)
+        found, cycle = measure(side, pin, state, read_waves(directory / f"{tag}.dat", len(side.outputs)), vdd, half)
         edges += found
         cycles.append(cycle)
     return Result(point, sides, edges, cycles, leakage)
@@ -337,6 +397,18 @@ def summary(result, side):
     if side.carry:
         carry = slowest([edge for edge in edges if edge.pin == side.carry])
         figures["carry_delay_ps"] = (carry.delay_ps, f"{carry.pin} {carry.edge}, {carry.state}")
+    if len(side.outputs) > 1:
+        for output in side.outputs:
+            mine = [edge for edge in edges if edge.output == output]
+            slow = slowest(mine)
+            by_transition = max(mine, key=lambda edge: edge.transition_ps)
+            figures[f"{output}_delay_ps"] = (slow.delay_ps, f"{slow.pin} {slow.edge}, {slow.state}")
+            figures[f"{output}_transition_ps"] = (by_transition.transition_ps,
+                                                  f"{by_transition.pin} {by_transition.edge}, {by_transition.state}")
+            carried = [edge for edge in mine if edge.pin == side.carry]
+            if carried:
+                carry = slowest(carried)
+                figures[f"{output}_carry_delay_ps"] = (carry.delay_ps, f"{carry.pin} {carry.edge}, {carry.state}")
     return figures
 
 
@@ -347,13 +419,24 @@ FIGURES = (("delay_ps", "delay, slowest", "ps"), ("carry_delay_ps", "delay from 
            ("leakage_pw", "leakage, largest state", "pW"))
 
 
+def rows(sides):
+    """FIGURES, then the delay and transition of each output of the sides that have more than one."""
+    outputs = list(dict.fromkeys(output for side in sides if len(side.outputs) > 1 for output in side.outputs))
+    further = []
+    for output in outputs:
+        further += [(f"{output}_delay_ps", f"delay to {output}, slowest", "ps"),
+                    (f"{output}_carry_delay_ps", f"delay from the carry input to {output}", "ps"),
+                    (f"{output}_transition_ps", f"transition of {output}, slowest", "ps")]
+    return FIGURES + tuple(further)
+
+
 def report(result):
     process, vdd, temperature = POINTS[result.point]
     out = [f"point {result.point}: {process}, {vdd:.2f} V, {temperature:g} C"]
     for side in result.sides:
         out.append(f"{side.label}")
         for edge in (edge for edge in result.edges if edge.side == side.label):
-            out.append(f"  {edge.pin} {edge.edge:4} {side.output} {edge.output_edge:4} {edge.state:12} "
+            out.append(f"  {edge.pin} {edge.edge:4} {edge.output} {edge.output_edge:4} {edge.state:12} "
                        f"delay {edge.delay_ps:8.1f} ps  transition {edge.transition_ps:8.1f} ps")
         for cycle in (cycle for cycle in result.cycles if cycle.side == side.label):
             out.append(f"  {cycle.pin} cycle {cycle.state:12} cell {cycle.cell_fj:7.2f} fJ  drivers "
@@ -363,7 +446,7 @@ def report(result):
                 out.append(f"  leakage {state:12} {value:9.1f} pW")
     out.append("worst")
     summaries = [summary(result, side) for side in result.sides]
-    for key, title, unit in FIGURES:
+    for key, title, unit in rows(result.sides):
         cells = "  ".join(f"{side.label} {values[key][0]:.2f} ({values[key][1]})"
                           for side, values in zip(result.sides, summaries) if key in values)
         if cells:
@@ -377,7 +460,7 @@ def losses(result):
     found = []
     for side in result.sides[1:]:
         theirs = summary(result, side)
-        for key, _title, _unit in FIGURES:
+        for key, _title, _unit in rows(result.sides):
             if key in ours and key in theirs and ours[key][0] > theirs[key][0]:
                 found.append((key, side.label, ours[key][0], theirs[key][0],
                               100 * (ours[key][0] / theirs[key][0] - 1)))

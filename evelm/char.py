@@ -110,6 +110,7 @@ class Arc:
     pin: str
     side: tuple
     sense: str
+    output: str
 
     def state(self, level):
         return dict(self.side, **{self.pin: level})
@@ -126,34 +127,54 @@ class Target:
     area: float
     text: str = ""
     inputs: list = field(default_factory=list)
+    # a multi-output cell's further (output, function) pairs
+    more: tuple = ()
 
     def __post_init__(self):
-        logic, pins = liberty.expression(self.function)
-        self.logic = logic
-        missing = [pin for pin in pins + [self.output] if pin not in self.ports]
+        self.outputs = ((self.output, self.function),) + tuple(self.more)
+        self.logics, pins = {}, []
+        for output, function in self.outputs:
+            self.logics[output], read = liberty.expression(function)
+            pins += [pin for pin in read if pin not in pins]
+        self.logic = self.logics[self.output]
+        names = [output for output, _ in self.outputs]
+        missing = [pin for pin in pins + names if pin not in self.ports]
         if missing:
             raise CharError(f"{self.name}: netlist {self.netlist} has no port {', '.join(missing)}")
         self.inputs = [port for port in self.ports if port in pins]
-        others = [port for port in self.ports if port not in pins + [self.output, "VDD", "VSS"]]
+        others = [port for port in self.ports if port not in pins + names + ["VDD", "VSS"]]
         if others:
-            raise CharError(f"{self.name}: ports {', '.join(others)} are neither pins of {self.function} nor supplies")
+            functions = " and ".join(function for _, function in self.outputs)
+            raise CharError(f"{self.name}: ports {', '.join(others)} are neither pins of {functions} nor supplies")
 
     def states(self, pins=None):
         pins = self.inputs if pins is None else pins
         return [dict(zip(pins, levels)) for levels in product((0, 1), repeat=len(pins))]
 
     def arcs(self):
+        """Each output's arcs in turn: every input under every side state that switches that output."""
         found = []
-        for pin in self.inputs:
-            others = [other for other in self.inputs if other != pin]
-            for side in self.states(others):
-                low, high = self.logic({**side, pin: 0}), self.logic({**side, pin: 1})
-                if low != high:
-                    sense = "positive_unate" if high else "negative_unate"
-                    found.append(Arc(pin, tuple(side.items()), sense))
-        if not found:
-            raise CharError(f"{self.name}: {self.function} has no arc")
+        for output, function in self.outputs:
+            logic = self.logics[output]
+            mine = []
+            for pin in self.inputs:
+                others = [other for other in self.inputs if other != pin]
+                for side in self.states(others):
+                    low, high = logic({**side, pin: 0}), logic({**side, pin: 1})
+                    if low != high:
+                        sense = "positive_unate" if high else "negative_unate"
+                        mine.append(Arc(pin, tuple(side.items()), sense, output))
+            if not mine:
+                raise CharError(f"{self.name}: {function} has no arc")
+            found += mine
         return found
+
+    def node(self, output):
+        """The deck's net of an output: out for the first, out_NAME for the others."""
+        return "out" if output == self.output else f"out_{output.lower()}"
+
+    def load_name(self, output):
+        return "cl" if output == self.output else f"cl_{output.lower()}"
 
 
 def lef_area(path):
@@ -176,10 +197,12 @@ def target(name, netlist, lef=None, corner_name="typ"):
     ports, text = subckt.ports, subckt.text()
     if name in CELLS:
         cell = CELLS[name]
-        reference = next(n.name for n in cell.neighbours if "+" not in n.name)
+        # composites of kit cells have no tables of their own
+        reference = next(n.name for n in cell.neighbours if n.name.startswith("sg13g2_") and "+" not in n.name)
         if lef is None:
             raise CharError(f"{name}: no LEF given for its area")
-        return Target(name, cell.output, cell.function, Path(netlist), ports, reference, lef_area(lef), text)
+        return Target(name, cell.output, cell.function, Path(netlist), ports, reference, lef_area(lef), text,
+                      more=cell.more)
     try:
         output, function = liberty.output(name, corner_name)
         area = liberty.area(name, corner_name)
@@ -210,7 +233,8 @@ class Item:
         where = " ".join(f"{pin}={level}" for pin, level in self.state.items())
         if self.kind == "leakage":
             return f"{self.target.name} leakage {where}"
-        return (f"{self.target.name} {self.kind} {self.pin} with {where or 'no side input'}"
+        into = f" to {self.arc.output}" if self.arc and len(self.target.outputs) > 1 else ""
+        return (f"{self.target.name} {self.kind} {self.pin}{into} with {where or 'no side input'}"
                 f" at transition {self.row + 1}, load {self.column + 1}")
 
 
@@ -290,6 +314,7 @@ def edges(item, vdd):
 
 def measures(item, corner):
     vdd = corner.vdd
+    out = f"v({item.target.node(item.arc.output)})"
     middle = vdd * corner.threshold("input_threshold_pct_rise")
     output = vdd * corner.threshold("output_threshold_pct_rise")
     low, high = (vdd * corner.threshold("slew_lower_threshold_pct_rise"),
@@ -300,24 +325,26 @@ def measures(item, corner):
 
     def slew(name, edge, at):
         trig, targ = (low, high) if edge == "rise" else (high, low)
-        return (f"meas tran {name} trig v(out) val={trig:.6g} td={at:.6g} {edge}=1 "
-                f"targ v(out) val={targ:.6g} td={at:.6g} {edge}=1")
+        return (f"meas tran {name} trig {out} val={trig:.6g} td={at:.6g} {edge}=1 "
+                f"targ {out} val={targ:.6g} td={at:.6g} {edge}=1")
 
     return [
-        f"meas tran d1 trig {pin} val={middle:.6g} rise=1 targ v(out) val={output:.6g} td={start:.6g} {first_out}=1",
-        f"meas tran d2 trig {pin} val={middle:.6g} fall=1 targ v(out) val={output:.6g} td={second:.6g} {second_out}=1",
+        f"meas tran d1 trig {pin} val={middle:.6g} rise=1 targ {out} val={output:.6g} td={start:.6g} {first_out}=1",
+        f"meas tran d2 trig {pin} val={middle:.6g} fall=1 targ {out} val={output:.6g} td={second:.6g} {second_out}=1",
         slew("s1", first_out, start),
         slew("s2", second_out, second),
         f"meas tran q1 integ i(vvdd) from={start:.6g} to={second:.6g}",
         f"meas tran q2 integ i(vvdd) from={second:.6g} to={stop:.6g}",
-        f"meas tran v1 find v(out) at={second:.6g}",
-        f"meas tran v2 find v(out) at={stop - FIRST_STEP:.6g}",
+        f"meas tran v1 find {out} at={second:.6g}",
+        f"meas tran v2 find {out} at={stop - FIRST_STEP:.6g}",
     ]
 
 
 def deck(cell, corner, items):
     vdd = corner.vdd
-    nets = {"VDD": "vdd", "VSS": "vss", cell.output: "out", **{pin: node(pin) for pin in cell.inputs}}
+    smallest = corner.loads[0] * corner.capacitance_unit
+    nets = {"VDD": "vdd", "VSS": "vss", **{output: cell.node(output) for output, _ in cell.outputs},
+            **{pin: node(pin) for pin in cell.inputs}}
     lines = [f"* evelm char: {cell.name} at {corner.library}",
              ngspice.header(corner.process, corner.temp).rstrip(),
              cell.text.rstrip(),
@@ -325,7 +352,7 @@ def deck(cell, corner, items):
              "VVSS vss 0 0"]
     lines += [f"VIN_{pin} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += [f"X1 {' '.join(nets[port] for port in cell.ports)} {cell.name}",
-              "CL out 0 1f",
+              *(f"{cell.load_name(output).upper()} {cell.node(output)} 0 1f" for output, _ in cell.outputs),
               ".control",
               "set num_threads=1",
               "set rndseed=1"]
@@ -341,7 +368,10 @@ def deck(cell, corner, items):
         if item.kind == "leakage":
             lines += ["op", f'echo "EVC {item.number} $&i(vvdd)"', "destroy all"]
             continue
-        lines.append(f"alter @cl[capacitance] = {item.load:.6g}")
+        # The arc's output takes the table's load and every other output the smallest one.
+        for output, _ in cell.outputs:
+            load = item.load if item.kind == "capacitance" or output == item.arc.output else smallest
+            lines.append(f"alter @{cell.load_name(output)}[capacitance] = {load:.6g}")
         lines.append(f"tran {FIRST_STEP:g} {item.stop:.6g} 0 {item.step:.6g}")
         if item.kind == "capacitance":
             current = f"i(vin_{item.pin.lower()})"
@@ -384,6 +414,10 @@ def parse(log, items):
             aborted.add(current)
         else:
             errors = [entry.strip() for entry in segment if re.search(r"\berror\b|failed", entry, re.IGNORECASE)]
+            missed = [entry.strip() for entry in segment if re.match(r"\s*meas tran [ds][12] .*failed", entry)]
+            if item.kind == "arc" and missed:
+                raise CharError(f"{item.describe()}: {item.arc.output} does not switch under this side state"
+                                f" ({missed[0]})")
             if errors:
                 raise CharError(f"ngspice, {item.describe()}: {errors[0]}")
             try:
@@ -509,6 +543,20 @@ def state_key(state):
     return tuple(sorted(state.items()))
 
 
+def loads_charged(item, corner):
+    """Energy into the output loads that rise, by the input's level after the edge: each output's
+    load times vdd squared, the arc's own output at the table's load and the others at the smallest."""
+    cell, vdd = item.target, corner.vdd
+    states = {level: item.arc.state(level) for level in (0, 1)}
+    charged = {}
+    for level in (0, 1):
+        loads = [item.load if output == item.arc.output else corner.loads[0] * corner.capacitance_unit
+                 for output, _ in cell.outputs
+                 if cell.logics[output](states[level]) and not cell.logics[output](states[1 - level])]
+        charged[level] = sum(load * vdd ** 2 for load in loads)
+    return charged
+
+
 def assemble(items, values, corner):
     """Per cell: leakage by state (leakage unit), pin capacitance (rise, fall lists), and arc tables."""
     vdd = corner.vdd
@@ -540,9 +588,9 @@ def assemble(items, values, corner):
                 raise CharError(f"{item.describe()}: negative delay or transition {numbers[:4]}")
             leak = {level: result.leakage[state_key(item.arc.state(level))] * corner.leakage_unit
                     for level in (0, 1)}
-            energy_1 = -charge_1 * vdd - leak[1] * (item.second - START) - (item.load * vdd ** 2 if rising else 0)
-            energy_2 = (-charge_2 * vdd - leak[0] * (item.stop - item.second)
-                        - (0 if rising else item.load * vdd ** 2))
+            charged = loads_charged(item, corner)
+            energy_1 = -charge_1 * vdd - leak[1] * (item.second - START) - charged[1]
+            energy_2 = -charge_2 * vdd - leak[0] * (item.stop - item.second) - charged[0]
             tables = result.arcs.setdefault(item.arc, {kind: [[None] * size[1] for _ in range(size[0])]
                                                        for kind in liberty.TABLES})
             rise, fall = ((delay_1, slew_1, energy_1), (delay_2, slew_2, energy_2))[::1 if rising else -1]

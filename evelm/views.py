@@ -66,6 +66,32 @@ def merged(arcs):
     return tables
 
 
+def output_pin(result, corner, output, function):
+    lines = [f"    pin ({output}) {{", "      direction : output;",
+             f'      function : "{function}";',
+             f"      min_capacitance : {number(corner.loads[0])};",
+             f"      max_capacitance : {number(corner.loads[-1])};"]
+    groups = []
+    for pin in result.cell.inputs:
+        arcs = [(arc, tables) for arc, tables in result.arcs.items() if arc.pin == pin and arc.output == output]
+        if not arcs:
+            continue
+        senses = {arc.sense for arc, _ in arcs}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        groups.append((pin, arcs, sense))
+    if not groups:
+        raise CharError(f"{result.cell.name}: output {output} has no characterised arc")
+    for pin, arcs, sense in groups:
+        for arc, tables in arcs:
+            lines += timing(pin, arc.sense, tables, arc.side)
+        lines += timing(pin, sense, merged([tables for _, tables in arcs]))
+    for pin, arcs, _ in groups:
+        for arc, tables in arcs:
+            lines += power(pin, tables, arc.side)
+        lines += power(pin, merged([tables for _, tables in arcs]))
+    return lines + ["    }"]
+
+
 def cell_text(result, corner):
     cell = result.cell
     for arc, tables in result.arcs.items():
@@ -82,25 +108,8 @@ def cell_text(result, corner):
         lines += ["    leakage_power () {", f"      value : {number(value)};",
                   f'      when : "{when(ordered)}";', "    }"]
 
-    lines += [f"    pin ({cell.output}) {{", "      direction : output;",
-              f'      function : "{cell.function}";',
-              f"      min_capacitance : {number(corner.loads[0])};",
-              f"      max_capacitance : {number(corner.loads[-1])};"]
-    groups = []
-    for pin in cell.inputs:
-        arcs = [(arc, tables) for arc, tables in result.arcs.items() if arc.pin == pin]
-        senses = {arc.sense for arc, _ in arcs}
-        sense = senses.pop() if len(senses) == 1 else "non_unate"
-        groups.append((pin, arcs, sense))
-    for pin, arcs, sense in groups:
-        for arc, tables in arcs:
-            lines += timing(pin, arc.sense, tables, arc.side)
-        lines += timing(pin, sense, merged([tables for _, tables in arcs]))
-    for pin, arcs, _ in groups:
-        for arc, tables in arcs:
-            lines += power(pin, tables, arc.side)
-        lines += power(pin, merged([tables for _, tables in arcs]))
-    lines.append("    }")
+    for output, function in cell.outputs:
+        lines += output_pin(result, corner, output, function)
 
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
@@ -157,10 +166,13 @@ def liberty_text(results, corner, source):
 
 # Verilog read back from a Liberty file
 
-def delays(library, cell, point=SPECIFY_POINT):
-    """(related pin, sdf_cond or None, sense, rise, fall) of every timing group of the cell, at point."""
+def delays(library, cell, point=SPECIFY_POINT, output=None):
+    """(related pin, sdf_cond or None, sense, rise, fall) of every timing group of the cell, or of its one
+    output pin, at point."""
     found = []
     for pin in liberty.output_pins(liberty.find(library, "cell", cell)):
+        if output is not None and liberty.plain(pin.args[0]) != output:
+            continue
         for part in pin.get_groups("timing"):
             values = []
             for kind in ("cell_rise", "cell_fall"):
@@ -172,7 +184,7 @@ def delays(library, cell, point=SPECIFY_POINT):
             found.append((liberty.attribute(part, "related_pin"), condition,
                           liberty.attribute(part, "timing_sense"), *values))
     if not found:
-        raise CharError(f"{cell} has no timing group")
+        raise CharError(f"{cell} has no timing group" + (f" on {output}" if output else ""))
     return found
 
 
@@ -192,16 +204,16 @@ def verilog_text(lib_path, targets, corner):
              f"{number(transition)} ns and load {number(load)} pF",
              "`timescale 1ns/1ps"]
     for cell in sorted(targets, key=lambda target: target.name):
-        pins = [cell.output] + cell.inputs
-        lines += ["", f"module {cell.name} ({', '.join(pins)});",
-                  f"  output {cell.output};",
+        outputs = [output for output, _ in cell.outputs]
+        lines += ["", f"module {cell.name} ({', '.join(outputs + cell.inputs)});",
+                  f"  output {', '.join(outputs)};",
                   f"  input {', '.join(cell.inputs)};",
-                  "",
-                  f"  assign {cell.output} = {verilog_expression(cell.function)};",
-                  "",
-                  "  specify"]
-        for related, condition, sense, rise, fall in delays(library, cell.name):
-            prefix = f"if ({condition})" if condition else "ifnone"
-            lines.append(f"    {prefix} ({related} {POLARITY[sense]} {cell.output}) = ({rise:.4f}, {fall:.4f});")
+                  ""]
+        lines += [f"  assign {output} = {verilog_expression(function)};" for output, function in cell.outputs]
+        lines += ["", "  specify"]
+        for output in outputs:
+            for related, condition, sense, rise, fall in delays(library, cell.name, output=output):
+                prefix = f"if ({condition})" if condition else "ifnone"
+                lines.append(f"    {prefix} ({related} {POLARITY[sense]} {output}) = ({rise:.4f}, {fall:.4f});")
         lines += ["  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"

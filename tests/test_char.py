@@ -316,3 +316,176 @@ def test_units(text, base, scale):
 def test_garbled_unit_fails(text):
     with pytest.raises(char.CharError, match="cannot read unit"):
         char.unit(text, "s")
+
+
+# two outputs
+
+CARRY = "(A&B)|(CI&(A|B))"
+
+
+def fake_lef(folder, name="ev_fa_x1"):
+    path = folder / f"{name}.lef"
+    path.write_text(f"MACRO {name}\n  SIZE 10.56 BY 3.78 ;\nEND {name}\n")
+    return path
+
+
+def full_adder(tmp_path):
+    return char.target("ev_fa_x1", schematic("ev_fa_x1"), fake_lef(tmp_path))
+
+
+def test_arcs_of_the_full_adder(tmp_path):
+    cell = full_adder(tmp_path)
+    assert cell.inputs == ["A", "B", "CI"]
+    assert cell.reference == "sg13g2_xor2_1"
+    arcs = cell.arcs()
+    assert len(arcs) == 18
+
+    # S is non-unate in every input: each side state a unate half, two of each sense per input
+    to_sum = [arc for arc in arcs if arc.output == "S"]
+    assert len(to_sum) == 12
+    for pin in cell.inputs:
+        senses = [arc.sense for arc in to_sum if arc.pin == pin]
+        assert sorted(senses) == ["negative_unate"] * 2 + ["positive_unate"] * 2
+    senses = {(arc.pin, arc.side): arc.sense for arc in to_sum}
+    assert senses[("A", (("B", 0), ("CI", 0)))] == "positive_unate"
+    assert senses[("A", (("B", 1), ("CI", 0)))] == "negative_unate"
+
+    # CO moves with an input only while the other two differ
+    to_carry = {(arc.pin, arc.side) for arc in arcs if arc.output == "CO"}
+    assert {arc.sense for arc in arcs if arc.output == "CO"} == {"positive_unate"}
+    assert to_carry == {("A", (("B", 0), ("CI", 1))), ("A", (("B", 1), ("CI", 0))),
+                        ("B", (("A", 0), ("CI", 1))), ("B", (("A", 1), ("CI", 0))),
+                        ("CI", (("A", 0), ("B", 1))), ("CI", (("A", 1), ("B", 0)))}
+
+
+def test_second_output_without_a_port_fails(tmp_path):
+    subckt = spice.read(schematic("ev_e_x1"), "ev_e_x1")
+    with pytest.raises(char.CharError, match="has no port CO"):
+        char.Target("ev_e_x1", "X", "PS^G", schematic("ev_e_x1"), subckt.ports, "sg13g2_xor2_1", 1.0,
+                    subckt.text(), more=(("CO", "PS&G"),))
+
+
+def test_output_without_an_arc_fails():
+    path = CASES / "fa_stuck_carry.spice"
+    subckt = spice.read(path, "fa_stuck_carry")
+    cell = char.Target("fa_stuck_carry", "S", "A^B^CI", path, subckt.ports, "sg13g2_xor2_1", 1.0, subckt.text(),
+                       more=(("CO", "A&!A"),))
+    with pytest.raises(char.CharError, match="A&!A has no arc"):
+        cell.arcs()
+
+
+def stuck_carry():
+    path = CASES / "fa_stuck_carry.spice"
+    subckt = spice.read(path, "fa_stuck_carry")
+    return char.Target("fa_stuck_carry", "S", "A^B^CI", path, subckt.ports, "sg13g2_xor2_1", 1.0, subckt.text(),
+                       more=(("CO", CARRY),))
+
+
+def test_output_that_does_not_switch_under_its_side_state_fails(tmp_path):
+    corner = char.corner("typ")
+    cell = stuck_carry()
+    items = [item for item in char.plan([cell], corner, [(0, 0)])
+             if item.kind == "arc" and item.arc.output == "CO" and item.pin == "B"][:1]
+    with pytest.raises(char.CharError, match=r"arc B to CO with A=0 CI=1 .*: CO does not switch under this side"):
+        char.simulate_all(items, corner, 1, tmp_path, quiet)
+
+
+def test_arc_loads_its_own_output_by_the_table_and_the_other_by_the_smallest(tmp_path):
+    corner = char.corner("typ")
+    cell = full_adder(tmp_path)
+    items = char.plan([cell], corner, [(2, 5)])
+    carry = next(item for item in items if item.kind == "arc" and item.arc.output == "CO")
+    total = next(item for item in items if item.kind == "arc" and item.arc.output == "S")
+    smallest, table = corner.loads[0] * 1e-12, corner.loads[5] * 1e-12
+    assert smallest < table
+
+    text = char.deck(cell, corner, [carry, total])
+    assert "X1 out out_co in_a in_b in_ci vdd vss ev_fa_x1" in text
+    assert "CL out 0 1f" in text and "CL_CO out_co 0 1f" in text
+    first, second = text.split('echo "EVB')[1:3]
+    assert f"alter @cl[capacitance] = {smallest:.6g}" in first
+    assert f"alter @cl_co[capacitance] = {table:.6g}" in first
+    assert "targ v(out_co)" in first and "v(out)" not in first
+    assert f"alter @cl[capacitance] = {table:.6g}" in second
+    assert f"alter @cl_co[capacitance] = {smallest:.6g}" in second
+
+
+def test_load_energy_of_the_other_output_comes_off_its_edge(tmp_path):
+    corner = char.corner("typ")
+    cell = full_adder(tmp_path)
+    items = char.plan([cell], corner, [(0, 4)])
+    # A rising with B=0 and CI=1: S falls and CO rises; A falling: S rises and CO falls
+    item = next(item for item in items if item.kind == "arc" and item.arc.output == "S"
+                and item.pin == "A" and item.arc.side == (("B", 0), ("CI", 1)))
+    vdd = corner.vdd
+    charged = char.loads_charged(item, corner)
+    assert charged[1] == pytest.approx(corner.loads[0] * 1e-12 * vdd ** 2)
+    assert charged[0] == pytest.approx(corner.loads[4] * 1e-12 * vdd ** 2)
+
+    # A rising with B=0 and CI=0 moves S alone
+    item = next(item for item in items if item.kind == "arc" and item.arc.output == "S"
+                and item.pin == "A" and item.arc.side == (("B", 0), ("CI", 0)))
+    charged = char.loads_charged(item, corner)
+    assert charged[1] == pytest.approx(corner.loads[4] * 1e-12 * vdd ** 2) and charged[0] == 0
+
+
+def fake_values(items, corner):
+    values = {}
+    for item in items:
+        if item.kind == "leakage":
+            values[item.number] = [-50e-12]
+        elif item.kind == "capacitance":
+            values[item.number] = [-2e-15 * corner.vdd, 2e-15 * corner.vdd]
+        else:
+            rising = item.arc.sense == "positive_unate"
+            high, low = (corner.vdd, 0.0) if rising else (0.0, corner.vdd)
+            values[item.number] = [50e-12, 60e-12, 30e-12, 40e-12, -20e-15, -1e-15, high, low]
+    return values
+
+
+def test_full_adder_views_through_a_fake_run(tmp_path):
+    corner = char.corner("typ")
+    cell = full_adder(tmp_path)
+    items = char.plan([cell], corner, None)
+
+    def runner(directory, name, text):
+        """ngspice's answer to every item of the deck, from the items' own plan."""
+        numbers = [int(line.split()[2].strip('"')) for line in text.splitlines() if line.startswith('echo "EVB')]
+        mine = [item for item in items if item.number in numbers]
+        answers = fake_values(mine, corner)
+        return "".join(f"EVB {number}\nEVC {number} {' '.join(f'{value:.6E}' for value in answers[number])}\n"
+                       for number in numbers)
+
+    values = char.simulate_all(items, corner, 2, tmp_path / "run", quiet, runner)
+    result = char.assemble(items, values, corner)["ev_fa_x1"]
+    assert len(result.arcs) == 18 and len(result.leakage) == 8
+
+    path = tmp_path / "typ.lib"
+    text = views.liberty_text({cell.name: result}, corner, "test")
+    path.write_text(text)
+    library = liberty.read(path)
+    body = liberty.find(library, "cell", "ev_fa_x1")
+    pins = {liberty.plain(pin.args[0]): pin for pin in liberty.output_pins(body)}
+    assert list(pins) == ["S", "CO"]
+    assert liberty.attribute(pins["S"], "function") == "A^B^CI"
+    assert liberty.attribute(pins["CO"], "function") == CARRY
+
+    # per output: one group per arc with its when, and one without per input
+    for output, arcs, merged in (("S", 12, "non_unate"), ("CO", 6, "positive_unate")):
+        groups = pins[output].get_groups("timing")
+        assert len(groups) == arcs + 3
+        assert len(pins[output].get_groups("internal_power")) == arcs + 3
+        plain = [group for group in groups if "when" not in group]
+        assert [liberty.attribute(group, "timing_sense") for group in plain] == [merged] * 3
+    whens = {liberty.attribute(group, "when") for group in pins["CO"].get_groups("timing") if "when" in group}
+    assert whens == {"!B&CI", "B&!CI", "!A&CI", "A&!CI", "!A&B", "A&!B"}
+
+    verilog = views.verilog_text(path, [cell], corner)
+    assert "module ev_fa_x1 (S, CO, A, B, CI);" in verilog
+    assert "  output S, CO;" in verilog
+    assert "  assign S = A^B^CI;" in verilog and f"  assign CO = {CARRY};" in verilog
+    paths = [line for line in verilog.splitlines() if "=>" in line]
+    assert len(paths) == 18 + 6
+    assert "    if (A == 1'b0 && CI == 1'b1) (B +=> CO) = (0.0500, 0.0600);" in verilog
+    assert "    ifnone (CI => S) = (0.0600, 0.0600);" in verilog
+    assert "    ifnone (CI +=> CO) = (0.0500, 0.0600);" in verilog

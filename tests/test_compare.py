@@ -176,6 +176,76 @@ def test_nothing_to_pick_fails():
         compare.largest([], "total_fj")
 
 
+# two outputs
+
+FULL_ADDER = ROOT / "evelm" / "cells" / "ev_fa_x1.spice"
+
+
+def test_kit_full_adder_adds():
+    side = compare.full_adder_side()
+    assert side.label == "kit_full_adder" and list(side.outputs) == ["S", "CO"]
+    for levels in compare.bench.vectors(["A", "B", "CI"]):
+        total = levels["A"] + levels["B"] + levels["CI"]
+        assert side.outputs["S"](levels) == total % 2, levels
+        assert side.outputs["CO"](levels) == int(total >= 2), levels
+    text = side.subckt.text()
+    assert text.count("sg13g2_xor2_1") == 2 and text.count("sg13g2_and2_1") == 1
+    assert text.count("sg13g2_a21o_1") == 1
+
+
+def test_every_arc_of_the_full_adder_on_the_bench():
+    side = compare.our_side("ev_fa_x1", FULL_ADDER)
+    arcs = side.arcs()
+    assert len(arcs) == 12
+    switched = {(pin, compare.state_name(state)): side.switching(pin, state) for pin, state in arcs}
+    assert switched[("A", "B=0 CI=0")] == ["S"]
+    assert switched[("A", "B=0 CI=1")] == ["S", "CO"]
+    assert sum(len(outputs) for outputs in switched.values()) == 18
+
+
+def test_both_outputs_loaded_and_written(tmp_path):
+    side = compare.our_side("ev_fa_x1", FULL_ADDER)
+    deck, _library, copies, leaks, _stop = compare.build_deck([side], tmp_path / "header.spice", 1.2)
+    tag = copies[0][3]
+    assert len(re.findall(rf"^xl_{tag}_\d \S+ {tag}_out load ", deck, re.M)) == compare.LOADS
+    assert len(re.findall(rf"^xl_{tag}_co_\d \S+ {tag}_out_co load ", deck, re.M)) == compare.LOADS
+    assert f"i(vd_{tag}) v({tag}_out_co)" in deck
+    assert len(copies) == 12 and len(leaks) == 8
+
+
+def test_full_adder_netlist_without_its_carry_output_fails(tmp_path):
+    netlist = tmp_path / "ev_fa_x1.spice"
+    netlist.write_text(FULL_ADDER.read_text().replace(" CO ", " COUT ").replace("MN14 CO", "MN14 COUT")
+                       .replace("MP14 CO", "MP14 COUT"))
+    with pytest.raises(compare.BenchError, match="has outputs S, not S CO"):
+        compare.our_side("ev_fa_x1", netlist)
+
+
+def test_waveform_short_of_the_second_output_fails(tmp_path):
+    path = tmp_path / "s0a0.dat"
+    path.write_text("".join(f"{index}e-12 0 0 0 0\n" for index in range(20)))
+    assert len(compare.read_waves(path)) == 5
+    with pytest.raises(compare.BenchError, match="short or garbled"):
+        compare.read_waves(path, 2)
+
+
+@pytest.mark.parametrize("delays", [(120.0, 80.0), (80.0, 120.0)])
+def test_each_output_keeps_its_own_slowest_in_either_order(delays):
+    side = compare.our_side("ev_fa_x1", FULL_ADDER)
+    side.carry = "CI"
+    edges = [compare.Edge("ev_fa_x1", "CI", "A=0 B=1", "rise", "fall", delays[0], 30.0, "S"),
+             compare.Edge("ev_fa_x1", "A", "B=0 CI=1", "rise", "rise", delays[1], 40.0, "CO"),
+             compare.Edge("ev_fa_x1", "CI", "A=0 B=1", "rise", "rise", 60.0, 50.0, "CO")]
+    cycles = [compare.Cycle("ev_fa_x1", "A", "B=1 CI=0", 5.0, 5.0, 100.0)]
+    result = compare.Result(TYPICAL, [side], edges, cycles, {("ev_fa_x1", "A=0 B=0 CI=0"): 1.0})
+    figures = compare.summary(result, side)
+    assert figures["S_delay_ps"][0] == delays[0] and figures["CO_delay_ps"][0] == delays[1]
+    assert figures["delay_ps"][0] == 120.0
+    assert figures["S_transition_ps"][0] == 30.0 and figures["CO_transition_ps"][0] == 50.0
+    assert figures["S_carry_delay_ps"][0] == delays[0] and figures["CO_carry_delay_ps"][0] == 60.0
+    assert "delay to CO, slowest [ps]: ev_fa_x1 " in compare.report(result)
+
+
 # bad input
 
 def run_bench(*arguments, **variables):

@@ -6,6 +6,7 @@ import sys
 import pytest
 
 import conftest
+import rails
 import study_rails
 from conftest import ROOT, figures, point_name, run_all
 from evelm import ngspice, spice
@@ -15,6 +16,7 @@ BENCH = "benches/rails.py"
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "evelm" / "cells" / "ev_p_x1.spice"
 WANG = CASES / "wang_xnor_nokeeper.spice"
+FULL_ADDER = ROOT / "evelm" / "cells" / "ev_fa_x1.spice"
 
 # weakest drive and most leakage (ss, 1.08 V, cold and hot), nominal, sharpest edges (ff, 1.32 V, cold)
 POINTS = [("ss", 1.08, -40), ("ss", 1.08, 125), ("tt", 1.2, 25), ("ff", 1.32, -40)]
@@ -38,8 +40,12 @@ def sweep(tmp_path_factory):
     work = tmp_path_factory.mktemp("rails")
     netlists = {name: kit_netlist(name, work) for name in KIT_CELLS}
     keys = [(cell, point) for cell in netlists for point in POINTS]
-    results = run_all([command(cell, netlists[cell], *point, work / cell / point_name(*point))
-                       for cell, point in keys])
+    commands = [command(cell, netlists[cell], *point, work / cell / point_name(*point)) for cell, point in keys]
+
+    # the full adder's schematic at one point, run beside the kit cells
+    keys.append(("ev_fa_x1", POINTS[2]))
+    commands.append(command("ev_fa_x1", FULL_ADDER, *POINTS[2], work / "ev_fa_x1"))
+    results = run_all(commands)
     return {(cell, point_name(*point)): result for (cell, point), result in zip(keys, results)}
 
 
@@ -52,6 +58,47 @@ def test_kit_cell_meets_limits(sweep, cell, point):
     print(cell, point, values)
     assert {"X_low_mv", "X_high_mv", "gate_swing_mv", "settle_na"} <= set(values)
     assert problems(values) == []
+
+
+def test_full_adder_meets_limits_on_both_outputs(sweep):
+    values = figures(sweep[("ev_fa_x1", point_name(*POINTS[2]))])
+    print("ev_fa_x1", values)
+    assert list(values) == ["S_low_mv", "S_high_mv", "CO_low_mv", "CO_high_mv", "gate_swing_mv", "settle_na"]
+    assert problems(values) == []
+
+
+# the worst of each output, from records
+
+def records(levels, vdd=1.2):
+    """DC records of one vector per level pair (S, CO) and driver, and one edge and current record each."""
+    found = []
+    for number, pair in enumerate(levels):
+        for driver in ("inv", "nand4", "nor4"):
+            found += [(("dc", str(number), driver, "S"), pair[0]), (("dc", str(number), driver, "CO"), pair[1])]
+    for driver in ("inv", "nand4", "nor4"):
+        found += [(("edge", "0", driver, "a"), vdd), (("current", "0", driver), -1e-9)]
+    return found
+
+
+@pytest.mark.parametrize("levels", [[(0.002, 1.2), (0.001, 0.0), (1.2, 1.195)],
+                                    [(1.2, 1.195), (0.001, 0.0), (0.002, 1.2)]])
+def test_each_output_keeps_its_own_worst_in_either_order(levels):
+    values = rails.figures_from(records(levels), 1.2, len(levels), 1, 1, ["S", "CO"])
+    assert values["S_low_mv"] == pytest.approx(2.0)
+    assert values["S_high_mv"] == pytest.approx(0.0)
+    assert values["CO_low_mv"] == pytest.approx(0.0)
+    assert values["CO_high_mv"] == pytest.approx(5.0)
+
+
+def test_missing_level_of_the_second_output_fails():
+    found = [record for record in records([(0.0, 1.2), (1.2, 0.0)]) if record[0][1:] != ("1", "nor4", "CO")]
+    with pytest.raises(rails.BenchError, match="missing DC results"):
+        rails.figures_from(found, 1.2, 2, 1, 1, ["S", "CO"])
+
+
+def test_second_output_stuck_over_all_vectors_fails():
+    with pytest.raises(rails.BenchError, match="output CO never goes low"):
+        rails.figures_from(records([(0.0, 1.2), (1.2, 1.19)]), 1.2, 2, 1, 1, ["S", "CO"])
 
 
 # cases that must fail
@@ -75,6 +122,13 @@ def test_stuck_output_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "output X never goes low over all input vectors" in result.stderr
+
+
+def test_stuck_second_output_fails(tmp_path):
+    result = run_one("stuck_carry", CASES / "stuck_carry.spice", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "output CO never goes low over all input vectors" in result.stderr
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -155,6 +209,10 @@ def saved_run(folder, text, name="tt_1p20V_25C"):
     ("X_low_mv = 0.000", "X_low_mv = 10.001", ["X_low_mv 10.001 mV"]),
     ("X_high_mv = 10.000", "X_high_mv = 10.001", ["X_high_mv 10.001 mV"]),
     ("gate_swing_mv = 50.000", "gate_swing_mv = 50.001", ["gate_swing_mv 50.001 mV"]),
+    ("X_high_mv = 10.000\n", "X_high_mv = 10.000\nCO_low_mv = 10.000\nCO_high_mv = 10.001\n",
+     ["CO_high_mv 10.001 mV"]),
+    ("X_high_mv = 10.000\n", "X_high_mv = 10.000\nCO_low_mv = 10.001\nCO_high_mv = 10.000\n",
+     ["CO_low_mv 10.001 mV"]),
 ])
 def test_study_run_against_limits(tmp_path, old, new, expected):
     assert study_rails.judge(saved_run(tmp_path, PASSING.replace(old, new))) == expected
