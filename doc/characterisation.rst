@@ -43,8 +43,13 @@ arcs of E and S are split into their unate halves. A group without ``when`` foll
 covers all of the pin's states, so each of its table entries is the delay and transition of the slowest
 state at that entry. Its internal power is the mean of the states.
 
+A cell with two outputs, such as ev_fa_x1 (S and CO), gets these arcs for each output in turn, and each
+output pin carries its own function, timing and internal_power groups. During an arc its own output takes
+the table's load and every other output the smallest table load (1 fF). The Verilog model has one assign per
+output and a specify path per timing group.
+
 Internal power is the energy drawn from VDD over the edge's window, less the leakage of the state after
-the edge over that window, and less C_load * VDD^2 on the edge that charges the load. On the other edge a
+the edge over that window, and less C_load * VDD^2 for each output load that the edge charges. On the other edge a
 cell can give charge back to VDD through its gate overlaps, so a fall_power entry can be negative. The sum
 of the two edges is the figure to compare, and for sg13g2_inv_1 our sum is within 10% of the kit's at
 one point (tests/test_char.py).

@@ -158,7 +158,7 @@ def test_subset_goes_under_subset(tmp_path, netlists, fake, capsys):
     assert str(out / "subset") in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("cells", [[], ["all"], sorted(CELLS, reverse=True)])
+@pytest.mark.parametrize("cells", [[], ["all"], sorted(build.drawn(), reverse=True)])
 def test_whole_library_goes_under_lib(tmp_path, netlists, fake, cells):
     out = tmp_path / "out"
     assert run_char(netlists, out, *cells) == 0

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from evelm import char, liberty, views
-from evelm.cells import CELLS, schematic
+from evelm.build import drawn
+from evelm.cells import schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 OURS = ROOT / "views" / "lib" / "evelm_typ_1p20V_25C.lib"
@@ -81,6 +82,6 @@ def test_our_typical_liberty_gives_the_committed_specify_delays():
     library = liberty.read(OURS)
     # cell_rise and cell_fall of the file's first ev_e_x1 timing group, second row, third column
     assert views.delays(library, "ev_e_x1")[0] == ("PS", "G == 1'b0", "positive_unate", 0.245448, 0.244005)
-    targets = [char.target(name, schematic(name), ROOT / "views" / "lef" / f"{name}.lef") for name in sorted(CELLS)]
+    targets = [char.target(name, schematic(name), ROOT / "views" / "lef" / f"{name}.lef") for name in drawn()]
     text = views.verilog_text(OURS, targets, char.corner("typ"))
     assert text == (ROOT / "views" / "verilog" / "evelm.v").read_text()

@@ -54,7 +54,7 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 .venv/bin/python benches/flip_margin.py --cell ev_p_x1 --netlist benches/study/ev_p_x1_keeper.spice --corner sf --vdd 1.08 --temp -40
 ```
 
-`benches/compare.py` runs a cell beside its nearest kit cells, every input from sg13g2_inv_1 and the output into four sg13g2_inv_1, and prints delay, transition, cell and driver energy, peak current and leakage for every arc (doc/cells.rst):
+`benches/compare.py` runs a cell beside its nearest kit cells, every input from sg13g2_inv_1 and each output into four sg13g2_inv_1, and prints delay, transition, cell and driver energy, peak current and leakage for every arc (doc/cells.rst):
 
 ```
 evelm datasheet ev_p_x1 --schematic --point typ
