@@ -248,7 +248,9 @@ def test_interrupt_stops_char_at_once(tmp_path):
     out = (tmp_path / "out").resolve()
     command = [sys.executable, "-m", "evelm.cli", "char", *cells, "--corner", "typ", "--jobs", "2",
                "--netlists", str(netlists), "--out", str(out)]
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # a shell's background job starts with SIGINT ignored, and the child would inherit that
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         deadline = time.monotonic() + 60
         while not list(out.glob("char/*/*/session.sp")):
