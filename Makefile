@@ -68,7 +68,7 @@ pending:
 
 # circuit study: the chosen schematics and every topology tried, at typ, slow and ss -40 C 1.08 V; then
 # the rails bench on the chosen schematics at tt, ss and ff, -40, 25 and 125 C, 1.08, 1.2 and 1.32 V
-STUDY = ev_e_x1 ev_g_x1 ev_p_x1 ev_s_x1 ev_es_x1 ev_gs_x1 ev_ps_x1 ev_ss_x1 ev_e_x2
+STUDY = ev_e_x1 ev_g_x1 ev_p_x1 ev_s_x1 ev_es_x1 ev_gs_x1 ev_ps_x1 ev_ss_x1 ev_e_x2 ev_fa_x1
 # the XORs once more into eight loads, where ev_e_x2 must beat ev_e_x1
 LOADED = ev_e_x1 ev_e_x2
 

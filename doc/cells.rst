@@ -413,6 +413,89 @@ worst rail distance 0.016 mV, at fast, 125 C, 1.08 V), from `signoff run signoff
 
 .. include:: study/ev_e_x2.rst
 
+ev_fa_x1
+--------
+
+ev_fa_x1 is the full adder of *Minimal design of multi-output static CMOS logic circuits using
+transistor sharing* (KAIST thesis), with functionality sharing for the three-input adder. The carry's
+complement cob = !(A B + CI (A + B)) is built once, and the sum's complement
+sb = !(cob (A + B + CI) + A B CI) takes cob as an input of the same complex gate. Both gates are
+mirrored, the pMOS network having the nMOS network's topology, so pull-up and pull-down are shared
+alike and no stack is deeper than three. Two inverters give S and CO.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 10 30
+
+   * - device
+     - drain, gate, source
+     - W (um)
+     - L (um)
+     - role
+   * - MN1 to MN5
+     - cob, A, n1 and n1, B, VSS; cob, CI, n2 and n2, A, VSS and n2, B, VSS
+     - 0.42
+     - 0.13
+     - carry's complement, A B or CI with A or B
+   * - MP1 to MP5
+     - the same with p1 and p2 from VDD
+     - 0.64
+     - 0.13
+     - mirrored pull-up
+   * - MN6 to MN12
+     - sb, cob, n3 and n3, A or B or CI, VSS; sb, A, n4 and n4, B, n5 and n5, CI, VSS
+     - 0.42
+     - 0.13
+     - sum's complement, cob with any input, or all three
+   * - MP6 to MP12
+     - the same with p3, p4 and p5 from VDD
+     - 0.64
+     - 0.13
+     - mirrored pull-up
+   * - MN13, MP13 and MN14, MP14
+     - S, sb and CO, cob, to VSS and VDD
+     - 0.64, 0.75
+     - 0.13
+     - output inverters
+
+The inner devices take the static twins' 0.42/0.64 um, so the full adder sits on the same footing as
+the other static cells, and the output inverters are the hybrid E cell's 0.64/0.75 um. The cell has 28
+devices, counted from its schematic and held equal in its extracted netlist by tests/built. The
+thesis quotes 32 devices against 40 for its own circuits, which is context only. The conventional
+static full adder on the same bench (benches/study/ev_fa_x1_conventional.spice, its own XOR3 and
+majority gate at the same sizes) has 44, and the kit-cell full adder (two sg13g2_xor2_1, sg13g2_and2_1
+and sg13g2_a21o_1, wired as one deck on the bench as ``kit_full_adder``) has 34 in 50.80 um^2.
+tests/test_full_adder.py runs the schematic over all eight input states in ngspice against Python's
+sum, and a netlist with one wrong gate must fail.
+
+On the comparison bench (``make study`` on the schematics, 2026-12-23; every arc to S and to CO, both
+outputs into four sg13g2_inv_1) the shared adder beats the kit-cell adder on its slowest delay to S
+(285.4 ps against 294.4 ps at typ) and to CO (185.0 ps against 280.2 ps), on cell and driver energy in
+the largest cycle (83.9 fJ against 125.1 fJ), on peak current (154.8 uA against 309.8 uA) and on
+leakage (276.6 pW against 642.2 pW). The same order holds at slow (451.6 against 458.2 ps to S, 65.6
+against 98.3 fJ, 87.1 against 171.4 uA) and at ss, -40 C, 1.08 V (445.0 against 460.6 ps, 65.3 against
+97.5 fJ, 91.3 against 175.6 uA). The kit-cell adder wins on the carry input, which in it passes one
+XOR to S and the a21o_1 to CO: CI to S takes 147.9 ps against our 267.4 ps at typ (81% to 88% longer
+over the three points) and CI to CO 139.7 ps against 172.4 ps (23% to 26%), and its CO transition is
+46% to 48% shorter (row plan:compare:ev_fa_x1). In a ripple-carry chain the carry input is the
+critical one, so the ripple adder of the block will show this. The conventional adder is slower (354.3
+ps at typ) and takes 15% more energy at about the same peak. sg13g2_xor2_1 stands beside the cell too,
+as the characteriser's reference for its windows, and it is not a like-for-like neighbour. The cell
+is faster at ss, -40 C, 1.08 V than at slow (445.0 against 451.6 ps), so no cold corner is added.
+
+ev_fa_x1 is drawn by evelm/cells/ev_fa_x1.py in 16 sites (7.68 um, 29.03 um^2). Each stripe carries
+one nMOS and one pMOS device with the same gate, because both networks are mirrored. The nMOS network
+has four nets with an odd number of device ends, so each row needs one break, between the sum's
+diffusion and the carry's. A runs on a GatPoly bus under the nMOS row and B on one over the pMOS row,
+with their pin pads in the break, and CI and cob each have a Metal1 track between the rows. The
+tracks leave 0.01 um of slack, so wider devices need a new floor plan. characterisation gives each
+output its own pin, function, timing and power groups (doc/characterisation.rst). signoff passes
+ev_fa_x1 in drc, abutment, lvs, pex, lef, original, logic at typ and slow, liberty, arcs and its five
+rails rows on the extracted netlist at all 27 points (worst gate swing 0.33 mV), from `signoff run
+signoff/evelm.toml` on 2026-12-23. The block has no ripple adder yet, so routed lists it as pending.
+
+.. include:: study/ev_fa_x1.rst
+
 The static twins
 ----------------
 

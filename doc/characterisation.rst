@@ -67,7 +67,7 @@ measurements on the truncated run still print. Any abort fails that point. The p
 second session, with its stop time moved out by one time step, and a second abort fails the whole run.
 Every retry is written to build/char/CORNER/char.log. A point whose log holds a measure error or a line
 that does not parse also fails the run. tests/cases/char_abort.py captures both kinds of abort from real
-runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. No retry was needed for the nine cells at
+runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. No retry was needed for the ten cells at
 either corner.
 
 Verilog models
@@ -86,11 +86,11 @@ Run time of ``make lib`` on eight cores, 2026-12-23, while other simulations sha
 =====================  ==========  ==========  ======  ======  ===========
 corner                 transients  op. points  wall    CPU     CPU per arc
 =====================  ==========  ==========  ======  ======  ===========
-typ_1p20V_25C          2126        52          47.1 s  259 s   6.2 s
-slow_1p08V_125C        2126        52          45.1 s  258 s   6.1 s
+typ_1p20V_25C          3020        60          134 s   647 s   10.8 s
+slow_1p08V_125C        3020        60          140 s   723 s   12.0 s
 =====================  ==========  ==========  ======  ======  ===========
 
-The 2126 transients are 42 arcs (pin and side state) at 49 grid points, plus 68 capacitance runs. With a
+The 3020 transients are 60 arcs (pin, output and side state) at 49 grid points, plus 80 capacitance runs. The CPU per arc is about twice that of the run without the full adder. The full adder's windows are longer, and other simulations shared the machine during this run, and the share of each was not measured. With a
 2 ps step on long windows the same decks abort often, which is why that step is only used in the test
 that holds the capped step within 1 ps of it (design review, R3 and R7).
 
@@ -109,6 +109,9 @@ ev_gs_x1  G 255/241, P 269/231, H 266/222   G 383/375, P 411/355, H 403/342   G 
 ev_ps_x1  P 266/220, Q 269/225              P 404/341, Q 412/348              P 2.46, Q 2.38           78 / 426 pW
 ev_ss_x1  PS 309/272, P 394/336, G 391/332  PS 476/424, P 620/522, G 611/516  PS 4.16, P 2.17, G 2.12  204 / 1154 pW
 ev_e_x2   PS 183/201, G 178/191             PS 264/304, G 261/285             PS 10.23, G 7.82         136 / 910 pW
+ev_fa_x1  S: A 419/354, B 416/352,          S: A 647/557, B 646/556,          A 6.83, B 6.72, CI 6.40  223 / 1170 pW
+          CI 413/344; CO: A 318/288,        CI 640/542; CO: A 492/447,
+          B 316/288, CI 313/288             B 490/447, CI 483/447
 ========  ================================  ================================  =======================  ================
 
 PS of E and S and P of ev_p_x1 are pass inputs. Besides the gates they drive, their source charges the

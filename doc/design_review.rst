@@ -16,7 +16,7 @@ The plan was reviewed once before design work started. Each finding below keeps 
      - A bound of twice the DC supply current 5 ns after an edge fails healthy static cells, whose stacked inner nodes charge by leakage (sg13g2_nand2_1 at 238 times at typ).
      - high
      - The locked row is the gate swing (at most 50 mV); the settle current is printed for datasheets only.
-     - The gate_swing rows of ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 pass on the extracted netlists at all three corners and the nine supply and temperature points of each (worst 0.42 mV, ev_e_x1 at fast, 125 C, 1.08 V, in the signoff run of 2026-12-23). tests/test_rails.py runs the bench on sg13g2_xor2_1 and sg13g2_a21o_1 at four points (must pass) and on the keeperless Wang probe (must fail, within 5% of the review's 380 mV and 359 mV). The static twins' rows pass there too (worst 0.31 mV, same run). The rails rows of ev_fa_x1, not drawn yet, stand on signoff/pending.
+     - The gate_swing rows of ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1 pass on the extracted netlists at all three corners and the nine supply and temperature points of each (worst 0.42 mV, ev_e_x1 at fast, 125 C, 1.08 V, in the signoff run of 2026-12-23). tests/test_rails.py runs the bench on sg13g2_xor2_1 and sg13g2_a21o_1 at four points (must pass) and on the keeperless Wang probe (must fail, within 5% of the review's 380 mV and 359 mV). The rows of the static twins, ev_e_x2 and ev_fa_x1 pass there too (worst 0.45 mV, ev_e_x2, in the signoff runs of 2026-12-23).
    * - R2
      - Two half keepers on one single-rail pass node form a latch that the pass devices cannot flip at slow.
      - high

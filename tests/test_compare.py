@@ -12,7 +12,7 @@ from conftest import PENDING, ROOT
 from evelm import liberty
 from evelm.cells import CELLS
 
-CHOSEN = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1", "ev_es_x1", "ev_gs_x1", "ev_ps_x1", "ev_ss_x1", "ev_e_x2"]
+CHOSEN = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1", "ev_es_x1", "ev_gs_x1", "ev_ps_x1", "ev_ss_x1", "ev_e_x2", "ev_fa_x1"]
 TYPICAL = "typ_1p20V_25C"
 # words a plan:compare row must use for each figure it lists
 WORDS = {"delay_ps": "delay", "carry_delay_ps": "carry", "transition_ps": "transition",
@@ -66,11 +66,15 @@ def saved_losses(cell, report):
     found = []
     for line in report.partition("\nworst\n")[2].splitlines():
         match = re.fullmatch(r"  (.+) \[\w+\]: (.+)", line)
-        assert match and match.group(1) in keys, f"garbled line in doc/study/{cell}.txt: {line!r}"
+        # a two-output cell's lines per output count as the figure they break down
+        title = match and re.sub(r"^delay to \w+, slowest$", "delay, slowest", match.group(1))
+        title = title and re.sub(r"^delay from the carry input to \w+$", "delay from the carry input", title)
+        title = title and re.sub(r"^transition of \w+, slowest$", "transition, slowest", title)
+        assert match and title in keys, f"garbled line in doc/study/{cell}.txt: {line!r}"
         sides = [(label, float(value)) for label, value in re.findall(r"(\S+) (-?[\d.]+) \(", match.group(2))]
         assert len(sides) > 1, f"garbled line in doc/study/{cell}.txt: {line!r}"
         (_, ours), *others = sides
-        found += [(keys[match.group(1)], label, ours, value) for label, value in others if ours > value]
+        found += [(keys[title], label, ours, value) for label, value in others if ours > value]
     return found
 
 

@@ -13,7 +13,7 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 
 `make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the ORFS flow and the test fixtures (default: the core count, for example `make test JOBS=2`). `bash .ci/run` runs `make venv` and `make test`, as CI does.
 
-`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, and ev_e_x2 so far; the rows plan:cell:CELL in signoff/pending list the rest). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows.
+`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, ev_e_x2 and the full adder ev_fa_x1, the whole first release). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows.
 
 `evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder. `make block` (after `make lib`) takes evelm_block, the 8-bit hybrid adder between registers (ev_e_x2 on the leaves that fan out three times or more), through ORFS into build/block. `make sta` reports its S7 paths in OpenSTA at typ and slow, and `make gatelevel` runs every operand pair on the routed netlist in Icarus through cocotb (doc/block.rst). `make test` runs them all, in the order pending, unit, lib, built, block, sta, gatelevel and signoff.
 
