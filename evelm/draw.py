@@ -191,5 +191,18 @@ def diffusion(cell, rules, gates, widths, ends, rows):
         rect(cell, ACTIV, left, bottom, right, top)
 
 
+def diffusions(cell, rules, x, spans, width_of, n_bottom, p_top):
+    """Both rows' Activ for each (first column, last column, stripes) span, a stripe being an (nMOS, pMOS)
+    pair of device names whose gate stands at x of the nMOS name."""
+    extension = rules["cont_size"] / 2 + rules["cont_active_enclosure"]
+    for start, end, stripes in spans:
+        ends = (x[start] - extension, x[end] + extension)
+        gates = [x[nmos] for nmos, _ in stripes]
+        diffusion(cell, rules, gates, [width_of[nmos] for nmos, _ in stripes], ends,
+                  lambda size: (n_bottom, snap(n_bottom + size)))
+        diffusion(cell, rules, gates, [width_of[pmos] for _, pmos in stripes], ends,
+                  lambda size: (snap(p_top - size), p_top))
+
+
 def boundary(cell, width, height):
     rect(cell, BOUNDARY, 0, 0, width, height)

@@ -70,17 +70,7 @@ def build(template, rules):
     draw.check_rows(template, rules, NAME, n_bottom, p_top, devices)
 
     # Activ: two diffusions a row
-    def n_rows(size):
-        return n_bottom, snap(n_bottom + size)
-
-    def p_rows(size):
-        return snap(p_top - size), p_top
-
-    for start, end, stripes in DIFFUSIONS:
-        ends = (x[start] - extension, x[end] + extension)
-        gates = [x[nmos] for nmos, _ in stripes]
-        draw.diffusion(cell, rules, gates, [width_of[nmos] for nmos, _ in stripes], ends, n_rows)
-        draw.diffusion(cell, rules, gates, [width_of[pmos] for _, pmos in stripes], ends, p_rows)
+    draw.diffusions(cell, rules, x, DIFFUSIONS, width_of, n_bottom, p_top)
 
     # gates: A stripes reach down to their bus, B stripes up to theirs, the rest stop at the rows
     full_bottom, full_top = n_bottom - endcap, p_top + endcap

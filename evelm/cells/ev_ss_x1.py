@@ -57,17 +57,7 @@ def build(template, rules):
     draw.check_rows(template, rules, NAME, n_bottom, p_top, devices)
 
     # Activ: three diffusions a row
-    def n_rows(size):
-        return n_bottom, snap(n_bottom + size)
-
-    def p_rows(size):
-        return snap(p_top - size), p_top
-
-    for start, end, stripes in DIFFUSIONS:
-        ends = (x[start] - extension, x[end] + extension)
-        gates = [x[nmos] for nmos, _ in stripes]
-        draw.diffusion(cell, rules, gates, [width_of[nmos] for nmos, _ in stripes], ends, n_rows)
-        draw.diffusion(cell, rules, gates, [width_of[pmos] for _, pmos in stripes], ends, p_rows)
+    draw.diffusions(cell, rules, x, DIFFUSIONS, width_of, n_bottom, p_top)
 
     # gates: MN4 and MN6 (kb) reach down to their bus, MN5 and MN3 (PS) up to theirs, and MN9 down
     # to the n bus
