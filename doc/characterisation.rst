@@ -81,16 +81,16 @@ transition and the third load (96.6 ps and 39 fF), so every one lies inside its 
 Figures
 -------
 
-Run time of ``make lib`` on eight cores, 2026-12-23, while other simulations shared the machine:
+Run time of ``evelm char`` in the CI run of commit b38ece4 on eight cores, 2026-12-23:
 
 =====================  ==========  ==========  ======  ======  ===========
 corner                 transients  op. points  wall    CPU     CPU per arc
 =====================  ==========  ==========  ======  ======  ===========
-typ_1p20V_25C          3020        60          134 s   647 s   10.8 s
-slow_1p08V_125C        3020        60          140 s   723 s   12.0 s
+typ_1p20V_25C          3020        60          84.6 s  547 s   9.1 s
+slow_1p08V_125C        3020        60          108 s   694 s   11.6 s
 =====================  ==========  ==========  ======  ======  ===========
 
-The 3020 transients are 60 arcs (pin, output and side state) at 49 grid points, plus 80 capacitance runs. The CPU per arc is about twice that of the run without the full adder. The full adder's windows are longer, and other simulations shared the machine during this run, and the share of each was not measured. With a
+The 3020 transients are 60 arcs (pin, output and side state) at 49 grid points, plus 80 capacitance runs. Without the full adder the same run took 6.1 s to 6.2 s of CPU per arc, so its 18 arcs cost two to three times as much each. Their windows come from sg13g2_xor2_1's tables like the E cells', and where the time goes was not measured. With a
 2 ps step on long windows the same decks abort often, which is why that step is only used in the test
 that holds the capped step within 1 ps of it (design review, R3 and R7).
 
