@@ -9,7 +9,7 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char test unit built twins signoff pending study block sta gatelevel clean
+.PHONY: all venv lib views bench-char test unit built twins signoff pending study block sta block-doc gatelevel clean
 
 all: lib
 
@@ -100,20 +100,32 @@ study: venv
 # the adder block, RTL to GDS in ORFS on the stock ihp-sg13g2 platform; needs make lib first
 BLOCK = build/block
 BLOCK_RESULTS = $(BLOCK)/results/ihp-sg13g2/evelm_block/base
+KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+# the ELM styles that evelm adder writes; u_STYLE in block/evelm_block.v
+ELM_STYLES = hybrid hybrid_x1 static kit
+# each adder instance of the block and the netlist it is kept as
+BLOCK_ADDERS = $(foreach style,$(ELM_STYLES),u_$(style)=$(BLOCK)/src/elm_adder8_$(style).v) \
+  u_yosys=$(BLOCK)/src/yosys_adder8.v u_ripple=$(BLOCK)/src/ripple_adder8.v
+# the platform's cells that synthesis must not take
+DONT_USE = $(shell sed -n '/^export DONT_USE_CELLS/,/^$$/p' $(FLOW_HOME)/platforms/ihp-sg13g2/config.mk | grep -o 'sg13g2_[a-z0-9_]*')
 
 block: venv
 	rm -rf $(BLOCK)
-	$(PYTHON) -m evelm.cli adder --bits 8 --style hybrid --out $(BLOCK)/src/elm_adder8_hybrid.v
+	for style in $(ELM_STYLES) ripple; do \
+	  name=$$([ $$style = ripple ] && echo ripple_adder8 || echo elm_adder8_$$style); \
+	  $(PYTHON) -m evelm.cli adder --bits 8 --style $$style --out $(BLOCK)/src/$$name.v || exit 1; \
+	done
+	test -n "$(DONT_USE)"
+	KIT_LIB=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib SDC=block/constraint.sdc DONT_USE="$(DONT_USE)" \
+	  OUT=$(BLOCK)/src/yosys_adder8.v yosys -q -l $(BLOCK)/src/yosys_adder8.log -c block/yosys_adder.tcl
 	time TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
-	FINAL_ODB=$(BLOCK_RESULTS)/6_final.odb ADDER_NETLIST=$(BLOCK)/src/elm_adder8_hybrid.v \
+	FINAL_ODB=$(BLOCK_RESULTS)/6_final.odb ADDERS="$(BLOCK_ADDERS)" \
 	  openroad -exit -no_init -no_splash block/check_adder.tcl
 	ls -l $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
 
 # the S7 paths of the routed block in OpenSTA with our Liberty, at typ and slow
-KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-
-sta:
+sta: venv
 	time for corner in typ_1p20V_25C slow_1p08V_125C; do \
 	  mkdir -p $(BLOCK)/sta/$$corner; \
 	  CORNER=$$corner OUT=$(BLOCK)/sta/$$corner NETLIST=$(BLOCK_RESULTS)/6_final.v \
@@ -121,8 +133,15 @@ sta:
 	    LIBERTY="$(KIT_LIB)/sg13g2_stdcell_$$corner.lib views/lib/evelm_$$corner.lib" \
 	    sta -no_init -exit block/sta.tcl > $(BLOCK)/sta/$$corner/sta.log 2>&1 \
 	    || { cat $(BLOCK)/sta/$$corner/sta.log; exit 1; }; \
-	  grep -E '^(S7|clock) ' $(BLOCK)/sta/$$corner/sta.log; \
+	  grep -E '^(S7|setup|clock) ' $(BLOCK)/sta/$$corner/sta.log; \
 	done
+	$(PYTHON) benches/block_table.py --src $(BLOCK)/src --sta $(BLOCK)/sta \
+	  --stamp "make block and make sta, $$(date +%F), OpenROAD $$(openroad -version | head -1 | tr -d " ")" $(BLOCK)/adders.rst
+	cat $(BLOCK)/adders.rst
+
+# the adders' table of doc/block.rst, after make block and make sta
+block-doc:
+	cp $(BLOCK)/adders.rst doc/block_adders.rst
 
 # every operand pair on the routed netlist in Icarus, and the checks of the block's own scripts
 gatelevel: venv

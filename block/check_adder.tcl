@@ -1,74 +1,97 @@
-# u_adder in the final database against the generated netlist
+# Each adder in the final database against its netlist as written.
+# Environment: FINAL_ODB, and ADDERS, a list of INSTANCE=NETLIST pairs (u_hybrid=build/block/src/...v).
 read_db $::env(FINAL_ODB)
 set block [ord::get_db_block]
 
-# generated instances and the pins on each net
-set wanted {}
-set loads {}
-set file [open $::env(ADDER_NETLIST)]
-foreach line [split [read $file] "\n"] {
-  if { [regexp {^\s*(ev_\w+)\s+(\w+)\s*\((.*)\);} $line -> cell name ports] } {
-    dict set wanted $name $cell
-    foreach {- pin net} [regexp -all -inline {\.(\w+)\(([^)]*)\)} $ports] {
-      dict lappend loads $net "u_adder.$name/$pin"
-    }
-  }
-}
-close $file
-
 set faults {}
-set counts {}
-dict for {name cell} $wanted {
-  set inst [$block findInst "u_adder.$name"]
-  if { $inst == "NULL" } {
-    lappend faults "u_adder.$name ($cell) is missing"
-    continue
+set wanted_all {}
+set summaries {}
+if { ![info exists ::env(ADDERS)] || [llength $::env(ADDERS)] == 0 } {
+  error "check_adder: ADDERS names no INSTANCE=NETLIST pair"
+}
+foreach pair $::env(ADDERS) {
+  if { ![regexp {^(\w+)=(.+)$} $pair -> adder path] } {
+    error "check_adder: '$pair' is not INSTANCE=NETLIST"
   }
-  set master [[$inst getMaster] getName]
-  if { $master != $cell } {
-    lappend faults "u_adder.$name is $master, not $cell"
-  }
-  foreach supply {VDD VSS} {
-    set net [[$inst findITerm $supply] getNet]
-    if { $net == "NULL" || [$net getName] != $supply } {
-      lappend faults "u_adder.$name/$supply is not on $supply"
+
+  # instances as written, one line each or spread over lines, and the pins on each net
+  set handle [open $path]
+  set text [read $handle]
+  close $handle
+  set wanted {}
+  set loads {}
+  foreach {- cell name ports} [regexp -all -inline {(?:^|\n)\s*((?:ev|sg13g2)_\w+)\s+(\w+)\s*\(([^;]*)\);} $text] {
+    dict set wanted $name $cell
+    foreach {- pin net} [regexp -all -inline {\.(\w+)\(\s*([^)\s]*)\s*\)} $ports] {
+      dict lappend loads $net "$adder.$name/$pin"
     }
   }
-  if { ![$inst isDoNotTouch] } {
-    lappend faults "u_adder.$name has lost dont_touch"
+  if { [dict size $wanted] == 0 } {
+    error "check_adder: $path holds no cell instance"
   }
-  dict incr counts $master
+
+  set counts {}
+  dict for {name cell} $wanted {
+    dict set wanted_all "$adder.$name" $cell
+    set inst [$block findInst "$adder.$name"]
+    if { $inst == "NULL" } {
+      lappend faults "$adder.$name ($cell) is missing"
+      continue
+    }
+    set master [[$inst getMaster] getName]
+    if { $master != $cell } {
+      lappend faults "$adder.$name is $master, not $cell"
+    }
+    foreach supply {VDD VSS} {
+      set net [[$inst findITerm $supply] getNet]
+      if { $net == "NULL" || [$net getName] != $supply } {
+        lappend faults "$adder.$name/$supply is not on $supply"
+      }
+    }
+    if { ![$inst isDoNotTouch] } {
+      lappend faults "$adder.$name has lost dont_touch"
+    }
+    dict incr counts $master
+  }
+
+  # each inner net joins the same pins of this adder and no other cell
+  dict for {net pins} $loads {
+    if { [regexp {^(a|b|s)\[\d+\]$|^(cout|cin)$} $net] } {
+      continue
+    }
+    lassign [split [lindex $pins 0] /] inst_name pin_name
+    set inst [$block findInst $inst_name]
+    if { $inst == "NULL" } {
+      continue
+    }
+    set found {}
+    foreach iterm [[[$inst findITerm $pin_name] getNet] getITerms] {
+      lappend found "[[$iterm getInst] getName]/[[$iterm getMTerm] getName]"
+    }
+    if { [lsort $found] != [lsort $pins] } {
+      lappend faults "inner net $net of $adder joins [lsort $found], not [lsort $pins]"
+    }
+  }
+  lappend summaries "$adder: [dict size $wanted] cells as written\
+    ([join [lmap {cell count} [lsort -stride 2 $counts] {format "%d %s" $count $cell}] {, }])"
 }
 
-# each inner net joins the same adder pins and no other cell
-dict for {net pins} $loads {
-  if { [regexp {^(a|b|s)\[\d+\]$|^cout$} $net] } {
-    continue
-  }
-  lassign [split [lindex $pins 0] /] inst_name pin_name
-  set inst [$block findInst $inst_name]
-  if { $inst == "NULL" } {
-    continue
-  }
-  set found {}
-  foreach iterm [[[$inst findITerm $pin_name] getNet] getITerms] {
-    lappend found "[[$iterm getInst] getName]/[[$iterm getMTerm] getName]"
-  }
-  if { [lsort $found] != [lsort $pins] } {
-    lappend faults "inner net $net joins [lsort $found], not [lsort $pins]"
-  }
-}
-
-set extra 0
+# no cell of ours outside the adders, and no cell inside an adder that its netlist does not hold
+set prefixes [lmap pair $::env(ADDERS) {lindex [split $pair =] 0}]
+set outside 0
 foreach inst [$block getInsts] {
   set name [$inst getName]
-  if { [string match "ev_*" [[$inst getMaster] getName]]
-       && !([string match "u_adder.*" $name] && [dict exists $wanted [string range $name 8 end]]) } {
-    incr extra
+  set adder [lindex [split $name .] 0]
+  if { [lsearch -exact $prefixes $adder] >= 0 } {
+    if { ![dict exists $wanted_all $name] } {
+      lappend faults "$name ([[$inst getMaster] getName]) is inside $adder but not in its netlist"
+    }
+  } elseif { [string match "ev_*" [[$inst getMaster] getName]] } {
+    incr outside
   }
 }
-if { $extra > 0 } {
-  lappend faults "$extra cells of ours outside the generated adder"
+if { $outside > 0 } {
+  lappend faults "$outside cells of ours outside the adders"
 }
 
 if { [llength $faults] > 0 } {
@@ -77,4 +100,7 @@ if { [llength $faults] > 0 } {
   }
   exit 1
 }
-puts "check_adder: [dict size $wanted] adder cells as generated ([join [lmap {cell count} [lsort -stride 2 $counts] {format "%d %s" $count $cell}] {, }]), all dont_touch and on VDD and VSS"
+foreach summary $summaries {
+  puts "check_adder: $summary"
+}
+puts "check_adder: every cell of the [llength $prefixes] adders as written, under dont_touch and on VDD and VSS"

@@ -1,11 +1,13 @@
 REPOSITORY := $(abspath $(dir $(DESIGN_CONFIG))/..)
-ROW_CELLS = ev_e_x1 ev_e_x2 ev_g_x1 ev_p_x1 ev_s_x1
+ROW_CELLS = ev_e_x1 ev_e_x2 ev_g_x1 ev_p_x1 ev_s_x1 ev_es_x1 ev_gs_x1 ev_ps_x1 ev_ss_x1 ev_fa_x1
+# the adders of the block, each written into build/block/src by make block
+ADDERS = elm_adder8_hybrid elm_adder8_hybrid_x1 elm_adder8_static elm_adder8_kit yosys_adder8 ripple_adder8
 
 export DESIGN_NAME = evelm_block
 export PLATFORM = ihp-sg13g2
 export WORK_HOME ?= $(REPOSITORY)/build/block
 
-export VERILOG_FILES = $(REPOSITORY)/block/evelm_block.v $(REPOSITORY)/build/block/src/elm_adder8_hybrid.v
+export VERILOG_FILES = $(REPOSITORY)/block/evelm_block.v $(foreach adder,$(ADDERS),$(WORK_HOME)/src/$(adder).v)
 export SDC_FILE = $(REPOSITORY)/block/constraint.sdc
 
 # our cells
@@ -18,22 +20,22 @@ export ADDITIONAL_SLOW_LIBS = $(REPOSITORY)/views/lib/evelm_slow_1p08V_125C.lib
 # Timed and repaired at slow and typ: our cells have no fast Liberty yet.
 export CORNERS = slow typ
 
-# Only the adder uses our cells, and it keeps them as generated.
+# Only the adders use our cells, and they keep every cell as written.
 export DONT_USE_CELLS += $(ROW_CELLS)
 export POST_SYNTH_TCL = $(REPOSITORY)/block/keep_adder.tcl
 
 # floorplan
-# The power ring wants a core of 100 um or more, 20 um inside the die: 100.8 by 102.06 um (27 rows),
-# its corners on the row and track grids.
-export DIE_AREA = 0 0 141.12 147.42
-export CORE_AREA = 20.16 22.68 120.96 124.74
+# The power ring wants a core of 100 um or more, 20 um inside the die. Six adders and 151 registers take
+# about half of a core of 151.68 by 151.2 um (40 rows), its corners on the row and track grids.
+export DIE_AREA = 0 0 192.0 196.56
+export CORE_AREA = 20.16 22.68 171.84 173.88
 export MAKE_TRACKS = $(REPOSITORY)/block/tracks.tcl
 export FASTROUTE_TCL = $(REPOSITORY)/block/fastroute.tcl
 
 # clock tree
-# Liberty's fanout limit of 8 binds the tree too.
+# Liberty's fanout limit of 8 binds the tree too: buffers every 40 um keep its root within it.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 40
 
 # Decap cells break rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

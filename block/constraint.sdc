@@ -1,6 +1,6 @@
 current_design evelm_block
 
-set clk_period 2.5
+set clk_period 3.0
 set clk_io_pct 0.2
 
 create_clock -name clk -period $clk_period [get_ports clk]

@@ -1,13 +1,20 @@
-# adder instances and the nets among them, held as generated
+# Every adder's instances, and the nets that run only among one adder's cells, held as written.
+# The adders are the instances u_STYLE of block/evelm_block.v.
+set adders {u_hybrid u_hybrid_x1 u_static u_kit u_yosys u_ripple}
 set block [ord::get_db_block]
+
 set adder_cells {}
-foreach inst [$block getInsts] {
-  if { [string match "u_adder.*" [$inst getName]] } {
-    lappend adder_cells $inst
+foreach adder $adders {
+  set found {}
+  foreach inst [$block getInsts] {
+    if { [string match "$adder.*" [$inst getName]] } {
+      lappend found $inst
+    }
   }
-}
-if { [llength $adder_cells] != 40 } {
-  error "expected the 40 cells of u_adder, found [llength $adder_cells]"
+  if { [llength $found] == 0 } {
+    error "keep_adder: no cell of $adder in the synthesised block"
+  }
+  dict set adder_cells $adder $found
 }
 
 # Supplies first: global_connect skips cells under dont_touch, so pdn.tcl would leave them unpowered.
@@ -18,35 +25,38 @@ foreach {supply use} {VDD POWER VSS GROUND} {
     $net setSpecial
     $net setSigType $use
   }
-  foreach inst $adder_cells {
-    [$inst findITerm $supply] connect $net
+  dict for {adder cells} $adder_cells {
+    foreach inst $cells {
+      [$inst findITerm $supply] connect $net
+    }
   }
 }
 
-# nets from one adder cell to others only
-set inner_nets {}
-foreach inst $adder_cells {
-  foreach iterm [$inst getITerms] {
-    set net [$iterm getNet]
-    if { $net == "NULL" || [$net getSigType] != "SIGNAL" || [llength [$net getBTerms]] > 0 } {
-      continue
-    }
-    set inner 1
-    foreach other [$net getITerms] {
-      if { ![string match "u_adder.*" [[$other getInst] getName]] } {
-        set inner 0
+dict for {adder cells} $adder_cells {
+  # nets from one of this adder's cells to others of its cells only
+  set inner_nets {}
+  foreach inst $cells {
+    foreach iterm [$inst getITerms] {
+      set net [$iterm getNet]
+      if { $net == "NULL" || [$net getSigType] != "SIGNAL" || [llength [$net getBTerms]] > 0 } {
+        continue
+      }
+      set inner 1
+      foreach other [$net getITerms] {
+        if { ![string match "$adder.*" [[$other getInst] getName]] } {
+          set inner 0
+        }
+      }
+      if { $inner && [lsearch -exact $inner_nets $net] < 0 } {
+        lappend inner_nets $net
       }
     }
-    if { $inner && [lsearch -exact $inner_nets $net] < 0 } {
-      lappend inner_nets $net
-    }
   }
+  foreach inst $cells {
+    set_dont_touch [get_cells [$inst getName]]
+  }
+  foreach net $inner_nets {
+    set_dont_touch [get_nets [$net getName]]
+  }
+  puts "keep_adder: dont_touch on [llength $cells] cells and [llength $inner_nets] inner nets of $adder"
 }
-
-foreach inst $adder_cells {
-  set_dont_touch [get_cells [$inst getName]]
-}
-foreach net $inner_nets {
-  set_dont_touch [get_nets [$net getName]]
-}
-puts "keep_adder: dont_touch on [llength $adder_cells] cells and [llength $inner_nets] inner nets of u_adder"

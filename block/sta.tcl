@@ -1,4 +1,5 @@
-# S7 paths of the routed block at one corner: each edge of the S cell of bit 7, from its operand register
+# Each adder of the routed block at one corner: both edges of its S7 path, from its own operand registers,
+# and the worst setup slack into its result registers
 package require json
 
 foreach lib $::env(LIBERTY) {
@@ -9,33 +10,45 @@ link_design evelm_block
 read_spef $::env(SPEF)
 read_sdc $::env(SDC)
 
-set s7 [get_pins u_adder.u_ps7_7_0/X]
+set adders {hybrid hybrid_x1 static kit yosys ripple}
 
-proc worst {edge pin file} {
-  report_checks -${edge}_through $pin -path_delay max -fields {slew cap input_pins} -digits 4 \
-    > [file rootname $file].txt
-  report_checks -${edge}_through $pin -path_delay max -format json > $file
+proc worst {file args} {
+  report_checks {*}$args -path_delay max -fields {slew cap input_pins} -digits 4 > [file rootname $file].txt
+  report_checks {*}$args -path_delay max -format json > $file
   set handle [open $file]
   set report [json::json2dict [read $handle]]
   close $handle
   set paths [dict get $report checks]
   if { [llength $paths] != 1 } {
-    error "expected one $edge path through [get_full_name $pin], found [llength $paths]"
+    error "expected one path for report_checks $args, found [llength $paths]"
   }
   return [lindex $paths 0]
 }
 
-foreach edge {rise fall} {
-  set path [worst $edge $s7 $::env(OUT)/s7_$edge.json]
-  set points [dict get $path source_path]
-  if { ![string match "*_reg/Q" [dict get [lindex $points 0] pin]] } {
-    error "the S7 $edge path starts at [dict get [lindex $points 0] pin], not at an operand register"
+foreach adder $adders {
+  set s7 [get_pins "${adder}_out.flop\\\[7\\\].r/D"]
+  set results [get_pins "${adder}_out.*/D"]
+  if { [llength $s7] != 1 || [llength $results] != 9 } {
+    error "$adder has [llength $s7] S7 register and [llength $results] result registers, not 1 and 9"
   }
-  set launch [dict get [lindex $points 0] arrival]
-  set arrival [dict get $path data_arrival_time]
-  puts [format "S7 %s at %s: %.3f ns from %s to %s (%.3f ns after the clock edge), slack %.3f ns" \
-    $edge $::env(CORNER) [expr {($arrival - $launch) * 1e9}] [dict get [lindex $points 0] pin] \
-    [dict get [lindex $points end] pin] [expr {$arrival * 1e9}] [expr {[dict get $path slack] * 1e9}]]
+
+  foreach edge {rise fall} {
+    set path [worst $::env(OUT)/${adder}_s7_$edge.json -${edge}_to $s7]
+    set points [dict get $path source_path]
+    set start [dict get [lindex $points 0] pin]
+    if { ![string match "${adder}_in.flop*/Q" $start] } {
+      error "the S7 $edge path of $adder starts at $start, not at one of its operand registers"
+    }
+    set launch [dict get [lindex $points 0] arrival]
+    set arrival [dict get $path data_arrival_time]
+    puts [format "S7 %s of %s at %s: %.3f ns from %s (%.3f ns after the clock edge), slack %.3f ns" \
+      $edge $adder $::env(CORNER) [expr {($arrival - $launch) * 1e9}] $start [expr {$arrival * 1e9}] \
+      [expr {[dict get $path slack] * 1e9}]]
+  }
+
+  set path [worst $::env(OUT)/${adder}_setup.json -to $results]
+  puts [format "setup of %s at %s: worst slack %.3f ns, into %s" $adder $::env(CORNER) \
+    [expr {[dict get $path slack] * 1e9}] [dict get [lindex [dict get $path source_path] end] pin]]
 }
 
 set period [get_property [get_clocks clk] period]

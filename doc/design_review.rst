@@ -162,7 +162,7 @@ Review of the plan for the rest of the first release
      - The noise deck takes each net's wire capacitance from the block, and the Yosys adder was not in the block, so it would have been spared about 10% of its switched capacitance.
      - high
      - Yosys and ABC build the adder against the kit's Liberty alone, and the block keeps it as written with its own registers and exhaustive test.
-     - Not built yet; pending rows plan:block:yosys and plan:noise.
+     - The block holds u_yosys, mapped by block/yosys_adder.tcl into the kit's cells alone and kept as written between its own registers, and tests/gatelevel runs all 65,536 operand pairs through it on the routed netlist (doc/block.rst). Its use in the noise deck waits for the study (pending row plan:noise).
    * - D2
      - The static twins were given the kit's x1 output stage (0.74/1.12 um) against the hybrid cells' 0.64/0.75 um, which alone made ev_e_x1 draw 6.6% more energy per cycle.
      - high
@@ -182,4 +182,4 @@ Review of the plan for the rest of the first release
      - Only the hybrid adder has an XOR of drive 2, on leaves that the 0x7F pattern never switches, so its devices and current would count against the logic style.
      - medium
      - The study also runs hybrid_x1, the hybrid adder with ev_e_x1 at every leaf, beside the product's row.
-     - Not built yet; pending rows plan:adder:hybrid_x1, plan:block:hybrid_x1 and plan:noise.
+     - ``evelm adder --style hybrid_x1`` writes it and the block holds it as u_hybrid_x1 with its own registers and exhaustive test (doc/block.rst). Its row in the noise study waits for the study (pending row plan:noise).

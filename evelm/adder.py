@@ -8,8 +8,12 @@ from evelm.cells import CELLS
 # cell at the first bit and S cells above it, and one block generate with a G cell. A block propagate is
 # a P cell of its two halves' terms, formed once and shared, so its depth grows with the tree's.
 
+# The hybrid adder takes for P the cell that wins on the comparison bench (chosen_p below, held by a test
+# against the saved figures); hybrid_x1 is the paper's hybrid assignment at one drive.
+HYBRID_P = "ev_ps_x1"
 STYLES = {
-    "hybrid": {"E": "ev_e_x1", "G": "ev_g_x1", "P": "ev_p_x1", "S": "ev_s_x1"},
+    "hybrid": {"E": "ev_e_x1", "G": "ev_g_x1", "P": HYBRID_P, "S": "ev_s_x1"},
+    "hybrid_x1": {"E": "ev_e_x1", "G": "ev_g_x1", "P": "ev_p_x1", "S": "ev_s_x1"},
     "static": {"E": "ev_es_x1", "G": "ev_gs_x1", "P": "ev_ps_x1", "S": "ev_ss_x1"},
     "kit": {"E": "sg13g2_xor2_1", "G": "sg13g2_a21o_1", "P": "sg13g2_and2_1", "S": "sg13g2_xor2_1"},
 }
@@ -18,11 +22,26 @@ STRONG_FANOUT = 3
 PINS = {"E": ("X", "PS", "G"), "G": ("X", "G", "P", "H"), "P": ("X", "P", "Q"), "S": ("X", "PS", "P", "G")}
 KIT_PINS = {"E": {"X": "X", "PS": "A", "G": "B"}, "G": {"X": "X", "G": "B1", "P": "A1", "H": "A2"},
             "P": {"X": "X", "P": "A", "Q": "B"}}
-CARRY = {kind: CELLS[cell].carry for kind, cell in STYLES["hybrid"].items()}
+CARRY = {kind: CELLS[cell].carry for kind, cell in STYLES["hybrid_x1"].items()}
+# the ripple-carry adder of full adders, a style of its own with a carry input
+RIPPLE = "ripple"
+FULL_ADDER = "ev_fa_x1"
 
 
 class AdderError(Exception):
     pass
+
+
+def chosen_p(figures):
+    """The P cell of the hybrid adder: least cell and driver energy per cycle on the comparison bench, to
+    0.1 fJ as the bench reports it, then least area. figures maps each candidate cell to (energy in fJ,
+    area in um^2)."""
+    if len(figures) < 2:
+        raise AdderError(f"the choice of P needs two candidates or more, not {sorted(figures)}")
+    for cell, (energy, area) in figures.items():
+        if not (energy > 0 and area > 0):
+            raise AdderError(f"{cell}: energy {energy} fJ and area {area} um^2 must both be above 0")
+    return min(sorted(figures), key=lambda cell: (round(figures[cell][0], 1), figures[cell][1]))
 
 
 @dataclass
@@ -133,6 +152,28 @@ def critical_path(adder):
         net = carry[0] if carry else choices[-1][1]
         path.append(net)
     return list(reversed(path))
+
+
+def ripple_verilog(bits):
+    """An n-bit ripple-carry adder of ev_fa_x1 with carry-in, ripple_adderN (a, b, cin, s, cout)."""
+    if not isinstance(bits, int) or bits < 1:
+        raise AdderError(f"--bits must be 1 or more for the ripple adder, not {bits}")
+    top = bits - 1
+    carries = ["cin", *(f"c{bit}" for bit in range(1, bits)), "cout"]
+    lines = [f"// written by evelm adder --bits {bits} --style {RIPPLE}",
+             f"module ripple_adder{bits} (a, b, cin, s, cout);",
+             f"  input [{top}:0] a, b;",
+             "  input cin;",
+             f"  output [{top}:0] s;",
+             "  output cout;",
+             ""]
+    lines += [f"  wire {carry};" for carry in carries[1:-1]]
+    lines.append("")
+    for bit in range(bits):
+        lines.append(f"  {FULL_ADDER} u_fa{bit} (.S(s[{bit}]), .CO({carries[bit + 1]}), .A(a[{bit}]), .B(b[{bit}]), "
+                     f".CI({carries[bit]}));")
+    lines += ["endmodule"]
+    return "\n".join(lines) + "\n"
 
 
 def verilog(adder, style):

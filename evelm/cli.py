@@ -152,10 +152,10 @@ def char(args):
 
 
 def adder(args):
-    from evelm.adder import AdderError, build as build_adder, verilog
+    from evelm.adder import RIPPLE, AdderError, build as build_adder, ripple_verilog, verilog
 
     try:
-        text = verilog(build_adder(args.bits), args.style)
+        text = ripple_verilog(args.bits) if args.style == RIPPLE else verilog(build_adder(args.bits), args.style)
     except AdderError as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
@@ -191,9 +191,10 @@ def main(argv=None):
     characteriser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")
     characteriser.add_argument("--max-step-ps", type=float, default=20.0, help="largest transient step, above 0")
     characteriser.add_argument("--out", default="build", help="folder for lib/, verilog/ and char/")
-    writer = commands.add_parser("adder", help="structural Verilog of an ELM adder")
+    writer = commands.add_parser("adder", help="structural Verilog of an ELM adder, or of the ripple-carry adder")
     writer.add_argument("--bits", type=int, default=8, help="operand width, a power of two")
-    writer.add_argument("--style", choices=("hybrid", "static", "kit"), default="hybrid")
+    writer.add_argument("--style", choices=("hybrid", "hybrid_x1", "static", "kit", "ripple"), default="hybrid",
+                        help="an ELM adder's cells, or ripple, the ripple-carry adder of ev_fa_x1 with carry-in")
     writer.add_argument("--out", help="file to write (default: standard output)")
     args = parser.parse_args(argv)
     return {"build": build, "datasheet": datasheet, "char": char, "adder": adder}[args.command](args)

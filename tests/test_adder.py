@@ -1,3 +1,4 @@
+import json
 from itertools import product
 from pathlib import Path
 
@@ -67,12 +68,70 @@ def test_kit_style_splits_the_s_cell():
     assert "ev_" not in text
 
 
+def test_hybrid_x1_is_the_papers_cells_at_one_drive():
+    text = adder.verilog(adder.build(8), "hybrid_x1")
+    assert text.count("ev_e_x1 ") == 15 and text.count("ev_p_x1 ") == 13
+    assert text.count("ev_g_x1 ") == 7 and text.count("ev_s_x1 ") == 5
+    assert "ev_e_x2" not in text and "ev_ps_x1" not in text
+
+
+def test_static_style_is_the_twins():
+    text = adder.verilog(adder.build(8), "static")
+    assert [text.count(f"{cell} ") for cell in ("ev_es_x1", "ev_ps_x1", "ev_gs_x1", "ev_ss_x1")] == [15, 13, 7, 5]
+
+
+# the P cell of the hybrid adder, from the comparison bench's figures on the extracted netlists (make twins)
+
+def saved_p_figures():
+    library = liberty.read(ROOT / "views" / "lib" / "evelm_typ_1p20V_25C.lib")
+    figures = {}
+    for cell in ("ev_p_x1", "ev_ps_x1"):
+        saved = json.loads((ROOT / "doc" / "study" / "twins" / f"{cell}.json").read_text())
+        assert saved["cell"] == cell and saved["netlist"] == f"build/extracted/{cell}.spice"
+        typ = next(record for record in saved["records"] if record["point"] == "typ_1p20V_25C")
+        area = float(liberty.attribute(liberty.find(library, "cell", cell), "area"))
+        figures[cell] = (typ["sides"][0]["figures"]["total_fj"][0], area)
+    return figures
+
+
+def test_hybrid_p_is_the_saved_winner_in_either_order():
+    figures = saved_p_figures()
+    assert figures["ev_ps_x1"][0] < figures["ev_p_x1"][0]
+    for order in (["ev_p_x1", "ev_ps_x1"], ["ev_ps_x1", "ev_p_x1"]):
+        assert adder.chosen_p({cell: figures[cell] for cell in order}) == adder.STYLES["hybrid"]["P"] == "ev_ps_x1"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_chosen_p_takes_energy_first_then_area(order):
+    def given(pairs):
+        return dict(pairs if order == 0 else reversed(pairs))
+
+    assert adder.chosen_p(given([("big", (38.4, 20.0)), ("lean", (38.5, 9.0))])) == "big"
+    assert adder.chosen_p(given([("big", (38.44, 20.0)), ("small", (38.36, 9.0))])) == "small"
+    assert adder.chosen_p(given([("big", (38.4, 9.08)), ("small", (38.4, 9.07))])) == "small"
+
+
+@pytest.mark.parametrize("figures", [{"one": (38.4, 9.0)}, {"a": (0.0, 9.0), "b": (38.4, 9.0)},
+                                     {"a": (38.4, -1.0), "b": (38.4, 9.0)}, {"a": (float("nan"), 9.0), "b": (1, 9)}])
+def test_chosen_p_refuses_bad_figures(figures):
+    with pytest.raises(adder.AdderError):
+        adder.chosen_p(figures)
+
+
+def test_ripple_adder_chains_the_full_adders():
+    text = adder.ripple_verilog(8)
+    assert text.startswith("// written by evelm adder --bits 8 --style ripple\nmodule ripple_adder8 (a, b, cin, s, cout);")
+    assert text.count("ev_fa_x1 ") == 8
+    assert ".CI(cin)" in text and ".CO(cout)" in text and ".CO(c1)" in text and ".CI(c7)" in text
+
+
 def test_hybrid_verilog_names_every_output():
     text = adder.verilog(adder.build(8), "hybrid")
     assert text.startswith("// written by evelm adder --bits 8 --style hybrid\nmodule elm_adder8_hybrid")
     assert all(f".X(s[{bit}])" in text for bit in range(8)) and ".X(cout)" in text
     assert text.count("ev_s_x1 ") == 5
     assert text.count("ev_e_x2 ") == 6
+    assert text.count("ev_ps_x1 ") == 13 and "ev_p_x1 " not in text
 
 
 @pytest.mark.parametrize("bits", [0, 1, 3, 6, 12])
@@ -109,15 +168,25 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("style", ["hybrid", "kit"])
+@pytest.mark.parametrize("style", ["hybrid", "hybrid_x1", "static", "kit", "ripple"])
 def test_every_operand_pair_in_icarus(style, tmp_path):
     import subprocess
 
-    (tmp_path / "adder.v").write_text(adder.verilog(adder.build(8), style))
-    (tmp_path / "tb.v").write_text(TESTBENCH.replace("ADDER", f"elm_adder8_{style}"))
+    if style == "ripple":
+        # both carry-in values: the pair's index counts through 17 bits, the top one into cin
+        (tmp_path / "adder.v").write_text(adder.ripple_verilog(8))
+        bench = (TESTBENCH.replace("ADDER dut (", "reg cin;\n  ripple_adder8 dut (.cin(cin), ")
+                 .replace("i < 65536", "i < 131072").replace("{a, b} = i", "{cin, a, b} = i")
+                 .replace("a + b", "a + b + cin"))
+    else:
+        (tmp_path / "adder.v").write_text(adder.verilog(adder.build(8), style))
+        bench = TESTBENCH.replace("ADDER", f"elm_adder8_{style}")
+    (tmp_path / "tb.v").write_text(bench)
     sources = ["tb.v", "adder.v", *map(str, kit_models(tmp_path))]
-    if style == "hybrid":
+    if style != "kit":
         sources.append(str(ROOT / "views" / "verilog" / "evelm.v"))
     subprocess.run(["iverilog", "-g2012", "-o", "sim.vvp", "-s", "tb", *sources], cwd=tmp_path, check=True)
     result = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True)
     assert "wrong 0" in result.stdout
+    if style == "ripple":
+        assert bench.count("131072") == 1 and "a + b + cin" in bench
