@@ -9,7 +9,7 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char test unit built twins signoff pending study block sta block-doc gatelevel clean
+.PHONY: all venv lib views bench-char test unit built twins signoff pending study block sta block-doc gatelevel noise noise-doc clean
 
 all: lib
 
@@ -40,7 +40,7 @@ bench-char: venv
 	time $(PYTHON) -m evelm.cli char --corner typ,slow --jobs $(JOBS) --out build/bench-char
 
 unit: venv
-	time $(PYTHON) -m pytest -q -rx tests --ignore=tests/gatelevel --ignore=tests/built
+	time $(PYTHON) -m pytest -q -rx tests --ignore=tests/gatelevel --ignore=tests/built --ignore=tests/noise
 
 # tests that need the extracted netlists of make lib
 built: venv
@@ -143,11 +143,25 @@ sta: venv
 block-doc:
 	cp $(BLOCK)/adders.rst doc/block_adders.rst
 
+# the supply-noise study of the block's adders in ngspice, on every cell's extracted netlist with the block's
+# routed capacitance, then its cross-checks (after make block and make sta)
+noise: venv
+	time signoff extract signoff/evelm.toml sg13g2_buf_1 sg13g2_dfrbpq_1 \
+	  $$(grep -oh 'sg13g2_[a-z0-9]*_[0-9]*' $(BLOCK)/src/*.v | sort -u)
+	time $(PYTHON) -m evelm.cli noise adder8 --jobs $(JOBS) --out $(BLOCK)/noise \
+	  --stamp "make noise, $$(date +%F), $$(ngspice -v | grep -o 'ngspice-[0-9]*' | head -1)"
+	time $(PYTHON) -m pytest -q -rx tests/noise
+
+# the study's report and plots into doc/, after make noise
+noise-doc:
+	cp $(BLOCK)/noise/noise.rst doc/noise.rst
+	cp $(BLOCK)/noise/noise_*.png doc/
+
 # every operand pair on the routed netlist in Icarus, and the checks of the block's own scripts
 gatelevel: venv
 	time $(PYTHON) -m pytest -q -rx tests/gatelevel
 
-test: pending unit lib built block sta gatelevel signoff
+test: pending unit lib built block sta gatelevel noise signoff
 
 clean:
 	rm -rf build $(VENV) evelm.egg-info

@@ -11,7 +11,6 @@ from study_tables import simple_table
 from evelm import liberty, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ROOT / "evelm" / "cells"
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 CORNERS = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow"}
 
@@ -45,21 +44,10 @@ def instances(path):
 
 
 def devices(cell):
-    """Transistors in the cell's schematic: ours from evelm/cells, the kit's from its netlist."""
     try:
-        subckt = spice.read(CELLS / f"{cell}.spice", cell) if cell.startswith("ev_") else spice.kit_cell(cell)
+        return spice.transistors(cell)
     except spice.SpiceError as error:
         raise TableError(f"no schematic of {cell}: {error}") from None
-    return sum(int(float(device.params.get("m", 1))) for device in subckt.devices)
-
-
-def areas(libraries):
-    """Area of every cell in the Liberty files, in um^2."""
-    found = {}
-    for path in libraries:
-        for cell in liberty.read(path).get_groups("cell"):
-            found[str(cell.args[0]).strip('"')] = float(liberty.attribute(cell, "area"))
-    return found
 
 
 def path_figures(path):
@@ -147,7 +135,7 @@ def main(argv=None):
     try:
         libraries = [spice.kit_root() / KIT_LIB.format(corner="typ_1p20V_25C"),
                      Path(args.lib) / "evelm_typ_1p20V_25C.lib"]
-        text = report(rows(args.src, args.sta, areas(libraries)), args.stamp)
+        text = report(rows(args.src, args.sta, liberty.areas(libraries)), args.stamp)
     except (TableError, spice.SpiceError, liberty.LibertyError) as error:
         print(f"block_table: {error}", file=sys.stderr)
         return 2

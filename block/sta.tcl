@@ -46,6 +46,23 @@ foreach adder $adders {
       [expr {[dict get $path slack] * 1e9}]]
   }
 
+  # from b0 with A at 0x7F and B's other bits low, as the noise study's pattern drives it
+  set held {}
+  for {set bit 0} {$bit < 16} {incr bit} {
+    if { $bit != 8 } {
+      set pin [get_pins "${adder}_in.flop\\\[$bit\\\].r/Q"]
+      set_case_analysis [expr {$bit < 7 ? 1 : 0}] $pin
+      lappend held $pin
+    }
+  }
+  set b0 [get_pins "${adder}_in.flop\\\[8\\\].r/Q"]
+  foreach edge {rise fall} {
+    worst $::env(OUT)/${adder}_b0_s7_$edge.json -from $b0 -${edge}_to $s7
+  }
+  foreach pin $held {
+    unset_case_analysis $pin
+  }
+
   set path [worst $::env(OUT)/${adder}_setup.json -to $results]
   puts [format "setup of %s at %s: worst slack %.3f ns, into %s" $adder $::env(CORNER) \
     [expr {[dict get $path slack] * 1e9}] [dict get [lindex [dict get $path source_path] end] pin]]

@@ -170,6 +170,42 @@ def adder(args):
     return 0
 
 
+def noise(args):
+    import json
+
+    from evelm import liberty, ngspice, spice
+    from evelm.noise import CORNERS, NoiseError, adder as noise_adder, pending_rows, plot, read_spef, report, \
+        rows, sizes, study
+
+    styles = [name for name in args.style.split(",") if name]
+    corners = [name for name in args.corner.split(",") if name]
+    out = Path(args.out)
+    try:
+        if args.design != "adder8":
+            raise NoiseError(f"unknown design {args.design}; the study knows adder8, the block's 8-bit adders")
+        if args.jobs is not None and args.jobs < 1:
+            raise NoiseError(f"--jobs {args.jobs}: at least one ngspice session is needed")
+        writable(out)
+        done = study(styles, corners, args.spef, args.sdc, args.extracted, out, args.jobs or os.cpu_count() or 1)
+        nets = read_spef(args.spef)
+        libraries = [liberty.kit_lib("typ"), Path(args.lib) / "evelm_typ_1p20V_25C.lib"]
+        found = sizes({style: noise_adder(nets, style) for style in styles}, libraries)
+        pictures = plot(done, styles, corners, out, out)
+        text = report(done, styles, corners, found, args.stamp, [path.name for path in pictures])
+        pending = pending_rows(rows(done, styles, corners, found), corners)
+        write({out / "noise.rst": text, out / "figures.json": json.dumps(done, indent=1) + "\n",
+               out / "pending.txt": "".join(f"{key}  {reason}\n" for key, reason in pending.items())})
+    except (NoiseError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError, WriteError) as error:
+        print(f"evelm: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("evelm: interrupted", file=sys.stderr)
+        return 130
+    print(text.split("\n")[2])
+    print(f"wrote {out / 'noise.rst'} and {', '.join(str(path) for path in pictures)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="evelm")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -196,8 +232,20 @@ def main(argv=None):
     writer.add_argument("--style", choices=("hybrid", "hybrid_x1", "static", "kit", "ripple"), default="hybrid",
                         help="an ELM adder's cells, or ripple, the ripple-carry adder of ev_fa_x1 with carry-in")
     writer.add_argument("--out", help="file to write (default: standard output)")
+    studied = commands.add_parser("noise", help="supply current of the block's adders, post-layout in ngspice")
+    studied.add_argument("design", help="adder8, the block's 8-bit adders")
+    studied.add_argument("--style", default=",".join(("hybrid", "hybrid_x1", "static", "kit", "yosys", "ripple")),
+                         help="adders of the block, comma separated")
+    studied.add_argument("--corner", default="typ,slow", help="typ and slow, comma separated")
+    studied.add_argument("--spef", default="build/block/results/ihp-sg13g2/evelm_block/base/6_final.spef")
+    studied.add_argument("--sdc", default="block/constraint.sdc", help="for the block's clock period")
+    studied.add_argument("--extracted", default="build/extracted", help="folder of every cell's CELL.spice")
+    studied.add_argument("--lib", default="views/lib", help="folder of our Liberty, for the cells' area")
+    studied.add_argument("--jobs", type=int, help="ngspice runs at once, 1 or more (default: cores)")
+    studied.add_argument("--stamp", default="evelm noise", help="the run, named on the report's first line")
+    studied.add_argument("--out", default="build/noise", help="folder for the decks, the report and its plots")
     args = parser.parse_args(argv)
-    return {"build": build, "datasheet": datasheet, "char": char, "adder": adder}[args.command](args)
+    return {"build": build, "datasheet": datasheet, "char": char, "adder": adder, "noise": noise}[args.command](args)
 
 
 if __name__ == "__main__":

@@ -283,3 +283,12 @@ def interpolate(index_1, index_2, rows, first, second):
     corners = (rows[row][column], rows[row][column + 1], rows[row + 1][column], rows[row + 1][column + 1])
     return ((1 - u) * (1 - v) * corners[0] + (1 - u) * v * corners[1]
             + u * (1 - v) * corners[2] + u * v * corners[3])
+
+
+def areas(paths):
+    """Area of every cell in the Liberty files, in um^2."""
+    found = {}
+    for path in paths:
+        for cell in read(path).get_groups("cell"):
+            found[str(cell.args[0]).strip('"')] = float(attribute(cell, "area"))
+    return found

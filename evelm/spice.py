@@ -209,3 +209,12 @@ def count(path, name):
     for device in read(path, name).devices:
         counts[device.model] = counts.get(device.model, 0) + 1
     return counts
+
+
+def transistors(cell):
+    """Transistors in a cell's schematic: ours from evelm/cells, the kit's from its netlist."""
+    if cell.startswith("ev_"):
+        subckt = read(Path(__file__).resolve().parent / "cells" / f"{cell}.spice", cell)
+    else:
+        subckt = kit_cell(cell)
+    return sum(int(float(device.params.get("m", 1))) for device in subckt.devices)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 import block_table
-from evelm import adder, spice
+from evelm import adder, liberty, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -42,7 +42,7 @@ def test_kit_adder_by_hand(tmp_path):
     assert sum(block_table.devices(cell) for cell in cells) == 20 * 10 + 18 * 6 + 7 * 8
     sizes = kit_sizes()
     by_hand = 20 * sizes["sg13g2_xor2_1"] + 18 * sizes["sg13g2_and2_1"] + 7 * sizes["sg13g2_a21o_1"]
-    areas = block_table.areas([spice.kit_root() / block_table.KIT_LIB.format(corner="typ_1p20V_25C")])
+    areas = liberty.areas([spice.kit_root() / block_table.KIT_LIB.format(corner="typ_1p20V_25C")])
     assert sum(areas[cell] for cell in cells) == pytest.approx(by_hand, rel=1e-4)
 
 

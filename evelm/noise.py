@@ -1,0 +1,981 @@
+"""Supply noise of the block's adders: each adder as placed, its cells' extracted netlists and its routed
+net capacitance, fed through a series R-L supply in ngspice."""
+
+import math
+import random
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from evelm import liberty, ngspice, spice
+
+STYLES = ("hybrid", "hybrid_x1", "static", "kit", "yosys", "ripple")
+CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
+
+# supply: a bond wire and package lead on each rail
+RAIL_OHM = 0.5
+RAIL_HENRY = 1e-9
+# The SPEF holds no supply net, so the block's registers at rest stand for the on-die decoupling: their
+# count from the SPEF times one register's rail capacitance, by AC at 100 MHz.
+REGISTER = "sg13g2_dfrbpq_1"
+DECAP_HZ = 100e6
+
+DRIVER = "sg13g2_buf_1"
+INPUT_RAMP = 20e-12
+SETTLE = 1e-9
+MAX_STEP = 10e-12
+# sampling of the node voltages that count switching, and the window of the averaged di/dt
+SAMPLE = 10e-12
+WINDOW = 50e-12
+SEED = 1
+PAIRS = 64
+# the pair before the all-bits step (0x00 and 0x00, then 0xFF and 0xFF)
+STEP_AT = 31
+PATTERN_A = 0x7F
+
+
+class NoiseError(Exception):
+    pass
+
+
+# the routed block's parasitics
+
+@dataclass
+class Net:
+    name: str
+    capacitance: float
+    pins: list = field(default_factory=list)
+
+
+def unescape(name):
+    return name.replace("\\", "")
+
+
+def read_spef(path):
+    """Nets of a SPEF file by name: total capacitance in farads and pins (instance, pin, direction, cell)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
+    units = re.search(r"^\*C_UNIT\s+(\S+)\s+(\w+)", text, re.M)
+    scale = {"FF": 1e-15, "PF": 1e-12}
+    if not units or units.group(2).upper() not in scale:
+        raise NoiseError(f"{path} has no *C_UNIT in FF or PF")
+    unit = float(units.group(1)) * scale[units.group(2).upper()]
+    names = {}
+    section = text.split("*NAME_MAP", 1)[1].split("*D_NET", 1)[0] if "*NAME_MAP" in text else ""
+    for line in section.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].startswith("*"):
+            names[words[0]] = unescape(words[1])
+
+    def name(token):
+        return names.get(token, unescape(token))
+
+    nets = {}
+    for block in re.findall(r"^\*D_NET (.*?)^\*END", text, re.M | re.S):
+        lines = block.splitlines()
+        head = lines[0].split()
+        if len(head) != 2:
+            raise NoiseError(f"{path}: unparsed *D_NET line {lines[0]!r}")
+        net = Net(name(head[0]), float(head[1]) * unit)
+        connections = block.split("*CONN", 1)[1].split("*CAP", 1)[0] if "*CONN" in block else ""
+        for line in connections.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "*I" and len(words) >= 3 and ":" in words[1]:
+                instance, pin = words[1].rsplit(":", 1)
+                cell = words[words.index("*D") + 1] if "*D" in words else ""
+                net.pins.append((name(instance), pin, words[2], cell))
+            elif words[0] == "*P" and len(words) >= 3:
+                net.pins.append(("", name(words[1]), words[2], ""))
+            else:
+                raise NoiseError(f"{path}: unparsed connection {line.strip()!r} of {net.name}")
+        nets[net.name] = net
+    if not nets:
+        raise NoiseError(f"{path} holds no *D_NET")
+    return nets
+
+
+# one adder of the block
+
+@dataclass
+class Adder:
+    style: str
+    cells: dict                 # instance: cell
+    pins: dict                  # (instance, pin): net
+    nets: dict                  # net: Net
+    operands: dict              # net: operand bit, a0..a7 b0..b7 cin
+    results: dict               # net: result bit, s0..s7 cout
+    directions: dict = field(default_factory=dict)    # (instance, pin): I or O
+
+    def outputs(self, instance):
+        return [pin for (name, pin), direction in self.directions.items() if name == instance and direction == "O"]
+
+
+OPERAND = re.compile(r"^(\w+)_in\.flop\[(\d+)\]\.r$")
+RESULT = re.compile(r"^(\w+)_out\.flop\[(\d+)\]\.r$")
+
+
+def operand_name(bit):
+    return f"a{bit}" if bit < 8 else f"b{bit - 8}" if bit < 16 else "cin"
+
+
+def result_name(bit):
+    return f"s{bit}" if bit < 8 else "cout"
+
+
+def adder(nets, style):
+    """The placed cells of u_STYLE and every net they touch, with the operand and result of each outer net."""
+    prefix = f"u_{style}."
+    found = Adder(style, {}, {}, {}, {}, {})
+    for net in nets.values():
+        inside = [pin for pin in net.pins if pin[0].startswith(prefix)]
+        if not inside:
+            continue
+        found.nets[net.name] = net
+        for instance, pin, direction, cell in inside:
+            found.cells[instance] = cell
+            found.pins[instance, pin] = net.name
+            found.directions[instance, pin] = direction
+        for instance, pin, direction, cell in net.pins:
+            if instance.startswith(prefix):
+                continue
+            match = OPERAND.match(instance) if direction == "O" else RESULT.match(instance)
+            if not match or match.group(1) != style or pin != ("Q" if direction == "O" else "D"):
+                raise NoiseError(f"{net.name} of u_{style} reaches {instance}/{pin} ({cell or 'a port'}), "
+                                 f"which is neither its operand register's Q nor its result register's D")
+            bit = int(match.group(2))
+            if direction == "O":
+                found.operands[net.name] = operand_name(bit)
+            else:
+                found.results[net.name] = result_name(bit)
+    if not found.cells:
+        raise NoiseError(f"the block has no cell of u_{style}")
+    want = 17 if style == "ripple" else 16
+    if len(found.operands) != want or len(found.results) != 9:
+        raise NoiseError(f"u_{style} has {len(found.operands)} operand and {len(found.results)} result nets, "
+                         f"not {want} and 9")
+    return found
+
+
+# stimuli: operand pairs, one a clock period
+
+def sequence(seed=SEED, pairs=PAIRS):
+    """The fixed-seed pairs (a, b), the same for every style, with one step of all sixteen operand bits."""
+    draw = random.Random(seed)
+    found = [(draw.randrange(256), draw.randrange(256)) for _ in range(pairs)]
+    found[STEP_AT], found[STEP_AT + 1] = (0x00, 0x00), (0xFF, 0xFF)
+    return found
+
+
+def pattern(edges=4):
+    """The paper's pattern: A held at 0x7F and B toggling 0x00 and 0x01, so S7 switches on every edge."""
+    return [(PATTERN_A, (edge + 1) % 2) for edge in range(edges)]
+
+
+def operand_levels(pairs):
+    """Each operand bit's level in each period, from (a, b) pairs; carry-in stays low."""
+    levels = {}
+    for bit in range(8):
+        levels[f"a{bit}"] = [(a >> bit) & 1 for a, _ in pairs]
+        levels[f"b{bit}"] = [(b >> bit) & 1 for _, b in pairs]
+    levels["cin"] = [0] * len(pairs)
+    return levels
+
+
+# the deck
+
+def node(net):
+    return "n_" + re.sub(r"\W", "_", net).lower()
+
+
+@dataclass
+class Deck:
+    text: str
+    stop: float
+    ops: list                   # start time of each operation
+    nodes: dict                 # net: deck node
+    cells: dict                 # instance: (cell, [output nodes])
+    inside: list = field(default_factory=list)    # the cells' own nodes saved, with inner
+
+
+def own_nodes(netlist):
+    """A cell's nodes that are not its ports, lower case as ngspice names them."""
+    ports = {port.lower() for port in netlist.ports}
+    found = set()
+    for device in netlist.devices:
+        found.update((device.drain, device.gate, device.source, device.bulk))
+    for line in netlist.others:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cCrR":
+            found.update(word.lower() for word in words[1:3])
+    return sorted(found - ports - {"0"})
+
+
+def period_of(sdc):
+    try:
+        match = re.search(r"^set clk_period ([0-9.]+)\s*$", Path(sdc).read_text(), re.M)
+    except OSError as error:
+        raise NoiseError(f"cannot read {sdc}: {error.strerror}") from None
+    if not match:
+        raise NoiseError(f"{sdc} has no 'set clk_period' line")
+    return float(match.group(1)) * 1e-9
+
+
+def subckt(folder, cell):
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise NoiseError(f"{cell} has no extracted netlist {path}; run signoff extract signoff/evelm.toml {cell}")
+    try:
+        return spice.read(path, cell)
+    except spice.SpiceError as error:
+        raise NoiseError(str(error)) from None
+
+
+def load_capacitance(corner):
+    """The D pin of the result register, from the kit's Liberty of the corner, in farads."""
+    library = liberty.read(liberty.kit_lib(corner))
+    pin = liberty.find(liberty.find(library, "cell", REGISTER), "pin", "D")
+    return float(liberty.attribute(pin, "capacitance")) * 1e-12
+
+
+def deck(built, pairs, corner, process, vdd, temp, period, extracted, decap, ideal=False, step=MAX_STEP,
+         inner=False):
+    """One transient of the adder under pairs, each held one period, from a settled start at the first."""
+    cells = {cell: subckt(extracted, cell) for cell in sorted(set(built.cells.values()) | {DRIVER})}
+    nodes = {net: node(net) for net in built.nets}
+    levels = operand_levels(pairs)
+    stop = SETTLE + len(pairs) * period
+    ops = [SETTLE + index * period for index in range(1, len(pairs))]
+    lines = [f"* evelm noise: u_{built.style} at {corner}, {len(pairs)} operand pairs" +
+             (" on ideal rails" if ideal else ""),
+             ngspice.header(process, temp).rstrip()]
+    lines += [spice_text for spice_text in (cells[cell].text().rstrip() for cell in cells)]
+
+    # supply, and the ammeters between the die's rails and the adder with its drivers
+    if ideal:
+        lines += [f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0"]
+    else:
+        lines += [f"VVDD vdd_pkg 0 {vdd:g}", f"RVDD vdd_pkg vdd_lead {RAIL_OHM:g}", f"LVDD vdd_lead vdd {RAIL_HENRY:g}",
+                  "VVSS vss_pkg 0 0", f"RVSS vss_pkg vss_lead {RAIL_OHM:g}", f"LVSS vss_lead vss {RAIL_HENRY:g}"]
+    lines += [f"CDECAP vdd vss {decap:.6g}", "VIDD vdd vddc 0", "VISS vssc vss 0"]
+
+    # operand drivers, on the measured supply
+    driver = cells[DRIVER]
+    for net, operand in sorted(built.operands.items(), key=lambda item: item[1]):
+        points = [(0.0, vdd * levels[operand][0])]
+        for index in range(1, len(pairs)):
+            before, after = levels[operand][index - 1], levels[operand][index]
+            if before != after:
+                at = SETTLE + index * period
+                points += [(at, vdd * before), (at + INPUT_RAMP, vdd * after)]
+        text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+        lines.append(f"VIN_{operand} in_{operand} 0 pwl({text})")
+        ports = {"A": f"in_{operand}", "X": nodes[net], "VDD": "vddc", "VSS": "vssc"}
+        lines.append(f"XDRIVE_{operand} {' '.join(ports[port] for port in driver.ports)} {DRIVER}")
+
+    # result registers' inputs and the routed nets
+    load = load_capacitance(corner)
+    for net, result in sorted(built.results.items(), key=lambda item: item[1]):
+        lines.append(f"CLOAD_{result} {nodes[net]} 0 {load:.6g}")
+    for net in sorted(built.nets):
+        lines.append(f"CNET{len(lines)} {nodes[net]} 0 {built.nets[net].capacitance:.6g}")
+
+    # the adder's cells
+    placed = {}
+    for instance in sorted(built.cells):
+        cell = built.cells[instance]
+        netlist = cells[cell]
+        wires = []
+        for port in netlist.ports:
+            if port in ("VDD", "VSS"):
+                wires.append(port.lower() + "c")
+            elif (instance, port) in built.pins:
+                wires.append(nodes[built.pins[instance, port]])
+            else:
+                raise NoiseError(f"{instance}/{port} ({cell}) is on no routed net")
+        name = "X" + re.sub(r"\W", "_", instance)
+        lines.append(f"{name} {' '.join(wires)} {cell}")
+        placed[instance] = (cell, [nodes[built.pins[instance, pin]] for pin in built.outputs(instance)])
+
+    # run, saving only the currents, the die's rails, the nets, and with inner the cells' own nodes
+    watched = {net: nodes[net] for net in built.nets if built.operands.get(net) == "b0" or built.results.get(net) == "s7"}
+    if len(watched) != 2:
+        raise NoiseError(f"u_{built.style} has no single b0 and s7 net")
+    b0, s7 = (nodes[net] for net in sorted(watched, key=lambda net: net not in built.operands))
+    inside = []
+    if inner:
+        for instance in sorted(built.cells):
+            netlist = cells[built.cells[instance]]
+            name = "x" + re.sub(r"\W", "_", instance).lower()
+            inside += [f"{name}.{net}" for net in own_nodes(netlist)]
+    voltages = [f"v({name})" for name in sorted(nodes.values())] + [f"v({name})" for name in inside]
+    fast = f"i(vidd) i(viss) v(vdd) v(vss) v({b0}) v({s7})"
+    lines += [".control", "set num_threads=1", "set rndseed=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {fast} {' '.join(voltages)}",
+              f"tran {SAMPLE:g} {stop:.6g} 0 {step:g}",
+              f"wrdata fast.txt {fast}",
+              f"linearize {' '.join(voltages)}",
+              f"wrdata nodes.txt {' '.join(voltages)}",
+              'echo "EVN done"',
+              "quit", ".endc", ".end"]
+    return Deck("\n".join(lines) + "\n", stop, ops, nodes, placed, inside)
+
+
+def rail_capacitance(corner, process, vdd, temp, extracted, directory):
+    """Capacitance between the rails of one register at rest (clock low, reset high), by AC."""
+    register = subckt(extracted, REGISTER)
+    ports = {"Q": "q", "CLK": "0", "D": "0", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+    text = "\n".join([f"* evelm noise: rail capacitance of {REGISTER} at {corner}",
+                      ngspice.header(process, temp).rstrip(), register.text().rstrip(),
+                      f"VVDD vdd 0 dc {vdd:g} ac 1",
+                      f"X1 {' '.join(ports[port] for port in register.ports)} {REGISTER}",
+                      ".control", "set num_threads=1", f"ac lin 1 {DECAP_HZ:g} {DECAP_HZ:g}",
+                      f"let c = -imag(i(vvdd))/(2*pi*{DECAP_HZ:g})",
+                      "let cr = real(c)", "echo EVR $&cr", "quit", ".endc", ".end"]) + "\n"
+    records = ngspice.run(ngspice.workdir(directory), "rails", text, "EVR")
+    value = records[0][1]
+    if not value > 0:
+        raise NoiseError(f"rail capacitance of {REGISTER} at {corner} came out {value:g} F")
+    return value
+
+
+# reading a run
+
+def read_columns(path, expected):
+    """Columns of an ngspice wrdata file with one time scale and vector names in its first line."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise NoiseError(f"{path} holds no data")
+    names = lines[0].split()
+    if len(names) != expected + 1:
+        raise NoiseError(f"{path} has columns {names}, not time and {expected} vectors")
+    columns = [[] for _ in names]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(names):
+            raise NoiseError(f"{path}: unparsed line {line.strip()!r}")
+        try:
+            for column, word in zip(columns, words):
+                column.append(float(word))
+        except ValueError:
+            raise NoiseError(f"{path}: unparsed line {line.strip()!r}") from None
+    return names, columns
+
+
+def crossings(times, values, level):
+    """Times at which values cross level, either way, by linear interpolation."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) != (after < 0) and before != after:
+            found.append(times[index - 1] + (times[index] - times[index - 1]) * before / (before - after))
+    return found
+
+
+def transitions(times, values, vdd, band=0.2):
+    """Full swings of a node: crossings from below band*vdd to above (1-band)*vdd and back."""
+    low, high = band * vdd, (1 - band) * vdd
+    state = None
+    rises = falls = 0
+    for value in values:
+        if value <= low:
+            if state == "high":
+                falls += 1
+            state = "low"
+        elif value >= high:
+            if state == "low":
+                rises += 1
+            state = "high"
+    return rises, falls
+
+
+def peak(times, values):
+    index = max(range(len(values)), key=lambda position: values[position])
+    return values[index], times[index]
+
+
+def derivative(times, values):
+    """Largest rise of current per second between adjacent points."""
+    return max((values[index] - values[index - 1]) / (times[index] - times[index - 1])
+               for index in range(1, len(values)) if times[index] > times[index - 1])
+
+
+def sample(times, values, at):
+    """values at time at, by linear interpolation; times ascend."""
+    low, high = 0, len(times) - 1
+    if not times[0] <= at <= times[-1]:
+        raise NoiseError(f"time {at:g} s is outside the run")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = 0.0 if span == 0 else (at - times[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def windowed_derivative(times, values, window=WINDOW, start=None, stop=None):
+    """Largest rise of current over any window, by the window, sampled at a tenth of it."""
+    start = times[0] if start is None else start
+    stop = times[-1] if stop is None else stop
+    best = -math.inf
+    at = start
+    while at + window <= stop:
+        best = max(best, (sample(times, values, at + window) - sample(times, values, at)) / window)
+        at += window / 10
+    return best
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral of values from start to stop."""
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        total += (right - left) * (sample(times, values, left) + sample(times, values, right)) / 2
+    return total
+
+
+def pulse(times, values, start, stop, tolerance=0.05):
+    """The current pulse that holds the peak between start and stop: (peak above the level at start,
+    charge above that level between the nearest minima on either side, width at half height around the
+    peak). A minimum is where the current has risen again by tolerance of the peak."""
+    base = sample(times, values, start)
+    inside = [index for index, time in enumerate(times) if start <= time <= stop]
+    top = max(inside, key=lambda index: values[index])
+    height = values[top] - base
+    margin = tolerance * height
+
+    def edge(step):
+        index, lowest = top, top
+        while inside[0] <= index + step <= inside[-1]:
+            index += step
+            if values[index] < values[lowest]:
+                lowest = index
+            elif values[index] > values[lowest] + margin:
+                break
+        return lowest
+
+    left, right = edge(-1), edge(1)
+    half = base + height / 2
+    low, high = top, top
+    while low > left and values[low - 1] >= half:
+        low -= 1
+    while high < right and values[high + 1] >= half:
+        high += 1
+    # the half-height crossings, between samples
+    def crossing(outside, within):
+        share = (half - values[outside]) / (values[within] - values[outside])
+        return times[outside] + share * (times[within] - times[outside])
+
+    first = crossing(low - 1, low) if low > left else times[low]
+    last = crossing(high + 1, high) if high < right else times[high]
+    charge = integral(times, [value - base for value in values], times[left], times[right])
+    return height, charge, last - first
+
+
+# one run and its figures
+
+GUARD = 0.1e-9
+
+
+@dataclass
+class Run:
+    style: str
+    corner: str
+    stimulus: str
+    ideal: bool = False
+    step: float = MAX_STEP
+    inner: bool = False
+
+    @property
+    def name(self):
+        extra = ("_ideal" if self.ideal else "") + ("_half" if self.step != MAX_STEP else "")
+        return f"{self.style}_{self.corner}_{self.stimulus}{extra}"
+
+
+def stimulus_pairs(stimulus):
+    if stimulus == "sequence":
+        return sequence()
+    if stimulus == "pattern":
+        return [(PATTERN_A, edge % 2) for edge in range(5)]
+    raise NoiseError(f"unknown stimulus {stimulus}; the stimuli are sequence and pattern")
+
+
+def figures(run, built, made, vdd, period, directory):
+    """Peak IDD, peak di/dt raw and over the window, energy per operation, rail bounce, S7 delays and the
+    cells that switched, from one finished run in directory."""
+    names, columns = read_columns(Path(directory) / "fast.txt", 6)
+    times, idd, iss, rail, ground, b0, s7 = columns
+    start, stop = made.ops[0] - GUARD, made.stop - GUARD
+    first = max(0, next(index for index, time in enumerate(times) if time >= start) - 1)
+    kept = list(range(first, len(times)))
+    quiet_times = [times[index] for index in kept]
+    current = [idd[index] for index in kept]
+    top, top_at = peak(quiet_times, current)
+    energy = vdd * integral(quiet_times, current, start, stop) / len(made.ops)
+    found = {"peak_idd_ua": top * 1e6, "peak_at_ns": top_at * 1e9,
+             "didt_raw_ma_per_ns": derivative(quiet_times, current) * 1e-6,
+             "didt_window_ma_per_ns": windowed_derivative(quiet_times, current, start=start, stop=stop) * 1e-6,
+             "energy_fj": energy * 1e15,
+             "droop_mv": max(vdd - value for value in rail[kept[0]:]) * 1e3,
+             "bounce_mv": max(ground[kept[0]:]) * 1e3}
+
+    # the edge of the all-bits step, for the triangle check
+    if run.stimulus == "sequence" and len(made.ops) > STEP_AT:
+        edge = made.ops[STEP_AT]
+        height, charge, width = pulse(quiet_times, current, edge - GUARD, edge + period - GUARD)
+        found["step"] = {"at_ns": edge * 1e9, "peak_ua": height * 1e6, "charge_fc": charge * 1e15,
+                         "half_width_ps": width * 1e12, "triangle_ua": charge / width * 1e6 if width > 0 else None}
+
+    # S7 from b0 at the adder to s7 at its result register, each edge
+    if run.stimulus == "pattern":
+        delays = {"rise": [], "fall": []}
+        for op in made.ops:
+            inputs = [time for time in crossings(times, b0, vdd / 2) if op <= time < op + period]
+            outputs = [time for time in crossings(times, s7, vdd / 2) if op <= time < op + period]
+            if len(inputs) != 1 or not outputs:
+                raise NoiseError(f"{run.name}: b0 or s7 did not switch once after the edge at {op * 1e9:.3f} ns")
+            edge = "rise" if sample(times, s7, op + period - GUARD) > vdd / 2 else "fall"
+            delays[edge].append((outputs[-1] - inputs[0]) * 1e12)
+        for edge, values in delays.items():
+            if not values:
+                raise NoiseError(f"{run.name}: S7 never had a {edge} edge")
+            found[f"s7_{edge}_ps"] = max(values)
+
+    # which cells switched, and how often each net did
+    names, columns = read_columns(Path(directory) / "nodes.txt", len(made.nodes) + len(made.inside))
+    series = dict(zip((name[2:-1] for name in names[1:]), columns[1:]))
+    node_times = columns[0]
+    swings = {name: transitions(node_times, values, vdd) for name, values in series.items()}
+    silent = [instance for instance, (_cell, outputs) in made.cells.items()
+              if not any(sum(swings[output]) for output in outputs)]
+    found["cells"] = len(made.cells)
+    found["switched"] = len(made.cells) - len(silent)
+    found["silent"] = silent
+    found["rises"] = {name: rises for name, (rises, _falls) in swings.items()}
+    return found
+
+
+def simulate(run, built, corner, decap, period, extracted, directory, runner=ngspice.batch):
+    """Write and run one deck; its figures, which are also left in directory/figures.json."""
+    import json
+
+    from evelm.char import corner as kit_corner
+
+    at = kit_corner(corner)
+    made = deck(built, stimulus_pairs(run.stimulus), corner, at.process, at.vdd, at.temp, period, extracted,
+                decap, ideal=run.ideal, step=run.step, inner=run.inner)
+    directory = ngspice.workdir(directory)
+    for stale in ("fast.txt", "nodes.txt", "figures.json"):
+        (directory / stale).unlink(missing_ok=True)
+    try:
+        code, log = runner(directory, "deck", made.text)
+    except ngspice.SimulationError as error:
+        raise NoiseError(f"{run.name}: {error}") from None
+    failed = [line.strip() for line in log.splitlines()
+              if re.search(r"\berror\b|aborted|too small|fatal", line, re.IGNORECASE)]
+    if code != 0 or failed or "EVN done" not in log:
+        reason = failed[0] if failed else f"exit {code}" if code else "no end marker"
+        raise NoiseError(f"{run.name}: ngspice failed ({reason}; {directory}/deck.log)")
+    found = figures(run, built, made, at.vdd, period, directory)
+    found.update(style=run.style, corner=at.library.replace("evelm_", ""), stimulus=run.stimulus,
+                 ideal=run.ideal, step_ps=run.step * 1e12, vdd=at.vdd, decap_pf=decap * 1e12,
+                 period_ns=period * 1e9, ops=len(made.ops))
+    (directory / "figures.json").write_text(json.dumps(found, indent=1))
+    return found
+
+
+# the study
+
+def checks(styles, corners):
+    """The runs beyond one sequence and one pattern a style and corner: the first style's typical sequence
+    also on ideal rails and at half the step, and its main run with the cells' own nodes saved."""
+    style, corner = styles[0], corners[0]
+    return [Run(style, corner, "sequence", ideal=True), Run(style, corner, "sequence", step=MAX_STEP / 2)]
+
+
+def plan(styles, corners):
+    runs = []
+    for corner in corners:
+        for style in styles:
+            inner = (style, corner) == (styles[0], corners[0])
+            runs += [Run(style, corner, "sequence", inner=inner), Run(style, corner, "pattern")]
+    return runs + checks(styles, corners)
+
+
+def study(styles, corners, spef, sdc, extracted, out, jobs, runner=ngspice.batch, log=print):
+    """Figures of every run by name; fails before any deck runs on a missing netlist, and after the runs
+    on a cell that the sequence never switched."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from evelm.char import corner as kit_corner
+
+    unknown = [style for style in styles if style not in STYLES]
+    if unknown or not styles:
+        raise NoiseError(f"unknown style {', '.join(unknown) or '(none)'}; the styles are {', '.join(STYLES)}")
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown or not corners:
+        raise NoiseError(f"unknown corner {', '.join(unknown) or '(none)'}; the corners are {', '.join(CORNERS)}")
+    nets = read_spef(spef)
+    period = period_of(sdc)
+    built = {style: adder(nets, style) for style in styles}
+    for style, found in built.items():
+        for cell in sorted(set(found.cells.values()) | {DRIVER, REGISTER}):
+            subckt(extracted, cell)
+    registers = len({pin[0] for net in nets.values() for pin in net.pins if pin[3] == REGISTER})
+    decaps = {}
+    for corner in corners:
+        at = kit_corner(corner)
+        decaps[corner] = registers * rail_capacitance(corner, at.process, at.vdd, at.temp, extracted,
+                                                       Path(out) / "rails" / corner)
+        log(f"{corner}: decoupling {registers} x {REGISTER} = {decaps[corner] * 1e12:.3f} pF")
+
+    runs = plan(styles, corners)
+    done = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {run.name: pool.submit(simulate, run, built[run.style], run.corner, decaps[run.corner], period,
+                                         extracted, Path(out) / run.name, runner) for run in runs}
+        try:
+            for name, future in futures.items():
+                done[name] = future.result()
+                log(f"{name}: peak {done[name]['peak_idd_ua']:.1f} uA, {done[name]['energy_fj']:.1f} fJ per operation, "
+                    f"{done[name]['switched']} of {done[name]['cells']} cells switched")
+        except BaseException:
+            for future in futures.values():
+                future.cancel()
+            ngspice.stop()
+            raise
+    silent = [f"{name}: {', '.join(found['silent'])}" for name, found in done.items()
+              if found["stimulus"] == "sequence" and found["silent"]]
+    if silent:
+        raise NoiseError("the sequence left cells unswitched: " + "; ".join(silent))
+    return done
+
+
+# the report
+
+# figure, its heading and unit, and whether less is better
+FIGURES = [("peak_idd_ua", "peak IDD", "uA"), ("didt_raw_ma_per_ns", "peak di/dt raw", "mA/ns"),
+           ("didt_window_ma_per_ns", "peak di/dt over 50 ps", "mA/ns"), ("energy_fj", "energy per operation", "fJ"),
+           ("pattern_energy_fj", "energy per operation, 0x7F pattern", "fJ"), ("s7_rise_ps", "S7 rise", "ps"),
+           ("s7_fall_ps", "S7 fall", "ps"), ("devices", "devices", ""), ("area_um2", "cell area", "um^2")]
+REFERENCES = ("kit", "yosys")
+# figures that do not change with the corner
+SIZES = ("devices", "area_um2")
+
+
+def rows(done, styles, corners, sizes):
+    """One row of figures a style and corner, from the sequence and pattern runs and the cells' sizes."""
+    table = {}
+    for corner in corners:
+        for style in styles:
+            sequence_run = done[Run(style, corner, "sequence").name]
+            pattern_run = done[Run(style, corner, "pattern").name]
+            table[style, corner] = {
+                "peak_idd_ua": sequence_run["peak_idd_ua"],
+                "didt_raw_ma_per_ns": sequence_run["didt_raw_ma_per_ns"],
+                "didt_window_ma_per_ns": sequence_run["didt_window_ma_per_ns"],
+                "energy_fj": sequence_run["energy_fj"], "pattern_energy_fj": pattern_run["energy_fj"],
+                "s7_rise_ps": pattern_run["s7_rise_ps"], "s7_fall_ps": pattern_run["s7_fall_ps"],
+                "devices": sizes[style][0], "area_um2": sizes[style][1]}
+    return table
+
+
+def ratio(table, style, corner, reference, key):
+    if (reference, corner) not in table:
+        return None
+    base = table[reference, corner][key]
+    if base <= 0:
+        raise NoiseError(f"{reference} at {corner} has {key} {base}, so no ratio can be taken")
+    return table[style, corner][key] / base
+
+
+def losses(table, corners, style="hybrid"):
+    """Each figure in which style is worse than a reference: (reference, corner, key, ratio); the sizes
+    once, at the first corner."""
+    found = []
+    for reference in REFERENCES:
+        for corner in corners:
+            if (style, corner) not in table or (reference, corner) not in table:
+                continue
+            for key, _title, _unit in FIGURES:
+                if key in SIZES and corner != corners[0]:
+                    continue
+                value = ratio(table, style, corner, reference, key)
+                if value is not None and value > 1:
+                    found.append((reference, corner, key, value))
+    return found
+
+
+def phrase(key, corner, value):
+    titles = {name: title for name, title, _unit in FIGURES}
+    where = "" if key in SIZES else f" at {corner}"
+    return f"{titles[key]} {100 * (value - 1):.1f}% higher{where}"
+
+
+def pending_rows(table, corners):
+    """A plan:noise:REFERENCE row for each reference the hybrid adder loses a figure to."""
+    grouped = {}
+    for reference, corner, key, value in losses(table, corners):
+        grouped.setdefault(reference, []).append(phrase(key, corner, value))
+    return {f"plan:noise:{reference}": f"the hybrid adder is worse than the {reference} adder in: " + "; ".join(items)
+            for reference, items in grouped.items()}
+
+
+def summary(table, corners):
+    """The report's first sentence: does the hybrid adder win on supply current, and by how much."""
+    parts = []
+    for reference in REFERENCES:
+        for corner in corners:
+            if (reference, corner) not in table or ("hybrid", corner) not in table:
+                continue
+            value = ratio(table, "hybrid", corner, reference, "peak_idd_ua")
+            word = "lower" if value < 1 else "higher"
+            parts.append(f"{abs(100 * (1 - value)):.0f}% {word} than the {reference} adder's at {corner}")
+    wins = all(ratio(table, "hybrid", corner, reference, "peak_idd_ua") < 1
+               for reference in REFERENCES for corner in corners
+               if (reference, corner) in table and ("hybrid", corner) in table)
+    verdict = "wins" if wins else "does not win"
+    return (f"The hybrid adder {verdict} on supply current: its peak IDD under the operand sequence is "
+            + ", ".join(parts) + ".")
+
+
+def simple_table(header, lines):
+    widths = [max(len(str(line[column])) for line in [header] + lines) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = lambda line: "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
+    return "\n".join([rule, text(header), rule] + [text(line) for line in lines] + [rule])
+
+
+def number(value, key):
+    if key in ("devices",):
+        return f"{value:d}"
+    return f"{value:.1f}" if abs(value) >= 10 else f"{value:.2f}"
+
+
+def versus(table, corners, reference, style="hybrid"):
+    """One sentence: the figures in which style beats reference and those in which it does not."""
+    titles = {key: title for key, title, _unit in FIGURES}
+    better, worse = [], []
+    for corner in corners:
+        for key, _title, _unit in FIGURES:
+            if key in SIZES and corner != corners[0]:
+                continue
+            value = ratio(table, style, corner, reference, key)
+            if value is None:
+                continue
+            where = "" if key in SIZES else f" at {corner}"
+            words = f"{titles[key]}{where} ({100 * (value - 1):+.1f}%)"
+            (better if value < 1 else worse).append(words)
+    return (f"Against the {reference} adder, the {style} adder wins on " + (", ".join(better) or "no figure")
+            + " and loses or ties on " + (", ".join(worse) or "no figure") + ".")
+
+
+def report(done, styles, corners, sizes, stamp, pictures=()):
+    table = rows(done, styles, corners, sizes)
+    first = done[Run(styles[0], corners[0], "sequence").name]
+    title = "Supply noise of the block's adders"
+    text = [f".. Generated by evelm noise from {stamp}. Do not edit.", "", title, "=" * len(title), "",
+            summary(table, corners)]
+    text += [versus(table, corners, reference) for reference in REFERENCES if reference in styles]
+    text += ["", f"Each deck is one adder as placed in evelm_block: its cells' extracted netlists, each routed net's "
+             f"capacitance from the block's SPEF, sg13g2_buf_1 drivers on the operand nets and the D-pin capacitance "
+             f"of sg13g2_dfrbpq_1 from the kit's Liberty on every result net. The adder and its drivers draw IDD "
+             f"from the die's rails, which the package feeds through {RAIL_OHM:g} ohm and {RAIL_HENRY * 1e9:g} nH on "
+             f"VDD and again on VSS. The SPEF holds no supply net, so the decoupling on the die is the block's "
+             f"registers at rest, {first['decap_pf']:.2f} pF at {corners[0]} by AC at {DECAP_HZ / 1e6:g} MHz. "
+             f"Operands change every {first['period_ns']:g} ns, the block's clock. The operand sequence has "
+             f"{PAIRS} fixed-seed pairs with a step of all sixteen operand bits after pair {STEP_AT + 1}, and it "
+             f"switches every cell of every adder. The pattern holds A at 0x7F and toggles B between 0x00 and "
+             f"0x01, so S7 switches on every edge, and it gives the S7 delay from b0 at the adder to s7 at the "
+             f"register. Peak IDD, di/dt and energy come from the sequence. The raw di/dt is the steepest rise "
+             f"between time points at a largest step of {MAX_STEP * 1e12:g} ps, and the averaged one the steepest "
+             f"rise over any {WINDOW * 1e12:g} ps.", ""]
+    for corner in corners:
+        long = done[Run(styles[0], corner, "sequence").name]["corner"]
+        text += [long, "-" * len(long), ""]
+        header = ["figure"] + list(styles)
+        lines = [[f"{name} ({unit})" if unit else name] + [number(table[style, corner][key], key) for style in styles]
+                 for key, name, unit in FIGURES]
+        text += [simple_table(header, lines), ""]
+        for reference in REFERENCES:
+            if reference not in styles:
+                continue
+            lines = [[name] + [f"{ratio(table, style, corner, reference, key):.2f}" for style in styles]
+                     for key, name, _unit in FIGURES]
+            text += [f"Each figure over the {reference} adder's:", "", simple_table(["figure"] + list(styles), lines),
+                     ""]
+        text += [winners(table, styles, corner), ""]
+    if "static" in styles and "hybrid_x1" in styles:
+        context = []
+        for corner in corners:
+            energy = ratio(table, "hybrid_x1", corner, "static", "energy_fj")
+            delay = max(table["hybrid_x1", corner]["s7_rise_ps"], table["hybrid_x1", corner]["s7_fall_ps"]) / max(
+                table["static", corner]["s7_rise_ps"], table["static", corner]["s7_fall_ps"])
+            context.append(f"at {corner} hybrid_x1 takes {100 * (1 - energy):.1f}% less energy per operation than "
+                           f"static and its slower S7 edge is {100 * (1 - delay):.1f}% shorter")
+        text += ["The paper measured its hybrid adder 9.29% lower in power, 14.9% faster and 22.8% lower in "
+                 "power-delay product than its static one at 5.0 V in 0.8 um (*A Design of Low Power ELM Adder "
+                 "with Hybrid Logic Style*, Abstract). That is context, not a mark: here "
+                 + ", and ".join(context) + ".", ""]
+    for picture in pictures:
+        text += [f".. image:: {picture}", ""]
+    return "\n".join(text).rstrip() + "\n"
+
+
+def winners(table, styles, corner):
+    """Which adder has the least of each figure at corner."""
+    said = []
+    for key, title, _unit in FIGURES:
+        best = min(table[style, corner][key] for style in styles)
+        names = [style for style in styles if table[style, corner][key] == best]
+        said.append(f"{title}: {' and '.join(names)}")
+    return "Least of each figure: " + "; ".join(said) + "."
+
+
+def plot(done, styles, corners, directory, out):
+    """Supply current of every style around the all-bits step, on common axes, one PNG a corner."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    written = []
+    for corner in corners:
+        figure, axes = pyplot.subplots(figsize=(7, 3.6), dpi=100)
+        for style in styles:
+            run = done[Run(style, corner, "sequence").name]
+            _names, columns = read_columns(Path(directory) / Run(style, corner, "sequence").name / "fast.txt", 6)
+            edge = run["step"]["at_ns"] * 1e-9
+            points = [(time, value) for time, value in zip(columns[0], columns[1])
+                      if edge - GUARD <= time <= edge + run["period_ns"] * 1e-9 - GUARD]
+            axes.plot([(time - edge) * 1e9 for time, _ in points], [value * 1e6 for _, value in points],
+                      label=style, linewidth=1)
+        axes.set_xlabel("time after the all-bits operand step (ns)")
+        axes.set_ylabel("IDD (uA)")
+        axes.set_title(f"supply current of each adder, {done[Run(styles[0], corner, 'sequence').name]['corner']}")
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7)
+        figure.tight_layout()
+        path = Path(out) / f"noise_{corner}.png"
+        figure.savefig(path)
+        pyplot.close(figure)
+        written.append(path)
+    return written
+
+
+def sizes(built, libraries):
+    """(devices, cell area in um^2) of each style's adder."""
+    areas = liberty.areas(libraries)
+    found = {}
+    for style, adder_found in built.items():
+        cells = list(adder_found.cells.values())
+        missing = sorted({cell for cell in cells if cell not in areas})
+        if missing:
+            raise NoiseError(f"u_{style}: no Liberty area for {', '.join(missing)}")
+        found[style] = (sum(spice.transistors(cell) for cell in cells), sum(areas[cell] for cell in cells))
+    return found
+
+
+# the hand calculation of the switched energy
+
+def unit_capacitances(corner, process, vdd, temp, directory):
+    """Gate and diffusion capacitance per um of width at 0.13 um length, at half the supply, by AC:
+    {(kind, terminal): farads per um}, kind n or p."""
+    lines = [f"* evelm noise: unit capacitances at {corner}", ngspice.header(process, temp).rstrip(),
+             f"VVDD vdd 0 {vdd:g}",
+             f"VNG ng 0 dc {vdd / 2:g} ac 1", "XNG 0 ng 0 0 sg13_lv_nmos w=1u l=0.13u",
+             f"VND nd 0 dc {vdd / 2:g} ac 1", "XND nd 0 0 0 sg13_lv_nmos w=1u l=0.13u",
+             f"VPG pg 0 dc {vdd / 2:g} ac 1", "XPG vdd pg vdd vdd sg13_lv_pmos w=1u l=0.13u",
+             f"VPD pd 0 dc {vdd / 2:g} ac 1", "XPD pd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u",
+             ".control", "set num_threads=1", f"ac lin 1 {DECAP_HZ:g} {DECAP_HZ:g}"]
+    for source in ("ng", "nd", "pg", "pd"):
+        lines += [f"let c{source} = real(-imag(i(v{source}))/(2*pi*{DECAP_HZ:g}))", f"echo EVU {source} $&c{source}"]
+    lines += ["quit", ".endc", ".end"]
+    records = ngspice.run(ngspice.workdir(directory), "units", "\n".join(lines) + "\n", "EVU")
+    found = {}
+    for fields, value in records:
+        if not value > 0:
+            raise NoiseError(f"unit capacitance {fields[0]} at {corner} came out {value:g} F")
+        found[fields[0][0], "gate" if fields[0][1] == "g" else "diffusion"] = value
+    if len(found) != 4:
+        raise NoiseError(f"unit capacitances at {corner}: got {sorted(found)}")
+    return found
+
+
+def node_capacitances(built, nodes, extracted, units, load):
+    """Capacitance of every node the deck can see switch: each routed net with its pins, the result
+    registers' inputs and the cells' own nodes, and each operand driver's inner node. The driver's
+    inner nodes are named after the operand net they drive, with a suffix."""
+    found = {}
+
+    def add(name, value):
+        found[name] = found.get(name, 0.0) + value
+
+    def cell_caps(netlist, names):
+        for device in netlist.devices:
+            width = device.w_um
+            length = device.l_um or 0.13
+            for terminal, net in (("gate", device.gate), ("diffusion", device.drain), ("diffusion", device.source)):
+                if net in names:
+                    scale = width * (length / 0.13 if terminal == "gate" else 1.0)
+                    add(names[net], units[device.kind, terminal] * scale)
+        for line in netlist.others:
+            words = line.split()
+            if len(words) >= 4 and words[0][0] in "cC":
+                for net in (words[1].lower(), words[2].lower()):
+                    if net in names:
+                        add(names[net], parse_value(words[3]))
+
+    for net, value in built.nets.items():
+        add(nodes[net], value.capacitance)
+    for net in built.results:
+        add(nodes[net], load)
+    for instance, cell in built.cells.items():
+        netlist = subckt(extracted, cell)
+        inside = "x" + re.sub(r"\W", "_", instance).lower()
+        names = {port.lower(): nodes[built.pins[instance, port]] for port in netlist.ports
+                 if (instance, port) in built.pins}
+        names.update({net: f"{inside}.{net}" for net in own_nodes(netlist)})
+        cell_caps(netlist, names)
+    driver = subckt(extracted, DRIVER)
+    for net in built.operands:
+        names = {"x": nodes[net]}
+        names.update({inner: f"{nodes[net]}:driver:{inner}" for inner in own_nodes(driver)})
+        cell_caps(driver, names)
+    return found
+
+
+def parse_value(text):
+    """A SPICE number with an optional scale suffix, in SI units."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise NoiseError(f"cannot read the value {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def switched_energy(capacitances, rises, vdd, ops):
+    """Energy per operation of charging each node as often as it rose, C times VDD squared a rise. A
+    driver's inner node rises as often as the operand it drives."""
+    total = 0.0
+    for name, capacitance in capacitances.items():
+        if ":driver:" in name:
+            operand = name.split(":driver:")[0]
+            count = rises[operand]
+        elif name in rises:
+            count = rises[name]
+        else:
+            raise NoiseError(f"the run saved no waveform of node {name}")
+        total += capacitance * count * vdd ** 2
+    return total / ops
