@@ -1,8 +1,9 @@
-"""LEF abstract written from a drawn cell: pins' Metal1 as PORT, the rest of Metal1 as OBS."""
+"""LEF abstract of a drawn cell: pins' Metal1 as PORT with their antenna areas, the rest of Metal1 as OBS."""
 
 import klayout.db as kdb
 
-from evelm.draw import BOUNDARY, METAL1, METAL1_LABEL, METAL1_PIN
+from evelm import antenna
+from evelm.draw import BOUNDARY, METAL1, METAL1_PIN
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -29,7 +30,10 @@ def region(layout, cell, layer):
 def write(gds, name, site, directions, path):
     """directions: pin name -> INPUT or OUTPUT; supplies are found by name."""
     layout = kdb.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"cannot read {gds}: {str(error).splitlines()[0]}") from None
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds} has no cell {name}")
@@ -39,13 +43,8 @@ def write(gds, name, site, directions, path):
         raise LefError(f"{name} has no prBoundary")
 
     pins_region = region(layout, cell, METAL1_PIN).merged()
-    labels = {}
-    index = layout.find_layer(*METAL1_LABEL)
-    for shape in (cell.shapes(index).each() if index is not None else ()):
-        if shape.is_text():
-            labels[shape.text_string] = shape.text.trans.disp
     ports = {}
-    for pin, point in labels.items():
+    for pin, point in antenna.labels(layout, cell).items():
         touched = [polygon for polygon in pins_region.each() if polygon.inside(kdb.Point(point.x, point.y))]
         if not touched:
             raise LefError(f"label {pin} of {name} is on no pin shape")
@@ -58,6 +57,10 @@ def write(gds, name, site, directions, path):
     if missing:
         raise LefError(f"{name} has no pin for {', '.join(sorted(missing))}")
     obstruction = region(layout, cell, METAL1) - pins_region
+    try:
+        areas = antenna.measure(layout, cell)
+    except antenna.AntennaError as error:
+        raise LefError(str(error)) from None
 
     lines = [f"# written by evelm build from the drawn layout of {name}", "VERSION 5.7 ;",
              'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
@@ -68,6 +71,7 @@ def write(gds, name, site, directions, path):
             lines += [f"  PIN {pin}", "    DIRECTION INOUT ;", f"    USE {POWER[pin]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"  PIN {pin}", f"    DIRECTION {directions[pin]} ;", "    USE SIGNAL ;"]
+            lines += antenna.lef_lines(areas[pin])
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {left:g} {bottom:g} {right:g} {top:g} ;"
                   for left, bottom, right, top in rectangles(ports[pin], dbu)]
