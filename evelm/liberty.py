@@ -2,6 +2,7 @@
 
 import functools
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import ExceptionWithLineNum, ParserError, UnexpectedToken, parse_liberty
@@ -179,6 +180,90 @@ def table(cell, pin, related, kind, corner="typ"):
             except LibertyError as error:
                 raise LibertyError(f"{cell} pin {pin} from {related}: {error}") from None
     raise LibertyError(f"{cell} pin {pin} has no {kind} table from {related}")
+
+
+# the kit's library defaults, copied as written
+
+HEADER_ATTRIBUTE = re.compile(r"  (\w+) : ([^;]+);")
+HEADER_GROUP = re.compile(r"  (\w+) \((.*)\) \{")
+WIRE_LOAD_FROM_AREA = re.compile(r"    wire_load_from_area \([^,]+,[^,]+,\s*\"?([^\")]+?)\"?\s*\);")
+# written after the groups they name, as the kit does
+NAMING_DEFAULTS = ("default_wire_load", "default_wire_load_selection")
+
+
+@dataclass(frozen=True)
+class Defaults:
+    attributes: dict
+    groups: list
+
+
+def header(path):
+    """Simple attributes by name and groups' lines by (keyword, name), as written at the library level of
+    a Liberty file up to its first cell."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"cannot read {path}: {error}") from None
+    start = next((number for number, line in enumerate(lines) if line.startswith("library (")), None)
+    if start is None:
+        raise LibertyError(f"{path} has no library group")
+    attributes, groups = {}, {}
+    position = start + 1
+    while position < len(lines):
+        line = lines[position].rstrip()
+        group = HEADER_GROUP.fullmatch(line)
+        if group:
+            if group.group(1) == "cell":
+                break
+            try:
+                end = lines.index("  }", position)
+            except ValueError:
+                raise LibertyError(f"{path}: {group.group(1)} on line {position + 1} is not closed") from None
+            groups[(group.group(1), group.group(2).strip('"'))] = lines[position:end + 1]
+            position = end + 1
+            continue
+        attribute_match = HEADER_ATTRIBUTE.fullmatch(line)
+        if attribute_match:
+            attributes[attribute_match.group(1)] = attribute_match.group(2)
+        position += 1
+    return attributes, groups
+
+
+def kit_defaults(corner):
+    """The kit's library defaults of the corner as its file writes them: every default_ attribute but the
+    operating conditions', in_place_swap_mode, and the wire_load and wire_load_selection groups they name."""
+    path = kit_lib(corner)
+    parsed = read(path)
+    attributes, groups = header(path)
+    wanted = [attribute.name for attribute in parsed.attributes
+              if attribute.name.startswith("default_") and attribute.name != "default_operating_conditions"]
+    wanted.append("in_place_swap_mode")
+    # the text reader must see what liberty-parser sees, or the file is laid out in a way it does not know
+    unseen = [key for key in wanted if key not in attributes]
+    if unseen:
+        raise LibertyError(f"{path.name}: cannot copy {', '.join(unseen)} as written")
+    missing = [key for key in NAMING_DEFAULTS + ("in_place_swap_mode",) if key not in parsed]
+    if missing:
+        raise LibertyError(f"{path.name} has no {', '.join(missing)}")
+
+    selection_name = attributes["default_wire_load_selection"].strip('"')
+    selection = groups.get(("wire_load_selection", selection_name))
+    if selection is None:
+        raise LibertyError(f"{path.name} has no wire_load_selection ({selection_name})")
+    named = [attributes["default_wire_load"].strip('"')]
+    for line in selection[1:-1]:
+        match = WIRE_LOAD_FROM_AREA.fullmatch(line.rstrip())
+        if not match:
+            raise LibertyError(f"{path.name}: cannot read {line.strip()!r} in wire_load_selection ({selection_name})")
+        if match.group(1) not in named:
+            named.append(match.group(1))
+    lines = []
+    for name in [key[1] for key in groups if key[0] == "wire_load" and key[1] in named]:
+        lines += groups[("wire_load", name)]
+    absent = [name for name in named if ("wire_load", name) not in groups]
+    if absent:
+        raise LibertyError(f"{path.name} has no wire_load ({', '.join(absent)})")
+    return Defaults({key: attributes[key] for key in wanted}, lines + selection)
 
 
 # Boolean expressions: ! and ' negate, ^ is exclusive or, & * or a space is and, | + is or

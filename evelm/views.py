@@ -1,6 +1,7 @@
 """Liberty and Verilog text from characterised cells."""
 
 from evelm import liberty
+from evelm.cells import CELLS, footprint
 from evelm.char import CharError, mean, slowest
 
 DELAY_TEMPLATE = "delay_7x7"
@@ -92,6 +93,16 @@ def output_pin(result, corner, output, function):
     return lines + ["    }"]
 
 
+def cell_footprint(name, corner):
+    """Ours from the cell table; a kit cell's from the kit's Liberty."""
+    try:
+        if name in CELLS:
+            return footprint(name)
+        return liberty.attribute(liberty.kit_cell(name, corner.name), "cell_footprint")
+    except (ValueError, liberty.LibertyError) as error:
+        raise CharError(f"{name} has no footprint: {error}") from None
+
+
 def cell_text(result, corner):
     cell = result.cell
     for arc, tables in result.arcs.items():
@@ -102,6 +113,7 @@ def cell_text(result, corner):
     leakages = list(result.leakage.values())
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {number(cell.area)};",
+             f'    cell_footprint : "{cell_footprint(cell.name, corner)}";',
              f"    cell_leakage_power : {number(sum(leakages) / len(leakages))};"]
     for state, value in zip(states, leakages):
         ordered = [(pin, dict(state)[pin]) for pin in cell.inputs]
@@ -126,17 +138,23 @@ def cell_text(result, corner):
 
 def liberty_text(results, corner, source):
     attributes = corner.attributes
+    try:
+        defaults = liberty.kit_defaults(corner.name)
+    except liberty.LibertyError as error:
+        raise CharError(str(error)) from None
     transitions, loads = row(corner.transitions), row(corner.loads)
-    lines = [f"/* written by evelm char from {source}, on the kit's index and thresholds of this corner */",
+    lines = [f"/* written by evelm char from {source}, on the kit's index, thresholds and library defaults "
+             "of this corner */",
              f"library ({corner.library}) {{",
              "  delay_model : table_lookup;",
              f"  capacitive_load_unit (1,{'pf' if corner.capacitance_unit == 1e-12 else 'ff'});"]
     for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
         lines.append(f'  {key} : "{attributes[key]}";')
+    lines += [f"  {key} : {value};" for key, value in defaults.attributes.items()
+              if key not in liberty.NAMING_DEFAULTS]
     for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
-                "default_max_transition", "default_max_capacitance"):
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
         lines.append(f"  {key} : {attributes[key]};")
     lines += [f"  nom_process : {attributes['nom_process']};",
               f"  nom_temperature : {number(corner.temp)};",
@@ -145,8 +163,11 @@ def liberty_text(results, corner, source):
               f"    process : {attributes['nom_process']};",
               f"    temperature : {number(corner.temp)};",
               f"    voltage : {number(corner.vdd)};",
-              "  }",
+              "  }"]
+    lines += defaults.groups
+    lines += [f"  default_wire_load : {defaults.attributes['default_wire_load']};",
               f"  default_operating_conditions : {corner.library};",
+              f"  default_wire_load_selection : {defaults.attributes['default_wire_load_selection']};",
               f"  lu_table_template ({DELAY_TEMPLATE}) {{",
               "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",

@@ -1,4 +1,4 @@
-"""The library's cells: function, nearest kit cells, and the input on the adder's carry path."""
+"""The library's cells: function, nearest kit cells, the input on the adder's carry path, and footprints."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -53,6 +53,22 @@ CELLS = {
 
 # each static twin and the hybrid cell it is set beside
 TWINS = {"ev_es_x1": "ev_e_x1", "ev_gs_x1": "ev_g_x1", "ev_ps_x1": "ev_p_x1", "ev_ss_x1": "ev_s_x1"}
+
+# Liberty footprints: cells of one function on the same pins, which a tool may swap in place
+FOOTPRINTS = {
+    "ev_e": ("ev_e_x1", "ev_e_x2", "ev_es_x1"),
+    "ev_g": ("ev_g_x1", "ev_gs_x1"),
+    "ev_p": ("ev_p_x1", "ev_ps_x1"),
+    "ev_s": ("ev_s_x1", "ev_ss_x1"),
+    "ev_fa": ("ev_fa_x1",),
+}
+
+
+def footprint(name):
+    found = [shared for shared, names in FOOTPRINTS.items() if name in names]
+    if len(found) != 1:
+        raise ValueError(f"{name} is in {len(found)} footprints; one is needed")
+    return found[0]
 
 
 def schematic(name):
