@@ -31,6 +31,7 @@ lib: venv
 # the committed views, after a change that moves them
 views: lib
 	cp build/lef/*.lef views/lef/
+	mkdir -p views/cdl && cp build/cdl/evelm.cdl views/cdl/evelm.cdl
 	cp build/lib/*.lib views/lib/
 	cp build/verilog/evelm.v views/verilog/evelm.v
 

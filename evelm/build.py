@@ -1,4 +1,4 @@
-"""evelm build: GDS, CDL and LEF of each cell from its generator."""
+"""evelm build: GDS, CDL and LEF of each cell from its generator, and the CDL library."""
 
 import importlib
 from pathlib import Path
@@ -9,6 +9,7 @@ from evelm import lef, ruletable, spice, template
 from evelm.cells import CELLS, HERE, schematic
 
 SITE = "CoreSite"
+LIBRARY_CDL = "evelm.cdl"
 RULES = Path(ruletable.__file__).with_name("rules.toml")
 
 
@@ -47,6 +48,35 @@ def temporary(path):
     return Path(str(path) + ".tmp")
 
 
+def pin_info(name, ports):
+    """The kit's *.PININFO line: inputs, outputs, then supplies, each in port order."""
+    outputs = [output for output, _ in CELLS[name].outputs]
+    kinds = {port: "B" if port.lower() in spice.RAILS else "O" if port in outputs else "I" for port in ports}
+    return "*.PININFO " + " ".join(f"{port}:{kind}" for kind in "IOB" for port in ports if kinds[port] == kind)
+
+
+def cdl_library(schematics):
+    """One CDL library of {name: (subckt, schematic text)}: each schematic as written, its .SUBCKT line on
+    the LEF's port order with the kit's pin directions after it."""
+    lines = ["* written by evelm build from evelm/cells/CELL.spice, every drawn cell's schematic", ""]
+    for name, (subckt, text) in sorted(schematics.items()):
+        heading = False
+        for line in text.splitlines():
+            words = line.split()
+            keyword = words[0].lower() if words else ""
+            if keyword == ".subckt":
+                if words[1:2] != [name]:
+                    raise BuildError(f"the schematic of {name} holds a subckt {' '.join(words[1:2])}; "
+                                     "the library takes the cell's own alone")
+                lines += [f".SUBCKT {name} {' '.join(subckt.ports)}", pin_info(name, subckt.ports)]
+                heading = True
+            elif not (heading and line.startswith("+")):
+                heading = False
+                lines.append(".ENDS" if keyword == ".ends" else line)
+        lines.append("")
+    return "\n".join(lines)
+
+
 def build(names, out=Path("build")):
     names = resolve(names)
     try:
@@ -57,6 +87,7 @@ def build(names, out=Path("build")):
 
     # everything goes to temporary names first, and is renamed only once every cell is built
     pending = []
+    schematics = {}
     try:
         for name in names:
             generator = importlib.import_module(f"evelm.cells.{name}")
@@ -82,6 +113,13 @@ def build(names, out=Path("build")):
                           for port in subckt.ports if port.lower() not in spice.RAILS}
             pending.append(abstract)
             lef.write(str(temporary(gds)), name, SITE, directions, temporary(abstract))
+            schematics[name] = (subckt, text)
+
+        # the library, only from a build of every drawn cell
+        if sorted(names) == drawn():
+            library_cdl = out / "cdl" / LIBRARY_CDL
+            pending.append(library_cdl)
+            temporary(library_cdl).write_text(cdl_library(schematics))
         for path in pending:
             temporary(path).replace(path)
     except (spice.SpiceError, lef.LefError, ValueError, OSError) as error:

@@ -27,11 +27,11 @@ def files(folder):
 
 # evelm build
 
-def test_build_writes_three_views(tmp_path):
+def test_build_writes_three_views_and_the_library(tmp_path):
     result = evelm("build", "all", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert files(tmp_path) == [f"{view}/{cell}.{view}" for view in ("cdl", "gds", "lef")
-                               for cell in build.drawn()]
+    assert files(tmp_path) == sorted([f"{view}/{cell}.{view}" for view in ("cdl", "gds", "lef")
+                                      for cell in build.drawn()] + [f"cdl/{build.LIBRARY_CDL}"])
     assert (tmp_path / "lef/ev_p_x1.lef").read_text().startswith("# written by evelm build")
     assert "MN2 n Q P VSS sg13_lv_nmos" in (tmp_path / "cdl/ev_p_x1.cdl").read_text()
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 
@@ -160,3 +161,82 @@ def test_opensta_warning_is_seen(tmp_path):
     path.write_text(path.read_text().replace('default_wire_load : "1k";', 'default_wire_load : "2000";'))
     result = sta_reads([path], tmp_path)
     assert result.returncode == 0 and "default_wire_load 2000 not found" in result.stdout + result.stderr
+
+
+# the CDL library
+
+@pytest.fixture(scope="module")
+def built_all(tmp_path_factory):
+    out = tmp_path_factory.mktemp("built")
+    build.build(["all"], out)
+    return out
+
+
+def subckt_lines(text):
+    """Name -> (ports, PININFO words) of every .SUBCKT of a CDL text."""
+    found = {}
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith(".SUBCKT "):
+            name, *ports = line.split()[1:]
+            assert name not in found, f"{name} twice"
+            info = lines[number + 1].split()
+            assert info[0] == "*.PININFO"
+            found[name] = (ports, info[1:])
+    return found
+
+
+def lef_pins(path):
+    return re.findall(r"^  PIN (\S+)\n    DIRECTION (\w+) ;", path.read_text(), re.M)
+
+
+def test_library_holds_every_cell_once_in_lef_and_liberty_order(built_all):
+    text = (built_all / "cdl" / build.LIBRARY_CDL).read_text()
+    assert text.startswith("* written by evelm build")
+    found = subckt_lines(text)
+    assert sorted(found) == build.drawn()
+    assert text.count(".ENDS") == len(found)
+
+    kit_direction = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}
+    library = liberty.read(ROOT / "views" / "lib" / "evelm_typ_1p20V_25C.lib")
+    for name, (ports, info) in found.items():
+        pins = lef_pins(built_all / "lef" / f"{name}.lef")
+        assert ports == [pin for pin, _ in pins], name
+        signal = [liberty.plain(pin.args[0]) for pin in liberty.find(library, "cell", name).get_groups("pin")]
+        assert signal == [port for port in ports if port not in ("VDD", "VSS")], name
+        # inputs, outputs and supplies in turn, as the kit writes them
+        assert info == [f"{pin}:{kind}" for kind in "IOB" for pin, direction in pins
+                        if kit_direction[direction] == kind], name
+
+
+def test_library_devices_are_the_schematics(built_all):
+    path = built_all / "cdl" / build.LIBRARY_CDL
+    for name in build.drawn():
+        ours, schematic_subckt = spice.read(path, name), spice.read(schematic(name), name)
+        assert ours.ports == schematic_subckt.ports
+        assert ours.devices == schematic_subckt.devices
+
+
+def test_one_cell_writes_no_library(tmp_path):
+    build.build(["ev_p_x1"], tmp_path)
+    assert not (tmp_path / "cdl" / build.LIBRARY_CDL).exists()
+
+
+def test_pin_info_of_the_full_adder():
+    assert build.pin_info("ev_fa_x1", ["S", "CO", "A", "B", "CI", "VDD", "VSS"]) == \
+        "*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B"
+
+
+def test_schematic_with_a_second_subckt_fails():
+    subckt = spice.read(schematic("ev_p_x1"), "ev_p_x1")
+    text = schematic("ev_p_x1").read_text() + ".subckt helper A Y\n.ends helper\n"
+    with pytest.raises(build.BuildError, match="the schematic of ev_p_x1 holds a subckt helper"):
+        build.cdl_library({"ev_p_x1": (subckt, text)})
+
+
+def test_continued_subckt_line_is_written_once():
+    subckt = spice.read(schematic("ev_p_x1"), "ev_p_x1")
+    text = schematic("ev_p_x1").read_text().replace(".subckt ev_p_x1 X P Q VDD VSS", ".subckt ev_p_x1 X P\n+ Q VDD VSS")
+    lines = build.cdl_library({"ev_p_x1": (subckt, text)}).splitlines()
+    position = lines.index(".SUBCKT ev_p_x1 X P Q VDD VSS")
+    assert lines[position + 1] == "*.PININFO P:I Q:I X:O VDD:B VSS:B" and not lines[position + 2].startswith("+")
