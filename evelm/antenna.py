@@ -33,7 +33,8 @@ def measure(layout, cell):
     """Areas of every labelled net of the cell, by label."""
     # A layer may be empty in one cell (the kit's antenna diode has no GatPoly), but a layout without it
     # at all is not one of this kit's.
-    missing = [f"{name} ({layer[0]}/{layer[1]})" for name, layer in LAYERS.items() if layout.find_layer(*layer) is None]
+    missing = [f"{name} ({layer[0]}/{layer[1]})" for name, layer in LAYERS.items()
+               if layout.find_layer(*layer) is None]
     if missing:
         raise AntennaError(f"the layout of {cell.name} has no {', '.join(missing)}; "
                            "its antenna areas cannot be measured")

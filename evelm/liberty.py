@@ -215,10 +215,13 @@ def header(path):
         if group:
             if group.group(1) == "cell":
                 break
-            try:
-                end = lines.index("  }", position)
-            except ValueError:
-                raise LibertyError(f"{path}: {group.group(1)} on line {position + 1} is not closed") from None
+            depth = 0
+            for end in range(position, len(lines)):
+                depth += lines[end].count("{") - lines[end].count("}")
+                if depth == 0:
+                    break
+            else:
+                raise LibertyError(f"{path}: {group.group(1)} on line {position + 1} is not closed")
             groups[(group.group(1), group.group(2).strip('"'))] = lines[position:end + 1]
             position = end + 1
             continue
@@ -237,14 +240,14 @@ def kit_defaults(corner):
     attributes, groups = header(path)
     wanted = [attribute.name for attribute in parsed.attributes
               if attribute.name.startswith("default_") and attribute.name != "default_operating_conditions"]
+    missing = [key for key in NAMING_DEFAULTS + ("in_place_swap_mode",) if key not in parsed]
+    if missing:
+        raise LibertyError(f"{path.name} has no {', '.join(missing)}")
     wanted.append("in_place_swap_mode")
     # the text reader must see what liberty-parser sees, or the file is laid out in a way it does not know
     unseen = [key for key in wanted if key not in attributes]
     if unseen:
         raise LibertyError(f"{path.name}: cannot copy {', '.join(unseen)} as written")
-    missing = [key for key in NAMING_DEFAULTS + ("in_place_swap_mode",) if key not in parsed]
-    if missing:
-        raise LibertyError(f"{path.name} has no {', '.join(missing)}")
 
     selection_name = attributes["default_wire_load_selection"].strip('"')
     selection = groups.get(("wire_load_selection", selection_name))
@@ -254,7 +257,8 @@ def kit_defaults(corner):
     for line in selection[1:-1]:
         match = WIRE_LOAD_FROM_AREA.fullmatch(line.rstrip())
         if not match:
-            raise LibertyError(f"{path.name}: cannot read {line.strip()!r} in wire_load_selection ({selection_name})")
+            raise LibertyError(f"{path.name}: cannot read {line.strip()!r} "
+                               f"in wire_load_selection ({selection_name})")
         if match.group(1) not in named:
             named.append(match.group(1))
     lines = []

@@ -124,7 +124,8 @@ def test_area_text_rounds_as_the_kit():
 @pytest.mark.parametrize("name, layer", list(antenna.LAYERS.items()))
 def test_missing_layer_fails(tmp_path, name, layer):
     path = drawn_gds(tmp_path, drop=[layer])
-    with pytest.raises(antenna.AntennaError, match=rf"the layout of ev_p_x1 has no {name} \({layer[0]}/{layer[1]}\)"):
+    message = rf"the layout of ev_p_x1 has no {name} \({layer[0]}/{layer[1]}\)"
+    with pytest.raises(antenna.AntennaError, match=message):
         measured(path)
     directions = {"X": "OUTPUT", "P": "INPUT", "Q": "INPUT"}
     with pytest.raises(lef.LefError, match=f"has no {name}"):

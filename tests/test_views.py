@@ -71,6 +71,7 @@ def copy_of_kit(tmp_path, monkeypatch, old, new):
      "  default_max_fanout : 8; default_max_transition : 2.5074;", "cannot copy default_max_fanout"),
     ("    wire_load_from_area (635, 3175, 0_5k);", "    wire_load_from_area (635, 3175);",
      "cannot read 'wire_load_from_area"),
+    ("  in_place_swap_mode : match_footprint;\n", "", "has no in_place_swap_mode"),
 ])
 def test_kit_header_without_a_default_fails(tmp_path, monkeypatch, old, new, message):
     copy_of_kit(tmp_path, monkeypatch, old, new)
@@ -80,7 +81,7 @@ def test_kit_header_without_a_default_fails(tmp_path, monkeypatch, old, new, mes
 
 def test_unclosed_header_group_fails(tmp_path):
     path = tmp_path / "open.lib"
-    path.write_text('library (open) {\n  wire_load ("1k") {\n    area : 0.36;\n')
+    path.write_text('library (open) {\n  wire_load ("1k") {\n    area : 0.36;\n  wire_load ("2k") {\n  }\n')
     with pytest.raises(liberty.LibertyError, match="wire_load on line 2 is not closed"):
         liberty.header(path)
 
@@ -124,7 +125,8 @@ def test_kit_cell_takes_the_kit_footprint():
 
 @pytest.mark.parametrize("table, message", [
     ({"ev_e": ("ev_e_x1",)}, "ev_p_x1 has no footprint: ev_p_x1 is in 0 footprints"),
-    ({"ev_e": ("ev_e_x1",), "ev_p": ("ev_p_x1", "ev_e_x1")}, "ev_e_x1 has no footprint: ev_e_x1 is in 2 footprints"),
+    ({"ev_e": ("ev_e_x1",), "ev_p": ("ev_p_x1", "ev_e_x1")},
+     "ev_e_x1 has no footprint: ev_e_x1 is in 2 footprints"),
 ])
 def test_cell_in_no_footprint_or_two_fails(tmp_path, monkeypatch, table, message):
     monkeypatch.setattr("evelm.cells.FOOTPRINTS", table)
@@ -236,7 +238,8 @@ def test_schematic_with_a_second_subckt_fails():
 
 def test_continued_subckt_line_is_written_once():
     subckt = spice.read(schematic("ev_p_x1"), "ev_p_x1")
-    text = schematic("ev_p_x1").read_text().replace(".subckt ev_p_x1 X P Q VDD VSS", ".subckt ev_p_x1 X P\n+ Q VDD VSS")
+    text = schematic("ev_p_x1").read_text().replace(".subckt ev_p_x1 X P Q VDD VSS",
+                                                    ".subckt ev_p_x1 X P\n+ Q VDD VSS")
     lines = build.cdl_library({"ev_p_x1": (subckt, text)}).splitlines()
     position = lines.index(".SUBCKT ev_p_x1 X P Q VDD VSS")
     assert lines[position + 1] == "*.PININFO P:I Q:I X:O VDD:B VSS:B" and not lines[position + 2].startswith("+")
