@@ -7,7 +7,7 @@ Verilog models. ``make lib`` runs it after the layout build and the extraction:
 .. code-block:: sh
 
    make lib                                # build, signoff extract, evelm char --corner typ,slow
-   make views                              # copy build/lef, build/lib and build/verilog into views/
+   make views                              # copy the built LEF, CDL library, Liberty and Verilog into views/
    evelm char ev_s_x1 --corner slow --jobs 4
 
 The committed views/lib/evelm_typ_1p20V_25C.lib, views/lib/evelm_slow_1p08V_125C.lib and views/verilog/evelm.v
@@ -33,6 +33,33 @@ shorter. The second cap is needed at the smallest loads: with 20 ps alone, an ou
 Each ngspice session holds one corner and one cell, runs one thread with a fixed seed, and takes a slice
 of that cell's grid points. Sessions run side by side, two for every job (``--jobs``, by default the core
 count), so the largest cell does not run alone at the end.
+
+Library header and footprints
+-----------------------------
+
+The header also carries the kit's library defaults of the same corner, copied line for line from the kit's
+file: every ``default_`` attribute but the operating conditions (pin capacitances, fanout, fanout load,
+leakage, the largest transition and capacitance, the wire-load figures and mode), ``in_place_swap_mode``,
+and the ``wire_load_selection`` with each ``wire_load`` group that it or ``default_wire_load`` names. The
+kit's ``Zero`` wire load, which nothing names, is left out. A kit header that lacks one of these, or that
+is not laid out one attribute a line, fails the run.
+
+Each cell has a ``cell_footprint`` shared by the cells of one function on the same pins, from the cell
+table (evelm/cells/__init__.py); a kit cell run through ``evelm char`` keeps the kit's footprint.
+
+=========  ============================
+footprint  cells
+=========  ============================
+ev_e       ev_e_x1, ev_e_x2, ev_es_x1
+ev_g       ev_g_x1, ev_gs_x1
+ev_p       ev_p_x1, ev_ps_x1
+ev_s       ev_s_x1, ev_ss_x1
+ev_fa      ev_fa_x1
+=========  ============================
+
+With the kit's ``in_place_swap_mode : match_footprint``, a resizer may put a hybrid cell where its static
+twin was. The hybrid cell's pass inputs load their driver differently, and the pass-pin limits per driver
+are not stated yet (plan:adder:pass_pins). OpenSTA reads both files without a warning (tests/test_views.py).
 
 Arcs, power, leakage and capacitance
 ------------------------------------

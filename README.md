@@ -13,7 +13,9 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 
 `make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the ORFS flow and the test fixtures (default: the core count, for example `make test JOBS=2`). `bash .ci/run` runs `make venv` and `make test`, as CI does.
 
-`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, ev_e_x2 and the full adder ev_fa_x1, the whole first release). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows.
+`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator, and the CDL library build/cdl/evelm.cdl (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, ev_e_x2 and the full adder ev_fa_x1, the whole first release). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, CDL library, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows.
+
+Every signal pin in the LEF carries its antenna areas as measured on the drawn layout, in the kit's form: ANTENNAGATEAREA for the gate poly over Activ that its Metal1 reaches, and ANTENNADIFFAREA for the diffusion it reaches through a contact, so a pass input has a diffusion area as well. Measured the same way, the kit's own cells give the figures of the kit's LEF on every Metal1 pin (tests/test_lef.py). The Liberty files carry the kit's library defaults and wire loads of their corner and one footprint per function (Characterisation, section "Library header and footprints"), and the CDL library holds every cell's schematic once, on the LEF's port order, with the kit's *.PININFO lines.
 
 `evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder we recommend (`--style` also takes hybrid_x1, static, kit and ripple). `make block` (after `make lib`) takes evelm_block through ORFS into build/block. The block holds six 8-bit adders between their own registers: the four ELM styles, the ripple of ev_fa_x1 with carry-in, and `a + b` mapped by Yosys and ABC into the kit's cells (block/yosys_adder.tcl). `make sta` reports each adder's S7 paths and setup slack in OpenSTA at typ and slow and writes the adders' table (`make block-doc` copies it into doc/block_adders.rst), and `make gatelevel` runs every operand pair through every adder on the routed netlist in Icarus through cocotb (doc/block.rst). `make test` runs them all, in the order pending, unit, lib, built, block, sta, gatelevel and signoff.
 
@@ -40,7 +42,7 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 | evelm/ | the package: the evelm command (cli.py), kit template, rules.toml, the SPICE reader (spice.py), the ngspice runner (ngspice.py), the kit's Liberty reader (liberty.py), the bench drivers (bench.py), the characteriser (char.py), the Liberty and Verilog writers (views.py) and the adder generator (adder.py) |
 | block/ | the ORFS configuration of evelm_block, its top, SDC, hook scripts, the Yosys adder and its script, the adder check and the timing script |
 | evelm/cells/ | one generator (CELL.py) and one hand-written schematic (CELL.spice) per cell, and the cells' functions and kit neighbours (__init__.py) |
-| views/ | committed LEF, Liberty and Verilog, each naming its generator on its first line |
+| views/ | committed LEF, Liberty, Verilog and the CDL library (views/cdl/evelm.cdl), each naming its generator on its first line |
 | benches/ | the rails bench, the keeper flip and restore bench, the comparison bench, the study's other topologies (benches/study/), and the table writers of the study and the block |
 | signoff/ | evelm.toml, the locked evelm.limits.toml, and pending |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted bugs, built/ for the tests that need the extracted netlists of make lib, gatelevel/ for the tests that need the routed block |
