@@ -13,6 +13,7 @@ MACRO ev_e_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4726 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.325 0.77 3.645 2.75 ;
@@ -21,6 +22,9 @@ MACRO ev_e_x1
   PIN PS
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.102 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1612 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.06 0.4 1.36 1.03 ;
@@ -29,6 +33,9 @@ MACRO ev_e_x1
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.255 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0975 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.22 0.77 2.52 1.4 ;

@@ -13,6 +13,7 @@ MACRO ev_e_x2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5282 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.24 0.77 3.56 2.955 ;
@@ -21,6 +22,9 @@ MACRO ev_e_x2
   PIN PS
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1428 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2262 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.06 0.4 1.36 1.09 ;
@@ -29,6 +33,9 @@ MACRO ev_e_x2
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3604 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.22 0.83 2.52 1.52 ;

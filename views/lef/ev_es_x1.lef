@@ -13,6 +13,7 @@ MACRO ev_es_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4726 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.635 0.82 3.955 2.995 ;
@@ -21,6 +22,8 @@ MACRO ev_es_x1
   PIN PS
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2756 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.03 0.44 2.55 0.7 ;
@@ -29,6 +32,8 @@ MACRO ev_es_x1
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2756 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.18 1.66 0.51 2.27 ;

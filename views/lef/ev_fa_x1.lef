@@ -13,6 +13,7 @@ MACRO ev_fa_x1
   PIN S
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4726 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.18 0.77 0.34 2.955 ;
@@ -21,6 +22,7 @@ MACRO ev_fa_x1
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4726 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 7.32 0.77 7.48 2.955 ;
@@ -29,6 +31,8 @@ MACRO ev_fa_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.5512 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.29 0.4 4.64 0.66 ;
@@ -37,6 +41,8 @@ MACRO ev_fa_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.5512 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.29 3.12 4.64 3.38 ;
@@ -45,6 +51,8 @@ MACRO ev_fa_x1
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4134 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.95 1.96 1.11 2.01 ;

@@ -13,6 +13,7 @@ MACRO ev_gs_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4726 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.395 0.77 2.715 1.37 ;
@@ -23,6 +24,8 @@ MACRO ev_gs_x1
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.54 1.26 1.875 1.53 ;
@@ -31,6 +34,8 @@ MACRO ev_gs_x1
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.265 1.27 0.51 1.7 ;
@@ -39,6 +44,8 @@ MACRO ev_gs_x1
   PIN H
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.85 0.4 1.2 0.66 ;

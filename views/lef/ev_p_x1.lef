@@ -13,6 +13,7 @@ MACRO ev_p_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.425 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.75 0.83 4.205 1.09 ;
@@ -23,6 +24,7 @@ MACRO ev_p_x1
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.255 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.2 0.73 1.53 1.51 ;
@@ -33,6 +35,8 @@ MACRO ev_p_x1
   PIN Q
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1365 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.21 1.29 0.51 1.89 ;

@@ -13,6 +13,7 @@ MACRO ev_ps_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.425 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.71 0.6 2.115 0.86 ;
@@ -23,6 +24,8 @@ MACRO ev_ps_x1
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.52 1.04 1.615 1.41 ;
@@ -31,6 +34,8 @@ MACRO ev_ps_x1
   PIN Q
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.03 2.07 1.615 2.445 ;

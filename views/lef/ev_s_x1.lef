@@ -13,6 +13,7 @@ MACRO ev_s_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4726 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.625 0.77 4.945 2.955 ;
@@ -21,6 +22,9 @@ MACRO ev_s_x1
   PIN PS
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.153 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.156 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.06 2.675 1.36 3.38 ;
@@ -29,6 +33,8 @@ MACRO ev_s_x1
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1131 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.265 1.26 3.615 1.52 ;
@@ -37,6 +43,8 @@ MACRO ev_s_x1
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1131 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.7 1.26 3.085 1.52 ;

@@ -13,6 +13,7 @@ MACRO ev_ss_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4726 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.79 0.77 6.11 2.945 ;
@@ -21,6 +22,8 @@ MACRO ev_ss_x1
   PIN PS
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2756 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.11 1.61 5.61 1.87 ;
@@ -29,6 +32,8 @@ MACRO ev_ss_x1
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.03 1.27 1.53 1.57 ;
@@ -37,6 +42,8 @@ MACRO ev_ss_x1
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.52 1.27 0.85 1.57 ;
