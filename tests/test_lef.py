@@ -4,8 +4,8 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from evelm import antenna, build, draw, lef, ruletable, template
-from evelm.cells import ev_p_x1
+from evelm import antenna, build, draw, lef, ruletable, spice, template
+from evelm.cells import ev_p_x1, schematic
 
 GATE_LENGTH = 0.13
 
@@ -28,7 +28,7 @@ def antenna_lines(body):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("built")
-    build.build(["ev_e_x1", "ev_p_x1"], out)
+    build.build(["all"], out)
     return out
 
 
@@ -108,6 +108,18 @@ def test_every_signal_pin_has_an_area(built):
                 assert not antenna_lines(body)
             else:
                 assert antenna_lines(body), f"{cell} {pin}"
+
+
+@pytest.mark.parametrize("cell", build.drawn())
+def test_gate_areas_are_the_schematics_devices(built, cell):
+    # every device a pin gates, width times length, as the schematic sizes it
+    devices = spice.read(schematic(cell), cell).devices
+    for pin, body in macro_pins((built / "lef" / f"{cell}.lef").read_text())[cell].items():
+        if pin in lef.POWER:
+            continue
+        expected = sum(device.w_um * device.l_um for device in devices if device.gate == pin.lower())
+        found = re.search(r"ANTENNAGATEAREA (\S+) LAYER Metal1", body)
+        assert (float(found.group(1)) if found else 0.0) == pytest.approx(round(expected, 4), abs=1e-9), pin
 
 
 def test_area_text_rounds_as_the_kit():
