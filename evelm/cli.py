@@ -185,7 +185,7 @@ def main(argv=None):
     sheet.add_argument("--out", default="build/compare", help="folder for the runs and CELL.json")
     characteriser = commands.add_parser("char", help="Liberty at each corner, and the Verilog models")
     characteriser.add_argument("cells", nargs="*", default=["all"], help="cell names, or all (default)")
-    characteriser.add_argument("--corner", default="typ,slow", help="kit corners, comma separated")
+    characteriser.add_argument("--corner", default="typ,slow,fast", help="kit corners, comma separated")
     characteriser.add_argument("--jobs", type=int, help="ngspice sessions at once, 1 or more (default: cores)")
     characteriser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
     characteriser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")

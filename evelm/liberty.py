@@ -10,7 +10,8 @@ from liberty.types import EscapedString
 from evelm import spice
 
 KIT_LIBS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-CORNER_FILES = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+CORNER_FILES = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+                "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 TEMPLATES = ("lu_table_template", "power_lut_template")
 

@@ -65,25 +65,29 @@ def test_slowest_of_nothing_fails():
 
 # sg13g2_inv_1 against the kit's own Liberty
 
-def test_inv_1_delay_and_energy_against_the_kit_liberty(tmp_path):
-    corner = char.corner("typ")
-    cell = char.target("sg13g2_inv_1", spice.kit_root() / spice.KIT_CELLS)
-    delay_point, energy_point = (1, 5), (1, 3)
+@pytest.mark.parametrize("name", ["typ", "fast"])
+def test_inv_1_delay_and_energy_against_the_kit_liberty(tmp_path, name):
+    corner = char.corner(name)
+    cell = char.target("sg13g2_inv_1", spice.kit_root() / spice.KIT_CELLS, corner_name=name)
+    # Off the table's diagonal: where the input and output edges are alike, the kit's delays lie up to
+    # 12% above a straight ramp's, at both corners (Characterisation, Grid and waveforms).
+    delay_point, energy_point = (1, 6), (1, 3)
     items = char.plan([cell], corner, [delay_point, energy_point])
     values = char.simulate_all(items, corner, 4, tmp_path, quiet)
     (arc, tables), = char.assemble(items, values, corner)["sg13g2_inv_1"].arcs.items()
     assert arc.sense == "negative_unate"
 
-    # rise and fall differ by 20% here, so a swap shows
+    # rise and fall differ by 14% to 18% here, so a swap shows
     row, column = delay_point
     for kind in ("cell_rise", "cell_fall"):
-        kit = liberty.table("sg13g2_inv_1", "Y", "A", kind)[2][row][column]
+        kit = liberty.table("sg13g2_inv_1", "Y", "A", kind, name)[2][row][column]
         assert tables[kind][row][column] == pytest.approx(kit, rel=0.05), kind
 
     # the kit splits a cycle's internal energy between the edges otherwise, so the sum is compared
     row, column = energy_point
     ours = tables["rise_power"][row][column] + tables["fall_power"][row][column]
-    kit = sum(liberty.table("sg13g2_inv_1", "Y", "A", kind)[2][row][column] for kind in ("rise_power", "fall_power"))
+    kit = sum(liberty.table("sg13g2_inv_1", "Y", "A", kind, name)[2][row][column]
+              for kind in ("rise_power", "fall_power"))
     assert ours == pytest.approx(kit, rel=0.10)
 
 
