@@ -35,6 +35,12 @@ def test_header_and_delay_template():
     assert (corner.time_unit, corner.capacitance_unit, corner.leakage_unit) == (1e-9, 1e-12, 1e-12)
 
 
+def test_fast_corner_takes_its_own_conditions():
+    corner = char.corner("fast")
+    assert (corner.library, corner.process, corner.vdd, corner.temp) == ("evelm_fast_1p32V_m40C", "ff", 1.32, -40.0)
+    assert corner.transitions == char.corner("typ").transitions
+
+
 # failures
 
 @pytest.mark.parametrize("reader, arguments, message", [
