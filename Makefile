@@ -22,11 +22,11 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
-# layout and LEF, the extracted netlists, then Liberty at both corners and the Verilog models
+# layout and LEF, the extracted netlists, then Liberty at every corner and the Verilog models
 lib: venv
 	time $(PYTHON) -m evelm.cli build $(CELLS)
 	time signoff extract signoff/evelm.toml
-	time $(PYTHON) -m evelm.cli char --corner typ,slow --jobs $(JOBS)
+	time $(PYTHON) -m evelm.cli char --corner typ,slow,fast --jobs $(JOBS)
 
 # the committed views, after a change that moves them
 views: lib
@@ -37,7 +37,7 @@ views: lib
 # characterisation alone, for comparing its run time run against run
 bench-char: venv
 	time signoff extract signoff/evelm.toml
-	time $(PYTHON) -m evelm.cli char --corner typ,slow --jobs $(JOBS) --out build/bench-char
+	time $(PYTHON) -m evelm.cli char --corner typ,slow,fast --jobs $(JOBS) --out build/bench-char
 
 unit: venv
 	time $(PYTHON) -m pytest -q -rx tests --ignore=tests/gatelevel --ignore=tests/built
