@@ -81,13 +81,16 @@ def output_pin(result, corner, output, function):
         groups.append((pin, arcs, sense))
     if not groups:
         raise CharError(f"{result.cell.name}: output {output} has no characterised arc")
+    # An arc with no side state, an inverter's, is its pin's only arc, and the group without when is it.
     for pin, arcs, sense in groups:
         for arc, tables in arcs:
-            lines += timing(pin, arc.sense, tables, arc.side)
+            if arc.side:
+                lines += timing(pin, arc.sense, tables, arc.side)
         lines += timing(pin, sense, merged([tables for _, tables in arcs]))
     for pin, arcs, _ in groups:
         for arc, tables in arcs:
-            lines += power(pin, tables, arc.side)
+            if arc.side:
+                lines += power(pin, tables, arc.side)
         lines += power(pin, merged([tables for _, tables in arcs]))
     return lines + ["    }"]
 

@@ -193,6 +193,17 @@ def test_specify_delays_are_the_typical_tables_at_the_stated_point(tmp_path):
         assert f"ifnone ({pin} => X) = ({rise:.4f}, {fall:.4f});" in text
 
 
+def test_one_input_cell_has_one_timing_and_one_power_group(tmp_path):
+    corner = char.corner("typ")
+    cell = char.target("sg13g2_inv_1", spice.kit_root() / spice.KIT_CELLS)
+    path = tmp_path / "typ.lib"
+    path.write_text(views.liberty_text({cell.name: fake_result(cell, corner)}, corner, "test"))
+    pin = liberty.find(liberty.find(liberty.read(path), "cell", "sg13g2_inv_1"), "pin", "Y")
+    assert len(pin.get_groups("timing")) == 1 and len(pin.get_groups("internal_power")) == 1
+    assert "when" not in pin.get_groups("timing")[0]
+    assert views.verilog_text(path, [cell], corner).count("ifnone (A -=> Y)") == 1
+
+
 def test_unsimulated_entry_fails():
     corner = char.corner("typ")
     cell = e_cell()
