@@ -72,7 +72,16 @@ def unit(text, base):
     return PREFIXES[match.group(1).lower()]
 
 
-def corner(name):
+def midpoints(index):
+    """The index with the midpoint of each two neighbouring values added, to six digits as Liberty gets it."""
+    found = [index[0]]
+    for low, high in zip(index, index[1:]):
+        found += [float(f"{(low + high) / 2:.6g}"), high]
+    return found
+
+
+def corner(name, between=False):
+    """The kit's corner; between adds the midpoints to both indices."""
     try:
         path = liberty.kit_lib(name)
         library = liberty.read(path)
@@ -87,6 +96,8 @@ def corner(name):
         transitions, loads = liberty.index(template, "index_1"), liberty.index(template, "index_2")
     except liberty.LibertyError as error:
         raise CharError(f"{path.name}: {error}") from None
+    if between:
+        transitions, loads = midpoints(transitions), midpoints(loads)
     if not (isinstance(load, list) and len(load) == 2 and load[0] == 1):
         raise CharError(f"{path.name}: capacitive_load_unit is {load}, not (1, unit)")
     if unit(attributes["voltage_unit"], "V") != 1.0:
@@ -240,33 +251,53 @@ class Item:
 
 @functools.lru_cache(maxsize=None)
 def kit_worst(corner_name, reference):
-    """Per grid point, the kit cell's largest delay plus 2.5 transitions over its arcs, and its shortest
-    transition, in table units."""
+    """The kit cell's two indices, and per kit grid point its largest delay plus 2.5 transitions over its
+    arcs and its shortest transition, in table units."""
     output, function = liberty.output(reference, corner_name)
     _, pins = liberty.expression(function)
-    worst, fastest = None, None
+    indices, worst, fastest = None, None, None
     for pin in pins:
         for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-            delays = liberty.table(reference, output, pin, delay, corner_name)[2]
+            index_1, index_2, delays = liberty.table(reference, output, pin, delay, corner_name)
             slews = liberty.table(reference, output, pin, slew, corner_name)[2]
+            indices = indices or (tuple(index_1), tuple(index_2))
             sums = [[d + 2.5 * t for d, t in zip(*pair)] for pair in zip(delays, slews)]
             worst = sums if worst is None else [[max(a, b) for a, b in zip(*pair)] for pair in zip(worst, sums)]
             fastest = slews if fastest is None else [[min(a, b) for a, b in zip(*pair)]
                                                      for pair in zip(fastest, slews)]
-    return worst, fastest
+    return indices, worst, fastest
+
+
+def kit_positions(index, value):
+    """Where value sits in one of the kit's indices: its own position, or the two around it."""
+    for position, point in enumerate(index):
+        if math.isclose(point, value, rel_tol=1e-9):
+            return [position]
+    for position in range(len(index) - 1):
+        if index[position] < value < index[position + 1]:
+            return [position, position + 1]
+    raise CharError(f"{value:g} lies outside the kit's index, {index[0]:g} to {index[-1]:g}")
+
+
+def kit_around(corner, reference, row, column):
+    """The kit's sums and fastest transitions at our grid point, or at the kit's points around it."""
+    (index_1, index_2), worst, fastest = kit_worst(corner.name, reference)
+    points = [(first, second) for first in kit_positions(index_1, corner.transitions[row])
+              for second in kit_positions(index_2, corner.loads[column])]
+    return [worst[first][second] for first, second in points], [fastest[first][second] for first, second in points]
 
 
 def settling(corner, reference, row, column):
     """Window for one edge, in seconds, from the kit cell's slowest delay and transition at the point."""
     ramp = corner.ramp(corner.transitions[row])
-    return ramp + 2 * kit_worst(corner.name, reference)[0][row][column] * corner.time_unit + MARGIN
+    return ramp + 2 * max(kit_around(corner, reference, row, column)[0]) * corner.time_unit + MARGIN
 
 
 def step(corner, reference, row, column, max_step):
     """The largest time step: the cap, or a tenth of the kit cell's fastest output transition at the point.
 
     An output edge of 20 ps into the smallest load read 45% slow at a 20 ps step."""
-    fastest = kit_worst(corner.name, reference)[1][row][column] * corner.time_unit
+    fastest = min(kit_around(corner, reference, row, column)[1]) * corner.time_unit
     return min(max_step, fastest / STEPS_PER_EDGE)
 
 
@@ -618,7 +649,8 @@ class Figures:
                 f"{self.cpu / self.arcs:.2f} s CPU per arc ({self.arcs} arcs)")
 
 
-def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, points=None, log=print):
+def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, points=None, log=print,
+                 between=False):
     """{corner name: (Corner, results by cell)} and the figures of each corner's run."""
     done, figures = {}, []
     for name in corner_names:
@@ -630,7 +662,7 @@ def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, poin
             retries.append(line)
             log(f"{name} {line}")
 
-        at = corner(name)
+        at = corner(name, between)
         items = plan(targets, at, points, max_step)
         clock, before = time.monotonic(), os.times()
         values = simulate_all(items, at, jobs, place, record)

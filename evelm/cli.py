@@ -124,7 +124,8 @@ def char(args):
             targets.append(target(cell, netlist, Path(args.lef) / f"{cell}.lef"))
         for folder in (views_out / "lib", views_out / "verilog", out / "char"):
             writable(folder)
-        done, figures = characterise(targets, corners, jobs, out / "char", args.max_step_ps * 1e-12)
+        done, figures = characterise(targets, corners, jobs, out / "char", args.max_step_ps * 1e-12,
+                                     between=args.midpoints)
         texts = {}
         for name, (corner, results) in done.items():
             texts[views_out / "lib" / f"{corner.library}.lib"] = views.liberty_text(results, corner, args.netlists)
@@ -190,6 +191,8 @@ def main(argv=None):
     characteriser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
     characteriser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")
     characteriser.add_argument("--max-step-ps", type=float, default=20.0, help="largest transient step, above 0")
+    characteriser.add_argument("--midpoints", action="store_true", help="a grid point between each two of the "
+                               "kit's index values, for tables that interpolate more closely")
     characteriser.add_argument("--out", default="build", help="folder for lib/, verilog/ and char/")
     writer = commands.add_parser("adder", help="structural Verilog of an ELM adder, or of the ripple-carry adder")
     writer.add_argument("--bits", type=int, default=8, help="operand width, a power of two")

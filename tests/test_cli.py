@@ -44,8 +44,9 @@ def fake(monkeypatch):
     """The characterisation and the views writers stood in for, so no ngspice runs."""
     calls = []
 
-    def characterise(targets, corners, jobs, directory, max_step):
-        calls.append({"cells": [target.name for target in targets], "jobs": jobs, "max_step": max_step})
+    def characterise(targets, corners, jobs, directory, max_step, between=False):
+        calls.append({"cells": [target.name for target in targets], "jobs": jobs, "max_step": max_step,
+                      "between": between})
         return {"typ": (SimpleNamespace(library=LIBRARY), {})}, []
 
     monkeypatch.setattr(char, "characterise", characterise)
@@ -93,7 +94,12 @@ def test_bad_limit_fails_before_anything_runs(tmp_path, netlists, fake, capsys, 
 
 def test_smallest_limits_are_taken(tmp_path, netlists, fake):
     assert run_char(netlists, tmp_path / "out", "ev_p_x1", "--jobs", "1", "--max-step-ps", "0.001") == 0
-    assert fake == [{"cells": ["ev_p_x1"], "jobs": 1, "max_step": pytest.approx(1e-15)}]
+    assert fake == [{"cells": ["ev_p_x1"], "jobs": 1, "max_step": pytest.approx(1e-15), "between": False}]
+
+
+def test_midpoints_reach_the_characteriser(tmp_path, netlists, fake):
+    assert run_char(netlists, tmp_path / "out", "ev_p_x1", "--midpoints") == 0
+    assert [call["between"] for call in fake] == [True]
 
 
 # output that cannot be written; as root a folder of mode 0o555 still takes files, so the parent of
