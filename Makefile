@@ -124,16 +124,19 @@ block: venv
 	  openroad -exit -no_init -no_splash block/check_adder.tcl
 	ls -l $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
 
-# the S7 paths of the routed block in OpenSTA with our Liberty, at typ and slow
+# the routed block in OpenSTA with our Liberty: the S7 paths and setup at typ and slow, hold at fast
+STA_RUNS = typ_1p20V_25C:setup slow_1p08V_125C:setup fast_1p32V_m40C:hold
+
 sta: venv
-	time for corner in typ_1p20V_25C slow_1p08V_125C; do \
+	time for run in $(STA_RUNS); do \
+	  corner=$${run%:*}; \
 	  mkdir -p $(BLOCK)/sta/$$corner; \
-	  CORNER=$$corner OUT=$(BLOCK)/sta/$$corner NETLIST=$(BLOCK_RESULTS)/6_final.v \
+	  CORNER=$$corner CHECK=$${run#*:} OUT=$(BLOCK)/sta/$$corner NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	    SPEF=$(BLOCK_RESULTS)/6_final.spef SDC=$(BLOCK_RESULTS)/6_final.sdc \
 	    LIBERTY="$(KIT_LIB)/sg13g2_stdcell_$$corner.lib views/lib/evelm_$$corner.lib" \
 	    sta -no_init -exit block/sta.tcl > $(BLOCK)/sta/$$corner/sta.log 2>&1 \
 	    || { cat $(BLOCK)/sta/$$corner/sta.log; exit 1; }; \
-	  grep -E '^(S7|setup|clock) ' $(BLOCK)/sta/$$corner/sta.log; \
+	  grep -E '^(S7|setup|hold|clock) ' $(BLOCK)/sta/$$corner/sta.log; \
 	done
 	$(PYTHON) benches/block_table.py --src $(BLOCK)/src --sta $(BLOCK)/sta \
 	  --stamp "make block and make sta, $$(date +%F), OpenROAD $$(openroad -version | head -1 | tr -d " ")" $(BLOCK)/adders.rst

@@ -16,9 +16,10 @@ export ADDITIONAL_GDS = $(foreach cell,$(ROW_CELLS),$(REPOSITORY)/build/gds/$(ce
 export ADDITIONAL_LIBS = $(REPOSITORY)/views/lib/evelm_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(REPOSITORY)/views/lib/evelm_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(REPOSITORY)/views/lib/evelm_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(REPOSITORY)/views/lib/evelm_fast_1p32V_m40C.lib
 
-# Timed and repaired at slow and typ: our cells have no fast Liberty yet.
-export CORNERS = slow typ
+# timed and repaired at every corner, so hold holds at fast
+export CORNERS = slow typ fast
 
 # Only the adders use our cells, and they keep every cell as written.
 export DONT_USE_CELLS += $(ROW_CELLS)

@@ -66,8 +66,8 @@ bit i, cout at bit 8).
 
 ``make block`` writes the adders into build/block/src and runs ORFS on the stock ihp-sg13g2 platform, with
 our LEF and GDS from build/ and our Liberty from views/lib added through ADDITIONAL_LEFS, ADDITIONAL_GDS,
-ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS. The flow times and repairs at slow and typ.
-There is no fast Liberty of our cells yet, so hold is checked at typ only. Our cells are on
+ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The flow times and
+repairs at slow, typ and fast, so its hold repair sees the fast corner, where hold is tightest. Our cells are on
 DONT_USE_CELLS, and block/keep_adder.tcl puts dont_touch on every adder's cells and on the nets that run
 only among one adder's cells. It connects the adders' supplies first, because global_connect skips cells
 under dont_touch and would leave them unpowered. block/check_adder.tcl then compares the final database
@@ -100,9 +100,11 @@ The adders
 ----------
 
 ``make sta`` runs block/sta.tcl in OpenSTA on the routed netlist and its SPEF, with the kit's and our
-Liberty of each corner. For each adder it reports the worst path into its bit-7 result register for each
-edge of S7, and the worst setup slack into its nine result registers. The S7 figure is the path from the
-launching register's Q to the result register's D. ``make sta`` then writes the table below with
+Liberty of each corner. At typ and slow it reports, for each adder, the worst path into its bit-7 result
+register for each edge of S7, and the worst setup slack into its nine result registers. The S7 figure is the
+path from the launching register's Q to the result register's D. At fast it reports hold instead: the worst
+hold slack into each adder's nine result registers, and the block's worst hold slack, which also takes in
+the removal checks of the asynchronous reset. ``make sta`` then writes the table below with
 benches/block_table.py, and ``make block-doc`` copies it into doc/block_adders.rst. Device counts are
 the transistors of each cell's schematic, and areas are Liberty's.
 
@@ -117,6 +119,13 @@ smaller, because each of its 13 P cells takes 5 sites against 9, and its six ev_
 each. The setup slack of the yosys and ripple adders is the smallest, because they ripple.
 tests/gatelevel/test_block.py recomputes each of our cells on the S7 paths from our Liberty, at the input
 slew and the load that OpenSTA reports, and holds OpenSTA within 1%.
+
+At fast the block's worst hold slack is 0.167 ns, into hybrid_x1_out.flop[0].r/D (``make block JOBS=3``
+and ``make sta``, 2026-12-23). Every adder's worst hold path is its shortest, one cell from an operand
+register to a result register: b0 through the leaf XOR into S0 in the ELM and Yosys adders, and a6 through
+the S output of ev_fa_x1 into S6 in the ripple adder. On the worst one, ev_e_x1 takes 31.5 ps after the
+register's clock-to-Q of 114 ps, against a hold time of -21.7 ps. The flow's timing repair, after the clock
+tree and after global routing, found no hold violation, so it inserted no hold buffer.
 
 Exhaustive test
 ---------------

@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -103,3 +104,75 @@ def test_missing_reports_fail_without_writing(tmp_path, capsys):
     code = block_table.main(["--src", str(tmp_path), "--sta", str(tmp_path), "--stamp", "none", str(out)])
     assert code == 2 and "block_table:" in capsys.readouterr().err
     assert not out.exists()
+
+
+# hold at fast
+
+def one_path(slack_ns, endpoint="hybrid_out.flop[0].r/D", start="hybrid_in.flop[8].r/Q"):
+    return {"type": "check", "startpoint": start, "endpoint": endpoint, "data_arrival_time": 0.5e-9,
+            "required_time": 0.5e-9 - slack_ns * 1e-9, "slack": slack_ns * 1e-9,
+            "source_path": [{"pin": start, "arrival": 0.3e-9}, {"pin": endpoint, "arrival": 0.5e-9}]}
+
+
+def write_report(path, *checks):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"checks": list(checks)}))
+
+
+def fake_block(tmp_path, hold):
+    """Every adder's netlist as evelm adder writes it (the Yosys one a lone kit cell), and make sta's reports,
+    with hold slacks from hold by adder."""
+    src, sta = tmp_path / "src", tmp_path / "sta"
+    src.mkdir()
+    for style in adder.STYLES:
+        (src / f"elm_adder8_{style}.v").write_text(adder.verilog(adder.build(8), style))
+    (src / "ripple_adder8.v").write_text(adder.ripple_verilog(8))
+    (src / "yosys_adder8.v").write_text("module yosys_adder8 (a);\n  sg13g2_xor2_1 u_0 (.A(a));\nendmodule\n")
+    for corner in block_table.CORNERS:
+        for name in block_table.ADDERS:
+            for report in ("s7_rise", "s7_fall", "setup"):
+                write_report(sta / corner / f"{name}_{report}.json", one_path(1.0))
+    for corner in block_table.HOLD_CORNERS:
+        for name in block_table.ADDERS:
+            write_report(sta / corner / f"{name}_hold.json", one_path(hold[name], f"{name}_out.flop[0].r/D"))
+        write_report(sta / corner / "hold.json", one_path(0.7, "static_out.flop[6].r/RESET_B"),
+                     one_path(min(hold.values()), "kit_out.flop[0].r/D"))
+    return src, sta
+
+
+def test_hold_column_at_fast(tmp_path):
+    hold = {name: 0.1 + 0.01 * number for number, name in enumerate(block_table.ADDERS)}
+    src, sta = fake_block(tmp_path, hold)
+    out = tmp_path / "table.rst"
+    assert block_table.main(["--src", str(src), "--sta", str(sta), "--stamp", "test", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    header = next(line for line in lines if line.startswith("adder"))
+    assert header.split("  ")[-1].strip() == "hold slack fast ns"
+    for name, slack in hold.items():
+        row = next(line for line in lines if line.split()[:1] == [name])
+        assert row.split()[-1] == f"{slack:.3f}"
+    assert "The block's worst hold slack is 0.100 ns at fast, into kit_out.flop[0].r/D." in out.read_text()
+
+
+def test_missing_hold_report_fails_without_writing(tmp_path, capsys):
+    src, sta = fake_block(tmp_path, {name: 0.2 for name in block_table.ADDERS})
+    (sta / "fast_1p32V_m40C" / "ripple_hold.json").unlink()
+    out = tmp_path / "table.rst"
+    assert block_table.main(["--src", str(src), "--sta", str(sta), "--stamp", "test", str(out)]) == 2
+    assert "ripple_hold.json" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_slack_of_the_groups_in_either_order(tmp_path, order):
+    checks = [one_path(0.301, "a/D"), one_path(0.299, "b/D")]
+    write_report(tmp_path / "hold.json", *(checks if order == 0 else reversed(checks)))
+    slack, endpoint = block_table.least_slack(tmp_path / "hold.json")
+    assert (round(slack, 6), endpoint) == (0.299, "b/D")
+
+
+@pytest.mark.parametrize("text", ['{"checks": []}', '{"checks": [{"slack": 1e-10}]}', '{"checks": ', ""])
+def test_least_slack_of_an_empty_or_garbled_report_fails(tmp_path, text):
+    (tmp_path / "hold.json").write_text(text)
+    with pytest.raises(block_table.TableError):
+        block_table.least_slack(tmp_path / "hold.json")

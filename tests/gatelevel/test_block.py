@@ -18,6 +18,7 @@ RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "evelm_block" / 
 NETLIST = RESULTS / "6_final.v"
 STA = ROOT / "build" / "block" / "sta"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+FAST = "fast_1p32V_m40C"
 MODELS = ROOT / "views" / "verilog" / "evelm.v"
 FAULT = ROOT / "tests" / "faults" / "wrong_sum.patch"
 PAIRS = 1 << 16
@@ -192,14 +193,35 @@ def test_check_adder_without_a_database_fails(tmp_path):
     assert check_adder(tmp_path / "none.odb", written()).returncode != 0
 
 
-def test_sta_without_parasitics_fails(tmp_path):
+def run_sta(tmp_path, corner, check, spef=RESULTS / "6_final.spef"):
     kit = spice.kit_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-    environment = dict(os.environ, CORNER=CORNERS[0], OUT=str(tmp_path), NETLIST=str(NETLIST),
-                       SPEF=str(tmp_path / "none.spef"), SDC=str(RESULTS / "6_final.sdc"),
-                       LIBERTY=f"{kit}/sg13g2_stdcell_{CORNERS[0]}.lib {ROOT}/views/lib/evelm_{CORNERS[0]}.lib")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "block" / "sta.tcl")], env=environment,
-                            capture_output=True, text=True)
+    environment = dict(os.environ, CORNER=corner, CHECK=check, OUT=str(tmp_path), NETLIST=str(NETLIST),
+                       SPEF=str(spef), SDC=str(RESULTS / "6_final.sdc"),
+                       LIBERTY=f"{kit}/sg13g2_stdcell_{corner}.lib {ROOT}/views/lib/evelm_{corner}.lib")
+    return subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "block" / "sta.tcl")], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_sta_without_parasitics_fails(tmp_path):
+    result = run_sta(tmp_path, CORNERS[0], "setup", tmp_path / "none.spef")
     assert result.returncode != 0 and "none.spef" in result.stdout + result.stderr
+
+
+def test_sta_refuses_an_unknown_check(tmp_path):
+    result = run_sta(tmp_path, FAST, "removal")
+    assert result.returncode != 0 and "CHECK is removal, not setup or hold" in result.stdout + result.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_hold_at_fast_names_every_adder_and_the_block(tmp_path):
+    result = run_sta(tmp_path, FAST, "hold")
+    assert result.returncode == 0, result.stdout + result.stderr
+    styles = [instance.removeprefix("u_") for instance in NETLISTS]
+    lines = [line for line in result.stdout.splitlines() if line.startswith(("hold of", "clock at"))]
+    assert [line.split()[2] for line in lines[:-1]] == styles
+    assert lines[-1].startswith(f"clock at {FAST}: worst hold slack ")
+    assert sorted(path.name for path in tmp_path.glob("*.json")) == sorted(
+        [f"{style}_hold.json" for style in styles] + ["hold.json"])
 
 
 ROW = re.compile(r"^\s*(?:([0-9.]+)\s+)?([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+([v^])\s+(\S+)\s+\((\w+)\)$")
