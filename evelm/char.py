@@ -81,7 +81,7 @@ def midpoints(index):
 
 
 def corner(name, between=False):
-    """The kit's corner; between adds the midpoints to both indices."""
+    """The kit's corner; between adds the midpoints to both indices, and more at the smallest loads."""
     try:
         path = liberty.kit_lib(name)
         library = liberty.read(path)
@@ -97,7 +97,10 @@ def corner(name, between=False):
     except liberty.LibertyError as error:
         raise CharError(f"{path.name}: {error}") from None
     if between:
+        # One-stage cells driven slowly bend most at the smallest loads: sg13g2_inv_1 at fast read 8% low at
+        # 6.6 fF with its interval only halved, so that interval is split twice more.
         transitions, loads = midpoints(transitions), midpoints(loads)
+        loads = midpoints(midpoints(loads[:2])) + loads[2:]
     if not (isinstance(load, list) and len(load) == 2 and load[0] == 1):
         raise CharError(f"{path.name}: capacitive_load_unit is {load}, not (1, unit)")
     if unit(attributes["voltage_unit"], "V") != 1.0:

@@ -44,9 +44,10 @@ def test_capped_step_within_1_ps_of_a_2_ps_run(tmp_path):
 
 def test_midpoints_lie_between_the_kit_values():
     assert char.midpoints([0.001, 0.0234, 0.039]) == [0.001, 0.0122, 0.0234, 0.0312, 0.039]
-    corner = char.corner("typ", between=True)
-    assert (len(corner.transitions), len(corner.loads)) == (13, 13)
-    assert corner.transitions[::2] == char.corner("typ").transitions
+    kit, fine = char.corner("typ"), char.corner("typ", between=True)
+    assert fine.transitions[::2] == kit.transitions
+    assert fine.loads[:5] == (0.001, 0.0038, 0.0066, 0.0094, 0.0122)
+    assert fine.loads[5::2] == kit.loads[1:]
 
 
 @pytest.mark.parametrize("value, positions", [(0.039, [2]), (0.0312, [1, 2]), (0.001, [0]), (0.3, [6])])
@@ -63,15 +64,15 @@ def test_value_outside_the_kit_index_fails(value):
 def test_midpoint_takes_the_longest_window_and_the_smallest_step_around_it():
     kit, fine = char.corner("typ"), char.corner("typ", between=True)
     reference = "sg13g2_xor2_1"
-    # midpoint (3, 5) of the fine grid lies between kit rows 1 and 2 and kit columns 2 and 3
+    # point (3, 8) of the fine grid lies between kit rows 1 and 2 and kit columns 2 and 3
     windows = [char.settling(kit, reference, row, column) - kit.ramp(kit.transitions[row])
                for row in (1, 2) for column in (2, 3)]
     assert min(windows) < max(windows)
-    window = char.settling(fine, reference, 3, 5) - fine.ramp(fine.transitions[3])
+    window = char.settling(fine, reference, 3, 8) - fine.ramp(fine.transitions[3])
     assert window == pytest.approx(max(windows))
     steps = [char.step(kit, reference, row, column, 1.0) for row in (1, 2) for column in (2, 3)]
     assert min(steps) < max(steps)
-    assert char.step(fine, reference, 3, 5, 1.0) == pytest.approx(min(steps))
+    assert char.step(fine, reference, 3, 8, 1.0) == pytest.approx(min(steps))
 
 
 # the slowest side state
