@@ -9,7 +9,8 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char test unit built twins signoff pending study block sta block-doc gatelevel clean
+.PHONY: all venv lib views bench-char test unit built twins kit-reference signoff pending study block sta block-doc \
+  gatelevel clean
 
 all: lib
 
@@ -57,6 +58,20 @@ twins: venv
 	cp build/twins/*.json doc/study/twins/
 	$(PYTHON) benches/twin_table.py doc/study/twins doc/study/twins.rst \
 	  --stamp "make twins on the extracted netlists, $$(date +%F), $$(ngspice -v | grep -o 'ngspice-[0-9]*' | head -1)"
+
+# the kit neighbours of our cells, characterised from the kit's layout as signoff extracts it, for
+# signoff's reference check against the kit's own tables. On the kit's grid alone, signoff's arcs check
+# missed by up to 14% between its index values, hence --midpoints.
+KIT_REFERENCE = build/kit_reference
+REFERENCE_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_nand2_1
+
+kit-reference: venv
+	rm -rf $(KIT_REFERENCE)
+	time signoff extract signoff/kit_reference.toml --to $(KIT_REFERENCE)/extracted
+	time $(PYTHON) -m evelm.cli char $(REFERENCE_CELLS) --corner typ,slow,fast --midpoints --jobs $(JOBS) \
+	  --netlists $(KIT_REFERENCE)/extracted --out $(KIT_REFERENCE)
+	time signoff run signoff/kit_reference.toml | tee $(KIT_REFERENCE)/signoff.log; \
+	tail -n 1 $(KIT_REFERENCE)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 signoff: venv
 	mkdir -p build
@@ -150,7 +165,7 @@ block-doc:
 gatelevel: venv
 	time $(PYTHON) -m pytest -q -rx tests/gatelevel
 
-test: pending unit lib built block sta gatelevel signoff
+test: pending unit lib built block sta gatelevel kit-reference signoff
 
 clean:
 	rm -rf build $(VENV) evelm.egg-info
