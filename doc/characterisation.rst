@@ -6,12 +6,15 @@ Verilog models. ``make lib`` runs it after the layout build and the extraction:
 
 .. code-block:: sh
 
-   make lib                                # build, signoff extract, evelm char --corner typ,slow
+   make lib                                # build, signoff extract, evelm char --corner typ,slow,fast
    make views                              # copy build/lef, build/lib and build/verilog into views/
    evelm char ev_s_x1 --corner slow --jobs 4
+   make kit-reference                      # the kit neighbours, held to the kit's own tables
 
-The committed views/lib/evelm_typ_1p20V_25C.lib, views/lib/evelm_slow_1p08V_125C.lib and views/verilog/evelm.v
-are copies of what ``make lib`` writes under build/, and signoff's rebuilt check holds them equal.
+The committed views/lib/evelm_typ_1p20V_25C.lib, views/lib/evelm_slow_1p08V_125C.lib,
+views/lib/evelm_fast_1p32V_m40C.lib and views/verilog/evelm.v are copies of what ``make lib`` writes under
+build/, and signoff's rebuilt check holds them equal. signoff's logic, liberty and arcs checks judge the
+library at all three corners.
 
 Grid and waveforms
 ------------------
@@ -25,6 +28,19 @@ Each transient drives the switching pin up and then down, so one run gives both 
 each as long as the ramp plus twice the kit neighbour's slowest delay plus 2.5 times its transition at that
 grid point, plus 0.1 ns. The neighbour is sg13g2_xor2_1 for E and S, sg13g2_a21o_1 for G and
 sg13g2_and2_1 for P. At the end of each window the output must be within 2% of its rail, or the run fails.
+
+Against the kit's own tables a straight ramp reads fast where the input and output edges are alike. On the
+kit's schematic of sg13g2_inv_1, along the table's diagonal from the second transition and the second load
+to the last of each, our delays lie up to 12% and our transitions up to 19% below the kit's at typ, and 11%
+and 17% at fast. At the fastest input into the largest load they agree within 1.5%. The error follows the
+ratio of the two edges, not the load or the corner, so we take it to come from the kit's input waveform,
+which its Liberty does not state. tests/test_char.py holds the inverter within 5% of the kit at typ and at
+fast at the second transition and the largest load, off the diagonal.
+
+``--midpoints`` adds the midpoint of each two neighbouring index values of the kit, and splits the
+interval of the smallest loads, 1 fF to 12.2 fF, twice more: 13 transitions by 16 loads. A window or a
+step at a point between the kit's values comes from the kit's entries around it, the longest window and
+the smallest step. Only the kit reference below uses it.
 
 The time step is capped at 20 ps, and at a tenth of the neighbour's fastest output transition where that is
 shorter. The second cap is needed at the smallest loads: with 20 ps alone, an output edge of 18 ps read
@@ -67,8 +83,54 @@ measurements on the truncated run still print. Any abort fails that point. The p
 second session, with its stop time moved out by one time step, and a second abort fails the whole run.
 Every retry is written to build/char/CORNER/char.log. A point whose log holds a measure error or a line
 that does not parse also fails the run. tests/cases/char_abort.py captures both kinds of abort from real
-runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. No retry was needed for the ten cells at
-either corner.
+runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. No retry was needed for the ten cells at any
+of the three corners.
+
+The kit's cells against the kit
+-------------------------------
+
+signoff/kit_reference.toml holds the characteriser to the kit. Its cells are the kit neighbours of ours,
+sg13g2_inv_1, sg13g2_xor2_1, sg13g2_and2_1, sg13g2_a21o_1 and sg13g2_nand2_1, and signoff's reference
+check compares the median error of their delay and transition tables with the kit's own at each corner.
+``make kit-reference`` extracts the five cells from the kit's layout with ``signoff extract`` into
+build/kit_reference/extracted, characterises them there with ``evelm char --corner typ,slow,fast
+--midpoints`` into build/kit_reference/subset, and runs signoff on that configuration. ``make test`` runs it
+before ``make signoff`` and takes the same verdicts, PASS or OPEN.
+
+For these cells signoff simulates either the kit's SPICE or, with ``parasitics = "c"``, the kit's layout
+extracted by Magic with its capacitance. We use the extracted form, because our own cells are characterised
+on the netlists of ``signoff extract`` too, and that command writes the kit's cells as well. Its bar is a
+median error of 10%, against 25% for the schematics. The five netlists that ``evelm char`` read were, line
+for line, the ones that signoff simulated.
+
+On the kit's own 7 by 7 grid, signoff's arcs check failed 16 delay and slew items between index values,
+by up to 14%, all but one at loads between 1 fF and 23.4 fF with inputs of 485 ps or slower. A one-stage
+cell driven that slowly bends most at the smallest loads (the inverter's delay from a 1.1 ns input at
+fast: 53 ps at 1 fF, 122 ps at 6.6 fF and 171 ps at 12.2 fF), which a straight line between two index
+values misses. With the
+midpoints alone 8 items still failed, by up to 8% at 6.6 fF, and with the smallest loads' interval split
+twice more none does. The same run found sg13g2_inv_1's one arc written twice, once for its state and once
+as the group without ``when``, so that signoff counted its energy twice; a cell with one input now has one
+group a pin.
+
+Figures of ``make kit-reference JOBS=3``, 2026-12-23: the median error over every delay and transition
+entry, over the kit's own grid points alone, and the cell with the largest median.
+
+================  ============  =======================  ===================================
+corner            median error  at the kit's grid points  furthest cell (its median)
+================  ============  =======================  ===================================
+typ_1p20V_25C     2.48%         2.21%                    sg13g2_inv_1 (6.81%)
+slow_1p08V_125C   2.00%         1.60%                    sg13g2_inv_1 (5.64%)
+fast_1p32V_m40C   2.56%         2.27%                    sg13g2_inv_1 (6.64%)
+================  ============  =======================  ===================================
+
+Our entries lie 1% to 3% below the kit's in the signed median of every cell at every corner. The
+one-stage cells, sg13g2_inv_1 and sg13g2_nand2_1 (4.2% to 5.2%), are furthest, from the diagonal of the
+section on the grid. The largest single errors, up to 72%, are transitions of sg13g2_xor2_1's groups
+without ``when`` at the slowest inputs into the smallest loads. There the kit's group without ``when``
+carries the figures of the state with the other input high, while ours takes, at each entry, the state
+with the longer delay, as signoff's arcs check requires. The groups with ``when`` agree within 7% there.
+``evelm char`` took 270 s wall and 748 s of CPU over the three corners, and signoff 9 s.
 
 Verilog models
 --------------
@@ -81,16 +143,26 @@ transition and the third load (96.6 ps and 39 fF), so every one lies inside its 
 Figures
 -------
 
-Run time of ``evelm char`` in the CI run of commit b38ece4 on eight cores, 2026-12-23:
+Run time of ``evelm char`` in ``make lib JOBS=3`` at commit 393541d, on an eight-core machine shared with
+other runs, 2026-12-23:
 
 =====================  ==========  ==========  ======  ======  ===========
 corner                 transients  op. points  wall    CPU     CPU per arc
 =====================  ==========  ==========  ======  ======  ===========
-typ_1p20V_25C          3020        60          84.6 s  547 s   9.1 s
-slow_1p08V_125C        3020        60          108 s   694 s   11.6 s
+typ_1p20V_25C          3020        60          201 s   483 s   8.1 s
+slow_1p08V_125C        3020        60          258 s   655 s   10.9 s
+fast_1p32V_m40C        3020        60          188 s   459 s   7.7 s
 =====================  ==========  ==========  ======  ======  ===========
 
-The 3020 transients are 60 arcs (pin, output and side state) at 49 grid points, plus 80 capacitance runs. Without the full adder the same run took 6.1 s to 6.2 s of CPU per arc, so its 18 arcs cost two to three times as much each. Their windows come from sg13g2_xor2_1's tables like the E cells', and where the time goes was not measured. With a
+The three corners took 1597 s of CPU, 26.6 core-minutes, and the layout build and the extraction before
+them 6 s. The fast corner is the cheapest; its windows, which follow the kit's delays, are the shortest.
+In the CI run of commit b38ece4 on eight cores, typ and slow took 547 s and 694 s of CPU (9.1 s and 11.6 s
+per arc).
+
+The 3020 transients are 60 arcs (pin, output and side state) at 49 grid points, plus 80 capacitance runs.
+Without the full adder the CI run took 6.1 s to 6.2 s of CPU per arc, so its 18 arcs cost two to three times
+as much each. Their windows come from sg13g2_xor2_1's tables like the E cells', and where the time goes was
+not measured. With a
 2 ps step on long windows the same decks abort often, which is why that step is only used in the test
 that holds the capped step within 1 ps of it (design review, R3 and R7).
 

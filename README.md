@@ -13,9 +13,9 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 
 `make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the ORFS flow and the test fixtures (default: the core count, for example `make test JOBS=2`). `bash .ci/run` runs `make venv` and `make test`, as CI does.
 
-`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, ev_e_x2 and the full adder ev_fa_x1, the whole first release). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows.
+`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, ev_e_x2 and the full adder ev_fa_x1, the whole first release). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow,fast`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib, build/lib/evelm_fast_1p32V_m40C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows.
 
-`evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder we recommend (`--style` also takes hybrid_x1, static, kit and ripple). `make block` (after `make lib`) takes evelm_block through ORFS into build/block. The block holds six 8-bit adders between their own registers: the four ELM styles, the ripple of ev_fa_x1 with carry-in, and `a + b` mapped by Yosys and ABC into the kit's cells (block/yosys_adder.tcl). `make sta` reports each adder's S7 paths and setup slack in OpenSTA at typ and slow and writes the adders' table (`make block-doc` copies it into doc/block_adders.rst), and `make gatelevel` runs every operand pair through every adder on the routed netlist in Icarus through cocotb (doc/block.rst). `make test` runs them all, in the order pending, unit, lib, built, block, sta, gatelevel and signoff.
+`evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder we recommend (`--style` also takes hybrid_x1, static, kit and ripple). `make block` (after `make lib`) takes evelm_block through ORFS into build/block. The block holds six 8-bit adders between their own registers: the four ELM styles, the ripple of ev_fa_x1 with carry-in, and `a + b` mapped by Yosys and ABC into the kit's cells (block/yosys_adder.tcl). `make sta` reports each adder's S7 paths and setup slack in OpenSTA at typ and slow, and its hold slack at fast, and writes the adders' table (`make block-doc` copies it into doc/block_adders.rst), and `make gatelevel` runs every operand pair through every adder on the routed netlist in Icarus through cocotb (doc/block.rst). `make kit-reference` characterises the kit neighbours of our cells (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_and2_1, sg13g2_a21o_1 and sg13g2_nand2_1) at all three corners into build/kit_reference and runs signoff/kit_reference.toml, which holds them to the kit's own tables (Characterisation, section The kit's cells against the kit). `make test` runs them all, in the order pending, unit, lib, built, block, sta, gatelevel, kit-reference and signoff.
 
 ## Tools
 
@@ -42,7 +42,7 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 | evelm/cells/ | one generator (CELL.py) and one hand-written schematic (CELL.spice) per cell, and the cells' functions and kit neighbours (__init__.py) |
 | views/ | committed LEF, Liberty and Verilog, each naming its generator on its first line |
 | benches/ | the rails bench, the keeper flip and restore bench, the comparison bench, the study's other topologies (benches/study/), and the table writers of the study and the block |
-| signoff/ | evelm.toml, the locked evelm.limits.toml, and pending |
+| signoff/ | evelm.toml, the locked evelm.limits.toml, kit_reference.toml with its locked limits, and pending |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted bugs, built/ for the tests that need the extracted netlists of make lib, gatelevel/ for the tests that need the routed block |
 | doc/ | cells.rst (the circuit study), characterisation.rst, block.rst, design_review.rst |
 
