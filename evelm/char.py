@@ -96,11 +96,6 @@ def corner(name, between=False):
         transitions, loads = liberty.index(template, "index_1"), liberty.index(template, "index_2")
     except liberty.LibertyError as error:
         raise CharError(f"{path.name}: {error}") from None
-    if between:
-        # One-stage cells driven slowly bend most at the smallest loads: sg13g2_inv_1 at fast read 8% low at
-        # 6.6 fF with its interval only halved, so that interval is split twice more.
-        transitions, loads = midpoints(transitions), midpoints(loads)
-        loads = midpoints(midpoints(loads[:2])) + loads[2:]
     if not (isinstance(load, list) and len(load) == 2 and load[0] == 1):
         raise CharError(f"{path.name}: capacitive_load_unit is {load}, not (1, unit)")
     if unit(attributes["voltage_unit"], "V") != 1.0:
@@ -109,6 +104,11 @@ def corner(name, between=False):
     for key in [key for key in HEADER_KEYS if key.endswith("_rise")]:
         if attributes[key] != attributes[key.replace("_rise", "_fall")]:
             raise CharError(f"{path.name}: {key} differs from its falling edge's")
+    if between:
+        # One-stage cells driven slowly bend most at the smallest loads: sg13g2_inv_1 at fast read 8% low at
+        # 6.6 fF with its interval only halved, so that interval is split twice more.
+        transitions, loads = midpoints(transitions), midpoints(loads)
+        loads = midpoints(midpoints(loads[:2])) + loads[2:]
     return Corner(
         name=name, library=path.stem.replace("sg13g2_stdcell", "evelm"), process=ngspice.process_name(name),
         vdd=float(attributes["nom_voltage"]), temp=float(attributes["nom_temperature"]),
