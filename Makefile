@@ -9,7 +9,8 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char test unit built twins signoff pending study block sta block-doc gatelevel clean
+.PHONY: all venv lib views bench-char test unit built twins kit-reference signoff pending study block sta block-doc \
+  gatelevel clean
 
 all: lib
 
@@ -22,11 +23,11 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
-# layout and LEF, the extracted netlists, then Liberty at both corners and the Verilog models
+# layout and LEF, the extracted netlists, then Liberty at every corner and the Verilog models
 lib: venv
 	time $(PYTHON) -m evelm.cli build $(CELLS)
 	time signoff extract signoff/evelm.toml
-	time $(PYTHON) -m evelm.cli char --corner typ,slow --jobs $(JOBS)
+	time $(PYTHON) -m evelm.cli char --corner typ,slow,fast --jobs $(JOBS)
 
 # the committed views, after a change that moves them
 views: lib
@@ -38,7 +39,7 @@ views: lib
 # characterisation alone, for comparing its run time run against run
 bench-char: venv
 	time signoff extract signoff/evelm.toml
-	time $(PYTHON) -m evelm.cli char --corner typ,slow --jobs $(JOBS) --out build/bench-char
+	time $(PYTHON) -m evelm.cli char --corner typ,slow,fast --jobs $(JOBS) --out build/bench-char
 
 unit: venv
 	time $(PYTHON) -m pytest -q -rx tests --ignore=tests/gatelevel --ignore=tests/built
@@ -58,6 +59,20 @@ twins: venv
 	cp build/twins/*.json doc/study/twins/
 	$(PYTHON) benches/twin_table.py doc/study/twins doc/study/twins.rst \
 	  --stamp "make twins on the extracted netlists, $$(date +%F), $$(ngspice -v | grep -o 'ngspice-[0-9]*' | head -1)"
+
+# the kit neighbours of our cells, characterised from the kit's layout as signoff extracts it, for
+# signoff's reference check against the kit's own tables. On the kit's grid alone, signoff's arcs check
+# missed by up to 14% between its index values, hence --midpoints.
+KIT_REFERENCE = build/kit_reference
+REFERENCE_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_nand2_1
+
+kit-reference: venv
+	rm -rf $(KIT_REFERENCE)
+	time signoff extract signoff/kit_reference.toml --to $(KIT_REFERENCE)/extracted
+	time $(PYTHON) -m evelm.cli char $(REFERENCE_CELLS) --corner typ,slow,fast --midpoints --jobs $(JOBS) \
+	  --netlists $(KIT_REFERENCE)/extracted --out $(KIT_REFERENCE)
+	time signoff run signoff/kit_reference.toml | tee $(KIT_REFERENCE)/signoff.log; \
+	tail -n 1 $(KIT_REFERENCE)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 signoff: venv
 	mkdir -p build
@@ -125,16 +140,19 @@ block: venv
 	  openroad -exit -no_init -no_splash block/check_adder.tcl
 	ls -l $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
 
-# the S7 paths of the routed block in OpenSTA with our Liberty, at typ and slow
+# the routed block in OpenSTA with our Liberty: the S7 paths and setup at typ and slow, hold at fast
+STA_RUNS = typ_1p20V_25C:setup slow_1p08V_125C:setup fast_1p32V_m40C:hold
+
 sta: venv
-	time for corner in typ_1p20V_25C slow_1p08V_125C; do \
+	time for run in $(STA_RUNS); do \
+	  corner=$${run%:*}; \
 	  mkdir -p $(BLOCK)/sta/$$corner; \
-	  CORNER=$$corner OUT=$(BLOCK)/sta/$$corner NETLIST=$(BLOCK_RESULTS)/6_final.v \
+	  CORNER=$$corner CHECK=$${run#*:} OUT=$(BLOCK)/sta/$$corner NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	    SPEF=$(BLOCK_RESULTS)/6_final.spef SDC=$(BLOCK_RESULTS)/6_final.sdc \
 	    LIBERTY="$(KIT_LIB)/sg13g2_stdcell_$$corner.lib views/lib/evelm_$$corner.lib" \
 	    sta -no_init -exit block/sta.tcl > $(BLOCK)/sta/$$corner/sta.log 2>&1 \
 	    || { cat $(BLOCK)/sta/$$corner/sta.log; exit 1; }; \
-	  grep -E '^(S7|setup|clock) ' $(BLOCK)/sta/$$corner/sta.log; \
+	  grep -E '^(S7|setup|hold|clock) ' $(BLOCK)/sta/$$corner/sta.log; \
 	done
 	$(PYTHON) benches/block_table.py --src $(BLOCK)/src --sta $(BLOCK)/sta \
 	  --stamp "make block and make sta, $$(date +%F), OpenROAD $$(openroad -version | head -1 | tr -d " ")" $(BLOCK)/adders.rst
@@ -148,7 +166,7 @@ block-doc:
 gatelevel: venv
 	time $(PYTHON) -m pytest -q -rx tests/gatelevel
 
-test: pending unit lib built block sta gatelevel signoff
+test: pending unit lib built block sta gatelevel kit-reference signoff
 
 clean:
 	rm -rf build $(VENV) evelm.egg-info
