@@ -40,6 +40,41 @@ def test_capped_step_within_1_ps_of_a_2_ps_run(tmp_path):
             assert abs(coarse - reference) < 1e-12, item.describe()
 
 
+# the grid with midpoints
+
+def test_midpoints_lie_between_the_kit_values():
+    assert char.midpoints([0.001, 0.0234, 0.039]) == [0.001, 0.0122, 0.0234, 0.0312, 0.039]
+    kit, fine = char.corner("typ"), char.corner("typ", between=True)
+    assert fine.transitions[::2] == kit.transitions
+    assert fine.loads[:5] == (0.001, 0.0038, 0.0066, 0.0094, 0.0122)
+    assert fine.loads[5::2] == kit.loads[1:]
+
+
+@pytest.mark.parametrize("value, positions", [(0.039, [2]), (0.0312, [1, 2]), (0.001, [0]), (0.3, [6])])
+def test_kit_positions(value, positions):
+    assert char.kit_positions(char.corner("typ").loads, value) == positions
+
+
+@pytest.mark.parametrize("value", [0.0009, 0.31])
+def test_value_outside_the_kit_index_fails(value):
+    with pytest.raises(char.CharError, match="outside the kit's index"):
+        char.kit_positions(char.corner("typ").loads, value)
+
+
+def test_midpoint_takes_the_longest_window_and_the_smallest_step_around_it():
+    kit, fine = char.corner("typ"), char.corner("typ", between=True)
+    reference = "sg13g2_xor2_1"
+    # point (3, 8) of the fine grid lies between kit rows 1 and 2 and kit columns 2 and 3
+    windows = [char.settling(kit, reference, row, column) - kit.ramp(kit.transitions[row])
+               for row in (1, 2) for column in (2, 3)]
+    assert min(windows) < max(windows)
+    window = char.settling(fine, reference, 3, 8) - fine.ramp(fine.transitions[3])
+    assert window == pytest.approx(max(windows))
+    steps = [char.step(kit, reference, row, column, 1.0) for row in (1, 2) for column in (2, 3)]
+    assert min(steps) < max(steps)
+    assert char.step(fine, reference, 3, 8, 1.0) == pytest.approx(min(steps))
+
+
 # the slowest side state
 
 SLOW = ([[2.0, 3.0]], [[20.0, 30.0]])
@@ -65,25 +100,29 @@ def test_slowest_of_nothing_fails():
 
 # sg13g2_inv_1 against the kit's own Liberty
 
-def test_inv_1_delay_and_energy_against_the_kit_liberty(tmp_path):
-    corner = char.corner("typ")
-    cell = char.target("sg13g2_inv_1", spice.kit_root() / spice.KIT_CELLS)
-    delay_point, energy_point = (1, 5), (1, 3)
+@pytest.mark.parametrize("name", ["typ", "fast"])
+def test_inv_1_delay_and_energy_against_the_kit_liberty(tmp_path, name):
+    corner = char.corner(name)
+    cell = char.target("sg13g2_inv_1", spice.kit_root() / spice.KIT_CELLS, corner_name=name)
+    # Off the table's diagonal: where the input and output edges are alike, the kit's delays lie up to
+    # 12% above a straight ramp's, at both corners (Characterisation, Grid and waveforms).
+    delay_point, energy_point = (1, 6), (1, 3)
     items = char.plan([cell], corner, [delay_point, energy_point])
     values = char.simulate_all(items, corner, 4, tmp_path, quiet)
     (arc, tables), = char.assemble(items, values, corner)["sg13g2_inv_1"].arcs.items()
     assert arc.sense == "negative_unate"
 
-    # rise and fall differ by 20% here, so a swap shows
+    # rise and fall differ by 14% to 18% here, so a swap shows
     row, column = delay_point
     for kind in ("cell_rise", "cell_fall"):
-        kit = liberty.table("sg13g2_inv_1", "Y", "A", kind)[2][row][column]
+        kit = liberty.table("sg13g2_inv_1", "Y", "A", kind, name)[2][row][column]
         assert tables[kind][row][column] == pytest.approx(kit, rel=0.05), kind
 
     # the kit splits a cycle's internal energy between the edges otherwise, so the sum is compared
     row, column = energy_point
     ours = tables["rise_power"][row][column] + tables["fall_power"][row][column]
-    kit = sum(liberty.table("sg13g2_inv_1", "Y", "A", kind)[2][row][column] for kind in ("rise_power", "fall_power"))
+    kit = sum(liberty.table("sg13g2_inv_1", "Y", "A", kind, name)[2][row][column]
+              for kind in ("rise_power", "fall_power"))
     assert ours == pytest.approx(kit, rel=0.10)
 
 
@@ -187,6 +226,17 @@ def test_specify_delays_are_the_typical_tables_at_the_stated_point(tmp_path):
     for pin, number in numbers.items():
         rise, fall = number + 0.01 * row + 0.001 * column, number + 0.1 + 0.01 * row + 0.001 * column
         assert f"ifnone ({pin} => X) = ({rise:.4f}, {fall:.4f});" in text
+
+
+def test_one_input_cell_has_one_timing_and_one_power_group(tmp_path):
+    corner = char.corner("typ")
+    cell = char.target("sg13g2_inv_1", spice.kit_root() / spice.KIT_CELLS)
+    path = tmp_path / "typ.lib"
+    path.write_text(views.liberty_text({cell.name: fake_result(cell, corner)}, corner, "test"))
+    pin = liberty.find(liberty.find(liberty.read(path), "cell", "sg13g2_inv_1"), "pin", "Y")
+    assert len(pin.get_groups("timing")) == 1 and len(pin.get_groups("internal_power")) == 1
+    assert "when" not in pin.get_groups("timing")[0]
+    assert views.verilog_text(path, [cell], corner).count("ifnone (A -=> Y)") == 1
 
 
 def test_unsimulated_entry_fails():
