@@ -74,7 +74,7 @@ Second review of the plan
      - A = 0x7F with B toggling switches 11 of the adder's 40 cells, and no ev_e_x2 leaf.
      - high
      - 0x7F for the S7 delay only; current and energy also from a fixed-seed sequence of 64 operand pairs that switches every cell.
-     - Not built yet; pending row plan:noise.
+     - ``evelm noise`` takes the S7 delay from the pattern, in which 11 of the hybrid adder's 40 cells switch, and peak IDD, di/dt and energy from the sequence, under which tests/noise holds every cell of every adder switched (doc/noise.rst).
    * - C1
      - With the drivers on the cell's supply, sg13g2_and2_1 reads 41.9 fJ against 29.2 fJ from Liberty and its load, so no cell can meet the check against Liberty.
      - medium
@@ -144,7 +144,7 @@ Cases filed against the plan
      - Fixed in the bench. benches/flip_margin.py finds each keeper by its nets and drives every input from inv_1 (four pins), nand4_1 and nor4_1 (two pins each), and reports the worst. tests/test_flip_margin.py runs it on the keeper cases of the circuit study at all twenty corner, supply and temperature points, where ev_p_x1's first schematic has a worst flip margin of -342 mV (listed as a miss). No chosen cell carries a keeper, so the specification has no flip or restore rows, and test_chosen_cells_carry_no_keeper holds that the bench finds none in any chosen schematic. On the extracted netlists the locked rails rows drive every edge from the same three drivers at all three corners and nine supply and temperature points, so a keeper that held a node would show as a gate swing.
    * - 2
      - The 0x7F pattern switches only 11 of the adder's 40 cells, so no ev_e_x2 and only one P cell ever switch, while peak current and energy come from it alone.
-     - Not built yet. The noise study will keep 0x7F for the S7 delay and take energy, peak IDD and di/dt also from a fixed-seed operand sequence that toggles every cell, identical for all styles. Pending row plan:noise.
+     - Fixed in the study. ``evelm noise`` keeps 0x7F for the S7 delay and takes energy, peak IDD and di/dt from a fixed-seed sequence of 64 operand pairs, the same for every style, with a step of all sixteen operand bits. It counts the cells that switched from each run and fails if the sequence leaves one unswitched. tests/noise holds every cell of all six adders switched at typ and slow, and a run whose sequence is the pattern fails (doc/noise.rst).
 
 Review of the plan for the rest of the first release
 ----------------------------------------------------
@@ -162,7 +162,7 @@ Review of the plan for the rest of the first release
      - The noise deck takes each net's wire capacitance from the block, and the Yosys adder was not in the block, so it would have been spared about 10% of its switched capacitance.
      - high
      - Yosys and ABC build the adder against the kit's Liberty alone, and the block keeps it as written with its own registers and exhaustive test.
-     - The block holds u_yosys, mapped by block/yosys_adder.tcl into the kit's cells alone and kept as written between its own registers, and tests/gatelevel runs all 65,536 operand pairs through it on the routed netlist (doc/block.rst). Its use in the noise deck waits for the study (pending row plan:noise).
+     - The block holds u_yosys, mapped by block/yosys_adder.tcl into the kit's cells alone and kept as written between its own registers, and tests/gatelevel runs all 65,536 operand pairs through it on the routed netlist (doc/block.rst). The noise study takes its routed capacitance from the block's SPEF like every other adder's (doc/noise.rst).
    * - D2
      - The static twins were given the kit's x1 output stage (0.74/1.12 um) against the hybrid cells' 0.64/0.75 um, which alone made ev_e_x1 draw 6.6% more energy per cycle.
      - high
@@ -172,14 +172,14 @@ Review of the plan for the rest of the first release
      - One edge's charge over its pulse width sits 1.56 to 2.13 times below the simulated peak, so a factor-of-2 band could not catch a halved peak.
      - high
      - Peak IDD against a triangle of the edge's charge over its width at half height, within 30%. The R-L run's di/dt between 0.6 and 1.0 times that of the same deck on ideal rails.
-     - Not built yet; pending row plan:noise.
+     - tests/noise holds the peak IDD of the all-bits step within 30% of the charge of its pulse over its width at half height (0.83 at typ for hybrid in make noise of 2026-12-23), and a halved and a doubled peak fail. The R-L run's averaged di/dt is held between 0.6 and 1.0 times that of the same deck on ideal rails.
    * - D4
      - With the input drivers off the measured supply, the charge that the hybrid adder's 24 pass pins draw through their drivers would leave its peak and energy.
      - high
      - The input drivers stand for the operand registers and sit on the measured R-L supply.
-     - Not built yet; pending row plan:noise.
+     - In every deck the sg13g2_buf_1 operand drivers sit on the measured supply, behind the same ammeter as the adder (doc/noise.rst).
    * - D5
      - Only the hybrid adder has an XOR of drive 2, on leaves that the 0x7F pattern never switches, so its devices and current would count against the logic style.
      - medium
      - The study also runs hybrid_x1, the hybrid adder with ev_e_x1 at every leaf, beside the product's row.
-     - ``evelm adder --style hybrid_x1`` writes it and the block holds it as u_hybrid_x1 with its own registers and exhaustive test (doc/block.rst). Its row in the noise study waits for the study (pending row plan:noise).
+     - ``evelm adder --style hybrid_x1`` writes it and the block holds it as u_hybrid_x1 with its own registers and exhaustive test (doc/block.rst). The noise study runs it beside the product's row (doc/noise.rst).

@@ -800,7 +800,7 @@ def report(done, styles, corners, sizes, stamp, pictures=()):
              f"0x01, so S7 switches on every edge, and it gives the S7 delay from b0 at the adder to s7 at the "
              f"register. Peak IDD, di/dt and energy come from the sequence. The raw di/dt is the steepest rise "
              f"between time points at a largest step of {MAX_STEP * 1e12:g} ps, and the averaged one the steepest "
-             f"rise over any {WINDOW * 1e12:g} ps.", ""]
+             f"rise over any {WINDOW * 1e12:g} ps. {where_peaks(done, styles, corners)}", ""]
     for corner in corners:
         long = done[Run(styles[0], corner, "sequence").name]["corner"]
         text += [long, "-" * len(long), ""]
@@ -831,6 +831,21 @@ def report(done, styles, corners, sizes, stamp, pictures=()):
     for picture in pictures:
         text += [f".. image:: {picture}", ""]
     return "\n".join(text).rstrip() + "\n"
+
+
+def where_peaks(done, styles, corners):
+    """Whether every style's peak IDD comes right after the all-bits step, where its drivers switch at once."""
+    late = []
+    for corner in corners:
+        for style in styles:
+            run = done[Run(style, corner, "sequence").name]
+            after = run["peak_at_ns"] - run["step"]["at_ns"]
+            if not 0 <= after <= GUARD * 1e9:
+                late.append(f"{style} at {corner} ({after:+.2f} ns)")
+    if not late:
+        return (f"Every style's peak IDD comes within {GUARD * 1e12:.0f} ps of the all-bits step, where its sixteen "
+                f"operand drivers switch together.")
+    return "The peak IDD comes away from the all-bits step for " + ", ".join(late) + "."
 
 
 def winners(table, styles, corner):

@@ -182,3 +182,12 @@ def test_unknown_style_or_design_fails_without_output(tmp_path, capsys):
     assert cli.main(["noise", "adder16", "--out", str(out)]) == 2
     assert "unknown design adder16" in capsys.readouterr().err
     assert not (out / "noise.rst").exists()
+
+
+@pytest.mark.parametrize("after, early", [(0.03, True), (0.5, False), (-0.05, False)])
+def test_peak_placed_against_the_all_bits_step(after, early):
+    run = {"peak_at_ns": 100.0 + after, "step": {"at_ns": 100.0}}
+    done = {noise.Run("hybrid", "typ", "sequence").name: run}
+    said = noise.where_peaks(done, ["hybrid"], ["typ"])
+    assert said.startswith("Every style's peak IDD comes within 100 ps") == early
+    assert early or f"hybrid at typ ({after:+.2f} ns)" in said
