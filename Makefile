@@ -9,8 +9,8 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char test unit built twins kit-reference signoff pending study block sta block-doc \
-  gatelevel noise noise-doc clean
+.PHONY: all venv lib views bench-char fanout test unit built twins kit-reference signoff pending study block sta \
+  block-doc gatelevel noise noise-doc clean
 
 all: lib
 
@@ -40,6 +40,12 @@ views: lib
 bench-char: venv
 	time signoff extract signoff/evelm.toml
 	time $(PYTHON) -m evelm.cli char --corner typ,slow,fast --jobs $(JOBS) --out build/bench-char
+
+# the pass-pin fan-out limits: sg13g2_inv_1 into 1 to 8 copies of every pass input, ngspice against
+# OpenSTA at typ and slow (after make lib)
+fanout: venv
+	signoff extract signoff/evelm.toml sg13g2_inv_1
+	time $(PYTHON) -m evelm.fanout --jobs $(JOBS) --out doc/datasheets/fanout.json
 
 unit: venv
 	time $(PYTHON) -m pytest -q -rx tests --ignore=tests/gatelevel --ignore=tests/built --ignore=tests/noise

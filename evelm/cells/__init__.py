@@ -54,6 +54,15 @@ CELLS = {
 # each static twin and the hybrid cell it is set beside
 TWINS = {"ev_es_x1": "ev_e_x1", "ev_gs_x1": "ev_g_x1", "ev_ps_x1": "ev_p_x1", "ev_ss_x1": "ev_s_x1"}
 
+# Pass inputs and their fan-out limits, the most copies that one sg13g2_inv_1 drives with OpenSTA
+# within 10% of ngspice at typ and slow (make fanout). At 0, one copy already disagrees.
+PASS_PINS = {
+    "ev_e_x1": {"PS": 0, "G": 0},
+    "ev_e_x2": {"PS": 0, "G": 0},
+    "ev_p_x1": {"P": 1},
+    "ev_s_x1": {"PS": 0},
+}
+
 # Liberty footprints: cells of one function on the same pins, which a tool may swap in place
 FOOTPRINTS = {
     "ev_e": ("ev_e_x1", "ev_e_x2", "ev_es_x1"),

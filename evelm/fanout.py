@@ -1,0 +1,589 @@
+"""Pass-pin fan-out limits: sg13g2_inv_1 into N copies of a pass input, in ngspice against OpenSTA."""
+
+import argparse
+import datetime
+import json
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from evelm import liberty, ngspice, spice
+from evelm.cells import CELLS, schematic
+
+COUNTS = (1, 2, 4, 8)
+CORNERS = ("typ", "slow")
+TOLERANCE = 0.10
+DRIVER = "sg13g2_inv_1"
+LOAD = "sg13g2_inv_1"
+# each copy's output into four sg13g2_inv_1, as on the comparison bench
+LOADS = 4
+# the kit's second index point, 20% to 80%, so the driver's own tables need no interpolation
+TRANSITION_NS = 0.0966
+EDGE_AT = 0.2e-9
+HALF_PERIOD = 3e-9
+STEP = 5e-12
+MARKER = "FANOUT"
+ABORTS = ("timestep too small", "simulation(s) aborted")
+EXTRACTED = Path("build/extracted")
+LIBERTY = Path("views/lib")
+OUT = Path("doc/datasheets/fanout.json")
+GENERATOR = "evelm.fanout (make fanout)"
+
+
+class FanoutError(Exception):
+    pass
+
+
+# pass inputs
+
+def pass_inputs(subckt, outputs):
+    """Input ports that reach a transistor's source or drain, in port order."""
+    outputs = {output.lower() for output in outputs}
+    channels = {net for device in subckt.devices for net in device.channel()}
+    return [port for port in subckt.ports
+            if port.lower() not in spice.RAILS and port.lower() not in outputs and port.lower() in channels]
+
+
+def schematic_pass_inputs(name):
+    if name not in CELLS:
+        raise FanoutError(f"unknown cell {name}; the library has {', '.join(sorted(CELLS))}")
+    try:
+        subckt = spice.read(schematic(name), name)
+    except spice.SpiceError as error:
+        raise FanoutError(str(error)) from None
+    return pass_inputs(subckt, [output for output, _ in CELLS[name].outputs])
+
+
+# agreement and the search
+
+def error(transistor, sta):
+    """OpenSTA's delay against the transistor-level one, as a signed share of the latter."""
+    if not transistor > 0 or not sta > 0:
+        raise FanoutError(f"delays must be above 0, not {transistor} (transistor level) and {sta} (OpenSTA)")
+    return (sta - transistor) / transistor
+
+
+def worst(errors):
+    """The error of largest size; a tie goes to the first."""
+    errors = list(errors)
+    if not errors:
+        raise FanoutError("no figure to pick the worst from")
+    return max(errors, key=abs)
+
+
+@dataclass
+class Limit:
+    count: int
+    errors: dict
+    # agreed at every count tried, so the true limit may be higher
+    open: bool
+
+    def reason(self, tolerance=TOLERANCE):
+        if self.open:
+            return f"agrees at every count tried, up to {self.count}"
+        failed = min(count for count, value in self.errors.items() if abs(value) > tolerance)
+        copies = "1 copy" if failed == 1 else f"{failed} copies"
+        return f"first disagrees at {copies}, by {100 * self.errors[failed]:+.1f}%"
+
+
+def search(measure, counts=COUNTS, tolerance=TOLERANCE):
+    """The largest count up to which every count agrees within tolerance, 0 where none does.
+
+    measure(counts) gives {count: signed error} for each count asked. After the first count that
+    disagrees, the counts between it and the last that agreed are bisected, on the assumption that the
+    error grows with the count."""
+    counts = sorted(set(counts))
+    if not counts or counts[0] < 1:
+        raise FanoutError(f"the counts must be 1 or more, not {counts}")
+    errors = {}
+
+    def taken(asked):
+        found = dict(measure(tuple(asked)))
+        missing = [count for count in asked if count not in found]
+        if missing:
+            raise FanoutError(f"no figure for {', '.join(map(str, missing))} copies")
+        errors.update({count: found[count] for count in asked})
+
+    taken(counts)
+    passed, failed = 0, None
+    for count in counts:
+        if abs(errors[count]) > tolerance:
+            failed = count
+            break
+        passed = count
+    if failed is None:
+        return Limit(passed, errors, True)
+
+    while failed - passed > 1:
+        middle = (passed + failed) // 2
+        taken([middle])
+        if abs(errors[middle]) > tolerance:
+            failed = middle
+        else:
+            passed = middle
+    return Limit(passed, dict(sorted(errors.items())), False)
+
+
+# the deck and the netlist
+
+@dataclass
+class Case:
+    """One pass pin of one cell, with the other inputs at one state."""
+
+    cell: str
+    pin: str
+    state: dict
+    outputs: tuple
+    inputs: list
+    logics: dict = field(default_factory=dict)
+
+    def switched(self, rising):
+        """(output, output rises) for every output that an input edge of the driver switches; the driver
+        inverts, so a rising edge takes the pin low."""
+        before, after = (1, 0) if rising else (0, 1)
+        found = []
+        for output in self.outputs:
+            low = self.logics[output]({**self.state, self.pin: before})
+            high = self.logics[output]({**self.state, self.pin: after})
+            if low != high:
+                found.append((output, bool(high)))
+        return found
+
+
+def pin_cases(cell, pin, inputs):
+    logics = {}
+    for output, function in CELLS[cell].outputs:
+        logics[output] = liberty.expression(function)[0]
+    others = [other for other in inputs if other != pin]
+    found = []
+    for levels in product((0, 1), repeat=len(others)):
+        case = Case(cell, pin, dict(zip(others, levels)), tuple(logics), inputs, logics)
+        if case.switched(True):
+            found.append(case)
+    if not found:
+        raise FanoutError(f"{cell}: no state of the other inputs lets {pin} switch an output")
+    return found
+
+
+def tag(index, count):
+    return f"s{index}n{count}"
+
+
+def spice_deck(cases, counts, netlists, header, vdd, ramp, late=0):
+    rise, fall = EDGE_AT, EDGE_AT + HALF_PERIOD
+    lines = [f"* {cases[0].cell} {cases[0].pin}: {DRIVER} into {', '.join(map(str, counts))} copies",
+             f".include {header}"]
+    lines += [f".include {path}" for path in dict.fromkeys(netlists.values())]
+    lines += ["", f"vdd vdd 0 {vdd}",
+              f"vin in 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {vdd} {fall:g} {vdd} {fall + ramp:g} 0)"]
+    subckts = {name: spice.read(path, name) for name, path in netlists.items()}
+    measures = []
+    for index, case in enumerate(cases):
+        for count in counts:
+            group = tag(index, count)
+            lines += ["", f"* {case.pin} with {state_name(case.state)}, {count} copies",
+                      instance(f"xd_{group}", subckts[DRIVER], {"a": "in", "y": f"{group}_drive"})]
+            for copy in range(count):
+                nets = {case.pin.lower(): f"{group}_drive"}
+                nets.update({pin.lower(): ("vdd" if level else "0") for pin, level in case.state.items()})
+                nets.update({output.lower(): f"{group}_c{copy}_{output.lower()}" for output in case.outputs})
+                lines.append(instance(f"xc_{group}_{copy}", subckts[case.cell], nets))
+                for output in case.outputs:
+                    net = f"{group}_c{copy}_{output.lower()}"
+                    lines += [instance(f"xl_{group}_{copy}_{output.lower()}_{load}", subckts[LOAD],
+                                       {"a": net, "y": f"{net}_l{load}"}) for load in range(LOADS)]
+                for rising in (True, False):
+                    for output, up in case.switched(rising):
+                        name = f"d_{group}_{copy}_{output.lower()}_{'rise' if rising else 'fall'}"
+                        start = rise if rising else fall
+                        measures.append(
+                            f"meas tran {name} trig v(in) val={vdd / 2:g} {'rise' if rising else 'fall'}=1 "
+                            f"td={start - 1e-12:g} targ v({group}_c{copy}_{output.lower()}) val={vdd / 2:g} "
+                            f"{'rise' if up else 'fall'}=1 td={start - 1e-12:g}")
+                        measures.append(f'echo "{MARKER} {name} $&{name}"')
+    control = [f"tran {STEP:g} {fall + HALF_PERIOD + late * STEP:g} 0 {STEP:g}", *measures]
+    return "\n".join(lines) + "\n\n" + ngspice.control(control)
+
+
+def instance(name, subckt, nets):
+    mapped = []
+    for port in subckt.nets:
+        if port in nets:
+            mapped.append(nets[port])
+        elif port in spice.RAILS:
+            mapped.append({"vdd": "vdd", "vss": "0"}[port])
+        else:
+            raise FanoutError(f"{subckt.name}: no net for port {port}")
+    return f"{name} {' '.join(mapped)} {subckt.name}"
+
+
+def state_name(state):
+    return " ".join(f"{pin}={level}" for pin, level in state.items()) or "no other input"
+
+
+def verilog(cases, counts):
+    ports, body = [], []
+    for index, case in enumerate(cases):
+        for count in counts:
+            group = tag(index, count)
+            ports.append(f"in_{group}")
+            body.append(f"  {DRIVER} xd_{group} (.A(in_{group}), .Y({group}_drive));")
+            for copy in range(count):
+                pins = [f".{case.pin}({group}_drive)"]
+                pins += [f".{pin}(1'b{level})" for pin, level in case.state.items()]
+                pins += [f".{output}({group}_c{copy}_{output.lower()})" for output in case.outputs]
+                body.append(f"  {case.cell} xc_{group}_{copy} ({', '.join(pins)});")
+                for output in case.outputs:
+                    net = f"{group}_c{copy}_{output.lower()}"
+                    body += [f"  {LOAD} xl_{group}_{copy}_{output.lower()}_{load} (.A({net}), .Y());"
+                             for load in range(LOADS)]
+    return "\n".join([f"module fanout ({', '.join(ports)});", f"  input {', '.join(ports)};", *body,
+                      "endmodule"]) + "\n"
+
+
+STA_SCRIPT = """package require json
+foreach lib {{{libraries}}} {{
+  read_liberty $lib
+}}
+read_verilog fanout.v
+link_design fanout
+create_clock -name edge -period 100
+set_input_delay 0 -clock edge [all_inputs]
+set_input_transition {transition} [all_inputs]
+
+proc arrival {{port edge pin output_edge}} {{
+  sta::redirect_string_begin
+  report_checks -unconstrained -${{edge}}_from [get_ports $port] -${{output_edge}}_through [get_pins $pin] \\
+    -format json
+  set report [json::json2dict [sta::redirect_string_end]]
+  set paths [dict get $report checks]
+  if {{ [llength $paths] != 1 }} {{
+    error "found [llength $paths] paths from $port $edge through $pin $output_edge, not one"
+  }}
+  foreach point [dict get [lindex $paths 0] source_path] {{
+    if {{ [dict get $point pin] eq $pin }} {{
+      return [dict get $point arrival]
+    }}
+  }}
+  error "the path from $port through $pin does not reach $pin"
+}}
+
+{queries}
+"""
+
+
+def sta_script(cases, counts, libraries):
+    queries = []
+    for index, case in enumerate(cases):
+        for count in counts:
+            group = tag(index, count)
+            for copy in range(count):
+                for rising in (True, False):
+                    for output, up in case.switched(rising):
+                        edge, output_edge = ("rise" if rising else "fall"), ("rise" if up else "fall")
+                        name = f"d_{group}_{copy}_{output.lower()}_{edge}"
+                        queries.append(f'puts "{MARKER} {name} [arrival in_{group} {edge} '
+                                       f'xc_{group}_{copy}/{output} {output_edge}]"')
+    return STA_SCRIPT.format(libraries=" ".join(str(path) for path in libraries), transition=TRANSITION_NS,
+                             queries="\n".join(queries))
+
+
+# running
+
+def marked(text, source):
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith(MARKER + " "):
+            continue
+        fields = line.split()
+        try:
+            values[fields[1]] = float(fields[2])
+        except (IndexError, ValueError):
+            raise FanoutError(f"{source}: cannot read {line.strip()!r}") from None
+    return values
+
+
+def simulate(directory, deck):
+    records = ngspice.run(directory, "fanout", deck, MARKER)
+    return {fields[0]: value for fields, value in records}
+
+
+def simulated(directory, decks, simulator):
+    """ngspice 45 aborts some transients at their stop time (design review, R7), so an abort is tried
+    once more one step later, and a second abort fails."""
+    for late in (0, 1):
+        try:
+            return simulator(directory, decks(late))
+        except ngspice.SimulationError as error:
+            if late or not any(word in str(error).lower() for word in ABORTS):
+                raise FanoutError(f"the simulation failed: {error}") from None
+
+
+def time_it(directory, script):
+    (Path(directory) / "fanout.tcl").write_text(script)
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "fanout.tcl"], cwd=directory,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise FanoutError("sta (OpenSTA) not found on PATH") from None
+    text = done.stdout + done.stderr
+    (Path(directory) / "sta.log").write_text(text)
+    warnings = [line for line in text.splitlines() if re.match(r"(Warning|Error)\b", line)]
+    if done.returncode != 0 or warnings:
+        reason = warnings[0] if warnings else f"exit {done.returncode}"
+        raise FanoutError(f"OpenSTA failed ({Path(directory) / 'sta.log'}): {reason}")
+    return marked(done.stdout, "OpenSTA")
+
+
+@dataclass(frozen=True)
+class Setting:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    library: str
+    kit: Path
+    ramp: float
+
+
+def setting(name):
+    from evelm.char import CharError, corner
+
+    try:
+        found = corner(name)
+        kit = liberty.kit_lib(name)
+    except (CharError, liberty.LibertyError, spice.SpiceError) as error:
+        raise FanoutError(str(error)) from None
+    return Setting(name, found.process, found.vdd, found.temp, found.library, kit,
+                   found.ramp(TRANSITION_NS))
+
+
+def netlists(cell, folder):
+    found = {}
+    for name in (DRIVER, LOAD, cell):
+        path = (Path(folder) / f"{name}.spice").resolve()
+        if not path.is_file():
+            raise FanoutError(f"no netlist {path} for {name}; run signoff extract signoff/evelm.toml {name}")
+        try:
+            spice.read(path, name)
+        except spice.SpiceError as error:
+            raise FanoutError(str(error)) from None
+        found[name] = path
+    return found
+
+
+def figures(cases, counts, where, folder, libraries, directory, simulator=simulate, timer=time_it):
+    """{(case index, count): {edge: (transistor-level s, OpenSTA s)}}, each the worst copy's."""
+    directory = ngspice.workdir(directory)
+    try:
+        header = ngspice.header_file(directory, None, where.process, where.temp)
+    except (ngspice.SimulationError, spice.SpiceError) as error:
+        raise FanoutError(str(error)) from None
+    paths = netlists(cases[0].cell, folder)
+    transistor = simulated(directory, lambda late: spice_deck(cases, counts, paths, header, where.vdd,
+                                                              where.ramp, late), simulator)
+    (directory / "fanout.v").write_text(verilog(cases, counts))
+    timed = timer(directory, sta_script(cases, counts, libraries))
+
+    found = {}
+    for index, case in enumerate(cases):
+        for count in counts:
+            group = tag(index, count)
+            edges = {}
+            for rising in (True, False):
+                edge = "rise" if rising else "fall"
+                pairs = []
+                for copy in range(count):
+                    for output, _ in case.switched(rising):
+                        name = f"d_{group}_{copy}_{output.lower()}_{edge}"
+                        for values, source in ((transistor, "ngspice"), (timed, "OpenSTA")):
+                            if name not in values:
+                                raise FanoutError(f"{source} gave no {name} ({directory})")
+                        pairs.append((transistor[name], timed[name]))
+                edges[edge] = max(pairs)
+            found[index, count] = edges
+    return found
+
+
+def measure_pin(cell, pin, where, directory, folder=EXTRACTED, libraries=None, counts=COUNTS,
+                simulator=simulate, timer=time_it):
+    """The limit of one pass pin at one corner, and every figure taken on the way."""
+    subckt = spice.read(netlists(cell, folder)[cell], cell)
+    outputs = [output for output, _ in CELLS[cell].outputs]
+    cases = pin_cases(cell, pin, [port for port in subckt.ports
+                               if port.lower() not in spice.RAILS and port not in outputs])
+    libraries = libraries or [where.kit, (LIBERTY / f"{where.library}.lib").resolve()]
+    for path in libraries:
+        if not Path(path).is_file():
+            raise FanoutError(f"no Liberty {path}")
+    directory = Path(directory)
+    taken = {}
+
+    def measured(asked):
+        batch = figures(cases, asked, where, folder, libraries, directory / f"n{'_'.join(map(str, asked))}",
+                        simulator, timer)
+        taken.update(batch)
+        return {count: count_error(cases, batch, count)[0] for count in asked}
+
+    limit = search(measured, counts)
+    return limit, cases, taken
+
+
+def count_error(cases, taken, count):
+    """The worst signed error at one count over both edges, at the slowest state of each edge, and
+    that state's index per edge."""
+    errors, states = [], {}
+    for edge in ("rise", "fall"):
+        index = max(range(len(cases)), key=lambda i: taken[i, count][edge][0])
+        states[edge] = index
+        errors.append(error(*taken[index, count][edge]))
+    return worst(errors), states
+
+
+# every pass pin at every corner, and the record
+
+def record(cases, taken, limit):
+    counts = {}
+    for count in sorted({count for _, count in taken}):
+        value, states = count_error(cases, taken, count)
+        edges = {}
+        for edge, index in states.items():
+            transistor, sta = taken[index, count][edge]
+            edges[edge] = {"state": state_name(cases[index].state), "transistor_ps": round(1e12 * transistor, 1),
+                           "opensta_ps": round(1e12 * sta, 1), "error_pct": round(100 * error(transistor, sta), 1)}
+        counts[str(count)] = {**edges, "error_pct": round(100 * value, 1), "agrees": abs(value) <= TOLERANCE}
+    return {"limit": limit.count, "open": limit.open, "reason": limit.reason(), "counts": counts}
+
+
+def pass_pins(cells):
+    found = []
+    for cell in cells:
+        found += [(cell, pin) for pin in schematic_pass_inputs(cell)]
+    return found
+
+
+def measure_all(cells, corners, jobs, directory, folder=EXTRACTED, liberty_folder=LIBERTY, log=print,
+                simulator=simulate, timer=time_it):
+    """{cell: {pin: {limit, open, reason, corners: {library: record}}}}; the pin's limit is the smaller
+    of its corners'."""
+    settings = [setting(name) for name in corners]
+    for where in settings:
+        path = Path(liberty_folder) / f"{where.library}.lib"
+        if not path.is_file():
+            raise FanoutError(f"no Liberty {path}")
+    pins = pass_pins(cells)
+    for cell in dict.fromkeys(cell for cell, _ in pins):
+        netlists(cell, folder)
+    work = [(cell, pin, where) for cell, pin in pins for where in settings]
+
+    def one(item):
+        cell, pin, where = item
+        libraries = [where.kit, (Path(liberty_folder) / f"{where.library}.lib").resolve()]
+        limit, cases, taken = measure_pin(cell, pin, where, Path(directory) / f"{cell}_{pin}_{where.name}",
+                                          folder, libraries, COUNTS, simulator, timer)
+        log(f"{cell} {pin} at {where.library}: limit {limit.count}, {limit.reason()}")
+        return record(cases, taken, limit)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        try:
+            done = list(pool.map(one, work))
+        except BaseException:
+            ngspice.stop()
+            raise
+
+    found = {}
+    for (cell, pin, where), result in zip(work, done):
+        entry = found.setdefault(cell, {}).setdefault(pin, {"corners": {}})
+        entry["corners"][where.library] = result
+    for cell, pins_ in found.items():
+        for pin, entry in pins_.items():
+            worst_corner = min(entry["corners"].values(), key=lambda result: result["limit"])
+            entry.update(limit=worst_corner["limit"], open=all(result["open"] for result in entry["corners"].values()),
+                         reason=worst_corner["reason"])
+            pins_[pin] = {key: entry[key] for key in ("limit", "open", "reason", "corners")}
+    return found
+
+
+def limits(path=None):
+    """{cell: {pin: limit}} from the measured figures."""
+    path = Path(path) if path else Path(__file__).resolve().parents[1] / OUT
+    try:
+        data = json.loads(path.read_text())
+        return {cell: {pin: int(entry["limit"]) for pin, entry in pins.items()}
+                for cell, pins in data["cells"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise FanoutError(f"cannot read the limits from {path}: {error}") from None
+
+
+def versions():
+    found = {}
+    for name, command, pattern in (("ngspice", ["ngspice", "-v"], r"ngspice-\d+"),
+                                   ("opensta", ["sta", "-version"], r"\d+\.\d+\.\d+")):
+        try:
+            text = subprocess.run(command, capture_output=True, text=True, timeout=60).stdout
+        except (OSError, subprocess.TimeoutExpired):
+            text = ""
+        match = re.search(pattern, text)
+        found[name] = match.group(0) if match else "unknown"
+    return found
+
+
+def main(argv=None):
+    import resource
+
+    from evelm.cli import WriteError, write, writable
+
+    parser = argparse.ArgumentParser(prog="python -m evelm.fanout", description="pass-pin fan-out limits")
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS), help="cell names (default: every cell)")
+    parser.add_argument("--corner", default=",".join(CORNERS), help="kit corners, comma separated")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, 1 or more")
+    parser.add_argument("--netlists", default=str(EXTRACTED), help="folder of CELL.spice and sg13g2_inv_1.spice")
+    parser.add_argument("--lib", default=str(LIBERTY), help="folder of our Liberty files")
+    parser.add_argument("--work", default="build/fanout", help="folder for the decks and logs")
+    parser.add_argument("--out", default=str(OUT), help="the JSON file to write")
+    args = parser.parse_args(argv)
+
+    start, children = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        unknown = [cell for cell in args.cells if cell not in CELLS]
+        if unknown:
+            raise FanoutError(f"unknown cell {', '.join(unknown)}; the library has {', '.join(sorted(CELLS))}")
+        corners = [name for name in args.corner.split(",") if name]
+        if not corners:
+            raise FanoutError("no corner given")
+        if args.jobs < 1:
+            raise FanoutError(f"--jobs {args.jobs}: at least one ngspice run is needed")
+        out = Path(args.out)
+        writable(out.parent)
+        found = measure_all(args.cells, corners, args.jobs, Path(args.work), Path(args.netlists), Path(args.lib))
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        wall = time.perf_counter() - start
+        cpu = used.ru_utime + used.ru_stime - children.ru_utime - children.ru_stime
+        data = {
+            "generator": f"{GENERATOR}; do not edit",
+            "run": {"date": datetime.date.today().isoformat(), **versions(), "wall_s": round(wall, 1),
+                    "cpu_s": round(cpu, 1), "netlists": args.netlists, "liberty": args.lib},
+            "bench": {"driver": DRIVER, "loads": f"{LOADS} {LOAD} on every copy's output",
+                      "input_transition_ns": TRANSITION_NS, "counts": list(COUNTS), "tolerance_pct": 100 * TOLERANCE,
+                      "state": "per edge, the other inputs at the state whose copies are slowest at transistor level",
+                      "delay": "driver input 50% to copy output 50%, worst copy"},
+            "cells": found,
+        }
+        write({out: json.dumps(data, indent=1) + "\n"})
+    except (FanoutError, WriteError, OSError) as error:
+        print(f"evelm.fanout: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("evelm.fanout: interrupted", file=sys.stderr)
+        return 130
+    print(f"wrote {out}: {wall:.1f} s wall, {cpu:.1f} s CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,296 @@
+import json
+import re
+import shutil
+
+import pytest
+
+from conftest import ROOT
+from evelm import fanout, ngspice, spice
+from evelm.cells import CELLS, PASS_PINS, schematic
+
+SAVED = ROOT / fanout.OUT
+
+
+# pass inputs
+
+def test_pass_inputs_of_every_cell():
+    assert {name: fanout.schematic_pass_inputs(name) for name in CELLS} == {
+        "ev_e_x1": ["PS", "G"], "ev_e_x2": ["PS", "G"], "ev_p_x1": ["P"], "ev_s_x1": ["PS"],
+        "ev_g_x1": [], "ev_fa_x1": [], "ev_es_x1": [], "ev_gs_x1": [], "ev_ps_x1": [], "ev_ss_x1": []}
+
+
+SMALL = """.subckt small X A B C D VDD VSS
+MN1 X A n VSS sg13_lv_nmos w=0.42u l=0.13u
+MN2 n B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP1 C B X VDD sg13_lv_pmos w=0.64u l=0.13u
+MP2 X B VDD D sg13_lv_pmos w=0.64u l=0.13u
+.ends
+"""
+
+
+def test_pass_input_reaches_a_source_or_a_drain_not_a_gate_or_a_bulk():
+    # C reaches a drain; A and B drive gates only, and D is a bulk
+    assert fanout.pass_inputs(spice.parse(SMALL, "small"), ["X"]) == ["C"]
+    swapped = SMALL.replace("MP1 C B X VDD", "MP1 X B C VDD")
+    assert fanout.pass_inputs(spice.parse(swapped, "small"), ["X"]) == ["C"]
+
+
+def test_pass_inputs_of_an_unknown_cell_fail():
+    with pytest.raises(fanout.FanoutError, match="unknown cell nokit_x1"):
+        fanout.schematic_pass_inputs("nokit_x1")
+
+
+# agreement
+
+@pytest.mark.parametrize("transistor, sta, agrees", [
+    (100.0, 110.0, True), (100.0, 110.1, False), (100.0, 90.0, True), (100.0, 89.9, False),
+    (110.0, 100.0, True), (89.9, 100.0, False)])
+def test_error_is_a_share_of_the_transistor_level_delay(transistor, sta, agrees):
+    assert (abs(fanout.error(transistor, sta)) <= fanout.TOLERANCE) == agrees
+
+
+@pytest.mark.parametrize("transistor, sta", [(0.0, 100.0), (100.0, -1.0), (float("nan"), 100.0)])
+def test_error_refuses_a_delay_not_above_0(transistor, sta):
+    with pytest.raises(fanout.FanoutError, match="above 0"):
+        fanout.error(transistor, sta)
+
+
+def test_worst_error_is_the_largest_in_size_in_either_order():
+    assert fanout.worst([0.05, -0.12]) == fanout.worst([-0.12, 0.05]) == -0.12
+    assert fanout.worst([0.12, 0.03]) == fanout.worst([0.03, 0.12]) == 0.12
+    with pytest.raises(fanout.FanoutError):
+        fanout.worst([])
+
+
+# the search
+
+def made_up(fails_from, asked_log=None, size=0.2):
+    def measure(counts):
+        if asked_log is not None:
+            asked_log.append(counts)
+        return {count: size if fails_from and count >= fails_from else 0.05 for count in counts}
+    return measure
+
+
+def test_failing_at_3_pins_gives_2():
+    asked = []
+    limit = fanout.search(made_up(3, asked))
+    assert limit.count == 2 and not limit.open
+    assert asked == [(1, 2, 4, 8), (3,)]
+    assert limit.reason() == "first disagrees at 3 copies, by +20.0%"
+
+
+def test_failing_at_5_pins_bisects_to_4():
+    asked = []
+    assert fanout.search(made_up(5, asked)).count == 4
+    assert asked == [(1, 2, 4, 8), (6,), (5,)]
+
+
+def test_never_failing_gives_the_largest_count_and_says_so():
+    limit = fanout.search(made_up(None))
+    assert limit.count == 8 and limit.open
+    assert limit.reason() == "agrees at every count tried, up to 8"
+
+
+def test_failing_at_one_pin_gives_0():
+    limit = fanout.search(made_up(1, size=-0.15))
+    assert limit.count == 0 and not limit.open
+    assert limit.reason() == "first disagrees at 1 copy, by -15.0%"
+
+
+@pytest.mark.parametrize("size, count", [(0.1001, 2), (-0.1001, 2), (0.1, 8), (-0.1, 8)])
+def test_just_past_the_tolerance_disagrees_either_way(size, count):
+    assert fanout.search(made_up(3, size=size)).count == count
+
+
+def test_search_stops_at_the_first_failure():
+    # a count that agrees again after one that failed does not raise the limit
+    errors = {1: 0.0, 2: 0.2, 3: 0.0, 4: 0.0, 8: 0.0}
+    assert fanout.search(lambda counts: {count: errors[count] for count in counts}).count == 1
+
+
+def test_search_without_a_figure_or_with_bad_counts_fails():
+    with pytest.raises(fanout.FanoutError, match="no figure for 8 copies"):
+        fanout.search(lambda counts: {count: 0.0 for count in counts if count != 8})
+    with pytest.raises(fanout.FanoutError, match="1 or more"):
+        fanout.search(made_up(None), counts=(0, 1, 2))
+
+
+def test_slowest_state_is_taken_per_edge_in_either_order():
+    cases = fanout.pin_cases("ev_e_x1", "PS", ["PS", "G"])
+    assert [case.state for case in cases] == [{"G": 0}, {"G": 1}]
+    taken = {(0, 1): {"rise": (200e-12, 230e-12), "fall": (150e-12, 151e-12)},
+             (1, 1): {"rise": (180e-12, 181e-12), "fall": (160e-12, 200e-12)}}
+    value, states = fanout.count_error(cases, taken, 1)
+    assert states == {"rise": 0, "fall": 1} and value == pytest.approx(0.25)
+    swapped = {(0, 1): taken[1, 1], (1, 1): taken[0, 1]}
+    value, states = fanout.count_error(cases, swapped, 1)
+    assert states == {"rise": 1, "fall": 0} and value == pytest.approx(0.25)
+
+
+# the deck and the netlist
+
+def folder_of(tmp_path, cells=("ev_p_x1",)):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / "sg13g2_inv_1.spice").write_text(spice.kit_cell("sg13g2_inv_1").text())
+    for cell in cells:
+        shutil.copy(schematic(cell), folder / f"{cell}.spice")
+    return folder
+
+
+def test_deck_and_netlist_hold_every_copy_and_load(tmp_path):
+    folder = folder_of(tmp_path)
+    cases = fanout.pin_cases("ev_p_x1", "P", ["P", "Q"])
+    assert [case.state for case in cases] == [{"Q": 1}]
+    # the driver inverts: its rising input takes P low, and X with it
+    assert cases[0].switched(True) == [("X", False)] and cases[0].switched(False) == [("X", True)]
+    netlists = fanout.netlists("ev_p_x1", folder)
+    deck = fanout.spice_deck(cases, (2,), netlists, tmp_path / "header.spice", 1.2, 1e-10)
+    assert len(re.findall(r"^xc_s0n2_\d \S+ s0n2_drive vdd vdd 0 ev_p_x1$", deck, re.M)) == 2
+    assert len(re.findall(r"^xl_s0n2_\d_x_\d ", deck, re.M)) == 2 * fanout.LOADS
+    assert len(re.findall(r"^meas tran d_s0n2_\d_x_rise trig v\(in\) val=0.6 rise=1 .* fall=1", deck, re.M)) == 2
+    assert len(re.findall(r"^meas tran d_s0n2_\d_x_fall trig v\(in\) val=0.6 fall=1 .* rise=1", deck, re.M)) == 2
+    text = fanout.verilog(cases, (2,))
+    assert text.count("ev_p_x1 xc_s0n2_") == 2 and ".Q(1'b1)" in text
+    assert text.count("sg13g2_inv_1 xl_s0n2_") == 2 * fanout.LOADS
+
+
+def fake_timer(directory, script):
+    names = re.findall(r"FANOUT (\S+) \[arrival", script)
+    return {name: 110e-12 for name in names}
+
+
+def fake_simulator(directory, deck):
+    names = re.findall(r"^meas tran (\S+) ", deck, re.M)
+    return {name: 100e-12 for name in names}
+
+
+def test_figures_pair_each_copy_and_edge(tmp_path):
+    where = fanout.setting("typ")
+    cases = fanout.pin_cases("ev_p_x1", "P", ["P", "Q"])
+    taken = fanout.figures(cases, (1, 2), where, folder_of(tmp_path), [where.kit], tmp_path / "run",
+                           fake_simulator, fake_timer)
+    assert taken == {(0, 1): {"rise": (100e-12, 110e-12), "fall": (100e-12, 110e-12)},
+                     (0, 2): {"rise": (100e-12, 110e-12), "fall": (100e-12, 110e-12)}}
+
+
+def run_pin(tmp_path, folder=None, simulator=fake_simulator):
+    folder = folder or folder_of(tmp_path)
+    return fanout.measure_pin("ev_p_x1", "P", fanout.setting("typ"), tmp_path / "run", folder, simulator=simulator,
+                              timer=fake_timer)
+
+
+def test_missing_netlist_fails_with_the_command_that_makes_it(tmp_path):
+    folder = folder_of(tmp_path, cells=())
+    with pytest.raises(fanout.FanoutError, match=r"no netlist .*ev_p_x1.spice .*signoff extract signoff/evelm.toml "
+                                                 r"ev_p_x1"):
+        run_pin(tmp_path, folder)
+
+
+def test_garbled_netlist_fails(tmp_path):
+    folder = folder_of(tmp_path)
+    shutil.copy(ROOT / "tests" / "cases" / "ev_p_x1_garbled.spice", folder / "ev_p_x1.spice")
+    with pytest.raises(fanout.FanoutError):
+        fanout.netlists("ev_p_x1", folder)
+
+
+def failing(message, after=None):
+    calls = []
+
+    def simulator(directory, deck):
+        calls.append(deck)
+        if after is None or len(calls) <= after:
+            raise ngspice.SimulationError(message)
+        return fake_simulator(directory, deck)
+    return simulator, calls
+
+
+def test_failed_simulation_fails_with_its_message(tmp_path):
+    simulator, calls = failing("ngspice exited with 1 (run/fanout.log)")
+    with pytest.raises(fanout.FanoutError, match=r"the simulation failed: ngspice exited with 1"):
+        run_pin(tmp_path, simulator=simulator)
+    assert len(calls) == 1
+
+
+def test_abort_is_tried_once_more_one_step_later(tmp_path):
+    simulator, calls = failing("doAnalyses: TRAN:  Timestep too small; time = 6.2e-09", after=1)
+    limit, _, _ = run_pin(tmp_path, simulator=simulator)
+    assert limit.count == 8 and limit.open
+    stops = [float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1)) for deck in calls[:2]]
+    assert stops[1] - stops[0] == pytest.approx(fanout.STEP)
+
+
+def test_second_abort_fails(tmp_path):
+    simulator, calls = failing("doAnalyses: TRAN:  Timestep too small; time = 6.2e-09")
+    with pytest.raises(fanout.FanoutError, match="Timestep too small"):
+        run_pin(tmp_path, simulator=simulator)
+    assert len(calls) == 2
+
+
+def test_opensta_warning_fails(tmp_path):
+    (tmp_path / "fanout.v").write_text("module fanout (a);\n  input a;\nendmodule\n")
+    with pytest.raises(fanout.FanoutError, match="OpenSTA failed"):
+        fanout.time_it(tmp_path, "read_liberty nokit.lib\n")
+
+
+# the command
+
+@pytest.mark.parametrize("arguments, message", [
+    (["nokit_x1"], "unknown cell nokit_x1"), (["--jobs", "0"], "at least one ngspice run"),
+    (["--corner", ""], "no corner"), (["--corner", "nokit"], "nokit"),
+])
+def test_bad_input_fails_and_writes_nothing(tmp_path, capsys, arguments, message):
+    out = tmp_path / "fanout.json"
+    assert fanout.main([*arguments, "--out", str(out), "--work", str(tmp_path / "work")]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_netlist_fails_the_command_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "fanout.json"
+    folder = folder_of(tmp_path, cells=())
+    assert fanout.main(["ev_p_x1", "--netlists", str(folder), "--out", str(out),
+                        "--work", str(tmp_path / "work")]) == 2
+    assert "run signoff extract signoff/evelm.toml ev_p_x1" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# the saved figures and the package's limits
+
+def test_committed_limits_are_the_measured_ones():
+    assert fanout.limits(SAVED) == PASS_PINS
+    assert {cell: list(pins) for cell, pins in PASS_PINS.items()} == \
+        {cell: fanout.schematic_pass_inputs(cell) for cell in CELLS if fanout.schematic_pass_inputs(cell)}
+
+
+def test_saved_figures_name_their_generator_and_run():
+    data = json.loads(SAVED.read_text())
+    assert data["generator"].startswith(fanout.GENERATOR)
+    assert set(data["run"]) >= {"date", "ngspice", "opensta", "wall_s", "cpu_s"}
+
+
+def test_saved_limits_follow_from_the_saved_figures():
+    data = json.loads(SAVED.read_text())
+    for cell, pins in data["cells"].items():
+        for pin, entry in pins.items():
+            corners = entry["corners"]
+            assert set(corners) == {"evelm_typ_1p20V_25C", "evelm_slow_1p08V_125C"}
+            for result in corners.values():
+                errors = {int(count): figures["error_pct"] / 100 for count, figures in result["counts"].items()}
+                assert set(errors) >= set(fanout.COUNTS), (cell, pin)
+                limit = fanout.search(lambda counts: {count: errors[count] for count in counts})
+                assert (limit.count, limit.open) == (result["limit"], result["open"]), (cell, pin)
+                for figures in result["counts"].values():
+                    worst = fanout.worst([figures[edge]["error_pct"] for edge in ("rise", "fall")])
+                    assert figures["error_pct"] == worst
+            assert entry["limit"] == min(result["limit"] for result in corners.values())
+
+
+def test_unreadable_limits_fail(tmp_path):
+    path = tmp_path / "fanout.json"
+    path.write_text('{"cells": {"ev_p_x1": {"P": {}}}}')
+    with pytest.raises(fanout.FanoutError, match="cannot read the limits"):
+        fanout.limits(path)
+    with pytest.raises(fanout.FanoutError, match="cannot read the limits"):
+        fanout.limits(tmp_path / "none.json")
