@@ -74,8 +74,10 @@ ev_fa      ev_fa_x1
 =========  ============================
 
 With the kit's ``in_place_swap_mode : match_footprint``, a resizer may put a hybrid cell where its static
-twin was. The hybrid cell's pass inputs load their driver differently, and the pass-pin limits per driver
-are not stated yet (plan:adder:pass_pins). OpenSTA reads both files without a warning (tests/test_views.py).
+twin was. The hybrid cell's pass inputs load their driver differently, so each pass pin carries a
+``fanout_load`` of the kit's ``default_max_fanout`` over its pass-pin fan-out limit (README, section "Pass
+pins in synthesis"), and OpenSTA's max-fanout check flags a driver that takes more copies than the limit.
+OpenSTA reads both files without a warning (tests/test_views.py, tests/test_fanout.py).
 
 Arcs, power, leakage and capacitance
 ------------------------------------

@@ -1,7 +1,9 @@
 """Liberty and Verilog text from characterised cells."""
 
+import math
+
 from evelm import liberty
-from evelm.cells import CELLS, footprint
+from evelm.cells import CELLS, PASS_PINS, footprint
 from evelm.char import CharError, mean, slowest
 
 DELAY_TEMPLATE = "delay_7x7"
@@ -106,7 +108,20 @@ def cell_footprint(name, corner):
         raise CharError(f"{name} has no footprint: {error}") from None
 
 
-def cell_text(result, corner):
+def fanout_load(cell, pin, max_fanout):
+    """A pass pin's share of its driver's max_fanout, so that no driver takes more copies than the pin's
+    limit; None for every other pin, which keeps the library's default_fanout_load."""
+    limit = PASS_PINS.get(cell, {}).get(pin)
+    if limit is None:
+        return None
+    if not (isinstance(limit, int) and limit >= 0):
+        raise CharError(f"{cell}: the fan-out limit of {pin} must be a whole number from 0, not {limit!r}")
+    # A limit of 0 cannot be written as a share, so the pin takes the whole budget: it must be its
+    # driver's only load. The share is rounded down, so that the limit's count of copies still fits.
+    return math.floor(max_fanout / max(limit, 1) * 1e5) / 1e5
+
+
+def cell_text(result, corner, max_fanout):
     cell = result.cell
     for arc, tables in result.arcs.items():
         for kind, rows in tables.items():
@@ -134,8 +149,11 @@ def cell_text(result, corner):
                   f"      rise_capacitance : {number(max(rise))};",
                   f"      rise_capacitance_range ({number(min(rise))}, {number(max(rise))});",
                   f"      fall_capacitance : {number(max(fall))};",
-                  f"      fall_capacitance_range ({number(min(fall))}, {number(max(fall))});",
-                  "    }"]
+                  f"      fall_capacitance_range ({number(min(fall))}, {number(max(fall))});"]
+        share = fanout_load(cell.name, pin, max_fanout)
+        if share is not None:
+            lines.append(f"      fanout_load : {number(share)};")
+        lines.append("    }")
     return lines + ["  }"]
 
 
@@ -143,8 +161,13 @@ def liberty_text(results, corner, source):
     attributes = corner.attributes
     try:
         defaults = liberty.kit_defaults(corner.name)
+        max_fanout = float(defaults.attributes["default_max_fanout"])
     except liberty.LibertyError as error:
         raise CharError(str(error)) from None
+    except (KeyError, ValueError):
+        raise CharError(f"the kit's {corner.name} Liberty has no default_max_fanout that reads as a number") from None
+    if not max_fanout >= 1:
+        raise CharError(f"the kit's default_max_fanout at {corner.name} is {number(max_fanout)}, below one load")
     transitions, loads = row(corner.transitions), row(corner.loads)
     lines = [f"/* written by evelm char from {source}, on the kit's index, thresholds and library defaults "
              "of this corner */",
@@ -184,7 +207,7 @@ def liberty_text(results, corner, source):
               f'    index_2 ("{loads}");',
               "  }"]
     for name in sorted(results):
-        lines += cell_text(results[name], corner)
+        lines += cell_text(results[name], corner, max_fanout)
     return "\n".join(lines + ["}"]) + "\n"
 
 

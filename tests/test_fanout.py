@@ -1,12 +1,16 @@
 import json
 import re
 import shutil
+import subprocess
 
 import pytest
 
+import test_views
 from conftest import ROOT
-from evelm import fanout, ngspice, spice
+from evelm import fanout, liberty, ngspice, spice, views
 from evelm.cells import CELLS, PASS_PINS, schematic
+from test_char import fake_result
+from test_views import sta_reads, written
 
 SAVED = ROOT / fanout.OUT
 
@@ -294,3 +298,114 @@ def test_unreadable_limits_fail(tmp_path):
         fanout.limits(path)
     with pytest.raises(fanout.FanoutError, match="cannot read the limits"):
         fanout.limits(tmp_path / "none.json")
+
+
+# the limits in Liberty
+
+@pytest.mark.parametrize("limit, share", [(1, 8), (2, 4), (3, 2.66666), (8, 1), (0, 8)])
+def test_fanout_load_lets_the_limit_through_and_no_more(monkeypatch, limit, share):
+    monkeypatch.setitem(PASS_PINS, "ev_p_x1", {"P": limit})
+    assert views.fanout_load("ev_p_x1", "P", 8.0) == share
+    assert max(limit, 1) * share <= 8 < (max(limit, 1) + 1) * share
+    assert views.fanout_load("ev_p_x1", "Q", 8.0) is None
+
+
+@pytest.mark.parametrize("limit", [-1, "2", 1.5])
+def test_fanout_load_refuses_a_bad_limit(monkeypatch, limit):
+    monkeypatch.setitem(PASS_PINS, "ev_p_x1", {"P": limit})
+    with pytest.raises(views.CharError, match="whole number"):
+        views.fanout_load("ev_p_x1", "P", 8.0)
+
+
+def pin_attributes(path, cell):
+    library = liberty.read(path)
+    found = {}
+    for pin in liberty.find(library, "cell", cell).get_groups("pin"):
+        name = liberty.plain(pin.args[0])
+        found[name] = liberty.attribute(pin, "fanout_load") if "fanout_load" in pin else None
+    return found
+
+
+def test_written_liberty_carries_fanout_load_on_pass_pins_alone(tmp_path):
+    for corner in ("typ", "slow"):
+        path = written(corner, tmp_path)
+        for cell in CELLS:
+            expected = {pin: (8 / max(PASS_PINS[cell][pin], 1) if pin in PASS_PINS.get(cell, {}) else None)
+                        for pin in pin_attributes(path, cell)}
+            assert pin_attributes(path, cell) == pytest.approx(expected), (corner, cell)
+
+
+def check_fanout(tmp_path, copies, limit, monkeypatch):
+    """OpenSTA's max fanout check of sg13g2_inv_1 driving copies of ev_p_x1's P, with P's limit as given."""
+    monkeypatch.setitem(PASS_PINS, "ev_p_x1", {"P": limit})
+    tmp_path.mkdir()
+    ours = written("typ", tmp_path, ["ev_p_x1"])
+    lines = ["module top (a, q, y);", "  input a, q;", f"  output [{copies - 1}:0] y;", "  wire n;",
+             "  sg13g2_inv_1 d (.A(a), .Y(n));"]
+    lines += [f"  ev_p_x1 c{copy} (.P(n), .Q(q), .X(y[{copy}]));" for copy in range(copies)]
+    (tmp_path / "top.v").write_text("\n".join(lines + ["endmodule"]) + "\n")
+    (tmp_path / "check.tcl").write_text(f"read_liberty {liberty.kit_lib('typ')}\nread_liberty {ours}\n"
+                                        "read_verilog top.v\nlink_design top\n"
+                                        "report_check_types -max_fanout -violators\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and "Warning" not in result.stdout + result.stderr, result.stdout
+    return result.stdout
+
+
+@pytest.mark.parametrize("limit", [1, 3])
+def test_opensta_flags_one_copy_past_the_limit(tmp_path, monkeypatch, limit):
+    assert "VIOLATED" not in check_fanout(tmp_path / "within", limit, limit, monkeypatch)
+    report = check_fanout(tmp_path / "past", limit + 1, limit, monkeypatch)
+    assert re.search(r"^d/Y\s+8\s+\S+\s+-\S+ \(VIOLATED\)$", report, re.M), report
+
+
+def test_opensta_reads_the_limits_without_warning(tmp_path):
+    result = sta_reads([written(corner, tmp_path) for corner in ("typ", "slow")], tmp_path)
+    assert result.returncode == 0 and result.stdout.strip() == "" and result.stderr.strip() == ""
+
+
+def quick_result(cell, corner):
+    """Fake tables at 1 ps, so that ABC takes our cells."""
+    result = fake_result(cell, corner)
+    for tables in result.arcs.values():
+        for kind, rows in tables.items():
+            tables[kind] = [[0.001 for _ in values] for values in rows]
+    return result
+
+
+YOSYS = """read_liberty -lib {kit}
+read_liberty -lib {ours}
+read_verilog fan.v
+synth -top fan -flatten
+abc -D 1000 -liberty {ours} -liberty {kit} {dont_use}
+opt_clean -purge
+write_verilog -noattr mapped.v
+"""
+
+
+def test_abc_maps_past_the_limit_and_opensta_finds_it(tmp_path, monkeypatch):
+    # Yosys reads fanout_load without complaint, but ABC's library keeps no fanout_load, so it maps
+    # eight XORs of one input onto one net; OpenSTA's max fanout check after synthesis is what catches it.
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    monkeypatch.setitem(PASS_PINS, "ev_e_x1", {"PS": 1, "G": 1})
+    monkeypatch.setattr(test_views, "fake_result", quick_result)
+    ours = written("typ", tmp_path)
+    (tmp_path / "fan.v").write_text("module fan (a, b, y);\n  input a;\n  input [7:0] b;\n  output [7:0] y;\n"
+                                    "  wire n;\n  sg13g2_buf_1 drive (.A(a), .X(n));\n  assign y = {8{n}} ^ b;\n"
+                                    "endmodule\n")
+    kit_xors = "-dont_use sg13g2_xor2_1 -dont_use sg13g2_xnor2_1"
+    (tmp_path / "fan.ys").write_text(YOSYS.format(kit=liberty.kit_lib("typ"), ours=ours, dont_use=kit_xors))
+    result = subprocess.run(["yosys", "-q", "-l", "yosys.log", "fan.ys"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    mapped = (tmp_path / "mapped.v").read_text()
+    pass_nets = re.findall(r"ev_e_x1 \S+ \([^;]*?\.PS\(([^)]+)\)", mapped, re.S)
+    assert len(pass_nets) == 8 and len(set(pass_nets)) == 1
+
+    (tmp_path / "check.tcl").write_text(f"read_liberty {liberty.kit_lib('typ')}\nread_liberty {ours}\n"
+                                        "read_verilog mapped.v\nlink_design fan\n"
+                                        "report_check_types -max_fanout -violators\n")
+    report = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120).stdout
+    assert re.search(r"^drive/X\s+8\s+64\s+-56 \(VIOLATED\)$", report, re.M), report
