@@ -84,7 +84,7 @@ Second review of the plan
      - One driver fights every keeper on its net. A 0.15/0.30 um keeper had 457 mV with one nand4_1 pin, 311 mV with two and -116 mV with three.
      - medium
      - sg13g2_inv_1 carries four pass pins and nand4_1 and nor4_1 two each, every keeper held on at once. These are the library's pass-pin fan-out limits.
-     - The limits live once in evelm/bench.py and every flip and restore case names its pin count (test_every_driver_and_edge_reported). The adder's pass-pin test waits for plan:adder.
+     - The limits live once in evelm/bench.py and every flip and restore case names its pin count (test_every_driver_and_edge_reported). The timing limits of make fanout are tighter, and tests/test_adder.py holds every net of the adders to them.
    * - C3
      - At ss, -40 C, 1.08 V an nMOS pass node creeps to the restoring trip point. ev_p_x1 reads a gate swing of 529 mV there, against 0.013 mV at ss and 125 C.
      - high

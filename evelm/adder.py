@@ -1,8 +1,10 @@
 """ELM adders as structural Verilog, built from the paper's equations (2) to (4)."""
 
+import re
 from dataclasses import dataclass, field
+from fractions import Fraction
 
-from evelm.cells import CELLS
+from evelm.cells import CELLS, PASS_PINS
 
 # Each node of the binary tree keeps its lower half's partial sums, forms the upper half's with one E
 # cell at the first bit and S cells above it, and one block generate with a G cell. A block propagate is
@@ -210,3 +212,79 @@ def verilog(adder, style):
         lines.append(f"  {cell} {instance.name} ({ports});")
     lines += ["endmodule"]
     return "\n".join(lines) + "\n"
+
+
+# pass pins on the nets of a written adder
+
+INSTANCE = re.compile(r"^\s*(\w+) (\w+) \((.*)\);$")
+CONNECTION = re.compile(r"\.(\w+)\(([^()]*)\)")
+OUTPUT_PINS = {"X", "Y", "S", "CO"}
+DECLARED = re.compile(r"^\s*(input|output)\s+(?:\[(\d+):0\]\s+)?([\w\s,]+);$")
+
+
+def nets(text):
+    """{net: Net} of a netlist that evelm adder writes, with its driver (instance and pin, or the operand
+    input) and its loads (instance, cell and pin, or the result output)."""
+    found, declared = {}, {"input": [], "output": []}
+
+    def net(name):
+        return found.setdefault(name, Net(name))
+
+    for line in text.splitlines():
+        match = DECLARED.match(line)
+        if match:
+            kind, top, names = match.groups()
+            for name in (word.strip() for word in names.split(",")):
+                declared[kind] += [f"{name}[{bit}]" for bit in range(int(top) + 1)] if top else [name]
+            continue
+        match = INSTANCE.match(line)
+        if not match or match.group(1) in ("module", "input", "output", "wire"):
+            continue
+        cell, name, ports = match.groups()
+        pins = CONNECTION.findall(ports)
+        if not pins:
+            raise AdderError(f"cannot read the connections of {name}: {line.strip()}")
+        for pin, wire in pins:
+            if pin in OUTPUT_PINS:
+                if net(wire).driver:
+                    raise AdderError(f"{wire} has two drivers, {net(wire).driver} and {name}.{pin}")
+                net(wire).driver = f"{name}.{pin}"
+            else:
+                net(wire).loads.append((name, cell, pin))
+    for name in declared["input"]:
+        if net(name).driver:
+            raise AdderError(f"operand {name} is driven by {net(name).driver} as well")
+        net(name).driver = f"input {name}"
+    for name in declared["output"]:
+        net(name).results += 1
+    undriven = sorted(name for name, found_net in found.items() if not found_net.driver)
+    if undriven:
+        raise AdderError(f"no driver for {', '.join(undriven)}")
+    return found
+
+
+@dataclass
+class Net:
+    name: str
+    driver: str = ""
+    loads: list = field(default_factory=list)
+    results: int = 0
+
+    def pass_pins(self, limits=PASS_PINS):
+        return [(instance, cell, pin) for instance, cell, pin in self.loads if pin in limits.get(cell, {})]
+
+    def share(self, max_fanout, limits=PASS_PINS):
+        """The part of its driver's budget that the net takes: 1/limit for each pass pin, 1/max_fanout for
+        each other load and each result register, as the Liberty's fanout_load has it; None where a pass
+        pin's limit is 0."""
+        passes = self.pass_pins(limits)
+        if any(limits[cell][pin] == 0 for _, cell, pin in passes):
+            return None
+        others = len(self.loads) - len(passes) + self.results
+        return sum((Fraction(1, limits[cell][pin]) for _, cell, pin in passes), Fraction(others) / Fraction(max_fanout))
+
+
+def over_limit(text, max_fanout, limits=PASS_PINS):
+    """The nets of a written adder that take more than their driver's budget."""
+    return [net for net in nets(text).values() if net.pass_pins(limits)
+            and (net.share(max_fanout, limits) is None or net.share(max_fanout, limits) > 1)]

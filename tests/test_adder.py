@@ -1,11 +1,12 @@
 import json
+from fractions import Fraction
 from itertools import product
 from pathlib import Path
 
 import pytest
 
-from conftest import kit_models
-from evelm import adder, cli, liberty
+from conftest import judge, kit_models
+from evelm import adder, cli, liberty, spice
 from evelm.cells import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -190,3 +191,68 @@ def test_every_operand_pair_in_icarus(style, tmp_path):
     assert "wrong 0" in result.stdout
     if style == "ripple":
         assert bench.count("131072") == 1 and "a + b + cin" in bench
+
+
+# pass pins on every net, within the driver's budget
+
+def max_fanout():
+    return float(liberty.kit_defaults("typ").attributes["default_max_fanout"])
+
+
+def written_adder(style, bits):
+    return adder.ripple_verilog(bits) if style == "ripple" else adder.verilog(adder.build(bits), style)
+
+
+@pytest.mark.parametrize("bits", [8, 16])
+@pytest.mark.parametrize("style", ["hybrid", "hybrid_x1", "static", "kit", "ripple"])
+def test_every_net_holds_its_pass_pins_within_the_limits(style, bits):
+    nets = adder.nets(written_adder(style, bits))
+    assert all(f"a[{bit}]" in nets and f"b[{bit}]" in nets for bit in range(bits))
+    over = adder.over_limit(written_adder(style, bits), max_fanout())
+    detail = "; ".join(f"{net.name} from {net.driver}: " + ", ".join(f"{cell}.{pin}" for _, cell, pin in
+                                                                      net.pass_pins()) for net in over[:3])
+    judge(f"adder_pass_pins:{style}_{bits}", not over, f"{len(over)} nets over, {detail}")
+
+
+def test_pass_pins_are_counted_on_each_net():
+    nets = adder.nets(written_adder("hybrid_x1", 8))
+    assert [(cell, pin) for _, cell, pin in nets["a[0]"].pass_pins()] == [("ev_e_x1", "PS"), ("ev_p_x1", "P")]
+    assert nets["a[0]"].driver == "input a[0]" and nets["s[7]"].results == 1
+    assert [(cell, pin) for _, cell, pin in nets["b[0]"].pass_pins()] == [("ev_e_x1", "G")]
+    assert [(cell, pin) for _, cell, pin in adder.nets(written_adder("hybrid", 8))["b[0]"].pass_pins()] == \
+        [("ev_e_x1", "G")]
+
+
+def test_share_of_the_budget_at_the_limits():
+    limits = {"ev_p_x1": {"P": 2}, "ev_e_x1": {"PS": 0, "G": 4}}
+    net = adder.Net("n", "u_x.X", [("u1", "ev_p_x1", "P"), ("u2", "ev_p_x1", "P")])
+    assert net.share(8, limits) == 1
+    net.results = 1
+    assert net.share(8, limits) == Fraction(9, 8)
+    assert adder.Net("n", "u_x.X", [("u1", "ev_e_x1", "G"), ("u2", "ev_p_x1", "Q")]).share(8, limits) == \
+        Fraction(3, 8)
+    assert adder.Net("n", "u_x.X", [("u1", "ev_e_x1", "PS")]).share(8, limits) is None
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module m (a, y);\n  input a;\n  output y;\n  ev_p_x1 u1 (.X(y), .P(a), .Q(a));\n"
+     "  ev_p_x1 u2 (.X(y), .P(a), .Q(a));\nendmodule\n", "two drivers"),
+    ("module m (a, y);\n  input a;\n  output y;\n  ev_p_x1 u1 (.X(y), .P(a), .Q(w));\nendmodule\n",
+     "no driver for w"),
+    ("module m (a, y);\n  input a;\n  output y;\n  ev_p_x1 u1 ();\nendmodule\n", "cannot read"),
+])
+def test_unreadable_netlist_fails(text, message):
+    with pytest.raises(adder.AdderError, match=message):
+        adder.nets(text)
+
+
+def output_devices(cell, output):
+    subckt = spice.kit_cell(cell)
+    return sorted((device.kind, device.w_um) for device in subckt.devices if output.lower() in device.channel())
+
+
+def test_operand_drivers_have_the_measured_drivers_output_stage():
+    # the limits were measured with sg13g2_inv_1; the block's registers and the noise bench's buffers drive
+    # the operands through the same output devices, so the limits apply to them as measured
+    inverter = output_devices("sg13g2_inv_1", "Y")
+    assert output_devices("sg13g2_dfrbpq_1", "Q") == output_devices("sg13g2_buf_1", "X") == inverter
