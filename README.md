@@ -13,11 +13,26 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 
 `make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the ORFS flow and the test fixtures (default: the core count, for example `make test JOBS=2`). `bash .ci/run` runs `make venv` and `make test`, as CI does.
 
-`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator, and the CDL library build/cdl/evelm.cdl (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, ev_e_x2 and the full adder ev_fa_x1, the whole first release). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow,fast`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib, build/lib/evelm_fast_1p32V_m40C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, CDL library, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows.
+`make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator, and the CDL library build/cdl/evelm.cdl (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, ev_e_x2 and the full adder ev_fa_x1, the whole first release). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow,fast`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib, build/lib/evelm_fast_1p32V_m40C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell. `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, CDL library, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows. `make fanout` (after `make lib`) measures the pass-pin fan-out limits below and writes doc/datasheets/fanout.json.
 
 Every signal pin in the LEF carries its antenna areas as measured on the drawn layout, in the kit's form: ANTENNAGATEAREA for the gate poly over Activ that its Metal1 reaches, and ANTENNADIFFAREA for the diffusion it reaches through a contact, so a pass input has a diffusion area as well. Measured the same way, the kit's own cells give the figures of the kit's LEF on every Metal1 pin (tests/test_lef.py). The Liberty files carry the kit's library defaults and wire loads of their corner and one footprint per function (Characterisation, section "Library header and footprints"), and the CDL library holds every cell's schematic once, on the LEF's port order, with the kit's *.PININFO lines.
 
 `evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder we recommend (`--style` also takes hybrid_x1, static, kit and ripple). `make block` (after `make lib`) takes evelm_block through ORFS into build/block. The block holds six 8-bit adders between their own registers: the four ELM styles, the ripple of ev_fa_x1 with carry-in, and `a + b` mapped by Yosys and ABC into the kit's cells (block/yosys_adder.tcl). `make sta` reports each adder's S7 paths and setup slack in OpenSTA at typ and slow and writes the adders' table (`make block-doc` copies it into doc/block_adders.rst), and `make gatelevel` runs every operand pair through every adder on the routed netlist in Icarus through cocotb (doc/block.rst). `make noise` runs the supply-noise study on the routed block: `evelm noise adder8` builds one ngspice deck for each adder and corner from the cells' extracted netlists and the block's SPEF, behind 0.5 ohm and 1 nH a rail, and writes build/block/noise/noise.rst with its plots (`make noise-doc` copies them into doc/noise.rst), then tests/noise runs the study's cross-checks. `make test` runs them all, in the order pending, unit, lib, built, block, sta, gatelevel, noise and signoff.
+
+## Pass pins in synthesis
+
+A pass input reaches a transistor's source or drain, so it loads its driver with the node behind the transmission gate. `make fanout` drives 1, 2, 4 and 8 copies of every pass input from one sg13g2_inv_1, with the other inputs at the slowest state of each edge and four sg13g2_inv_1 on every copy's output, and compares the delay from the driver's input to the slowest copy in ngspice on the extracted netlists with OpenSTA on our Liberty and the kit's. The limit is the largest count up to which the two agree within 10% on both edges, at typ and at slow. A limit of 0 means that one copy already disagrees.
+
+| cell | pass inputs | limit | first disagreement (OpenSTA against ngspice) |
+|---|---|---|---|
+| ev_e_x1 | PS, G | 0, 0 | +14.1% (PS) and +16.4% (G) at one copy, typ |
+| ev_e_x2 | PS, G | 0, 0 | +19.5% (PS, slow) and +20.0% (G, typ) at one copy |
+| ev_p_x1 | P | 1 | +10.2% at two copies, slow |
+| ev_s_x1 | PS | 0 | +16.5% at one copy, typ |
+
+These are the figures of `make fanout` of 2026-12-23 (ngspice-45, OpenSTA 3.1.0). OpenSTA is the slower of the two wherever they disagree, except for the falling edge of ev_e_x2 PS at eight copies at slow (11.8% faster). The limits live in PASS_PINS (evelm/cells/__init__.py), tests/test_fanout.py holds them equal to the saved figures, and ev_g_x1, ev_fa_x1 and the static twins have no pass input.
+
+Yosys and ABC map any XOR, AND or AND-OR into our cells. Each pass pin in our Liberty therefore carries a `fanout_load` of the kit's `default_max_fanout` (8) over its limit, rounded down, and 8 where the limit is 0, so that OpenSTA's `report_check_types -max_fanout` flags a driver that takes more than the limit. Yosys reads the attribute without complaint, but ABC's library keeps no fanout load and `abc -liberty` puts eight ev_e_x1 on one net all the same (tests/test_fanout.py). After synthesis, run the max-fanout check in OpenSTA and buffer or split every net it flags, or keep the cells out of ABC with `-dont_use`. With the limits as measured now, a pass pin must be its driver's only load, and the hybrid adders break that on most nets (the `miss:adder_pass_pins` rows of signoff/pending).
 
 ## Tools
 
