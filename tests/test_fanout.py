@@ -327,7 +327,7 @@ def pin_attributes(path, cell):
 
 
 def test_written_liberty_carries_fanout_load_on_pass_pins_alone(tmp_path):
-    for corner in ("typ", "slow"):
+    for corner in liberty.CORNER_FILES:
         path = written(corner, tmp_path)
         for cell in CELLS:
             expected = {pin: (8 / max(PASS_PINS[cell][pin], 1) if pin in PASS_PINS.get(cell, {}) else None)
@@ -361,7 +361,7 @@ def test_opensta_flags_one_copy_past_the_limit(tmp_path, monkeypatch, limit):
 
 
 def test_opensta_reads_the_limits_without_warning(tmp_path):
-    result = sta_reads([written(corner, tmp_path) for corner in ("typ", "slow")], tmp_path)
+    result = sta_reads([written(corner, tmp_path) for corner in liberty.CORNER_FILES], tmp_path)
     assert result.returncode == 0 and result.stdout.strip() == "" and result.stderr.strip() == ""
 
 
