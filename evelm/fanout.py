@@ -571,7 +571,8 @@ def main(argv=None):
             "bench": {"driver": DRIVER, "loads": f"{LOADS} {LOAD} on every copy's output",
                       "input_transition_ns": TRANSITION_NS, "counts": list(COUNTS), "tolerance_pct": 100 * TOLERANCE,
                       "state": "per edge, the other inputs at the state whose copies are slowest at transistor level",
-                      "delay": "driver input 50% to copy output 50%, worst copy"},
+                      "delay": "driver input 50% to copy output 50%, worst copy",
+                      "edges": "rise and fall name the driver's input edge, so the pass pin falls on rise"},
             "cells": found,
         }
         write({out: json.dumps(data, indent=1) + "\n"})
