@@ -4,7 +4,7 @@ import argparse
 import json
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from evelm import bench, liberty, ngspice, spice
@@ -22,8 +22,12 @@ EDGE_AT = 0.2e-9
 SOURCE_RAMP = 100e-12
 HALF_PERIOD = 5e-9
 STEP = 5e-12
+# the cell's mean supply current over this window after each input edge's 50% crossing, as on the rails bench
+SETTLE_AT = 5e-9
+SETTLE_WINDOW = 1e-9
 PAIR = "sg13g2_and2_1+sg13g2_xor2_1"
 FULL_ADDER = "kit_full_adder"
+FULL_ADDER_PARTS = ("sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1")
 
 
 class BenchError(Exception):
@@ -78,6 +82,8 @@ class Edge:
     delay_ps: float
     transition_ps: float
     output: str = ""
+    # the input's own 20% to 80% time at the cell's pin
+    input_transition_ps: float = None
 
 
 @dataclass
@@ -88,6 +94,8 @@ class Cycle:
     cell_fj: float
     drivers_fj: float
     peak_ua: float
+    # by input edge, where the run is long enough for the settle window
+    settle_na: dict = field(default_factory=dict)
 
     @property
     def total_fj(self):
@@ -130,13 +138,20 @@ def our_side(cell, netlist):
     return Side(cell, subckt, [], inputs, {pin: pin for pin in inputs}, logics)
 
 
-def kit_side(name, pins=None):
-    """A kit cell with the given input pins mapped onto its own, or with its own pins."""
+def kit_side(name, pins=None, netlists=None):
+    """A kit cell with the given input pins mapped onto its own, or with its own pins; from the kit's
+    netlist, or from NAME.spice in the folder netlists (signoff extract writes kit cells there too)."""
     spice.kit_root()
-    try:
-        subckt = spice.kit_cell(name)
-    except spice.SpiceError:
-        raise BenchError(f"no kit cell {name} in the kit's netlist") from None
+    if netlists:
+        path = Path(netlists) / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"no netlist {path} of kit cell {name}; run signoff extract signoff/evelm.toml {name}")
+        subckt = spice.read(path, name)
+    else:
+        try:
+            subckt = spice.kit_cell(name)
+        except spice.SpiceError:
+            raise BenchError(f"no kit cell {name} in the kit's netlist") from None
     inputs, outputs = bench.ports_of(subckt)
     if len(outputs) != 1:
         raise BenchError(f"{name} has {len(outputs)} outputs; the bench takes one")
@@ -148,9 +163,9 @@ def kit_side(name, pins=None):
     return Side(name, subckt, [], list(pins), pins, {outputs[0]: logic})
 
 
-def pair_side():
+def pair_side(netlists=None):
     """sg13g2_and2_1 (P, G) driving sg13g2_xor2_1 (PS), as the kit-cell adder forms S."""
-    gate, xor = kit_side("sg13g2_and2_1"), kit_side("sg13g2_xor2_1")
+    gate, xor = kit_side("sg13g2_and2_1", netlists=netlists), kit_side("sg13g2_xor2_1", netlists=netlists)
     instances = [bench.instance("xand", gate.subckt, {"x": "k", "a": "p", "b": "g", "vdd": "vdd", "vss": "vss"},
                                 gate.label),
                  bench.instance("xxor", xor.subckt, {"x": "x", "a": "ps", "b": "k", "vdd": "vdd", "vss": "vss"},
@@ -162,10 +177,10 @@ def pair_side():
                 {"X": logic})
 
 
-def full_adder_side():
+def full_adder_side(netlists=None):
     """A full adder in kit cells: S = (A ^ B) ^ CI by two sg13g2_xor2_1, and CO = A & B | (A ^ B) & CI by
     sg13g2_and2_1 into B1 of sg13g2_a21o_1."""
-    xor, gate, carry = kit_side("sg13g2_xor2_1"), kit_side("sg13g2_and2_1"), kit_side("sg13g2_a21o_1")
+    xor, gate, carry = (kit_side(name, netlists=netlists) for name in FULL_ADDER_PARTS)
     rails = {"vdd": "vdd", "vss": "vss"}
     instances = [bench.instance("xhalf", xor.subckt, {"x": "p", "a": "a", "b": "b", **rails}, xor.label),
                  bench.instance("xsum", xor.subckt, {"x": "s", "a": "p", "b": "ci", **rails}, xor.label),
@@ -189,19 +204,29 @@ def full_adder_side():
                 {"S": total, "CO": carry_out})
 
 
-def neighbour_side(neighbour):
+def neighbour_side(neighbour, netlists=None):
     if neighbour.name == PAIR:
-        return pair_side()
+        return pair_side(netlists)
     if neighbour.name == FULL_ADDER:
-        return full_adder_side()
-    return kit_side(neighbour.name, neighbour.pins or None)
+        return full_adder_side(netlists)
+    return kit_side(neighbour.name, neighbour.pins or None, netlists)
+
+
+def kit_parts(name):
+    """The kit cells a neighbour is built of."""
+    if name == PAIR:
+        return name.split("+")
+    if name == FULL_ADDER:
+        return list(FULL_ADDER_PARTS)
+    return [name]
 
 
 # the deck
 
-def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS):
-    """Every (side, arc) as its own copy on its own cell and driver supplies, then leakage copies."""
-    lines = ["* comparison bench", f".include {header}", ".include library.spice", "",
+def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS, options=()):
+    """Every (side, arc) as its own copy on its own cell and driver supplies, then leakage copies; options
+    are simulator lines for the deck's head."""
+    lines = ["* comparison bench", f".include {header}", ".include library.spice", *options, "",
              f"vhi hi 0 {vdd}", f"vload load 0 {vdd}"]
     ramp = ideal_ramp or SOURCE_RAMP
     width = half - ramp
@@ -312,16 +337,40 @@ def energy(times, currents, vdd):
     return vdd * total
 
 
+def mean_current(times, currents, start, stop):
+    """Mean current drawn from a supply between two times, A, with the ends interpolated."""
+    def at(time):
+        for index in range(1, len(times)):
+            if times[index] >= time:
+                fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+                return currents[index - 1] + fraction * (currents[index] - currents[index - 1])
+        raise BenchError(f"the run ends before {time * 1e9:g} ns")
+
+    points = [(start, at(start))]
+    points += [(time, current) for time, current in zip(times, currents) if start < time < stop]
+    points.append((stop, at(stop)))
+    charge = sum(0.5 * (points[index][1] + points[index - 1][1]) * (points[index][0] - points[index - 1][0])
+                 for index in range(1, len(points)))
+    return -charge / (stop - start)
+
+
 def measure(side, pin, state, waves, vdd, half):
     times, pin_wave, first_wave, cell_current, driver_current, *further = waves
     out_waves = dict(zip(side.outputs, [first_wave] + further))
     edges = []
+    settle = {}
     second_edge = EDGE_AT + half
     for rising, after in ((True, 0.0), (False, second_edge - 1e-12)):
         edge = "rise" if rising else "fall"
         start = crossing(times, pin_wave, vdd / 2, rising, after)
         if start is None:
             raise BenchError(f"{side.label}: input {pin} never crossed 50% on its {edge}")
+        low, high = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
+        first, last = last_crossing(times, pin_wave, low, rising, start), crossing(times, pin_wave, high, rising, start)
+        input_transition = 1e12 * (last - first) if first is not None and last is not None else None
+        window = (start + SETTLE_AT, start + SETTLE_AT + SETTLE_WINDOW)
+        if window[1] <= (second_edge if rising else times[-1]):
+            settle[edge] = 1e9 * mean_current(times, cell_current, *window)
         for output in side.switching(pin, state):
             out_wave = out_waves[output]
             out_rising = bool(side.outputs[output]({**state, pin: int(rising)}))
@@ -336,9 +385,9 @@ def measure(side, pin, state, waves, vdd, half):
             if first is None or last is None:
                 raise BenchError(f"{side.label}: {output} does not pass 20% and 80% after {pin} {edge}")
             edges.append(Edge(side.label, pin, state_name(state), edge, "rise" if out_rising else "fall",
-                              1e12 * (end - start), 1e12 * (last - first), output))
+                              1e12 * (end - start), 1e12 * (last - first), output, input_transition))
     cycle = Cycle(side.label, pin, state_name(state), 1e15 * energy(times, cell_current, vdd),
-                  1e15 * energy(times, driver_current, vdd), 1e6 * max(-value for value in cell_current))
+                  1e15 * energy(times, driver_current, vdd), 1e6 * max(-value for value in cell_current), settle)
     return edges, cycle
 
 
@@ -349,13 +398,15 @@ class Result:
     edges: list
     cycles: list
     leakage: dict
+    # each copy's columns as read, by (side label, pin, state name)
+    waves: dict = field(default_factory=dict)
 
 
-def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS):
+def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS, options=()):
     process, vdd, temperature = POINTS[point]
     directory = ngspice.workdir(directory)
     header = ngspice.header_file(directory, None, process, temperature)
-    deck, library, copies, leaks, _stop = build_deck(sides, header, vdd, ideal_ramp, load_ff, half, loads)
+    deck, library, copies, leaks, _stop = build_deck(sides, header, vdd, ideal_ramp, load_ff, half, loads, options)
     (directory / "library.spice").write_text(library)
     records = ngspice.run(directory, "compare", deck, "COMPARE")
 
@@ -366,12 +417,13 @@ def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD
             raise BenchError(f"no leakage result for {side.label} {state_name(state)}")
         leakage[(side.label, state_name(state))] = -1e12 * vdd * values[tag]
 
-    edges, cycles = [], []
+    edges, cycles, waves = [], [], {}
     for side, pin, state, tag in copies:
-        found, cycle = measure(side, pin, state, read_waves(directory / f"{tag}.dat", len(side.outputs)), vdd, half)
+        waves[(side.label, pin, state_name(state))] = read_waves(directory / f"{tag}.dat", len(side.outputs))
+        found, cycle = measure(side, pin, state, waves[(side.label, pin, state_name(state))], vdd, half)
         edges += found
         cycles.append(cycle)
-    return Result(point, sides, edges, cycles, leakage)
+    return Result(point, sides, edges, cycles, leakage, waves)
 
 
 # report
@@ -474,9 +526,10 @@ def record(result, devices):
             "losses": losses(result)}
 
 
-def sides_for(cell, netlist, kits):
+def sides_for(cell, netlist, kits, netlists=None):
+    """Our cell, or a kit cell, and the cells that face it; kit cells from the folder netlists if given."""
     if cell.startswith("sg13g2_"):
-        first = kit_side(cell)
+        first = kit_side(cell, netlists=netlists)
     else:
         first = our_side(cell, netlist)
     if kits:
@@ -485,7 +538,7 @@ def sides_for(cell, netlist, kits):
         neighbours = CELLS[cell].neighbours
     else:
         raise BenchError(f"{cell} is a kit cell: name the cells to face it with --kit")
-    sides = [first] + [neighbour_side(neighbour) for neighbour in neighbours]
+    sides = [first] + [neighbour_side(neighbour, netlists) for neighbour in neighbours]
     carry = CELLS[cell].carry if cell in CELLS else ""
     for side in sides:
         side.carry = carry if carry in side.inputs else ""
