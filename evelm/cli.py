@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,33 +13,41 @@ EXTRACTED = "build/extracted/{cell}.spice"
 
 
 def datasheet(args):
+    import datetime
+    import subprocess
+
     benches = Path.cwd() / "benches"
     if not (benches / "compare.py").is_file():
         print("evelm: no benches/compare.py here; run evelm from the project's root", file=sys.stderr)
         return 2
     sys.path.insert(0, str(benches))
-    import compare
-
+    from evelm import spice
     from evelm.build import drawn
+    from evelm.datasheet import DatasheetError, Sources, make
 
-    cells = drawn() if args.cells == ["all"] else args.cells
-    status = 0
-    for cell in cells:
-        if cell not in CELLS:
-            print(f"evelm: unknown cell {cell}; the library has {', '.join(sorted(CELLS))}", file=sys.stderr)
-            return 2
-        netlist = str(Path("evelm/cells") / f"{cell}.spice") if args.schematic else EXTRACTED.format(cell=cell)
-        if not Path(netlist).is_file():
-            print(f"evelm: no netlist {netlist} for {cell}; run signoff extract first, or give --schematic",
-                  file=sys.stderr)
-            return 2
-        out = Path(args.out)
-        argv = ["--cell", cell, "--netlist", netlist, "--save", str(out / f"{cell}.json"),
-                "--dir", str(out / cell)]
-        for point in args.point or ():
-            argv += ["--point", point]
-        status = max(status, compare.main(argv, prog="evelm"))
-    return status
+    cells = drawn() if args.cells == ["all"] else list(dict.fromkeys(args.cells))
+    points = list(dict.fromkeys(args.point or ["typ", "slow"]))
+    sources = Sources(Path(args.netlists), Path(args.lef), Path(args.lib), Path(args.fanout))
+    try:
+        if args.jobs is not None and args.jobs < 1:
+            raise DatasheetError(f"--jobs {args.jobs}: at least one ngspice run is needed")
+        stamp = args.stamp
+        if stamp is None:
+            version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+            found = re.search(r"ngspice-\d+", version)
+            stamp = f"evelm datasheet, {datetime.date.today()}, {found.group(0) if found else 'ngspice'}"
+        writable(Path(args.out))
+        texts = make(cells, points, sources, Path(args.runs), Path(args.out), stamp, args.jobs or os.cpu_count() or 1)
+        write(texts)
+    except (DatasheetError, spice.SpiceError, WriteError, OSError) as error:
+        print(f"evelm: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("evelm: interrupted", file=sys.stderr)
+        return 130
+    for path in texts:
+        print(f"wrote {path}")
+    return 0
 
 
 class WriteError(Exception):
@@ -53,7 +62,10 @@ def write(texts):
         for path, text in texts.items():
             path.parent.mkdir(parents=True, exist_ok=True)
             partials[path] = path.with_name(path.name + ".partial")
-            partials[path].write_text(text)
+            if isinstance(text, bytes):
+                partials[path].write_bytes(text)
+            else:
+                partials[path].write_text(text)
         for path, partial in partials.items():
             partial.replace(path)
     except OSError as error:
@@ -176,13 +188,21 @@ def main(argv=None):
     maker = commands.add_parser("build", help="GDS, CDL and LEF of each cell from its generator")
     maker.add_argument("cells", nargs="+", help="cell names, or all")
     maker.add_argument("--out", default="build", help="folder for gds/, cdl/ and lef/")
-    sheet = commands.add_parser("datasheet", help="each cell beside its nearest kit cells on one bench")
+    sheet = commands.add_parser("datasheet", help="each cell beside its kit neighbour, on the extracted netlists")
     sheet.add_argument("cells", nargs="+", help="cell names, or all")
-    sheet.add_argument("--schematic", action="store_true", help="the hand-written schematic, not the "
-                       "extracted netlist")
-    sheet.add_argument("--point", action="append", help="typ, slow or cold, or in full typ_1p20V_25C, "
-                       "slow_1p08V_125C or slow_1p08V_m40C (default: all three)")
-    sheet.add_argument("--out", default="build/compare", help="folder for the runs and CELL.json")
+    sheet.add_argument("--point", action="append",
+                       help="typ or slow, the points with a Liberty file of ours and the kit's (default: both)")
+    sheet.add_argument("--jobs", type=int, help="ngspice runs at once, 1 or more (default: cores)")
+    sheet.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice, "
+                       "kit cells included")
+    sheet.add_argument("--lef", default="views/lef", help="folder of our CELL.lef")
+    sheet.add_argument("--lib", default="views/lib", help="folder of our Liberty files")
+    sheet.add_argument("--fanout", default="doc/datasheets/fanout.json",
+                       help="pass-pin fan-out limits, read where the file exists")
+    sheet.add_argument("--runs", default="build/datasheets", help="folder for the ngspice runs")
+    sheet.add_argument("--stamp", help="the run that makes the datasheets, for their first line "
+                       "(default: evelm datasheet, the date and the ngspice version)")
+    sheet.add_argument("--out", default="doc/datasheets", help="folder for CELL.rst and its plots")
     characteriser = commands.add_parser("char", help="Liberty at each corner, and the Verilog models")
     characteriser.add_argument("cells", nargs="*", default=["all"], help="cell names, or all (default)")
     characteriser.add_argument("--corner", default="typ,slow", help="kit corners, comma separated")

@@ -1,4 +1,3 @@
-import dataclasses
 import errno
 import os
 import signal
@@ -10,9 +9,8 @@ from types import SimpleNamespace
 
 import pytest
 
-import compare
 from evelm import build, char, cli, ruletable, spice, views
-from evelm.cells import CELLS, Neighbour, schematic
+from evelm.cells import schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 LEF = ROOT / "views" / "lef"
@@ -178,50 +176,6 @@ def test_unknown_cell_is_neither_kind(tmp_path, capsys):
 def test_unextracted_cell_names_the_extraction(tmp_path, capsys, cell):
     assert run_char(tmp_path / "extracted", tmp_path / "out", cell) == 2
     refused(capsys, f"run signoff extract signoff/evelm.toml {cell}")
-
-
-# datasheet
-
-def datasheet(out, *arguments):
-    return cli.main(["datasheet", "ev_p_x1", "--schematic", *arguments, "--out", str(out)])
-
-
-def test_missing_kit_neighbour_exits_2(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    cell = dataclasses.replace(CELLS["ev_p_x1"], neighbours=(Neighbour("sg13g2_absent_1"),))
-    monkeypatch.setitem(CELLS, "ev_p_x1", cell)
-    assert datasheet(tmp_path, "--point", "typ") == 2
-    refused(capsys, "no kit cell sg13g2_absent_1")
-    assert not list(tmp_path.iterdir())
-
-
-def test_failed_point_exits_2(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    points = []
-
-    def run(sides, point, *rest, **options):
-        points.append(point)
-        raise compare.BenchError("not simulated")
-
-    monkeypatch.setattr(compare, "run", run)
-    assert datasheet(tmp_path, "--point", "cold") == 2
-    refused(capsys, "slow_1p08V_m40C: not simulated")
-    assert points == ["slow_1p08V_m40C"]
-
-
-def test_unknown_point_lists_the_accepted_names(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    assert datasheet(tmp_path, "--point", "warm") == 2
-    refused(capsys, "unknown point warm", *compare.ALIASES, *compare.POINTS)
-    assert not list(tmp_path.iterdir())
-
-
-def test_help_lists_every_point(capsys):
-    with pytest.raises(SystemExit):
-        cli.main(["datasheet", "--help"])
-    text = capsys.readouterr().out
-    for name in [*compare.ALIASES, *compare.POINTS]:
-        assert name in text
 
 
 # interrupt

@@ -24,8 +24,8 @@ WORDS = {"delay_ps": "delay", "carry_delay_ps": "carry", "transition_ps": "trans
 def typical(tmp_path_factory):
     # the smallest schematic; make study runs all four at every point
     work = tmp_path_factory.mktemp("compare")
-    result = subprocess.run([sys.executable, "-m", "evelm.cli", "datasheet", "ev_p_x1", "--schematic",
-                             "--point", "typ", "--out", str(work)], cwd=ROOT, capture_output=True, text=True)
+    result = run_bench("--cell", "ev_p_x1", "--point", "typ", "--save", str(work / "ev_p_x1.json"),
+                       "--dir", str(work))
     assert result.returncode == 0, result.stderr
     return result.stdout, json.loads((work / "ev_p_x1.json").read_text())
 
@@ -317,24 +317,6 @@ def test_netlist_with_other_inputs_fails(tmp_path):
     result = run_bench("--cell", "ev_p_x1", "--netlist", str(netlist), "--dir", str(tmp_path))
     assert result.returncode != 0
     assert "its function reads" in result.stderr
-
-
-def test_datasheet_command_errors(tmp_path):
-    # a project folder of its own, so a build/extracted left by make lib can't answer for the missing netlist
-    project, out = tmp_path / "project", tmp_path / "out"
-    project.mkdir()
-    out.mkdir()
-    (project / "benches").symlink_to(ROOT / "benches")
-
-    def evelm(*arguments):
-        return subprocess.run([sys.executable, "-m", "evelm.cli", "datasheet", *arguments, "--out", str(out)],
-                              cwd=project, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
-
-    unknown = evelm("ev_nothing", "--schematic")
-    assert unknown.returncode == 2 and "unknown cell ev_nothing" in unknown.stderr
-    unextracted = evelm("ev_p_x1")
-    assert unextracted.returncode == 2 and "run signoff extract first" in unextracted.stderr
-    assert not list(out.iterdir())
 
 
 # Liberty functions

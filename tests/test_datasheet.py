@@ -1,0 +1,305 @@
+import json
+from types import SimpleNamespace
+
+import pytest
+
+import compare
+from conftest import ROOT
+from evelm import bench, cli, datasheet, liberty, ngspice, spice
+from evelm.cells import CELLS, schematic
+
+SHEETS = ROOT / "doc" / "datasheets"
+PNG_LIMIT = 100_000
+
+
+def refused(capsys, *words):
+    err = capsys.readouterr().err
+    assert err.startswith("evelm: ") and err.count("\n") == 1, err
+    for word in words:
+        assert word in err, err
+
+
+@pytest.fixture
+def netlists(tmp_path):
+    """Our schematics and the kit's netlists stand in for the extraction, so these tests need no build."""
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / "ev_p_x1.spice").write_text(schematic("ev_p_x1").read_text())
+    for name in compare.kit_parts(compare.PAIR):
+        (folder / f"{name}.spice").write_text(spice.kit_cell(name).text())
+    return folder
+
+
+def make_sheet(netlists, out, *arguments, cells=("ev_p_x1",)):
+    return cli.main(["datasheet", *cells, *arguments, "--netlists", str(netlists), "--out", str(out),
+                     "--runs", str(out.parent / "runs"), "--fanout", str(out.parent / "fanout.json"),
+                     "--stamp", "a test run"])
+
+
+# the winner of a figure
+
+@pytest.mark.parametrize("ours, theirs, unit, expected", [
+    (100.0, 100.1, "ps", "ours"),
+    (100.1, 100.0, "ps", "kit"),
+    # equal as shown, so neither wins; just past the shown precision, the lower one does
+    (100.04, 100.0, "ps", None),
+    (100.0, 100.04, "ps", None),
+    (100.06, 100.0, "ps", "kit"),
+    (100.0, 100.06, "ps", "ours"),
+    (40.651, 40.659, "fJ", "ours"),
+    (40.659, 40.651, "fJ", "kit"),
+    (7, 7, "sites", None),
+])
+def test_winner_in_both_orders(ours, theirs, unit, expected):
+    assert datasheet.winner(ours, theirs, unit) == expected
+
+
+def test_losses_list_the_kit_wins_alone():
+    figures = [datasheet.Figure("typ", "delay", "G rise", 112.8, 81.1, "ps"),
+               datasheet.Figure("typ", "delay", "H rise", 107.3, 115.9, "ps"),
+               datasheet.Figure("typ", "leakage", "G=0", 111.5, 111.5, "pW"),
+               datasheet.Figure("", "width", "", 7, 6, "sites")]
+    lines = datasheet.losses(figures)
+    assert lines == ["* width: 7 against 6 sites (+17%)", "* typ, delay: G rise, 112.8 against 81.1 ps (+39%)"]
+
+
+def test_percent_keeps_a_small_change():
+    assert datasheet.percent(100.5, 100.0) == "+0.5%"
+    assert datasheet.percent(99.5, 100.0) == "-0.5%"
+    assert datasheet.percent(110.0, 100.0) == "+10%"
+
+
+# Liberty's groups of an arc
+
+def test_arc_group_takes_the_condition_that_holds():
+    ours = liberty.find(liberty.read(ROOT / "views/lib/evelm_typ_1p20V_25C.lib"), "cell", "ev_g_x1")
+    group = datasheet.arc_group(ours, "X", "G", {"P": 0, "H": 1})
+    assert liberty.attribute(group, "when") == "!P&H"
+    kit = liberty.kit_cell("sg13g2_a21o_1")
+    group = datasheet.arc_group(kit, "X", "B1", {"A1": 1, "A2": 0})
+    assert liberty.attribute(group, "when") == "(A1 * !A2)"
+    power = datasheet.arc_group(kit, "X", "B1", {"A1": 0, "A2": 1}, "internal_power")
+    assert liberty.attribute(power, "when") == "(!A1 * A2)"
+
+
+def test_arc_group_without_a_condition_falls_back():
+    kit = liberty.kit_cell("sg13g2_and2_1")
+    group = datasheet.arc_group(kit, "X", "A", {"B": 1})
+    assert "when" not in group
+
+
+def test_arc_group_of_a_pin_without_arcs_fails():
+    kit = liberty.kit_cell("sg13g2_and2_1")
+    with pytest.raises(liberty.LibertyError, match="0 timing groups from C"):
+        datasheet.arc_group(kit, "X", "C", {"A": 1, "B": 1})
+
+
+# the settle current
+
+def dc_current(inverter, point, directory):
+    """Supply current of a lone inverter at DC with the datasheet bench's driver and loads, A, by input level."""
+    process, vdd, temperature = compare.POINTS[datasheet.POINTS[point]]
+    directory = ngspice.workdir(directory)
+    header = ngspice.header_file(directory, None, process, temperature)
+    (directory / "library.spice").write_text(inverter.text(name="dut") + spice.kit_cell(bench.LOAD).text())
+    lines = ["* lone inverter at DC", f".include {header}", ".include library.spice",
+             f"vhi hi 0 {vdd}", f"vload load 0 {vdd}"]
+    for level in (0, 1):
+        lines += [f"vc{level} vc{level} 0 {vdd}", f"vd{level} vd{level} 0 {vdd}",
+                  bench.driver(compare.DRIVER, f"xd{level}", f"a{level}", "0" if level else "hi", f"vd{level}"),
+                  bench.instance(f"x{level}", inverter, {"a": f"a{level}", "y": f"y{level}", "vdd": f"vc{level}"},
+                                 "dut")]
+        lines += [bench.load(f"xl{level}_{number}", f"y{level}", "load") for number in range(compare.LOADS)]
+    control = ["op"] + [f'echo "DC {level} $&i(vc{level})"' for level in (0, 1)]
+    records = ngspice.run(directory, "dc", "\n".join(lines) + "\n\n" + ngspice.control(control), "DC")
+    return {int(fields[0]): -value for fields, value in records}
+
+
+@pytest.mark.parametrize("point", ["typ", "slow"])
+def test_settle_current_of_a_lone_inverter_is_its_dc_current(tmp_path, point):
+    # An inverter has no stack, so 5 ns after an edge it must be at DC. The loads' gate leakage runs through
+    # its supply while the output is high, so the DC figure is taken with the same driver and loads.
+    inverter = compare.kit_side(bench.LOAD)
+    result = datasheet.bench([inverter], point, tmp_path / "bench")
+    dc = dc_current(inverter.subckt, point, tmp_path / "dc")
+    cycle, = result.cycles
+    for edge, level in (("rise", 1), ("fall", 0)):
+        print(f"{point} after the input {edge}s: {cycle.settle_na[edge]:.4f} nA, DC {1e9 * dc[level]:.4f} nA")
+        assert cycle.settle_na[edge] == pytest.approx(1e9 * dc[level], rel=0.10)
+
+
+def test_settle_current_is_left_out_where_the_run_is_short(tmp_path):
+    result = compare.run([compare.kit_side(bench.LOAD)], datasheet.POINTS["typ"], tmp_path)
+    cycle, = result.cycles
+    assert cycle.settle_na == {}
+
+
+# pass-pin fan-out limits
+
+def write_fanout(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+GOOD = {"run": "make fanout, a test run", "cells": {"ev_p_x1": {"P": {"limit": 4, "counts": [
+    {"pins": 1, "transistor_ps": 60.0, "sta_ps": 61.0}, {"pins": 8, "transistor_ps": 150.0, "sta_ps": 120.0}]}}}}
+
+
+def test_fanout_absent_reads_as_not_measured(tmp_path):
+    assert datasheet.read_fanout(tmp_path / "absent.json") is None
+    sheet = SimpleNamespace(cell="ev_p_x1", ours=compare.our_side("ev_p_x1", schematic("ev_p_x1")), fanout=None)
+    assert datasheet.fanout_section(sheet) == ["The pass-pin fan-out limit of P is not measured yet.", ""]
+
+
+def test_fanout_limits_are_tabled(tmp_path):
+    fanout = datasheet.read_fanout(write_fanout(tmp_path / "fanout.json", GOOD))
+    sheet = SimpleNamespace(cell="ev_p_x1", ours=compare.our_side("ev_p_x1", schematic("ev_p_x1")), fanout=fanout)
+    text = "\n".join(datasheet.fanout_section(sheet))
+    assert "make fanout, a test run" in text and "-20%" in text and "not measured" not in text
+    assert "P    4" in text
+
+
+def test_fanout_of_a_cell_without_pass_inputs(tmp_path):
+    sheet = SimpleNamespace(cell="ev_g_x1", ours=compare.our_side("ev_g_x1", schematic("ev_g_x1")), fanout=None)
+    assert "no pass input" in datasheet.fanout_section(sheet)[0]
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda data: data.pop("run"), "no 'run'"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"].update(limit=-1), "is not a count"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"].update(limit=2.5), "is not a count"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][0].update(pins=0), "is not a count of pins"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][1].update(sta_ps="fast"), "is not a delay"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][1].pop("transistor_ps"), "no 'transistor_ps'"),
+])
+def test_garbled_fanout_fails(tmp_path, change, reason):
+    data = json.loads(json.dumps(GOOD))
+    change(data)
+    with pytest.raises(datasheet.DatasheetError, match=reason):
+        datasheet.read_fanout(write_fanout(tmp_path / "fanout.json", data))
+
+
+def test_fanout_that_is_no_json_fails(tmp_path):
+    path = tmp_path / "fanout.json"
+    path.write_text('{"run": "cut short')
+    with pytest.raises(datasheet.DatasheetError, match="cannot read the pass-pin fan-out limits"):
+        datasheet.read_fanout(path)
+
+
+# the command
+
+def test_datasheet_of_one_cell(tmp_path, netlists, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "out"
+    assert make_sheet(netlists, out, "--point", "typ") == 0
+    assert sorted(path.name for path in out.iterdir()) == ["ev_p_x1.rst", "ev_p_x1_cycle.png",
+                                                           "ev_p_x1_liberty.png"]
+    text = (out / "ev_p_x1.rst").read_text()
+    print(text)
+    assert text.startswith(".. Generated by evelm datasheet (evelm/datasheet.py) from a test run. Do not edit.")
+    lead = text.split("\nCell\n")[0]
+    # the transmission-gate AND is slower than sg13g2_and2_1, and the lead must say so
+    assert "sg13g2_and2_1 is better on these figures" in lead and "typ, delay: P rise" in lead
+    assert "P    pass input  A" in text
+    assert "The pass-pin fan-out limit of P is not measured yet." in text
+    for name in ("ev_p_x1_cycle.png", "ev_p_x1_liberty.png"):
+        assert f".. figure:: {name}" in text
+        assert (out / name).read_bytes().startswith(b"\x89PNG") and (out / name).stat().st_size < PNG_LIMIT
+
+
+def test_missing_kit_neighbour_names_the_extraction(tmp_path, netlists, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    (netlists / "sg13g2_and2_1.spice").unlink()
+    out = tmp_path / "out"
+    assert make_sheet(netlists, out, "--point", "typ") == 2
+    refused(capsys, "sg13g2_and2_1", f"run signoff extract signoff/evelm.toml sg13g2_and2_1 --to {netlists} first")
+    assert not out.exists()
+
+
+def test_missing_cell_names_the_extraction(tmp_path, netlists, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "out"
+    assert make_sheet(netlists, out, "--point", "typ", cells=("ev_p_x1", "ev_e_x1")) == 2
+    refused(capsys, f"run signoff extract signoff/evelm.toml ev_e_x1 --to {netlists} first")
+    assert not out.exists()
+
+
+def test_failed_simulation_writes_nothing(tmp_path, netlists, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    stuck = schematic("ev_p_x1").read_text().replace("MN5 X nb VSS", "MN5 X VDD VSS")
+    assert stuck != schematic("ev_p_x1").read_text()
+    (netlists / "ev_p_x1.spice").write_text(stuck)
+    out = tmp_path / "out"
+    assert make_sheet(netlists, out, "--point", "typ") == 2
+    refused(capsys, "ev_p_x1 at typ", "no X edge within")
+    assert not out.exists()
+
+
+def test_ngspice_failure_writes_nothing(tmp_path, netlists, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+
+    def run(*arguments, **options):
+        raise ngspice.SimulationError("ngspice (compare.log): doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(compare, "run", run)
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "ev_p_x1.rst").write_text("the previous datasheet\n")
+    assert make_sheet(netlists, out) == 2
+    refused(capsys, "ev_p_x1 at", "Timestep too small")
+    assert [path.name for path in out.iterdir()] == ["ev_p_x1.rst"]
+    assert (out / "ev_p_x1.rst").read_text() == "the previous datasheet\n"
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--point", "cold"], ["unknown point cold", "typ or slow"]),
+    (["--jobs", "0"], ["--jobs 0"]),
+])
+def test_bad_options_fail(tmp_path, netlists, monkeypatch, capsys, arguments, words):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "out"
+    assert make_sheet(netlists, out, *arguments) == 2
+    refused(capsys, *words)
+    assert not out.exists()
+
+
+def test_unknown_cell_fails(tmp_path, netlists, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "out"
+    assert make_sheet(netlists, out, cells=("ev_nothing",)) == 2
+    refused(capsys, "unknown cell ev_nothing")
+    assert not out.exists()
+
+
+def test_outside_the_project_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["datasheet", "ev_p_x1"]) == 2
+    refused(capsys, "run evelm from the project's root")
+
+
+def test_help_names_the_points(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["datasheet", "--help"])
+    text = capsys.readouterr().out
+    for name in datasheet.POINTS:
+        assert name in text
+
+
+# the committed datasheets
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_committed_datasheet(cell):
+    text = (SHEETS / f"{cell}.rst").read_text()
+    first = text.splitlines()[0]
+    assert first.startswith(".. Generated by evelm datasheet (evelm/datasheet.py) from make datasheets, ")
+    assert "ngspice-" in first
+    assert "Pass-pin fan-out\n----------------" in text
+    for name in (f"{cell}_cycle.png", f"{cell}_liberty.png"):
+        assert f".. figure:: {name}" in text
+        assert (SHEETS / name).stat().st_size < PNG_LIMIT, f"{name} is over {PNG_LIMIT} bytes"
+
+
+def test_no_stray_files_among_the_datasheets():
+    expected = {f"{cell}{suffix}" for cell in CELLS for suffix in (".rst", "_cycle.png", "_liberty.png")}
+    found = {path.name for path in SHEETS.iterdir()} - {"fanout.json"}
+    assert found == expected
