@@ -9,7 +9,7 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char test unit built twins signoff pending study block sta block-doc gatelevel clean
+.PHONY: all venv lib views bench-char test unit built twins datasheets signoff pending study block sta block-doc gatelevel clean
 
 all: lib
 
@@ -58,6 +58,14 @@ twins: venv
 	cp build/twins/*.json doc/study/twins/
 	$(PYTHON) benches/twin_table.py doc/study/twins doc/study/twins.rst \
 	  --stamp "make twins on the extracted netlists, $$(date +%F), $$(ngspice -v | grep -o 'ngspice-[0-9]*' | head -1)"
+
+# every cell's datasheet beside its kit neighbour at typ and slow, on the extracted netlists (after make lib)
+DATASHEET_KIT = sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_and2_1
+
+datasheets: venv
+	time signoff extract signoff/evelm.toml $(DATASHEET_KIT)
+	time $(PYTHON) -m evelm.cli datasheet all --point typ --point slow --jobs $(JOBS) \
+	  --stamp "make datasheets, $$(date +%F), $$(ngspice -v | grep -o 'ngspice-[0-9]*' | head -1)"
 
 signoff: venv
 	mkdir -p build

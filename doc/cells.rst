@@ -61,8 +61,8 @@ largest peak and the largest leakage. For the carry-path input (G of ev_e_x1 and
 ev_g_x1) it also gives the slowest delay from that pin alone. The three points are typ (tt, 1.2 V,
 25 C), slow (ss, 1.08 V, 125 C) and ss at -40 C and 1.08 V::
 
-   evelm datasheet ev_e_x1 ev_g_x1 ev_p_x1 ev_s_x1 --schematic
-   python3 benches/compare.py --cell ev_e_x1 --netlist benches/study/ev_e_x1_wang_keeper.spice
+   .venv/bin/python benches/compare.py --cell ev_g_x1
+   .venv/bin/python benches/compare.py --cell ev_e_x1 --netlist benches/study/ev_e_x1_wang_keeper.spice
 
 ``make study`` runs the chosen schematics and every topology under benches/study/, then writes the
 tables below (doc/study/*.rst) and the full printouts of the chosen cells (doc/study/*.txt). ev_s_x1
