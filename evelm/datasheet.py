@@ -11,11 +11,10 @@ from pathlib import Path
 import compare
 from study_tables import simple_table
 
-from evelm import liberty, ngspice, spice, template
+from evelm import bench as benches, liberty, ngspice, spice, template
 from evelm.cells import CELLS
 
 POINTS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
-SHORT = {point: name for name, point in POINTS.items()}
 # long enough for the settle window after both edges
 HALF_PERIOD = 7e-9
 # Trapezoidal integration rings on the supply current by some 100 nA long after an edge, which buries a
@@ -23,6 +22,8 @@ HALF_PERIOD = 7e-9
 OPTIONS = (".option method=gear",)
 # Liberty's delay is read at these many sg13g2_inv_1 inputs, the first being the bench's own load
 LOAD_COUNTS = (compare.LOADS, 2 * compare.LOADS, 4 * compare.LOADS)
+# cells also run into more sg13g2_inv_1 inputs: ev_e_x2 drives the leaves that fan out three times or more
+HEAVY = {"ev_e_x2": 2 * compare.LOADS}
 GENERATOR = "evelm datasheet (evelm/datasheet.py)"
 DESCRIPTIONS = {
     compare.PAIR: "X = PS ^ (P & G): sg13g2_and2_1 on P and G into B of sg13g2_xor2_1, PS on its A",
@@ -145,11 +146,12 @@ def read_fanout(path):
 
 # the bench
 
-def bench(sides, point, directory, transition_ns=None, load_ff=None):
+def bench(sides, point, directory, transition_ns=None, load_ff=None, loads=compare.LOADS):
     """The datasheet's run; with a transition, the inputs are ideal ramps of that 20% to 80% time instead of
-    sg13g2_inv_1, and with load_ff each output drives a capacitor instead of the sg13g2_inv_1 loads."""
+    sg13g2_inv_1, and with load_ff each output drives a capacitor instead of sg13g2_inv_1 loads."""
     ramp = transition_ns * 1e-9 / 0.6 if transition_ns else None
-    return compare.run(sides, POINTS[point], directory, ramp, load_ff, half=HALF_PERIOD, options=OPTIONS)
+    return compare.run(sides, POINTS[point], directory, ramp, load_ff, half=HALF_PERIOD, loads=loads,
+                       options=OPTIONS)
 
 
 def weight(sides):
@@ -175,8 +177,19 @@ def state_of(text):
     return {pin: int(level) for pin, level in (word.split("=") for word in text.split())}
 
 
-def key(pin, state):
-    return pin, frozenset((state_of(state) if isinstance(state, str) else state).items())
+def edges_of(result, side):
+    return {(edge.pin, frozenset(state_of(edge.state).items()), edge.edge, edge.output): edge
+            for edge in result.edges if edge.side == side.label}
+
+
+def cycles_of(result, side):
+    return {(cycle.pin, frozenset(state_of(cycle.state).items())): cycle
+            for cycle in result.cycles if cycle.side == side.label}
+
+
+def leakage_of(result, side):
+    return {frozenset(state_of(state).items()): value
+            for (label, state), value in result.leakage.items() if label == side.label}
 
 
 # the cells' facts
@@ -306,7 +319,7 @@ def liberty_curve(side, output, pin, output_edge, transition_ps, point, sources)
 
 def load_capacitance(point):
     """One sg13g2_inv_1 input in pF, from the kit's Liberty."""
-    body = liberty.find(liberty.kit_cell(compare.bench.LOAD, point), "pin", "A")
+    body = liberty.find(liberty.kit_cell(benches.LOAD, point), "pin", "A")
     return liberty.attribute(body, "capacitance")
 
 
@@ -316,7 +329,9 @@ def load_capacitance(point):
 class Sheet:
     cell: str
     sides: list
+    # the bench's results by point, and those into HEAVY's count of loads where the cell has one
     runs: dict
+    heavy: dict
     sources: Sources
     stamp: str
     fanout: tuple
@@ -341,17 +356,6 @@ class Sheet:
     def points(self):
         return list(self.runs)
 
-    def edges(self, point, side):
-        return {(edge.pin, frozenset(state_of(edge.state).items()), edge.edge, edge.output): edge
-                for edge in self.runs[point].edges if edge.side == side.label}
-
-    def cycles(self, point, side):
-        return {key(cycle.pin, cycle.state): cycle for cycle in self.runs[point].cycles if cycle.side == side.label}
-
-    def leakage(self, point, side):
-        return {frozenset(state_of(state).items()): value
-                for (label, state), value in self.runs[point].leakage.items() if label == side.label}
-
 
 def ordered(side, state):
     """A state's name with the pins in the side's order."""
@@ -374,9 +378,9 @@ def matched(ours, theirs, kit):
     return ours, theirs
 
 
-def timing_table(sheet, point, figures):
+def timing_table(sheet, result, point, figures, into=""):
     """Delay and transition on the bench, arc for arc."""
-    ours, theirs = matched(sheet.edges(point, sheet.ours), sheet.edges(point, sheet.kit), sheet.kit.label)
+    ours, theirs = matched(edges_of(result, sheet.ours), edges_of(result, sheet.kit), sheet.kit.label)
     rows = []
     for arc, edge in ours.items():
         pin, state, _edge, output = arc
@@ -385,16 +389,16 @@ def timing_table(sheet, point, figures):
         row = [pin, sheet.kit.ports[pin], ordered(sheet.ours, state), f"{edge.edge}, {output} {edge.output_edge}"]
         for title, ours_value, their_value in (("delay", edge.delay_ps, other.delay_ps),
                                                ("transition", edge.transition_ps, other.transition_ps)):
-            figures.append(Figure(point, title, where, ours_value, their_value, "ps"))
+            figures.append(Figure(point, title + into, where, ours_value, their_value, "ps"))
             row += [shown(ours_value, "ps"), shown(their_value, "ps"), percent(ours_value, their_value)]
         rows.append(row)
     header = ["pin", "kit pin", "side inputs", "edges", "delay (ps)", "kit", "", "transition (ps)", "kit", ""]
     return simple_table(header, rows)
 
 
-def cycle_table(sheet, point, figures):
+def cycle_table(sheet, result, point, figures, into=""):
     """Energy and currents of one input cycle, arc for arc."""
-    ours, theirs = matched(sheet.cycles(point, sheet.ours), sheet.cycles(point, sheet.kit), sheet.kit.label)
+    ours, theirs = matched(cycles_of(result, sheet.ours), cycles_of(result, sheet.kit), sheet.kit.label)
     rows = []
     for arc, cycle in ours.items():
         other = theirs[arc]
@@ -407,7 +411,7 @@ def cycle_table(sheet, point, figures):
         values += [(f"settle current after the input {edge}s", cycle.settle_na[edge], other.settle_na[edge], "nA")
                    for edge in ("rise", "fall")]
         for title, ours_value, their_value, unit in values:
-            figures.append(Figure(point, title, arc_name(sheet, pin, state), ours_value, their_value, unit))
+            figures.append(Figure(point, title + into, arc_name(sheet, pin, state), ours_value, their_value, unit))
             row += [shown(ours_value, unit), shown(their_value, unit)]
         rows.append(row)
     header = ["pin", "side inputs", "cell (fJ)", "kit", "drivers (fJ)", "kit", "sum (fJ)", "kit", "peak (uA)",
@@ -419,9 +423,9 @@ def liberty_table(sheet, point, figures):
     """Liberty's delay of every arc at the input transition each cell's pin sees on the bench."""
     unit = load_capacitance(point)
     loads = [count * unit for count in LOAD_COUNTS]
-    theirs = sheet.edges(point, sheet.kit)
+    theirs = edges_of(sheet.runs[point], sheet.kit)
     rows = []
-    for arc, edge in sheet.edges(point, sheet.ours).items():
+    for arc, edge in edges_of(sheet.runs[point], sheet.ours).items():
         pin, state, _edge, output = arc
         delays = liberty_delays(sheet.ours, output, pin, dict(state), edge.output_edge, edge.input_transition_ps,
                                 loads, point, sheet.sources)
@@ -450,7 +454,7 @@ def liberty_table(sheet, point, figures):
 
 
 def leakage_table(sheet, point, figures):
-    ours, theirs = sheet.leakage(point, sheet.ours), sheet.leakage(point, sheet.kit)
+    ours, theirs = leakage_of(sheet.runs[point], sheet.ours), leakage_of(sheet.runs[point], sheet.kit)
     rows = []
     for state, value in ours.items():
         name = ordered(sheet.ours, state)
@@ -555,10 +559,19 @@ def point_section(sheet, point, figures):
     process, vdd, temperature = compare.POINTS[POINTS[point]]
     heading = f"{point}: {process}, {vdd:.2f} V, {temperature:g} C"
     counts = names([str(count) for count in LOAD_COUNTS])
+    result = sheet.runs[point]
     lines = [heading, "-" * len(heading), "",
-             ".. rubric:: Delay and transition on the bench", "", timing_table(sheet, point, figures), "",
-             ".. rubric:: Energy and current in one input cycle", "", cycle_table(sheet, point, figures), "",
-             ".. rubric:: Liberty's delay", ""]
+             ".. rubric:: Delay and transition on the bench", "", timing_table(sheet, result, point, figures), "",
+             ".. rubric:: Energy and current in one input cycle", "", cycle_table(sheet, result, point, figures),
+             ""]
+    if point in sheet.heavy:
+        count = HEAVY[sheet.cell]
+        into = f", {count} sg13g2_inv_1 loads"
+        lines += [f".. rubric:: Delay and transition into {count} sg13g2_inv_1", "",
+                  timing_table(sheet, sheet.heavy[point], point, figures, into), "",
+                  f".. rubric:: Energy and current in one input cycle into {count} sg13g2_inv_1", "",
+                  cycle_table(sheet, sheet.heavy[point], point, figures, into), ""]
+    lines += [".. rubric:: Liberty's delay", ""]
     if sheet.composite:
         lines += [f"{sheet.kit.label} is no single kit cell and has no Liberty of its own, so the table gives our "
                   f"delays alone, at the input transition of the bench and into {counts} sg13g2_inv_1.", ""]
@@ -604,7 +617,14 @@ def bench_section(sheet):
             "Liberty's delay is read from our Liberty (views/lib) and from the kit's, from the timing group whose "
             "condition holds in the arc's side state, at the input transition (20% to 80%) that the pin sees on "
             f"the bench and at loads of {counts} sg13g2_inv_1 inputs (the kit Liberty's capacitance of pin A). "
-            "Both are interpolated within the tables' grid.", ""]
+            "Both are interpolated within the tables' grid.", "",
+            *([f"{sheet.cell} also drives {HEAVY[sheet.cell]} sg13g2_inv_1 inputs on a bench that is otherwise the "
+               "same, because it drives the adder's leaves that fan out three times or more.", ""]
+              if sheet.cell in HEAVY else []),
+            "The project's tests hold this bench to our Liberty: driven by ideal ramps of the tables' second "
+            "transition into a capacitor of their second load, a grid point of both, its delay, transition and "
+            "cycle energy lie within 5% of the tables for every single-output cell. A lone sg13g2_inv_1, which "
+            "has no stack, reads a settle current within 10% of its DC current on the same bench.", ""]
 
 
 def text(sheet):
@@ -752,16 +772,22 @@ def make(cells, points, sources, runs, out, stamp, jobs):
     check(cells, points, sources)
     fanout = read_fanout(sources.fanout)
     sides = {cell: sides_of(cell, sources) for cell in cells}
+    for cell, found in sides.items():
+        if not mapped(found[0], found[1]):
+            raise DatasheetError(f"{cell}: its first kit neighbour {found[1].label} has no pin map onto it")
 
     def one(job):
-        cell, point = job
+        cell, point, loads = job
+        folder = Path(runs) / cell / (POINTS[point] if loads == compare.LOADS else f"{POINTS[point]}_loads{loads}")
         try:
-            return bench(sides[cell], point, Path(runs) / cell / POINTS[point])
+            return bench(sides[cell], point, folder, loads=loads)
         except (compare.BenchError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError,
                 OSError) as error:
             raise DatasheetError(f"{cell} at {point}: {error}") from None
 
-    work = sorted(((cell, point) for cell in cells for point in points), key=lambda job: -weight(sides[job[0]]))
+    work = [(cell, point, loads) for cell in cells for point in points
+            for loads in (compare.LOADS, HEAVY.get(cell)) if loads]
+    work.sort(key=lambda job: -weight(sides[job[0]]))
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
         results = dict(zip(work, pool.map(one, work)))
@@ -773,8 +799,9 @@ def make(cells, points, sources, runs, out, stamp, jobs):
 
     texts = {}
     for cell in cells:
-        runs_of = {point: results[(cell, point)] for point in points}
-        sheet = Sheet(cell, sides[cell], runs_of, sources, stamp, fanout)
+        found = {point: results[(cell, point, compare.LOADS)] for point in points}
+        heavy = {point: results[(cell, point, HEAVY[cell])] for point in points if cell in HEAVY}
+        sheet = Sheet(cell, sides[cell], found, heavy, sources, stamp, fanout)
         try:
             texts[Path(out) / f"{cell}.rst"] = text(sheet)
             texts[Path(out) / f"{cell}_cycle.png"] = cycle_plot(sheet)
