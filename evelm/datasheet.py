@@ -130,13 +130,13 @@ def read_fanout(path):
             raise ValueError("run must be text and cells a mapping")
         for cell, pins in cells.items():
             for pin, figures in pins.items():
-                if not isinstance(figures["limit"], int) or figures["limit"] < 0:
+                if type(figures["limit"]) is not int or figures["limit"] < 0:
                     raise ValueError(f"{cell} {pin}: limit {figures['limit']!r} is not a count")
                 for row in figures["counts"]:
-                    if not isinstance(row["pins"], int) or row["pins"] < 1:
+                    if type(row["pins"]) is not int or row["pins"] < 1:
                         raise ValueError(f"{cell} {pin}: {row['pins']!r} is not a count of pins")
                     for key in ("transistor_ps", "sta_ps"):
-                        if not isinstance(row[key], (int, float)) or row[key] <= 0:
+                        if type(row[key]) not in (int, float) or row[key] <= 0:
                             raise ValueError(f"{cell} {pin}: {key} {row[key]!r} is not a delay")
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError) as error:
         reason = f"no {error}" if isinstance(error, KeyError) else str(error)

@@ -168,6 +168,7 @@ def test_fanout_of_a_cell_without_pass_inputs(tmp_path):
     (lambda data: data.pop("run"), "no 'run'"),
     (lambda data: data["cells"]["ev_p_x1"]["P"].update(limit=-1), "is not a count"),
     (lambda data: data["cells"]["ev_p_x1"]["P"].update(limit=2.5), "is not a count"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"].update(limit=True), "is not a count"),
     (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][0].update(pins=0), "is not a count of pins"),
     (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][1].update(sta_ps="fast"), "is not a delay"),
     (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][1].pop("transistor_ps"), "no 'transistor_ps'"),
