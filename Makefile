@@ -9,8 +9,8 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char fanout test unit built twins kit-reference signoff pending study block sta \
-  block-doc gatelevel noise noise-doc clean
+.PHONY: all venv lib views bench-char fanout datasheets test unit built twins kit-reference signoff pending study \
+  block sta block-doc gatelevel noise noise-doc clean
 
 all: lib
 
@@ -79,6 +79,14 @@ kit-reference: venv
 	  --netlists $(KIT_REFERENCE)/extracted --out $(KIT_REFERENCE)
 	time signoff run signoff/kit_reference.toml | tee $(KIT_REFERENCE)/signoff.log; \
 	tail -n 1 $(KIT_REFERENCE)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# every cell's datasheet beside its kit neighbour at typ and slow, on the extracted netlists (after make lib)
+DATASHEET_KIT = sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_and2_1
+
+datasheets: venv
+	time signoff extract signoff/evelm.toml $(DATASHEET_KIT)
+	time $(PYTHON) -m evelm.cli datasheet all --point typ --point slow --jobs $(JOBS) \
+	  --stamp "make datasheets, $$(date +%F), $$(ngspice -v | grep -o 'ngspice-[0-9]*' | head -1)"
 
 signoff: venv
 	mkdir -p build
