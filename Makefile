@@ -9,7 +9,7 @@ export JOBS
 # wall and CPU time of each step, children included
 export TIMEFORMAT = == %R s wall, %U s user + %S s system
 
-.PHONY: all venv lib views bench-char fanout datasheets test unit built twins kit-reference signoff pending study \
+.PHONY: all venv lib views bench-char fanout datasheets sheets-check test unit built twins kit-reference signoff pending study \
   block sta block-doc gatelevel noise noise-doc clean
 
 all: lib
@@ -43,9 +43,11 @@ bench-char: venv
 
 # the pass-pin fan-out limits: sg13g2_inv_1 into 1 to 8 copies of every pass input, ngspice against
 # OpenSTA at typ and slow (after make lib)
+FANOUT_JSON ?= doc/datasheets/fanout.json
+
 fanout: venv
 	signoff extract signoff/evelm.toml sg13g2_inv_1
-	time $(PYTHON) -m evelm.fanout --jobs $(JOBS) --out doc/datasheets/fanout.json
+	time $(PYTHON) -m evelm.fanout --jobs $(JOBS) --out $(FANOUT_JSON)
 
 unit: venv
 	time $(PYTHON) -m pytest -q -rx tests --ignore=tests/gatelevel --ignore=tests/built --ignore=tests/noise
@@ -83,10 +85,20 @@ kit-reference: venv
 # every cell's datasheet beside its kit neighbour at typ and slow, on the extracted netlists (after make lib)
 DATASHEET_KIT = sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_and2_1
 
+DATASHEETS ?= doc/datasheets
+
 datasheets: venv
 	time signoff extract signoff/evelm.toml $(DATASHEET_KIT)
-	time $(PYTHON) -m evelm.cli datasheet all --point typ --point slow --jobs $(JOBS) \
+	time $(PYTHON) -m evelm.cli datasheet all --point typ --point slow --jobs $(JOBS) --out $(DATASHEETS) \
+	  --fanout $(FANOUT_JSON) \
 	  --stamp "make datasheets, $$(date +%F), $$(ngspice -v | grep -o 'ngspice-[0-9]*' | head -1)"
+
+# in CI: the fan-out bench again, whose limits must equal the committed ones, and every datasheet, into build/
+sheets-check: venv
+	$(MAKE) fanout FANOUT_JSON=build/fanout/fanout.json
+	$(PYTHON) -c "import sys; from evelm import fanout; fresh, kept = fanout.limits('build/fanout/fanout.json'), \
+	  fanout.limits(); sys.exit(0 if fresh == kept else f'fan-out limits {fresh} differ from the committed {kept}')"
+	$(MAKE) datasheets DATASHEETS=build/sheets FANOUT_JSON=build/fanout/fanout.json
 
 signoff: venv
 	mkdir -p build
@@ -194,7 +206,7 @@ noise-doc:
 gatelevel: venv
 	time $(PYTHON) -m pytest -q -rx tests/gatelevel
 
-test: pending unit lib built block sta gatelevel noise kit-reference signoff
+test: pending unit lib built sheets-check block sta gatelevel noise kit-reference signoff
 
 clean:
 	rm -rf build $(VENV) evelm.egg-info
