@@ -118,30 +118,43 @@ def check(cells, points, sources):
 
 
 def read_fanout(path):
-    """The pass-pin fan-out limits by cell and pin, and the run that measured them; None without a file."""
+    """The pass-pin fan-out limits that make fanout measured, by cell and pin, and the run that measured
+    them; None without a file. Each pin's rows are (corner, pins, edge, transistor_ps, sta_ps), the
+    driver's input edge whose figures disagree most."""
     path = Path(path)
     if not path.exists():
         return None
     try:
         data = json.loads(path.read_text())
-        run = data["run"]
-        cells = data["cells"]
-        if not isinstance(run, str) or not isinstance(cells, dict):
-            raise ValueError("run must be text and cells a mapping")
+        run, cells = data["run"], data["cells"]
+        if not isinstance(run, dict) or not isinstance(cells, dict):
+            raise ValueError("run and cells must be mappings")
+        said = f"make fanout, {run['date']}, {run['ngspice']}, OpenSTA {run['opensta']}"
+        found = {}
         for cell, pins in cells.items():
             for pin, figures in pins.items():
                 if type(figures["limit"]) is not int or figures["limit"] < 0:
                     raise ValueError(f"{cell} {pin}: limit {figures['limit']!r} is not a count")
-                for row in figures["counts"]:
-                    if type(row["pins"]) is not int or row["pins"] < 1:
-                        raise ValueError(f"{cell} {pin}: {row['pins']!r} is not a count of pins")
-                    for key in ("transistor_ps", "sta_ps"):
-                        if type(row[key]) not in (int, float) or row[key] <= 0:
-                            raise ValueError(f"{cell} {pin}: {key} {row[key]!r} is not a delay")
+                rows = []
+                for corner, measured in figures["corners"].items():
+                    for count, edges in measured["counts"].items():
+                        if not count.isdigit() or int(count) < 1:
+                            raise ValueError(f"{cell} {pin}: {count!r} is not a count of pins")
+                        worst = []
+                        for edge in ("rise", "fall"):
+                            figure = edges[edge]
+                            for key in ("transistor_ps", "opensta_ps"):
+                                if type(figure[key]) not in (int, float) or figure[key] <= 0:
+                                    raise ValueError(f"{cell} {pin}: {key} {figure[key]!r} is not a delay")
+                            worst.append((abs(figure["opensta_ps"] / figure["transistor_ps"] - 1), edge, figure))
+                        _, edge, figure = max(worst, key=lambda item: item[0])
+                        rows.append((corner.replace("evelm_", ""), int(count), edge, figure["transistor_ps"],
+                                     figure["opensta_ps"]))
+                found.setdefault(cell, {})[pin] = {"limit": figures["limit"], "rows": rows}
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError) as error:
         reason = f"no {error}" if isinstance(error, KeyError) else str(error)
         raise DatasheetError(f"cannot read the pass-pin fan-out limits {path}: {reason}") from None
-    return run, cells
+    return said, found
 
 
 # the bench
@@ -543,11 +556,13 @@ def fanout_section(sheet):
     missing = [pin for pin in passing if pin not in limits]
     lines = []
     if measured:
-        rows = [[pin, row["pins"], shown(row["transistor_ps"], "ps"), shown(row["sta_ps"], "ps"),
-                 percent(row["sta_ps"], row["transistor_ps"])] for pin in measured for row in limits[pin]["counts"]]
+        rows = [[pin, corner, count, f"{edge} in", shown(transistor, "ps"), shown(timed, "ps"), percent(timed, transistor)]
+                for pin in measured for corner, count, edge, transistor, timed in limits[pin]["rows"]]
         lines += [f"sg13g2_inv_1 drives the pass input at transistor level and in OpenSTA with our Liberty ({run}). "
-                  "The limit is the largest count of pins at which the two agree within 10%.", "",
-                  simple_table(["pin", "pins driven", "transistor level (ps)", "OpenSTA (ps)", ""], rows), "",
+                  "The limit is the largest count of pins at which the two agree within 10%, on both edges of the "
+                  "driver's input and at both corners; the table gives the edge that disagrees more.", "",
+                  simple_table(["pin", "corner", "pins driven", "edge", "transistor level (ps)", "OpenSTA (ps)", ""],
+                               rows), "",
                   simple_table(["pin", "pass-pin fan-out limit"], [[pin, limits[pin]["limit"]] for pin in measured]),
                   ""]
     if missing:

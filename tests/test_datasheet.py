@@ -141,8 +141,12 @@ def write_fanout(path, data):
     return path
 
 
-GOOD = {"run": "make fanout, a test run", "cells": {"ev_p_x1": {"P": {"limit": 4, "counts": [
-    {"pins": 1, "transistor_ps": 60.0, "sta_ps": 61.0}, {"pins": 8, "transistor_ps": 150.0, "sta_ps": 120.0}]}}}}
+def edges(transistor, timed):
+    return {edge: {"state": "Q=1", "transistor_ps": transistor, "opensta_ps": timed} for edge in ("rise", "fall")}
+
+
+GOOD = {"run": {"date": "2026-12-23", "ngspice": "ngspice-45", "opensta": "3.1.0"}, "cells": {"ev_p_x1": {"P": {
+    "limit": 4, "corners": {"evelm_typ_1p20V_25C": {"counts": {"1": edges(60.0, 61.0), "8": edges(150.0, 120.0)}}}}}}}
 
 
 def test_fanout_absent_reads_as_not_measured(tmp_path):
@@ -155,7 +159,8 @@ def test_fanout_limits_are_tabled(tmp_path):
     fanout = datasheet.read_fanout(write_fanout(tmp_path / "fanout.json", GOOD))
     sheet = SimpleNamespace(cell="ev_p_x1", ours=compare.our_side("ev_p_x1", schematic("ev_p_x1")), fanout=fanout)
     text = "\n".join(datasheet.fanout_section(sheet))
-    assert "make fanout, a test run" in text and "-20%" in text and "not measured" not in text
+    assert "make fanout, 2026-12-23, ngspice-45, OpenSTA 3.1.0" in text and "-20%" in text
+    assert "not measured" not in text and "typ_1p20V_25C" in text
     assert "P    4" in text
 
 
@@ -166,12 +171,16 @@ def test_fanout_of_a_cell_without_pass_inputs(tmp_path):
 
 @pytest.mark.parametrize("change, reason", [
     (lambda data: data.pop("run"), "no 'run'"),
+    (lambda data: data.update(run="make fanout"), "must be mappings"),
     (lambda data: data["cells"]["ev_p_x1"]["P"].update(limit=-1), "is not a count"),
     (lambda data: data["cells"]["ev_p_x1"]["P"].update(limit=2.5), "is not a count"),
     (lambda data: data["cells"]["ev_p_x1"]["P"].update(limit=True), "is not a count"),
-    (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][0].update(pins=0), "is not a count of pins"),
-    (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][1].update(sta_ps="fast"), "is not a delay"),
-    (lambda data: data["cells"]["ev_p_x1"]["P"]["counts"][1].pop("transistor_ps"), "no 'transistor_ps'"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"]["corners"]["evelm_typ_1p20V_25C"]["counts"].update({"0": edges(1, 1)}),
+     "is not a count of pins"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"]["corners"]["evelm_typ_1p20V_25C"]["counts"]["8"]["fall"].update(
+        opensta_ps="fast"), "is not a delay"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"]["corners"]["evelm_typ_1p20V_25C"]["counts"]["8"]["rise"].pop(
+        "transistor_ps"), "no 'transistor_ps'"),
 ])
 def test_garbled_fanout_fails(tmp_path, change, reason):
     data = json.loads(json.dumps(GOOD))

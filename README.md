@@ -79,7 +79,7 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 .venv/bin/python benches/compare.py --cell ev_e_x1 --netlist benches/study/ev_e_x1_wang_keeper.spice
 ```
 
-`make datasheets` (after `make lib`) extracts the kit cells that our cells are set beside and runs `evelm datasheet all` at typ and slow, which writes doc/datasheets/CELL.rst with two plots beside each. A datasheet sets the cell beside its kit neighbour arc for arc under the pin map of evelm/cells/__init__.py, on the extracted netlists of both, and opens with every figure the kit cell wins. `evelm datasheet ev_g_x1 --point typ --out build/sheets` makes one. Its section "Pass-pin fan-out" reads doc/datasheets/fanout.json where that file exists: `{"run": "...", "cells": {CELL: {PIN: {"limit": N, "counts": [{"pins": 1, "transistor_ps": ..., "sta_ps": ...}, ...]}}}}`, the run that measured the limits, and for each pass input the limit and the delays of sg13g2_inv_1 driving that many pins at transistor level and in OpenSTA.
+`make datasheets` (after `make lib`) extracts the kit cells that our cells are set beside and runs `evelm datasheet all` at typ and slow, which writes doc/datasheets/CELL.rst with two plots beside each. A datasheet sets the cell beside its kit neighbour arc for arc under the pin map of evelm/cells/__init__.py, on the extracted netlists of both, and opens with every figure the kit cell wins. `evelm datasheet ev_g_x1 --point typ --out build/sheets` makes one. Its section "Pass-pin fan-out" reads doc/datasheets/fanout.json, the figures of `make fanout`: for each pass input the limit, and at each corner and count of pins the delays of sg13g2_inv_1 driving them at transistor level and in OpenSTA.
 
 A driver carries at most four pass pins (sg13g2_inv_1) or two (sg13g2_nand4_1, sg13g2_nor4_1); the flip bench loads each driver with exactly that many.
 
