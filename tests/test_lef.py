@@ -57,7 +57,7 @@ def measured(path, name="ev_p_x1"):
     return antenna.measure(layout, layout.cell(name))
 
 
-# our cells, by hand
+# our cells, against the drawn devices and diffusions
 
 def test_pass_input_by_hand(built):
     # G of ev_e_x1 gates MN3 (0.3 um) and MP3 (0.45 um), and is the source of the transmission gate

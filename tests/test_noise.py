@@ -65,7 +65,7 @@ def test_unknown_stimulus_fails():
         noise.stimulus_pairs("random")
 
 
-# waveform figures, on shapes worked out by hand
+# waveform figures, on shapes whose figures follow from their geometry
 
 def triangle(height=100e-6, base=100e-12, start=1e-9, step=1e-12):
     """A current triangle on a flat floor: its charge is height * base / 2."""
