@@ -7,6 +7,8 @@ from pathlib import Path
 
 from compare import FIGURES
 
+from evelm.tables import simple_table
+
 UNITS = {key: unit for key, _title, unit in FIGURES}
 TITLES = {key: title for key, title, _unit in FIGURES}
 COLUMNS = ("delay_ps", "carry_delay_ps", "transition_ps", "total_fj", "cell_fj", "drivers_fj", "peak_ua",
@@ -16,13 +18,6 @@ SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "slow_1p08V_m40C": "
 
 class TableError(Exception):
     pass
-
-
-def simple_table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
 
 
 def load(path):

@@ -9,10 +9,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import compare
-from study_tables import simple_table
 
 from evelm import bench as benches, liberty, ngspice, spice, template
 from evelm.cells import CELLS
+from evelm.tables import simple_table
 
 POINTS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
 # long enough for the settle window after both edges

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from evelm import liberty, ngspice, spice
+from evelm.tables import simple_table
 
 STYLES = ("hybrid", "hybrid_x1", "static", "kit", "yosys", "ripple")
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
@@ -252,7 +253,7 @@ def deck(built, pairs, corner, process, vdd, temp, period, extracted, decap, ide
     lines = [f"* evelm noise: u_{built.style} at {corner}, {len(pairs)} operand pairs" +
              (" on ideal rails" if ideal else ""),
              ngspice.header(process, temp).rstrip()]
-    lines += [spice_text for spice_text in (cells[cell].text().rstrip() for cell in cells)]
+    lines += [cells[cell].text().rstrip() for cell in cells]
 
     # supply, and the ammeters between the die's rails and the adder with its drivers
     if ideal:
@@ -748,13 +749,6 @@ def summary(table, corners):
     verdict = "wins" if wins else "does not win"
     return (f"The hybrid adder {verdict} on supply current: its peak IDD under the operand sequence is "
             + ", ".join(parts) + ".")
-
-
-def simple_table(header, lines):
-    widths = [max(len(str(line[column])) for line in [header] + lines) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = lambda line: "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
-    return "\n".join([rule, text(header), rule] + [text(line) for line in lines] + [rule])
 
 
 def number(value, key):
