@@ -17,7 +17,7 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 
 Every signal pin in the LEF carries its antenna areas as measured on the drawn layout, in the kit's form: ANTENNAGATEAREA for the gate poly over Activ that its Metal1 reaches, and ANTENNADIFFAREA for the diffusion it reaches through a contact, so a pass input has a diffusion area as well. Measured the same way, the kit's own cells give the figures of the kit's LEF on every Metal1 pin (tests/test_lef.py). The Liberty files carry the kit's library defaults and wire loads of their corner and one footprint per function (Characterisation, section "Library header and footprints"), and the CDL library holds every cell's schematic once, on the LEF's port order, with the kit's *.PININFO lines.
 
-`evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder we recommend (`--style` also takes hybrid_x1, static, kit and ripple). `make block` (after `make lib`) takes evelm_block through ORFS into build/block. The block holds six 8-bit adders between their own registers: the four ELM styles, the ripple of ev_fa_x1 with carry-in, and `a + b` mapped by Yosys and ABC into the kit's cells (block/yosys_adder.tcl). `make sta` reports each adder's S7 paths and setup slack in OpenSTA at typ and slow and writes the adders' table (`make block-doc` copies it into doc/block_adders.rst), and `make gatelevel` runs every operand pair through every adder on the routed netlist in Icarus through cocotb (doc/block.rst). `make noise` runs the supply-noise study on the routed block: `evelm noise adder8` builds one ngspice deck for each adder and corner from the cells' extracted netlists and the block's SPEF, behind 0.5 ohm and 1 nH a rail, and writes build/block/noise/noise.rst with its plots (`make noise-doc` copies them into doc/noise.rst), then tests/noise runs the study's cross-checks. `make test` runs them all, in the order pending, unit, lib, built, block, sta, gatelevel, noise and signoff.
+`evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder we recommend (`--style` also takes hybrid_x1, static, kit and ripple). `make block` (after `make lib`) takes evelm_block through ORFS into build/block. The block holds six 8-bit adders between their own registers: the four ELM styles, the ripple of ev_fa_x1 with carry-in, and `a + b` mapped by Yosys and ABC into the kit's cells (block/yosys_adder.tcl). `make sta` reports each adder's S7 paths and setup slack in OpenSTA at typ and slow and writes the adders' table (`make block-doc` copies it into doc/block_adders.rst), and `make gatelevel` runs every operand pair through every adder on the routed netlist in Icarus through cocotb (doc/block.rst). `make noise` runs the supply-noise study on the routed block: `evelm noise adder8` builds one ngspice deck for each adder and corner from the cells' extracted netlists and the block's SPEF, behind 0.5 ohm and 1 nH a rail, and writes build/block/noise/noise.rst with its plots (`make noise-doc` copies them into doc/noise.rst), then tests/noise runs the study's cross-checks. `make kit-reference` characterises the kit neighbours sg13g2_inv_1, xor2_1, and2_1, a21o_1 and nand2_1 from the kit's extracted layout at typ, slow and fast and runs signoff/kit_reference.toml, whose reference check holds our characterisation to the kit's own tables (doc/characterisation.rst). `make sheets-check` measures the pass-pin fan-out limits again into build/, fails if they differ from the committed ones, and writes every datasheet into build/sheets. `make test` runs them all, in the order pending, unit, lib, built, sheets-check, block, sta, gatelevel, noise, kit-reference and signoff.
 
 ## Pass pins in synthesis
 
