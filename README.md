@@ -85,4 +85,4 @@ A driver carries at most four pass pins (sg13g2_inv_1) or two (sg13g2_nand4_1, s
 
 ## Open items
 
-signoff/pending holds everything that is not met yet, and `make test` prints it first. Rows keyed `evelm:` are signoff's items. Rows keyed `plan:` are parts of the architecture not built yet, and `plan:compare:CELL` rows name the figures in which a chosen cell is worse than its kit cell. Rows keyed `miss:` are cases of our own tests that miss their limit: such a test is reported as an expected failure while its row stands, and fails once the case is met and the row is still there.
+signoff/pending holds everything that is not met yet, and `make test` prints it first. Rows keyed `evelm:` are signoff's items. Rows keyed `plan:` are parts of the architecture not built yet or figures not met: `plan:compare:CELL` rows name the figures in which a chosen cell is worse than its kit cell, `plan:noise:kit` and `plan:noise:yosys` those in which the hybrid adder is worse than the kit-cell or the Yosys adder in the noise study, and `plan:fanout:pass_pins` the pass-pin limits of 0. Rows keyed `miss:` are cases of our own tests that miss their limit: such a test is reported as an expected failure while its row stands, and fails once the case is met and the row is still there.
