@@ -32,6 +32,20 @@ foreach {supply use} {VDD POWER VSS GROUND} {
   }
 }
 
+# The nets between each adder and its registers are kept too: the resizer would otherwise buffer an operand
+# to meet the pass pins' fanout_load, and the adders are compared as written, each pin on its register.
+set outer_nets {}
+dict for {adder cells} $adder_cells {
+  foreach inst $cells {
+    foreach iterm [$inst getITerms] {
+      set net [$iterm getNet]
+      if { $net != "NULL" && [$net getSigType] == "SIGNAL" && [lsearch -exact $outer_nets $net] < 0 } {
+        lappend outer_nets $net
+      }
+    }
+  }
+}
+
 dict for {adder cells} $adder_cells {
   # nets from one of this adder's cells to others of its cells only
   set inner_nets {}
@@ -60,3 +74,7 @@ dict for {adder cells} $adder_cells {
   }
   puts "keep_adder: dont_touch on [llength $cells] cells and [llength $inner_nets] inner nets of $adder"
 }
+foreach net $outer_nets {
+  set_dont_touch [get_nets [$net getName]]
+}
+puts "keep_adder: dont_touch on the [llength $outer_nets] nets that reach an adder's pins"

@@ -68,8 +68,12 @@ bit i, cout at bit 8).
 our LEF and GDS from build/ and our Liberty from views/lib added through ADDITIONAL_LEFS, ADDITIONAL_GDS,
 ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The flow times and
 repairs at slow, typ and fast, so its hold repair sees the fast corner, where hold is tightest. Our cells are on
-DONT_USE_CELLS, and block/keep_adder.tcl puts dont_touch on every adder's cells and on the nets that run
-only among one adder's cells. It connects the adders' supplies first, because global_connect skips cells
+DONT_USE_CELLS, and block/keep_adder.tcl puts dont_touch on every adder's cells and on every net that
+reaches an adder's pins, its operand and result nets included. Each pass pin carries fanout_load 8 in our
+Liberty (doc/datasheets, pass-pin fan-out), so without that the resizer tried to buffer the hybrid adders'
+operands and stopped in global placement (RSZ-2008). The finished block therefore shows 61 max-fanout
+violations in OpenSTA, all on nets that reach the pass pins of u_hybrid and u_hybrid_x1 (16 operand nets of
+each, 14 and 15 inner nets), and the pending list holds the pass-pin limits. It connects the adders' supplies first, because global_connect skips cells
 under dont_touch and would leave them unpowered. block/check_adder.tcl then compares the final database
 with each adder's netlist: every cell as written, under dont_touch, on VDD and VSS, every inner net
 joining the same pins, no cell of ours outside the adders and no other cell inside one.
