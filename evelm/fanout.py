@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from evelm import liberty, ngspice, spice
+from evelm import bench, liberty, ngspice, spice
 from evelm.cells import CELLS, schematic
 
 COUNTS = (1, 2, 4, 8)
@@ -211,15 +211,10 @@ def spice_deck(cases, counts, netlists, header, vdd, ramp, late=0):
 
 
 def instance(name, subckt, nets):
-    mapped = []
-    for port in subckt.nets:
-        if port in nets:
-            mapped.append(nets[port])
-        elif port in spice.RAILS:
-            mapped.append({"vdd": "vdd", "vss": "0"}[port])
-        else:
-            raise FanoutError(f"{subckt.name}: no net for port {port}")
-    return f"{name} {' '.join(mapped)} {subckt.name}"
+    try:
+        return bench.instance(name, subckt, nets, subckt.name)
+    except KeyError as error:
+        raise FanoutError(f"{subckt.name}: {error.args[0]}") from None
 
 
 def state_name(state):

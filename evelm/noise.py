@@ -512,7 +512,7 @@ def stimulus_pairs(stimulus):
     raise NoiseError(f"unknown stimulus {stimulus}; the stimuli are sequence and pattern")
 
 
-def figures(run, built, made, vdd, period, directory):
+def figures(run, made, vdd, period, directory):
     """Peak IDD, peak di/dt raw and over the window, energy per operation, rail bounce, S7 delays and the
     cells that switched, from one finished run in directory."""
     names, columns = read_columns(Path(directory) / "fast.txt", 6)
@@ -588,7 +588,7 @@ def simulate(run, built, corner, decap, period, extracted, directory, runner=ngs
     if code != 0 or failed or "EVN done" not in log:
         reason = failed[0] if failed else f"exit {code}" if code else "no end marker"
         raise NoiseError(f"{run.name}: ngspice failed ({reason}; {directory}/deck.log)")
-    found = figures(run, built, made, at.vdd, period, directory)
+    found = figures(run, made, at.vdd, period, directory)
     found.update(style=run.style, corner=at.library.replace("evelm_", ""), stimulus=run.stimulus,
                  ideal=run.ideal, step_ps=run.step * 1e12, vdd=at.vdd, decap_pf=decap * 1e12,
                  period_ns=period * 1e9, ops=len(made.ops))
