@@ -214,7 +214,7 @@ def noise(args):
     except KeyboardInterrupt:
         print("evelm: interrupted", file=sys.stderr)
         return 130
-    print(text.split("\n")[2])
+    print(text.split("\n\n")[2])
     print(f"wrote {out / 'noise.rst'} and {', '.join(str(path) for path in pictures)}")
     return 0
 
@@ -265,7 +265,7 @@ def main(argv=None):
     studied.add_argument("--extracted", default="build/extracted", help="folder of every cell's CELL.spice")
     studied.add_argument("--lib", default="views/lib", help="folder of our Liberty, for the cells' area")
     studied.add_argument("--jobs", type=int, help="ngspice runs at once, 1 or more (default: cores)")
-    studied.add_argument("--stamp", default="evelm noise", help="the run, named on the report's first line")
+    studied.add_argument("--stamp", default="", help="the run that makes the report, for its first line")
     studied.add_argument("--out", default="build/noise", help="folder for the decks, the report and its plots")
     args = parser.parse_args(argv)
     return {"build": build, "datasheet": datasheet, "char": char, "adder": adder, "noise": noise}[args.command](args)

@@ -22,12 +22,18 @@ REGISTER = "sg13g2_dfrbpq_1"
 DECAP_HZ = 100e6
 
 DRIVER = "sg13g2_buf_1"
-INPUT_RAMP = 20e-12
 SETTLE = 1e-9
-MAX_STEP = 10e-12
-# sampling of the node voltages that count switching, and the window of the averaged di/dt
+# The truncation-error tolerance is tightened from ngspice's 7 to 1 so that the solver refines its step at
+# every edge. At 7, the share's 10 ps di/dt on the hybrid deck moved 17% between a 10 ps and a 5 ps largest
+# step; at 1 it moves under 1% from 20 ps to 10 ps and lies within 6% of a 2.5 ps run.
+TRTOL = 1
+MAX_STEP = 20e-12
+# node voltages are sampled for counting swings; currents go onto a uniform grid for di/dt, RMS and spectrum
 SAMPLE = 10e-12
-WINDOW = 50e-12
+GRID = 1e-12
+WINDOWS = (10e-12, 50e-12)
+SPECTRUM_HZ = 10e9
+BAND_HZ = 100e6
 SEED = 1
 PAIRS = 64
 # the pair before the all-bits step (0x00 and 0x00, then 0xFF and 0xFF)
@@ -171,9 +177,9 @@ def sequence(seed=SEED, pairs=PAIRS):
     return found
 
 
-def pattern(edges=4):
+def pattern(edges=5):
     """The paper's pattern: A held at 0x7F and B toggling 0x00 and 0x01, so S7 switches on every edge."""
-    return [(PATTERN_A, (edge + 1) % 2) for edge in range(edges)]
+    return [(PATTERN_A, edge % 2) for edge in range(edges)]
 
 
 def operand_levels(pairs):
@@ -242,86 +248,143 @@ def load_capacitance(corner):
     return float(liberty.attribute(pin, "capacitance")) * 1e-12
 
 
+def driver_edges(corner):
+    """0 to 100% times of the operand drivers' input ramps, (rise, fall) in seconds: the transition of
+    sg13g2_dfrbpq_1's Q from the kit's Liberty at the load of one sg13g2_buf_1 input, at the kit's fastest
+    clock transition, over the 20% to 80% span that the transition covers."""
+    library = liberty.read(liberty.kit_lib(corner))
+    load = float(liberty.attribute(liberty.find(liberty.find(library, "cell", DRIVER), "pin", "A"), "capacitance"))
+    edges = []
+    for kind in ("rise_transition", "fall_transition"):
+        index_1, index_2, rows = liberty.table(REGISTER, "Q", "CLK", kind, corner)
+        value = liberty.interpolate(index_1, index_2, rows, index_1[0], load)
+        if not value > 0:
+            raise NoiseError(f"{REGISTER} Q {kind} at {corner} reads {value:g} ns")
+        edges.append(value * 1e-9 / 0.6)
+    return tuple(edges)
+
+
+# every deck's ammeters: the die's rails, the adder cells' own taps and one branch an operand
+TOTAL_AMMETERS = ("VIDD", "VISS")
+TAP_AMMETERS = ("VADD", "VADS")
+BRANCH = "VBR_"
+
+
+def ammeters(text, built, without=False):
+    """The branch ammeters of a deck by operand, after checking that it has every ammeter it needs."""
+    names = [line.split()[0].upper() for line in text.splitlines() if line[:1] in "vV"]
+    wanted = TOTAL_AMMETERS + (() if without else TAP_AMMETERS)
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise NoiseError(f"the deck of u_{built.style} has no ammeter {', '.join(missing)}")
+    branches = [name[len(BRANCH):].lower() for name in names if name.startswith(BRANCH)]
+    if without:
+        if branches:
+            raise NoiseError(f"the deck of u_{built.style} without its cells still has {len(branches)} branch ammeters")
+        return []
+    operands = sorted(built.operands.values())
+    if sorted(branches) != operands:
+        raise NoiseError(f"the deck of u_{built.style} has {len(branches)} branch ammeters "
+                         f"({', '.join(sorted(branches)) or 'none'}) for its {len(operands)} operands")
+    return branches
+
+
 def deck(built, pairs, corner, process, vdd, temp, period, extracted, decap, ideal=False, step=MAX_STEP,
-         inner=False):
-    """One transient of the adder under pairs, each held one period, from a settled start at the first."""
-    cells = {cell: subckt(extracted, cell) for cell in sorted(set(built.cells.values()) | {DRIVER})}
+         inner=False, without=False, edges=(20e-12, 20e-12)):
+    """One transient of the adder under pairs, each held one period, from a settled start at the first.
+    Without its cells the deck keeps the drivers, their routed wire and the decoupling."""
+    cells = {cell: subckt(extracted, cell)
+             for cell in sorted((set() if without else set(built.cells.values())) | {DRIVER})}
     nodes = {net: node(net) for net in built.nets}
     levels = operand_levels(pairs)
     stop = SETTLE + len(pairs) * period
     ops = [SETTLE + index * period for index in range(1, len(pairs))]
     lines = [f"* evelm noise: u_{built.style} at {corner}, {len(pairs)} operand pairs" +
-             (" on ideal rails" if ideal else ""),
+             (" on ideal rails" if ideal else "") + (", drivers alone" if without else ""),
              ngspice.header(process, temp).rstrip()]
     lines += [cells[cell].text().rstrip() for cell in cells]
 
-    # supply, and the ammeters between the die's rails and the adder with its drivers
+    # supply, the die's ammeters for the adder with its drivers, and the adder's own taps
     if ideal:
         lines += [f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0"]
     else:
         lines += [f"VVDD vdd_pkg 0 {vdd:g}", f"RVDD vdd_pkg vdd_lead {RAIL_OHM:g}", f"LVDD vdd_lead vdd {RAIL_HENRY:g}",
                   "VVSS vss_pkg 0 0", f"RVSS vss_pkg vss_lead {RAIL_OHM:g}", f"LVSS vss_lead vss {RAIL_HENRY:g}"]
     lines += [f"CDECAP vdd vss {decap:.6g}", "VIDD vdd vddc 0", "VISS vssc vss 0"]
+    if not without:
+        lines += ["VADD vddc vdda 0", "VADS vssa vssc 0"]
 
-    # operand drivers, on the measured supply
+    # operand drivers on the measured supply, each into its routed wire, then a branch ammeter into the
+    # adder's pins
     driver = cells[DRIVER]
+    rise, fall = edges
     for net, operand in sorted(built.operands.items(), key=lambda item: item[1]):
         points = [(0.0, vdd * levels[operand][0])]
         for index in range(1, len(pairs)):
             before, after = levels[operand][index - 1], levels[operand][index]
             if before != after:
                 at = SETTLE + index * period
-                points += [(at, vdd * before), (at + INPUT_RAMP, vdd * after)]
+                points += [(at, vdd * before), (at + (rise if after else fall), vdd * after)]
         text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+        wire = f"d_{operand}"
         lines.append(f"VIN_{operand} in_{operand} 0 pwl({text})")
-        ports = {"A": f"in_{operand}", "X": nodes[net], "VDD": "vddc", "VSS": "vssc"}
+        ports = {"A": f"in_{operand}", "X": wire, "VDD": "vddc", "VSS": "vssc"}
         lines.append(f"XDRIVE_{operand} {' '.join(ports[port] for port in driver.ports)} {DRIVER}")
+        lines.append(f"CWIRE_{operand} {wire} 0 {built.nets[net].capacitance:.6g}")
+        if not without:
+            lines.append(f"{BRANCH}{operand} {wire} {nodes[net]} 0")
+    branches = [f"i({BRANCH.lower()}{operand})" for operand in sorted(built.operands.values())]
 
-    # result registers' inputs and the routed nets
-    load = load_capacitance(corner)
-    for net, result in sorted(built.results.items(), key=lambda item: item[1]):
-        lines.append(f"CLOAD_{result} {nodes[net]} 0 {load:.6g}")
-    for net in sorted(built.nets):
-        lines.append(f"CNET{len(lines)} {nodes[net]} 0 {built.nets[net].capacitance:.6g}")
+    # result registers' inputs and the adder's other routed nets
+    placed, inside = {}, []
+    if not without:
+        load = load_capacitance(corner)
+        for net, result in sorted(built.results.items(), key=lambda item: item[1]):
+            lines.append(f"CLOAD_{result} {nodes[net]} 0 {load:.6g}")
+        for net in sorted(built.nets):
+            if net not in built.operands:
+                lines.append(f"CNET{len(lines)} {nodes[net]} 0 {built.nets[net].capacitance:.6g}")
 
-    # the adder's cells
-    placed = {}
-    for instance in sorted(built.cells):
-        cell = built.cells[instance]
-        netlist = cells[cell]
-        wires = []
-        for port in netlist.ports:
-            if port in ("VDD", "VSS"):
-                wires.append(port.lower() + "c")
-            elif (instance, port) in built.pins:
-                wires.append(nodes[built.pins[instance, port]])
-            else:
-                raise NoiseError(f"{instance}/{port} ({cell}) is on no routed net")
-        name = "X" + re.sub(r"\W", "_", instance)
-        lines.append(f"{name} {' '.join(wires)} {cell}")
-        placed[instance] = (cell, [nodes[built.pins[instance, pin]] for pin in built.outputs(instance)])
-
-    # run, saving only the currents, the die's rails, the nets, and with inner the cells' own nodes
-    watched = {net: nodes[net] for net in built.nets if built.operands.get(net) == "b0" or built.results.get(net) == "s7"}
-    if len(watched) != 2:
-        raise NoiseError(f"u_{built.style} has no single b0 and s7 net")
-    b0, s7 = (nodes[net] for net in sorted(watched, key=lambda net: net not in built.operands))
-    inside = []
-    if inner:
+        # the adder's cells
         for instance in sorted(built.cells):
-            netlist = cells[built.cells[instance]]
-            name = "x" + re.sub(r"\W", "_", instance).lower()
-            inside += [f"{name}.{net}" for net in own_nodes(netlist)]
-    voltages = [f"v({name})" for name in sorted(nodes.values())] + [f"v({name})" for name in inside]
-    fast = f"i(vidd) i(viss) v(vdd) v(vss) v({b0}) v({s7})"
-    lines += [".control", "set num_threads=1", "set rndseed=1", "set wr_singlescale", "set wr_vecnames",
-              f"save {fast} {' '.join(voltages)}",
+            cell = built.cells[instance]
+            netlist = cells[cell]
+            wires = []
+            for port in netlist.ports:
+                if port in ("VDD", "VSS"):
+                    wires.append(port.lower() + "a")
+                elif (instance, port) in built.pins:
+                    wires.append(nodes[built.pins[instance, port]])
+                else:
+                    raise NoiseError(f"{instance}/{port} ({cell}) is on no routed net")
+            name = "X" + re.sub(r"\W", "_", instance)
+            lines.append(f"{name} {' '.join(wires)} {cell}")
+            placed[instance] = (cell, [nodes[built.pins[instance, pin]] for pin in built.outputs(instance)])
+
+    # run, saving the currents, the die's rails and b0 and s7; the nets, and with inner the cells' own
+    # nodes, for counting swings
+    if without:
+        fast = "i(vidd) i(viss)"
+        voltages = []
+    else:
+        watched = {net for net in built.nets if built.operands.get(net) == "b0" or built.results.get(net) == "s7"}
+        if len(watched) != 2:
+            raise NoiseError(f"u_{built.style} has no single b0 and s7 net")
+        b0, s7 = (nodes[net] for net in sorted(watched, key=lambda net: net not in built.operands))
+        if inner:
+            for instance in sorted(built.cells):
+                netlist = cells[built.cells[instance]]
+                name = "x" + re.sub(r"\W", "_", instance).lower()
+                inside += [f"{name}.{net}" for net in own_nodes(netlist)]
+        voltages = [f"v({name})" for name in sorted(nodes.values())] + [f"v({name})" for name in inside]
+        fast = " ".join(["i(vidd) i(viss) i(vadd) i(vads)", *branches, f"v(vdd) v(vss) v({b0}) v({s7})"])
+    lines += [f".option trtol={TRTOL:g}", ".control", "set num_threads=1", "set rndseed=1", "set wr_singlescale",
+              "set wr_vecnames", f"save {fast} {' '.join(voltages)}".rstrip(),
               f"tran {SAMPLE:g} {stop:.6g} 0 {step:g}",
-              f"wrdata fast.txt {fast}",
-              f"linearize {' '.join(voltages)}",
-              f"wrdata nodes.txt {' '.join(voltages)}",
-              'echo "EVN done"',
-              "quit", ".endc", ".end"]
+              f"wrdata fast.txt {fast}"]
+    if voltages:
+        lines += [f"linearize {' '.join(voltages)}", f"wrdata nodes.txt {' '.join(voltages)}"]
+    lines += ['echo "EVN done"', "quit", ".endc", ".end"]
     return Deck("\n".join(lines) + "\n", stop, ops, nodes, placed, inside)
 
 
@@ -354,7 +417,7 @@ def read_columns(path, expected):
     if len(lines) < 3:
         raise NoiseError(f"{path} holds no data")
     names = lines[0].split()
-    if len(names) != expected + 1:
+    if expected is not None and len(names) != expected + 1:
         raise NoiseError(f"{path} has columns {names}, not time and {expected} vectors")
     columns = [[] for _ in names]
     for line in lines[1:]:
@@ -401,10 +464,51 @@ def peak(times, values):
     return values[index], times[index]
 
 
-def derivative(times, values):
-    """Largest rise of current per second between adjacent points."""
-    return max((values[index] - values[index - 1]) / (times[index] - times[index - 1])
-               for index in range(1, len(values)) if times[index] > times[index - 1])
+def on_grid(times, values, start, stop, grid=GRID):
+    """values sampled every grid from start to stop, by linear interpolation between the solver's points."""
+    import numpy
+
+    if not times[0] <= start < stop <= times[-1]:
+        raise NoiseError(f"{start:g} s to {stop:g} s is outside the run")
+    points = numpy.arange(round((stop - start) / grid) + 1) * grid + start
+    return numpy.interp(points, times, values)
+
+
+def steepest_rise(gridded, window, grid=GRID):
+    """Largest rise of a gridded current over window, per second, at every grid point."""
+    span = round(window / grid)
+    if span < 1 or span >= len(gridded):
+        raise NoiseError(f"a window of {window:g} s does not fit a run of {len(gridded)} points of {grid:g} s")
+    return float((gridded[span:] - gridded[:-span]).max()) / (span * grid)
+
+
+def rms(gridded):
+    import numpy
+
+    return float(numpy.sqrt(numpy.mean(numpy.square(gridded))))
+
+
+def spectrum(gridded, grid=GRID, top=SPECTRUM_HZ):
+    """One-sided amplitude spectrum of a gridded current up to top: (frequencies in Hz, amplitudes in A)."""
+    import numpy
+
+    amplitudes = numpy.abs(numpy.fft.rfft(gridded - numpy.mean(gridded))) * 2 / len(gridded)
+    frequencies = numpy.fft.rfftfreq(len(gridded), grid)
+    kept = (frequencies > 0) & (frequencies <= top)
+    return frequencies[kept], amplitudes[kept]
+
+
+def bands(frequencies, amplitudes, width=BAND_HZ, top=SPECTRUM_HZ):
+    """RMS of a one-sided amplitude spectrum in each band of width up to top: (lower edges in Hz, RMS in A)."""
+    import numpy
+
+    count = int(round(top / width))
+    edges = numpy.arange(count) * width
+    which = numpy.floor(numpy.asarray(frequencies) / width).astype(int)
+    power = numpy.zeros(count)
+    inside = (which >= 0) & (which < count)
+    numpy.add.at(power, which[inside], numpy.square(numpy.asarray(amplitudes)[inside]) / 2)
+    return edges, numpy.sqrt(power)
 
 
 def sample(times, values, at):
@@ -421,18 +525,6 @@ def sample(times, values, at):
     span = times[high] - times[low]
     share = 0.0 if span == 0 else (at - times[low]) / span
     return values[low] + share * (values[high] - values[low])
-
-
-def windowed_derivative(times, values, window=WINDOW, start=None, stop=None):
-    """Largest rise of current over any window, by the window, sampled at a tenth of it."""
-    start = times[0] if start is None else start
-    stop = times[-1] if stop is None else stop
-    best = -math.inf
-    at = start
-    while at + window <= stop:
-        best = max(best, (sample(times, values, at + window) - sample(times, values, at)) / window)
-        at += window / 10
-    return best
 
 
 def integral(times, values, start, stop):
@@ -497,10 +589,12 @@ class Run:
     ideal: bool = False
     step: float = MAX_STEP
     inner: bool = False
+    without: bool = False
 
     @property
     def name(self):
-        extra = ("_ideal" if self.ideal else "") + ("_half" if self.step != MAX_STEP else "")
+        extra = ("_ideal" if self.ideal else "") + ("_half" if self.step != MAX_STEP else "") + \
+            ("_without" if self.without else "")
         return f"{self.style}_{self.corner}_{self.stimulus}{extra}"
 
 
@@ -508,35 +602,73 @@ def stimulus_pairs(stimulus):
     if stimulus == "sequence":
         return sequence()
     if stimulus == "pattern":
-        return [(PATTERN_A, edge % 2) for edge in range(5)]
+        return pattern()
     raise NoiseError(f"unknown stimulus {stimulus}; the stimuli are sequence and pattern")
 
 
-def figures(run, made, vdd, period, directory):
-    """Peak IDD, peak di/dt raw and over the window, energy per operation, rail bounce, S7 delays and the
-    cells that switched, from one finished run in directory."""
-    names, columns = read_columns(Path(directory) / "fast.txt", 6)
-    times, idd, iss, rail, ground, b0, s7 = columns
-    start, stop = made.ops[0] - GUARD, made.stop - GUARD
-    first = max(0, next(index for index, time in enumerate(times) if time >= start) - 1)
-    kept = list(range(first, len(times)))
-    quiet_times = [times[index] for index in kept]
-    current = [idd[index] for index in kept]
-    top, top_at = peak(quiet_times, current)
-    energy = vdd * integral(quiet_times, current, start, stop) / len(made.ops)
-    found = {"peak_idd_ua": top * 1e6, "peak_at_ns": top_at * 1e9,
-             "didt_raw_ma_per_ns": derivative(quiet_times, current) * 1e-6,
-             "didt_window_ma_per_ns": windowed_derivative(quiet_times, current, start=start, stop=stop) * 1e-6,
-             "energy_fj": energy * 1e15,
-             "droop_mv": max(vdd - value for value in rail[kept[0]:]) * 1e3,
-             "bounce_mv": max(ground[kept[0]:]) * 1e3}
+def share_currents(tap_vdd, tap_vss, branches):
+    """The adder's share of IDD and of ISS: its own tap current, plus each branch current into its pins
+    for IDD (only the driver's pMOS can source it) and out of them for ISS."""
+    import numpy
 
-    # the edge of the all-bits step, for the triangle check
+    idd, iss = numpy.array(tap_vdd, dtype=float), numpy.array(tap_vss, dtype=float)
+    for branch in branches:
+        branch = numpy.asarray(branch, dtype=float)
+        idd += numpy.clip(branch, 0.0, None)
+        iss += numpy.clip(-branch, 0.0, None)
+    return idd, iss
+
+
+def current_figures(times, current, start, stop, vdd, ops, prefix):
+    """Peak, RMS, steepest rise over each window and energy per operation of one supply current."""
+    inside = [index for index, time in enumerate(times) if start <= time <= stop]
+    top = max(inside, key=lambda index: current[index])
+    gridded = on_grid(times, current, start, stop)
+    found = {f"{prefix}_peak_ua": current[top] * 1e6, f"{prefix}_peak_at_ns": times[top] * 1e9,
+             f"{prefix}_rms_ua": rms(gridded) * 1e6,
+             f"{prefix}_energy_fj": vdd * integral(times, current, start, stop) / ops * 1e15}
+    for window in WINDOWS:
+        found[f"{prefix}_didt{window * 1e12:.0f}_ma_per_ns"] = steepest_rise(gridded, window) * 1e-6
+    return found
+
+
+def step_pulse(times, current, edge, period):
+    """The all-bits step's pulse for the triangle check."""
+    height, charge, width = pulse(times, current, edge - GUARD, edge + period - GUARD)
+    return {"at_ns": edge * 1e9, "peak_ua": height * 1e6, "charge_fc": charge * 1e15,
+            "half_width_ps": width * 1e12, "triangle_ua": charge / width * 1e6 if width > 0 else None}
+
+
+def figures(run, made, vdd, period, directory, branches=()):
+    """Figures of the total and of the adder's share of the supply current, droop and bounce, S7 delays and
+    the cells that switched, from one finished run in directory. A run without the adder's cells has the
+    total alone."""
+    directory = Path(directory)
+    start, stop = made.ops[0] - GUARD, made.stop - GUARD
+    window = {"window_ns": [start * 1e9, stop * 1e9]}
+    if run.without:
+        _names, (times, idd, _iss) = read_columns(directory / "fast.txt", 2)
+        return dict(window, **current_figures(times, idd, start, stop, vdd, len(made.ops), "total"))
+
+    names, columns = read_columns(directory / "fast.txt", 8 + len(branches))
+    wanted = [f"i({BRANCH.lower()}{operand})" for operand in branches]
+    if [name.lower() for name in names[5:5 + len(branches)]] != wanted:
+        raise NoiseError(f"{directory / 'fast.txt'} has columns {names[5:5 + len(branches)]}, not {wanted}")
+    times, idd, _iss, tap_vdd, tap_vss = columns[:5]
+    rail, ground, b0, s7 = columns[5 + len(branches):]
+    share, share_iss = share_currents(tap_vdd, tap_vss, columns[5:5 + len(branches)])
+    found = dict(window, **current_figures(times, idd, start, stop, vdd, len(made.ops), "total"))
+    found.update(current_figures(times, share, start, stop, vdd, len(made.ops), "share"))
+    inside = [index for index, time in enumerate(times) if start <= time <= stop]
+    found.update(share_iss_peak_ua=max(share_iss[index] for index in inside) * 1e6,
+                 droop_mv=max(vdd - rail[index] for index in inside) * 1e3,
+                 bounce_mv=max(ground[index] for index in inside) * 1e3)
+
+    # the all-bits step, for the triangle check
     if run.stimulus == "sequence" and len(made.ops) > STEP_AT:
         edge = made.ops[STEP_AT]
-        height, charge, width = pulse(quiet_times, current, edge - GUARD, edge + period - GUARD)
-        found["step"] = {"at_ns": edge * 1e9, "peak_ua": height * 1e6, "charge_fc": charge * 1e15,
-                         "half_width_ps": width * 1e12, "triangle_ua": charge / width * 1e6 if width > 0 else None}
+        found["step"] = step_pulse(times, idd, edge, period)
+        found["share_step"] = step_pulse(times, list(share), edge, period)
 
     # S7 from b0 at the adder to s7 at its result register, each edge
     if run.stimulus == "pattern":
@@ -575,7 +707,9 @@ def simulate(run, built, corner, decap, period, extracted, directory, runner=ngs
 
     at = kit_corner(corner)
     made = deck(built, stimulus_pairs(run.stimulus), corner, at.process, at.vdd, at.temp, period, extracted,
-                decap, ideal=run.ideal, step=run.step, inner=run.inner)
+                decap, ideal=run.ideal, step=run.step, inner=run.inner, without=run.without,
+                edges=driver_edges(corner))
+    branches = ammeters(made.text, built, without=run.without)
     directory = ngspice.workdir(directory)
     for stale in ("fast.txt", "nodes.txt", "figures.json"):
         (directory / stale).unlink(missing_ok=True)
@@ -588,35 +722,45 @@ def simulate(run, built, corner, decap, period, extracted, directory, runner=ngs
     if code != 0 or failed or "EVN done" not in log:
         reason = failed[0] if failed else f"exit {code}" if code else "no end marker"
         raise NoiseError(f"{run.name}: ngspice failed ({reason}; {directory}/deck.log)")
-    found = figures(run, made, at.vdd, period, directory)
+    found = figures(run, made, at.vdd, period, directory, branches)
     found.update(style=run.style, corner=at.library.replace("evelm_", ""), stimulus=run.stimulus,
-                 ideal=run.ideal, step_ps=run.step * 1e12, vdd=at.vdd, decap_pf=decap * 1e12,
-                 period_ns=period * 1e9, ops=len(made.ops))
+                 ideal=run.ideal, without=run.without, step_ps=run.step * 1e12, vdd=at.vdd, decap_pf=decap * 1e12,
+                 period_ns=period * 1e9, ops=len(made.ops), edges_ps=[edge * 1e12 for edge in driver_edges(corner)])
     (directory / "figures.json").write_text(json.dumps(found, indent=1))
     return found
 
 
 # the study
 
+# the decks on which halving the step must move every figure by under 5%
+HALF_STEP = ("hybrid", "kit")
+
+
 def checks(styles, corners):
-    """The runs beyond one sequence and one pattern a style and corner: the first style's typical sequence
-    also on ideal rails and at half the step, and its main run with the cells' own nodes saved."""
-    style, corner = styles[0], corners[0]
-    return [Run(style, corner, "sequence", ideal=True), Run(style, corner, "sequence", step=MAX_STEP / 2)]
+    """The runs beyond a style's own: the first style's typical sequence on ideal rails, and the hybrid
+    and kit decks at typ (or the first style's) at half the step."""
+    corner = corners[0]
+    halved = [style for style in HALF_STEP if style in styles] or [styles[0]]
+    runs = [Run(style, corner, stimulus, step=MAX_STEP / 2) for style in halved for stimulus in ("sequence", "pattern")]
+    return runs + [Run(styles[0], corner, "sequence", ideal=True)]
 
 
 def plan(styles, corners):
-    runs = []
-    for corner in corners:
-        for style in styles:
-            inner = (style, corner) == (styles[0], corners[0])
-            runs += [Run(style, corner, "sequence", inner=inner), Run(style, corner, "pattern")]
-    return runs + checks(styles, corners)
+    """Every run, the longest first: each style's sequence, its pattern and its sequence without its cells
+    at each corner, the first style's typical sequence with the cells' own nodes saved."""
+    runs = [run for run in checks(styles, corners) if run.stimulus == "sequence"]
+    for stimulus, without in (("sequence", False), ("pattern", False), ("sequence", True)):
+        for corner in corners:
+            for style in styles:
+                inner = (style, corner, stimulus, without) == (styles[0], corners[0], "sequence", False)
+                runs.append(Run(style, corner, stimulus, inner=inner, without=without))
+    return runs + [run for run in checks(styles, corners) if run.stimulus != "sequence"]
 
 
 def study(styles, corners, spef, sdc, extracted, out, jobs, runner=ngspice.batch, log=print):
     """Figures of every run by name; fails before any deck runs on a missing netlist, and after the runs
-    on a cell that the sequence never switched."""
+    on a cell that the sequence never switched. Each sequence run also carries the energy of its deck
+    without the adder's cells."""
     from concurrent.futures import ThreadPoolExecutor
 
     from evelm.char import corner as kit_corner
@@ -639,7 +783,9 @@ def study(styles, corners, spef, sdc, extracted, out, jobs, runner=ngspice.batch
         at = kit_corner(corner)
         decaps[corner] = registers * rail_capacitance(corner, at.process, at.vdd, at.temp, extracted,
                                                        Path(out) / "rails" / corner)
-        log(f"{corner}: decoupling {registers} x {REGISTER} = {decaps[corner] * 1e12:.3f} pF")
+        rise, fall = driver_edges(corner)
+        log(f"{corner}: decoupling {registers} x {REGISTER} = {decaps[corner] * 1e12:.3f} pF, operand ramps "
+            f"{rise * 1e12:.1f} ps rising and {fall * 1e12:.1f} ps falling")
 
     runs = plan(styles, corners)
     done = {}
@@ -649,30 +795,50 @@ def study(styles, corners, spef, sdc, extracted, out, jobs, runner=ngspice.batch
         try:
             for name, future in futures.items():
                 done[name] = future.result()
-                log(f"{name}: peak {done[name]['peak_idd_ua']:.1f} uA, {done[name]['energy_fj']:.1f} fJ per operation, "
-                    f"{done[name]['switched']} of {done[name]['cells']} cells switched")
+                found = done[name]
+                said = f"share peak {found['share_peak_ua']:.1f} uA, " if "share_peak_ua" in found else ""
+                log(f"{name}: {said}total peak {found['total_peak_ua']:.1f} uA, "
+                    f"{found['total_energy_fj']:.1f} fJ per operation")
         except BaseException:
             for future in futures.values():
                 future.cancel()
             ngspice.stop()
             raise
     silent = [f"{name}: {', '.join(found['silent'])}" for name, found in done.items()
-              if found["stimulus"] == "sequence" and found["silent"]]
+              if found["stimulus"] == "sequence" and not found["without"] and found["silent"]]
     if silent:
         raise NoiseError("the sequence left cells unswitched: " + "; ".join(silent))
+    for corner in corners:
+        for style in styles:
+            main = done[Run(style, corner, "sequence").name]
+            alone = done[Run(style, corner, "sequence", without=True).name]["total_energy_fj"]
+            main.update(without_energy_fj=alone, difference_energy_fj=main["total_energy_fj"] - alone)
     return done
 
 
 # the report
 
-# figure, its heading and unit, and whether less is better
-FIGURES = [("peak_idd_ua", "peak IDD", "uA"), ("didt_raw_ma_per_ns", "peak di/dt raw", "mA/ns"),
-           ("didt_window_ma_per_ns", "peak di/dt over 50 ps", "mA/ns"), ("energy_fj", "energy per operation", "fJ"),
-           ("pattern_energy_fj", "energy per operation, 0x7F pattern", "fJ"), ("s7_rise_ps", "S7 rise", "ps"),
-           ("s7_fall_ps", "S7 fall", "ps"), ("devices", "devices", ""), ("area_um2", "cell area", "um^2")]
+# figure, its heading and unit; less is better in every one
+FIGURES = [("share_peak_ua", "share peak IDD", "uA"), ("share_rms_ua", "share RMS IDD", "uA"),
+           ("share_didt10_ma_per_ns", "share di/dt over 10 ps", "mA/ns"),
+           ("share_didt50_ma_per_ns", "share di/dt over 50 ps", "mA/ns"),
+           ("share_energy_fj", "share energy per operation", "fJ"),
+           ("share_pattern_energy_fj", "share energy per operation, 0x7F pattern", "fJ"),
+           ("share_iss_peak_ua", "share peak ISS", "uA"),
+           ("total_peak_ua", "total peak IDD", "uA"), ("total_rms_ua", "total RMS IDD", "uA"),
+           ("total_didt10_ma_per_ns", "total di/dt over 10 ps", "mA/ns"),
+           ("total_didt50_ma_per_ns", "total di/dt over 50 ps", "mA/ns"),
+           ("total_energy_fj", "total energy per operation", "fJ"),
+           ("total_pattern_energy_fj", "total energy per operation, 0x7F pattern", "fJ"),
+           ("droop_mv", "VDD droop", "mV"), ("bounce_mv", "VSS bounce", "mV"),
+           ("s7_rise_ps", "S7 rise", "ps"), ("s7_fall_ps", "S7 fall", "ps"),
+           ("devices", "devices", ""), ("area_um2", "cell area", "um^2")]
 REFERENCES = ("kit", "yosys")
 # figures that do not change with the corner
 SIZES = ("devices", "area_um2")
+SEQUENCE_FIGURES = ("share_peak_ua", "share_rms_ua", "share_didt10_ma_per_ns", "share_didt50_ma_per_ns",
+                    "share_energy_fj", "share_iss_peak_ua", "total_peak_ua", "total_rms_ua", "total_didt10_ma_per_ns",
+                    "total_didt50_ma_per_ns", "total_energy_fj", "droop_mv", "bounce_mv")
 
 
 def rows(done, styles, corners, sizes):
@@ -682,13 +848,12 @@ def rows(done, styles, corners, sizes):
         for style in styles:
             sequence_run = done[Run(style, corner, "sequence").name]
             pattern_run = done[Run(style, corner, "pattern").name]
-            table[style, corner] = {
-                "peak_idd_ua": sequence_run["peak_idd_ua"],
-                "didt_raw_ma_per_ns": sequence_run["didt_raw_ma_per_ns"],
-                "didt_window_ma_per_ns": sequence_run["didt_window_ma_per_ns"],
-                "energy_fj": sequence_run["energy_fj"], "pattern_energy_fj": pattern_run["energy_fj"],
-                "s7_rise_ps": pattern_run["s7_rise_ps"], "s7_fall_ps": pattern_run["s7_fall_ps"],
-                "devices": sizes[style][0], "area_um2": sizes[style][1]}
+            row = {key: sequence_run[key] for key in SEQUENCE_FIGURES}
+            row.update(share_pattern_energy_fj=pattern_run["share_energy_fj"],
+                       total_pattern_energy_fj=pattern_run["total_energy_fj"],
+                       s7_rise_ps=pattern_run["s7_rise_ps"], s7_fall_ps=pattern_run["s7_fall_ps"],
+                       devices=sizes[style][0], area_um2=sizes[style][1])
+            table[style, corner] = row
     return table
 
 
@@ -701,9 +866,8 @@ def ratio(table, style, corner, reference, key):
     return table[style, corner][key] / base
 
 
-def losses(table, corners, style="hybrid"):
-    """Each figure in which style is worse than a reference: (reference, corner, key, ratio); the sizes
-    once, at the first corner."""
+def compared(table, corners, style="hybrid"):
+    """Every ratio of style to a reference in the table: (reference, corner, key, ratio), the sizes once."""
     found = []
     for reference in REFERENCES:
         for corner in corners:
@@ -712,10 +876,13 @@ def losses(table, corners, style="hybrid"):
             for key, _title, _unit in FIGURES:
                 if key in SIZES and corner != corners[0]:
                     continue
-                value = ratio(table, style, corner, reference, key)
-                if value is not None and value > 1:
-                    found.append((reference, corner, key, value))
+                found.append((reference, corner, key, ratio(table, style, corner, reference, key)))
     return found
+
+
+def losses(table, corners, style="hybrid"):
+    """Each figure in which style is worse than a reference: (reference, corner, key, ratio)."""
+    return [item for item in compared(table, corners, style) if item[3] > 1]
 
 
 def phrase(key, corner, value):
@@ -733,22 +900,50 @@ def pending_rows(table, corners):
             for reference, items in grouped.items()}
 
 
-def summary(table, corners):
-    """The report's first sentence: does the hybrid adder win on supply current, and by how much."""
-    parts = []
-    for reference in REFERENCES:
+def listing(items):
+    items = list(items)
+    if len(items) < 3:
+        return " and ".join(items)
+    return ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def loss(reference, corner, key, value):
+    titles = {name: title for name, title, _unit in FIGURES}
+    where = "" if key in SIZES else f" at {corner}"
+    return f"{titles[key]}{where} ({100 * (value - 1):.1f}% above the {reference} adder's)"
+
+
+def summary(table, styles, corners):
+    """The report's first paragraph: whether the hybrid adder wins on its own share of the supply current,
+    then on the total that the package sees, naming every figure that it does not win."""
+    references = [reference for reference in REFERENCES if reference in styles]
+    if "hybrid" not in styles:
+        return "The hybrid adder is not among the styles of this run, so no verdict is given."
+    if not references:
+        return (f"Neither the kit nor the Yosys adder is among the styles of this run, so the hybrid adder is "
+                f"not judged.")
+    against = listing(f"the {reference} adder" for reference in references)
+    share = []
+    for reference in references:
         for corner in corners:
-            if (reference, corner) not in table or ("hybrid", corner) not in table:
-                continue
-            value = ratio(table, "hybrid", corner, reference, "peak_idd_ua")
-            word = "lower" if value < 1 else "higher"
-            parts.append(f"{abs(100 * (1 - value)):.0f}% {word} than the {reference} adder's at {corner}")
-    wins = all(ratio(table, "hybrid", corner, reference, "peak_idd_ua") < 1
-               for reference in REFERENCES for corner in corners
-               if (reference, corner) in table and ("hybrid", corner) in table)
-    verdict = "wins" if wins else "does not win"
-    return (f"The hybrid adder {verdict} on supply current: its peak IDD under the operand sequence is "
-            + ", ".join(parts) + ".")
+            value = ratio(table, "hybrid", corner, reference, "share_peak_ua")
+            share.append(f"{abs(100 * (1 - value)):.0f}% {'lower' if value < 1 else 'higher'} than the "
+                         f"{reference} adder's at {corner}")
+    lost = losses(table, corners)
+    share_lost = [item for item in lost if item[2].startswith("share_")]
+    other_lost = [item for item in lost if not item[2].startswith("share_")]
+    text = [f"On its own share of the supply current the hybrid adder "
+            f"{'wins' if not share_lost else 'does not win'} against {against}: its share's peak IDD under "
+            f"the operand sequence is {listing(share)}."]
+    if share_lost:
+        text.append("It loses on " + listing(loss(*item) for item in share_lost) + ".")
+    if other_lost:
+        text.append("In total and on the other figures it loses on " + listing(loss(*item) for item in other_lost)
+                    + ".")
+    else:
+        text.append("It also wins on every figure of the total that the package sees, on the rails, on S7 and "
+                    "on size.")
+    return " ".join(text)
 
 
 def number(value, key):
@@ -758,43 +953,92 @@ def number(value, key):
 
 
 def versus(table, corners, reference, style="hybrid"):
-    """One sentence: the figures in which style beats reference and those in which it does not."""
+    """One sentence: how many figures style wins against reference, and those in which it does not."""
     titles = {key: title for key, title, _unit in FIGURES}
-    better, worse = [], []
+    found = [item for item in compared(table, corners, style) if item[0] == reference]
+    worse = [f"{titles[key]}{'' if key in SIZES else f' at {corner}'} ({100 * (value - 1):+.1f}%)"
+             for _reference, corner, key, value in found if value >= 1]
+    said = f"Against the {reference} adder, the {style} adder wins on {len(found) - len(worse)} of {len(found)} figures"
+    return said + (f" and loses or ties on {listing(worse)}." if worse else ".")
+
+
+def beside_ripple(table, corners):
+    """The hybrid adder's share beside the ripple adder's, which is smaller and slower."""
+    parts = []
     for corner in corners:
-        for key, _title, _unit in FIGURES:
-            if key in SIZES and corner != corners[0]:
-                continue
-            value = ratio(table, style, corner, reference, key)
-            if value is None:
-                continue
-            where = "" if key in SIZES else f" at {corner}"
-            words = f"{titles[key]}{where} ({100 * (value - 1):+.1f}%)"
-            (better if value < 1 else worse).append(words)
-    return (f"Against the {reference} adder, the {style} adder wins on " + (", ".join(better) or "no figure")
-            + " and loses or ties on " + (", ".join(worse) or "no figure") + ".")
+        hybrid, ripple = table["hybrid", corner], table["ripple", corner]
+        parts.append(f"at {corner} its share's energy per operation is {hybrid['share_energy_fj']:.1f} fJ against "
+                     f"{ripple['share_energy_fj']:.1f} fJ and its share's peak IDD {hybrid['share_peak_ua']:.1f} uA "
+                     f"against {ripple['share_peak_ua']:.1f} uA, while its slower S7 edge takes "
+                     f"{max(hybrid['s7_rise_ps'], hybrid['s7_fall_ps']):.0f} ps against "
+                     f"{max(ripple['s7_rise_ps'], ripple['s7_fall_ps']):.0f} ps")
+    return "Beside the ripple adder of ev_fa_x1, " + ", and ".join(parts) + "."
 
 
-def report(done, styles, corners, sizes, stamp, pictures=()):
-    table = rows(done, styles, corners, sizes)
+def method(done, styles, corners):
     first = done[Run(styles[0], corners[0], "sequence").name]
+    ramps = ", ".join(f"{done[Run(styles[0], corner, 'sequence').name]['edges_ps'][0]:.1f} ps rising and "
+                      f"{done[Run(styles[0], corner, 'sequence').name]['edges_ps'][1]:.1f} ps falling at {corner}"
+                      for corner in corners)
+    return [
+        f"Each deck is one adder as placed in evelm_block: its cells' extracted netlists, each routed net's "
+        f"capacitance from the block's SPEF and the D-pin capacitance of sg13g2_dfrbpq_1 from the kit's Liberty "
+        f"on every result net. An sg13g2_buf_1 stands for each operand register and drives the operand's routed "
+        f"wire. Its input ramp takes the Q transition of sg13g2_dfrbpq_1 from the kit's Liberty at the load of one "
+        f"sg13g2_buf_1 input, scaled from 20%-80% to the full swing ({ramps}). The adder and its drivers draw "
+        f"the total IDD from the die's rails, which the package feeds through {RAIL_OHM:g} ohm and "
+        f"{RAIL_HENRY * 1e9:g} nH on VDD and again on VSS. The SPEF holds no supply net, so the decoupling on the "
+        f"die is the block's registers at rest, {first['decap_pf']:.2f} pF at {corners[0]} by AC at "
+        f"{DECAP_HZ / 1e6:g} MHz.",
+        "",
+        f"The adder's share of the supply current is measured in the same run by 0 V ammeters on the adder "
+        f"cells' own VDD and VSS taps and on each operand branch between the routed wire and the adder's pins. "
+        f"The share of IDD is the VDD tap current plus the positive part of every branch current, because current "
+        f"into an operand net can only come from VDD through its driver's pMOS. The share of ISS takes the VSS tap "
+        f"and the negative parts. The routed wire of an operand net lies on the driver's side of its ammeter, so "
+        f"the share holds the adder's own nodes, its result nets and the charge of its input pins. Each sequence "
+        f"deck also runs without the adder's cells, and the share's energy per operation is held within 10% of "
+        f"the difference of the two runs' energies.",
+        "",
+        f"Operands change every {first['period_ns']:g} ns, the block's clock. The operand sequence has {PAIRS} "
+        f"fixed-seed pairs with a step of all sixteen operand bits after pair {STEP_AT + 1}, and it switches every "
+        f"cell of every adder. The pattern holds A at 0x7F and toggles B between 0x00 and 0x01, so S7 switches on "
+        f"every edge, and it gives the S7 delay from b0 at the adder to s7 at the register. Peaks, RMS and di/dt "
+        f"come from the sequence. Every current is put on a uniform {GRID * 1e12:g} ps grid, and each di/dt is "
+        f"its steepest rise over {' and over '.join(f'{window * 1e12:g} ps' for window in WINDOWS)} on that "
+        f"grid, never between the solver's own time points. The solver's largest step is {MAX_STEP * 1e12:g} ps with a "
+        f"truncation-error tolerance of {TRTOL:g}. The spectra give the share's RMS in each {BAND_HZ * 1e-6:g} MHz "
+        f"band up to {SPECTRUM_HZ * 1e-9:g} GHz over the whole sequence. "
+        + where_peaks(done, styles, corners),
+    ]
+
+
+def energy_check(done, styles, corners):
+    """The share's energy beside the difference of the runs with and without the adder's cells."""
+    lines = []
+    for corner in corners:
+        for style in styles:
+            run = done[Run(style, corner, "sequence").name]
+            lines.append([style, corner, f"{run['share_energy_fj']:.1f}", f"{run['total_energy_fj']:.1f}",
+                          f"{run['without_energy_fj']:.1f}", f"{run['difference_energy_fj']:.1f}",
+                          f"{run['share_energy_fj'] / run['difference_energy_fj']:.3f}"])
+    header = ["style", "corner", "share (fJ)", "total (fJ)", "drivers alone (fJ)", "difference (fJ)",
+              "share over difference"]
+    return simple_table(header, lines)
+
+
+def report(done, styles, corners, sizes, stamp="", pictures=()):
+    table = rows(done, styles, corners, sizes)
     title = "Supply noise of the block's adders"
-    text = [f".. Generated by evelm noise from {stamp}. Do not edit.", "", title, "=" * len(title), "",
-            summary(table, corners)]
-    text += [versus(table, corners, reference) for reference in REFERENCES if reference in styles]
-    text += ["", f"Each deck is one adder as placed in evelm_block: its cells' extracted netlists, each routed net's "
-             f"capacitance from the block's SPEF, sg13g2_buf_1 drivers on the operand nets and the D-pin capacitance "
-             f"of sg13g2_dfrbpq_1 from the kit's Liberty on every result net. The adder and its drivers draw IDD "
-             f"from the die's rails, which the package feeds through {RAIL_OHM:g} ohm and {RAIL_HENRY * 1e9:g} nH on "
-             f"VDD and again on VSS. The SPEF holds no supply net, so the decoupling on the die is the block's "
-             f"registers at rest, {first['decap_pf']:.2f} pF at {corners[0]} by AC at {DECAP_HZ / 1e6:g} MHz. "
-             f"Operands change every {first['period_ns']:g} ns, the block's clock. The operand sequence has "
-             f"{PAIRS} fixed-seed pairs with a step of all sixteen operand bits after pair {STEP_AT + 1}, and it "
-             f"switches every cell of every adder. The pattern holds A at 0x7F and toggles B between 0x00 and "
-             f"0x01, so S7 switches on every edge, and it gives the S7 delay from b0 at the adder to s7 at the "
-             f"register. Peak IDD, di/dt and energy come from the sequence. The raw di/dt is the steepest rise "
-             f"between time points at a largest step of {MAX_STEP * 1e12:g} ps, and the averaged one the steepest "
-             f"rise over any {WINDOW * 1e12:g} ps. {where_peaks(done, styles, corners)}", ""]
+    text = [f".. Generated by evelm noise{', ' + stamp if stamp else ''}. Do not edit.", "", title,
+            "=" * len(title), "", summary(table, styles, corners), ""]
+    if "hybrid" in styles:
+        for reference in REFERENCES:
+            if reference in styles:
+                text += [versus(table, corners, reference), ""]
+        if "ripple" in styles:
+            text += [beside_ripple(table, corners), ""]
+    text += method(done, styles, corners) + [""]
     for corner in corners:
         long = done[Run(styles[0], corner, "sequence").name]["corner"]
         text += [long, "-" * len(long), ""]
@@ -810,14 +1054,18 @@ def report(done, styles, corners, sizes, stamp, pictures=()):
             text += [f"Each figure over the {reference} adder's:", "", simple_table(["figure"] + list(styles), lines),
                      ""]
         text += [winners(table, styles, corner), ""]
+    text += ["Share of energy against the decks without the adder's cells", "-" * 60, "",
+             "The difference of the two runs' total energies holds the adder's cells and the extra charge that "
+             "their pins draw through the drivers. The share's energy must lie within 10% of it.", "",
+             energy_check(done, styles, corners), ""]
     if "static" in styles and "hybrid_x1" in styles:
         context = []
         for corner in corners:
-            energy = ratio(table, "hybrid_x1", corner, "static", "energy_fj")
+            energy = ratio(table, "hybrid_x1", corner, "static", "share_energy_fj")
             delay = max(table["hybrid_x1", corner]["s7_rise_ps"], table["hybrid_x1", corner]["s7_fall_ps"]) / max(
                 table["static", corner]["s7_rise_ps"], table["static", corner]["s7_fall_ps"])
-            context.append(f"at {corner} hybrid_x1 takes {100 * (1 - energy):.1f}% less energy per operation than "
-                           f"static and its slower S7 edge is {100 * (1 - delay):.1f}% shorter")
+            context.append(f"at {corner} hybrid_x1's share takes {100 * (1 - energy):.1f}% less energy per "
+                           f"operation than static's and its slower S7 edge is {100 * (1 - delay):.1f}% shorter")
         text += ["The paper measured its hybrid adder 9.29% lower in power, 14.9% faster and 22.8% lower in "
                  "power-delay product than its static one at 5.0 V in 0.8 um (*A Design of Low Power ELM Adder "
                  "with Hybrid Logic Style*, Abstract). That is context, not a mark: here "
@@ -828,18 +1076,25 @@ def report(done, styles, corners, sizes, stamp, pictures=()):
 
 
 def where_peaks(done, styles, corners):
-    """Whether every style's peak IDD comes right after the all-bits step, where its drivers switch at once."""
-    late = []
+    """Whether every style's total peak comes right after the all-bits step, where its drivers switch at
+    once, and where the share's peaks come."""
+    late, share_late = [], []
     for corner in corners:
         for style in styles:
             run = done[Run(style, corner, "sequence").name]
-            after = run["peak_at_ns"] - run["step"]["at_ns"]
-            if not 0 <= after <= GUARD * 1e9:
-                late.append(f"{style} at {corner} ({after:+.2f} ns)")
-    if not late:
-        return (f"Every style's peak IDD comes within {GUARD * 1e12:.0f} ps of the all-bits step, where its sixteen "
-                f"operand drivers switch together.")
-    return "The peak IDD comes away from the all-bits step for " + ", ".join(late) + "."
+            edge = run["step"]["at_ns"]
+            if not 0 <= run["total_peak_at_ns"] - edge <= GUARD * 1e9:
+                late.append(f"{style} at {corner} ({run['total_peak_at_ns'] - edge:+.2f} ns)")
+            if not 0 <= run["share_peak_at_ns"] - edge <= GUARD * 1e9:
+                share_late.append(f"{style} at {corner}")
+    said = (f"Every style's total peak IDD comes within {GUARD * 1e12:.0f} ps of the all-bits step, where its "
+            f"sixteen operand drivers switch together." if not late else
+            "The total peak IDD comes away from the all-bits step for " + listing(late) + ".")
+    if not share_late:
+        return said + " So does the peak of every style's share."
+    if len(share_late) == len(styles) * len(corners):
+        return said + " No style's share peaks there."
+    return said + " The share's peak comes away from that step for " + listing(share_late) + "."
 
 
 def winners(table, styles, corner):
@@ -853,34 +1108,62 @@ def winners(table, styles, corner):
 
 
 def plot(done, styles, corners, directory, out):
-    """Supply current of every style around the all-bits step, on common axes, one PNG a corner."""
+    """The share and the total supply current of every style around the all-bits step on common axes, and
+    the spectrum of every style's share over the sequence; two PNGs a corner."""
     import matplotlib
 
     matplotlib.use("Agg")
+    import numpy
     from matplotlib import pyplot
 
     written = []
     for corner in corners:
-        figure, axes = pyplot.subplots(figsize=(7, 3.6), dpi=100)
+        long = done[Run(styles[0], corner, "sequence").name]["corner"]
+        figure, (share_axes, total_axes) = pyplot.subplots(2, 1, figsize=(7, 5.4), dpi=90, sharex=True, sharey=True)
+        spectrum_figure, spectrum_axes = pyplot.subplots(figsize=(7, 3.6), dpi=90)
         for style in styles:
             run = done[Run(style, corner, "sequence").name]
-            _names, columns = read_columns(Path(directory) / Run(style, corner, "sequence").name / "fast.txt", 6)
+            share, total = run_currents(Path(directory) / Run(style, corner, "sequence").name)
+            times = share[0]
             edge = run["step"]["at_ns"] * 1e-9
-            points = [(time, value) for time, value in zip(columns[0], columns[1])
+            window = [index for index, time in enumerate(times)
                       if edge - GUARD <= time <= edge + run["period_ns"] * 1e-9 - GUARD]
-            axes.plot([(time - edge) * 1e9 for time, _ in points], [value * 1e6 for _, value in points],
-                      label=style, linewidth=1)
-        axes.set_xlabel("time after the all-bits operand step (ns)")
-        axes.set_ylabel("IDD (uA)")
-        axes.set_title(f"supply current of each adder, {done[Run(styles[0], corner, 'sequence').name]['corner']}")
-        axes.grid(True, linewidth=0.3)
-        axes.legend(fontsize=7)
-        figure.tight_layout()
-        path = Path(out) / f"noise_{corner}.png"
-        figure.savefig(path)
-        pyplot.close(figure)
-        written.append(path)
+            for axes, current in ((share_axes, share[1]), (total_axes, total[1])):
+                axes.plot([(times[index] - edge) * 1e9 for index in window], [current[index] * 1e6 for index in window],
+                          label=style, linewidth=0.8)
+            start, stop = (value * 1e-9 for value in run["window_ns"])
+            edges, levels = bands(*spectrum(on_grid(times, share[1], start, stop)))
+            spectrum_axes.semilogy(numpy.append(edges, SPECTRUM_HZ) * 1e-9, numpy.append(levels, levels[-1]) * 1e6,
+                                   drawstyle="steps-post", label=style, linewidth=0.8)
+        share_axes.set_title(f"adder's share of IDD, {long}")
+        total_axes.set_title(f"total IDD of adder and operand drivers, {long}")
+        total_axes.set_xlabel("time after the all-bits operand step (ns)")
+        for axes in (share_axes, total_axes):
+            axes.set_ylabel("IDD (uA)")
+            axes.grid(True, linewidth=0.3)
+        share_axes.legend(fontsize=7)
+        spectrum_axes.set_xlim(0, SPECTRUM_HZ * 1e-9)
+        spectrum_axes.set_xlabel("frequency (GHz)")
+        spectrum_axes.set_ylabel(f"RMS in each {BAND_HZ * 1e-6:g} MHz band (uA)")
+        spectrum_axes.set_title(f"spectrum of the adder's share of IDD over the sequence, {long}")
+        spectrum_axes.grid(True, linewidth=0.3)
+        spectrum_axes.legend(fontsize=7)
+        for shown, name in ((figure, f"noise_{corner}.png"), (spectrum_figure, f"noise_spectrum_{corner}.png")):
+            shown.tight_layout()
+            shown.savefig(Path(out) / name)
+            pyplot.close(shown)
+            written.append(Path(out) / name)
     return written
+
+
+def run_currents(directory):
+    """((times, share of IDD), (times, total IDD)) of a finished run with the adder's cells."""
+    names, columns = read_columns(Path(directory) / "fast.txt", None)
+    branches = [column for name, column in zip(names, columns) if name.lower().startswith(f"i({BRANCH.lower()}")]
+    if len(columns) < 9 or not branches:
+        raise NoiseError(f"{directory}/fast.txt has no branch currents")
+    share, _iss = share_currents(columns[3], columns[4], branches)
+    return (columns[0], share), (columns[0], columns[1])
 
 
 def sizes(built, libraries):
@@ -922,10 +1205,12 @@ def unit_capacitances(corner, process, vdd, temp, directory):
     return found
 
 
-def node_capacitances(built, nodes, extracted, units, load):
+def node_capacitances(built, nodes, extracted, units, load, share=False):
     """Capacitance of every node the deck can see switch: each routed net with its pins, the result
     registers' inputs and the cells' own nodes, and each operand driver's inner node. The driver's
-    inner nodes are named after the operand net they drive, with a suffix."""
+    inner nodes are named after the operand net they drive, with a suffix. For the adder's share, the
+    operand nets' routed wire and the drivers are left out, and an operand net keeps only the adder's
+    pins."""
     found = {}
 
     def add(name, value):
@@ -947,7 +1232,8 @@ def node_capacitances(built, nodes, extracted, units, load):
                         add(names[net], parse_value(words[3]))
 
     for net, value in built.nets.items():
-        add(nodes[net], value.capacitance)
+        if not (share and net in built.operands):
+            add(nodes[net], value.capacitance)
     for net in built.results:
         add(nodes[net], load)
     for instance, cell in built.cells.items():
@@ -957,6 +1243,8 @@ def node_capacitances(built, nodes, extracted, units, load):
                  if (instance, port) in built.pins}
         names.update({net: f"{inside}.{net}" for net in own_nodes(netlist)})
         cell_caps(netlist, names)
+    if share:
+        return found
     driver = subckt(extracted, DRIVER)
     for net in built.operands:
         names = {"x": nodes[net]}

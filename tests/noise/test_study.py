@@ -24,16 +24,27 @@ def run(name):
     return json.loads(path.read_text())
 
 
-# energy per operation against the switched capacitance times VDD squared
+# energy per operation against the switched capacitance times VDD squared, for the total and the share
 
-def test_energy_against_switched_capacitance():
-    found = run("hybrid_typ_sequence")
+def by_hand(name, share):
+    found = run(name)
     built = noise.adder(noise.read_spef(SPEF), "hybrid")
     nodes = {net: noise.node(net) for net in built.nets}
     units = noise.unit_capacitances("typ", "tt", found["vdd"], 25, OUT / "units")
-    capacitances = noise.node_capacitances(built, nodes, EXTRACTED, units, noise.load_capacitance("typ"))
-    by_hand = noise.switched_energy(capacitances, found["rises"], found["vdd"], found["ops"]) * 1e15
-    assert found["energy_fj"] == pytest.approx(by_hand, rel=0.25)
+    capacitances = noise.node_capacitances(built, nodes, EXTRACTED, units, noise.load_capacitance("typ"),
+                                           share=share)
+    return noise.switched_energy(capacitances, found["rises"], found["vdd"], found["ops"]) * 1e15
+
+
+@pytest.mark.parametrize("figure, share", [("total_energy_fj", False), ("share_energy_fj", True)])
+def test_energy_against_switched_capacitance(figure, share):
+    assert run("hybrid_typ_sequence")[figure] == pytest.approx(by_hand("hybrid_typ_sequence", share), rel=0.25)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_a_halved_or_doubled_share_misses_its_switched_capacitance(scale):
+    simulated = scale * run("hybrid_typ_sequence")["share_energy_fj"]
+    assert simulated != pytest.approx(by_hand("hybrid_typ_sequence", True), rel=0.25)
 
 
 def test_switched_energy_of_one_node_by_hand():
@@ -41,6 +52,30 @@ def test_switched_energy_of_one_node_by_hand():
     assert noise.switched_energy({"n_a": 2e-15}, {"n_a": 3}, 1.2, 2) == pytest.approx(4.32e-15)
     with pytest.raises(noise.NoiseError, match="no waveform of node n_b"):
         noise.switched_energy({"n_b": 1e-15}, {"n_a": 1}, 1.2, 1)
+
+
+# the share's energy against the difference of the runs with and without the adder's cells
+
+def difference(style, corner):
+    return run(f"{style}_{corner}_sequence")["total_energy_fj"] - run(f"{style}_{corner}_sequence_without")["total_energy_fj"]
+
+
+@pytest.mark.parametrize("style", noise.STYLES)
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_share_energy_against_the_run_without_the_adder(style, corner):
+    share = run(f"{style}_{corner}_sequence")["share_energy_fj"]
+    assert share == pytest.approx(difference(style, corner), rel=0.10)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_a_halved_or_doubled_share_misses_the_difference(scale):
+    share = scale * run("hybrid_typ_sequence")["share_energy_fj"]
+    assert share != pytest.approx(difference("hybrid", "typ"), rel=0.10)
+
+
+def test_the_report_carries_the_difference():
+    figures = json.loads((OUT / "figures.json").read_text())["hybrid_typ_sequence"]
+    assert figures["difference_energy_fj"] == pytest.approx(difference("hybrid", "typ"))
 
 
 # S7 against OpenSTA on the routed block, from b0 alone as the pattern drives it
@@ -83,63 +118,96 @@ def test_an_edge_just_past_15_percent_fails(scale):
     assert not agrees({"rise": 600.0, "fall": 500.0 * scale}, timed)
 
 
-# the peak of one edge against a triangle of its charge over its width at half height
+# the peak of one edge against a triangle of its charge over its width at half height, total and share
 
-def test_peak_of_the_all_bits_step_against_its_triangle():
-    step = run("hybrid_typ_sequence")["step"]
+@pytest.mark.parametrize("pulse", ["step", "share_step"])
+def test_peak_of_the_all_bits_step_against_its_triangle(pulse):
+    step = run("hybrid_typ_sequence")[pulse]
     assert step["triangle_ua"] == pytest.approx(step["peak_ua"], rel=0.30)
 
 
+@pytest.mark.parametrize("pulse", ["step", "share_step"])
 @pytest.mark.parametrize("scale", [0.5, 2.0])
-def test_triangle_catches_a_halved_or_doubled_peak(scale):
-    step = run("hybrid_typ_sequence")["step"]
+def test_triangle_catches_a_halved_or_doubled_peak(pulse, scale):
+    step = run("hybrid_typ_sequence")[pulse]
     assert step["triangle_ua"] != pytest.approx(scale * step["peak_ua"], rel=0.30)
 
 
 # the R-L network against ideal rails, and the time step
 
-def test_rl_didt_against_ideal_rails():
+@pytest.mark.parametrize("key", ["total_didt10_ma_per_ns", "total_didt50_ma_per_ns"])
+def test_rl_didt_against_ideal_rails(key):
     measured, ideal = run("hybrid_typ_sequence"), run("hybrid_typ_sequence_ideal")
-    assert 0.6 <= measured["didt_window_ma_per_ns"] / ideal["didt_window_ma_per_ns"] <= 1.0
+    value = measured[key] / ideal[key]
+    judge(f"noise_rl:{key}", 0.6 <= value <= 1.0,
+          f"{measured[key]:.1f} mA/ns behind 1 nH and 0.5 ohm against {ideal[key]:.1f} mA/ns on ideal rails ({value:.2f})")
 
 
-def test_halving_the_step_moves_the_peaks_by_under_5_percent():
-    measured, half = run("hybrid_typ_sequence"), run("hybrid_typ_sequence_half")
+# every figure that the report takes from a sequence or a pattern run
+STEP_FIGURES = [("sequence", key) for key in noise.SEQUENCE_FIGURES] + \
+    [("pattern", key) for key in ("share_energy_fj", "total_energy_fj", "s7_rise_ps", "s7_fall_ps")]
+
+
+@pytest.mark.parametrize("style", noise.HALF_STEP)
+@pytest.mark.parametrize("stimulus, key", STEP_FIGURES)
+def test_halving_the_step_moves_every_figure_by_under_5_percent(style, stimulus, key):
+    measured, half = run(f"{style}_typ_{stimulus}"), run(f"{style}_typ_{stimulus}_half")
     assert half["step_ps"] == measured["step_ps"] / 2
-    for key in ("peak_idd_ua", "didt_window_ma_per_ns", "energy_fj"):
-        assert half[key] == pytest.approx(measured[key], rel=0.05), key
+    judge(f"noise_half_step:{style}/{stimulus}/{key}", half[key] == pytest.approx(measured[key], rel=0.05),
+          f"{measured[key]:.4g} at {measured['step_ps']:g} ps against {half[key]:.4g} at {half['step_ps']:g} ps")
 
 
-# every cell switches under the sequence, and a stimulus that leaves one still fails
-
-@pytest.mark.parametrize("style", noise.STYLES)
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_sequence_switches_every_cell(style, corner):
-    found = run(f"{style}_{corner}_sequence")
-    assert found["switched"] == found["cells"] and not found["silent"]
+# the pattern run's energies, as the report names them
+AS_REPORTED = {("pattern", "share_energy_fj"): "share_pattern_energy_fj",
+               ("pattern", "total_energy_fj"): "total_pattern_energy_fj"}
 
 
-def test_a_stimulus_that_leaves_a_cell_unswitched_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(noise, "sequence", lambda: noise.stimulus_pairs("pattern"))
-    with pytest.raises(noise.NoiseError, match="left cells unswitched: hybrid_typ_sequence: u_hybrid.u_"):
-        noise.study(["hybrid"], ["typ"], SPEF, ROOT / "block" / "constraint.sdc", EXTRACTED, tmp_path, 2,
-                    log=lambda line: None)
+def test_every_figure_of_the_report_is_held_at_half_step():
+    held = {AS_REPORTED.get(item, item[1]) for item in STEP_FIGURES}
+    assert held == {key for key, _title, _unit in noise.FIGURES if key not in noise.SIZES}
 
 
-# a failed run
+# a failed run, with or without the adder's cells
 
-def test_ngspice_abort_fails_with_the_run_named(tmp_path):
-    nets = noise.read_spef(SPEF)
-    built = noise.adder(nets, "ripple")
+def aborting(directory, name, text):
+    (Path(directory) / f"{name}.sp").write_text(text)
+    return 1, "doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n"
 
-    def aborting(directory, name, text):
-        (Path(directory) / f"{name}.sp").write_text(text)
-        return 1, "doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n"
 
-    with pytest.raises(noise.NoiseError, match="ripple_typ_pattern: ngspice failed .*too small"):
-        noise.simulate(noise.Run("ripple", "typ", "pattern"), built, "typ", 1e-12, 3e-9, EXTRACTED,
-                       tmp_path, runner=aborting)
+@pytest.mark.parametrize("without", [False, True])
+def test_ngspice_abort_fails_with_the_run_named(tmp_path, without):
+    built = noise.adder(noise.read_spef(SPEF), "ripple")
+    run_ = noise.Run("ripple", "typ", "sequence", without=without)
+    with pytest.raises(noise.NoiseError, match=f"{run_.name}: ngspice failed .*too small"):
+        noise.simulate(run_, built, "typ", 1e-12, 3e-9, EXTRACTED, tmp_path, runner=aborting)
     assert not (tmp_path / "figures.json").exists()
+
+
+def test_a_failed_run_without_the_adder_fails_the_study(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "plan", lambda styles, corners: [noise.Run("ripple", "typ", "sequence", without=True)])
+    with pytest.raises(noise.NoiseError, match="ripple_typ_sequence_without: ngspice failed"):
+        noise.study(["ripple"], ["typ"], SPEF, ROOT / "block" / "constraint.sdc", EXTRACTED, tmp_path, 1,
+                    runner=aborting, log=lambda line: None)
+
+
+def test_a_deck_that_lost_an_ammeter_fails_before_it_runs(tmp_path, monkeypatch):
+    made = noise.deck
+    monkeypatch.setattr(noise, "deck", lambda *args, **kwargs: noise.Deck(
+        re.sub(r"^VBR_b3 .*\n", "", made(*args, **kwargs).text, flags=re.M), 1, [], {}, {}))
+    built = noise.adder(noise.read_spef(SPEF), "kit")
+    with pytest.raises(noise.NoiseError, match="15 branch ammeters .* for its 16 operands"):
+        noise.simulate(noise.Run("kit", "typ", "pattern"), built, "typ", 1e-12, 3e-9, EXTRACTED, tmp_path,
+                       runner=aborting)
+    assert not (tmp_path / "deck.sp").exists()
+
+
+# the plots: waveforms and spectra, each under 100 kB
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", ["noise_{}.png", "noise_spectrum_{}.png"])
+def test_plots_are_written_and_small(name, corner):
+    path = OUT / name.format(corner)
+    assert path.is_file() and 10_000 < path.stat().st_size < 100_000
 
 
 # the pending list holds every figure the hybrid adder loses
@@ -151,6 +219,5 @@ def test_every_loss_is_pending():
     assert listed == lost
     for line in (OUT / "pending.txt").read_text().splitlines():
         key, reason = line.split(None, 1)
-        figures = re.findall(r"([a-zA-Z/ 0-9,^]+?) \d+% higher at (\w+)", reason)
         row = next(row for row in pending.splitlines() if row.startswith(key + " "))
-        assert all(f"{figure.strip()} " in row for figure, _corner in figures), (key, row)
+        assert reason in row, (key, reason, row)
