@@ -172,14 +172,52 @@ Review of the plan for the rest of the first release
      - One edge's charge over its pulse width sits 1.56 to 2.13 times below the simulated peak, so a factor-of-2 band could not catch a halved peak.
      - high
      - Peak IDD against a triangle of the edge's charge over its width at half height, within 30%. The R-L run's di/dt between 0.6 and 1.0 times that of the same deck on ideal rails.
-     - tests/noise holds the peak IDD of the all-bits step within 30% of the charge of its pulse over its width at half height (0.83 at typ for hybrid in make noise of 2026-12-23), and a halved and a doubled peak fail. The R-L run's averaged di/dt is held between 0.6 and 1.0 times that of the same deck on ideal rails.
+     - tests/noise holds the peak of the all-bits step within 30% of the charge of its pulse over its width at half height, for the total and for the adder's share (0.89 and 0.84 at typ for hybrid in make noise of 2026-12-23), and a halved and a doubled peak fail. The R-L run's di/dt over 10 ps and over 50 ps is held between 0.6 and 1.0 times that of the same deck on ideal rails: 0.94 over 10 ps, and 1.06 over 50 ps, which stands as the listed miss noise_rl:total_didt50_ma_per_ns since the operand drivers take the register's Q transition.
    * - D4
      - With the input drivers off the measured supply, the charge that the hybrid adder's 24 pass pins draw through their drivers would leave its peak and energy.
      - high
      - The input drivers stand for the operand registers and sit on the measured R-L supply.
-     - In every deck the sg13g2_buf_1 operand drivers sit on the measured supply, behind the same ammeter as the adder (doc/noise.rst).
+     - In every deck the sg13g2_buf_1 operand drivers sit on the measured supply behind the die's ammeters, and the charge that a pass pin draws through its driver enters the adder's share through its branch ammeter (doc/noise.rst).
    * - D5
      - Only the hybrid adder has an XOR of drive 2, on leaves that the 0x7F pattern never switches, so its devices and current would count against the logic style.
      - medium
      - The study also runs hybrid_x1, the hybrid adder with ev_e_x1 at every leaf, beside the product's row.
      - ``evelm adder --style hybrid_x1`` writes it and the block holds it as u_hybrid_x1 with its own registers and exhaustive test (doc/block.rst). The noise study runs it beside the product's row (doc/noise.rst).
+
+Review of the repairs and of phase 2
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - At slow the operand drivers alone peak higher than the whole decks, so a difference of the runs with and without the adder is mostly two driver edges shifted in time and goes negative at the drivers' peak.
+     - high
+     - 0 V ammeters in the same run on the adder cells' own taps and on each operand branch. The share of IDD is the tap current plus the positive part of each branch current. The run without the adder checks the share's energy only, within 10%.
+     - ``evelm noise`` measures the share in every deck (doc/noise.rst) and runs every sequence deck again without the adder's cells. tests/noise holds the share's energy within 10% of the difference of the two runs for every style at typ and slow and within 25% of the switched capacitance of the adder's own nodes and input pins, and fails a halved and a doubled share on both. tests/test_noise.py covers the share's arithmetic, a deck without its tap ammeters and a branch count unlike the operands, and tests/noise a failed run without the adder.
+   * - E2
+     - ev_cla4_x1's carries have 452 sensitising side states and 4,608 single-input edges a rails point, many times the characterisation and rails budget.
+     - high
+     - Side states screened at one grid point with the full grid on the slowest, a covering set of edges for cells of more than four inputs, and the rows of ev_cla4_x1 and ev_bd_x1 at the four supply and temperature ends of each corner.
+     - Not built. The locked rows of ev_cla4_x1 and ev_bd_x1 stand on the pending list (evelm:spec:ev_cla4_x1_* and evelm:spec:ev_bd_x1_*) with plan:cell:ev_cla4_x1, plan:cell:ev_bd_x1 and plan:budget:ci.
+   * - E3
+     - 109 core-minutes took 21.4 minutes on 8 cores, so phase 2 as planned would miss both wall-time limits, and the 2-core run of the first release already took 60 minutes.
+     - high
+     - A cap of 95 core-minutes at the end of phase 2, the first release brought to 55 by changes of method, and the 1.5 V corners in CI only within the cap.
+     - Not built. plan:budget:ci stands on the pending list, and the three 1.5 V corners stand as plan:corner rows. .ci/run prints every step's wall and CPU time.
+   * - E4
+     - The 16-bit Yosys adder and the ripple of ev_fa_x1 need about 3.8 ns and 4.6 ns at slow against the block's 3.0 ns clock, and the drive rule asks for an x4 P cell that the plan lacked.
+     - high
+     - A second clock clk16 with its own registers, set from the slowest style at slow plus 10%, and ev_ps_x4 in the higher drives.
+     - Not built. plan:adder16:block, plan:adder16:noise, plan:adder16:drives and plan:cell:ev_ps_x4 stand on the pending list.
+   * - E5
+     - A two-sided pass-pin rule against one reference gave a pin at +14% a limit of 0 while the kit's own inputs read +25%, the largest passing count skipped a failure at 4 copies, and a fanout_load of the limit itself let four limit-2 pins share a net.
+     - high
+     - One-sided against the worst of the kit's own inputs, the limit the count below the first failure, and fanout_load 8 over the limit, 9 for a limit of 0.
+     - Not built. plan:fanout:pass_pins stands on the pending list until the fan-out bench runs the kit's reference inputs.

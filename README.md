@@ -17,7 +17,7 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 
 Every signal pin in the LEF carries its antenna areas as measured on the drawn layout, in the kit's form: ANTENNAGATEAREA for the gate poly over Activ that its Metal1 reaches, and ANTENNADIFFAREA for the diffusion it reaches through a contact, so a pass input has a diffusion area as well. Measured the same way, the kit's own cells give the figures of the kit's LEF on every Metal1 pin (tests/test_lef.py). The Liberty files carry the kit's library defaults and wire loads of their corner and one footprint per function (Characterisation, section "Library header and footprints"), and the CDL library holds every cell's schematic once, on the LEF's port order, with the kit's *.PININFO lines.
 
-`evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder we recommend (`--style` also takes hybrid_x1, static, kit and ripple). `make block` (after `make lib`) takes evelm_block through ORFS into build/block. The block holds six 8-bit adders between their own registers: the four ELM styles, the ripple of ev_fa_x1 with carry-in, and `a + b` mapped by Yosys and ABC into the kit's cells (block/yosys_adder.tcl). `make sta` reports each adder's S7 paths and setup slack in OpenSTA at typ and slow and writes the adders' table (`make block-doc` copies it into doc/block_adders.rst), and `make gatelevel` runs every operand pair through every adder on the routed netlist in Icarus through cocotb (doc/block.rst). `make noise` runs the supply-noise study on the routed block: `evelm noise adder8` builds one ngspice deck for each adder and corner from the cells' extracted netlists and the block's SPEF, behind 0.5 ohm and 1 nH a rail, and writes build/block/noise/noise.rst with its plots (`make noise-doc` copies them into doc/noise.rst), then tests/noise runs the study's cross-checks. `make kit-reference` characterises the kit neighbours sg13g2_inv_1, xor2_1, and2_1, a21o_1 and nand2_1 from the kit's extracted layout at typ, slow and fast and runs signoff/kit_reference.toml, whose reference check holds our characterisation to the kit's own tables (doc/characterisation.rst). `make sheets-check` measures the pass-pin fan-out limits again into build/, fails if they differ from the committed ones, and writes every datasheet into build/sheets. `make test` runs them all, in the order pending, unit, lib, built, sheets-check, block, sta, gatelevel, noise, kit-reference and signoff.
+`evelm adder --bits 8 --style hybrid` writes the structural Verilog of the ELM adder we recommend (`--style` also takes hybrid_x1, static, kit and ripple). `make block` (after `make lib`) takes evelm_block through ORFS into build/block. The block holds six 8-bit adders between their own registers: the four ELM styles, the ripple of ev_fa_x1 with carry-in, and `a + b` mapped by Yosys and ABC into the kit's cells (block/yosys_adder.tcl). `make sta` reports each adder's S7 paths and setup slack in OpenSTA at typ and slow and writes the adders' table (`make block-doc` copies it into doc/block_adders.rst), and `make gatelevel` runs every operand pair through every adder on the routed netlist in Icarus through cocotb (doc/block.rst). `make noise` runs the supply-noise study on the routed block: `evelm noise adder8` builds one ngspice deck for each adder and corner from the cells' extracted netlists and the block's SPEF, behind 0.5 ohm and 1 nH a rail, measures the adder's own share of the supply current with 0 V ammeters on its taps and operand branches beside the total, runs each sequence deck again without the adder's cells, and writes build/block/noise/noise.rst with its waveform and spectrum plots (`make noise-doc` copies them into doc/noise.rst), then tests/noise runs the study's cross-checks. `make kit-reference` characterises the kit neighbours sg13g2_inv_1, xor2_1, and2_1, a21o_1 and nand2_1 from the kit's extracted layout at typ, slow and fast and runs signoff/kit_reference.toml, whose reference check holds our characterisation to the kit's own tables (doc/characterisation.rst). `make sheets-check` measures the pass-pin fan-out limits again into build/, fails if they differ from the committed ones, and writes every datasheet into build/sheets. `make test` runs them all, in the order pending, unit, lib, built, sheets-check, block, sta, gatelevel, noise, kit-reference and signoff.
 
 ## Pass pins in synthesis
 
@@ -44,7 +44,7 @@ Yosys and ABC map any XOR, AND or AND-OR into our cells. Each pass pin in our Li
 | OpenROAD-flow-scripts, OpenSTA | the block (`make block`) and its S7 paths (`make sta`) |
 | Yosys | the block's Yosys adder (`make block`), besides ORFS's own synthesis |
 | Icarus Verilog 13 and cocotb | gate-level tests of the adders and the routed block |
-| Python 3.11 with gdstk, klayout, liberty-parser and matplotlib | the generators, the LEF writer, reading the kit's and our Liberty, and the noise study's plots |
+| Python 3.11 with gdstk, klayout, liberty-parser, numpy and matplotlib | the generators, the LEF writer, reading the kit's and our Liberty, and the noise study's grids, spectra and plots |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failure stands on signoff/pending with its reason; CI accepts that and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -85,4 +85,4 @@ A driver carries at most four pass pins (sg13g2_inv_1) or two (sg13g2_nand4_1, s
 
 ## Open items
 
-signoff/pending holds everything that is not met yet, and `make test` prints it first. Rows keyed `evelm:` are signoff's items. Rows keyed `plan:` are parts of the architecture not built yet or figures not met: `plan:compare:CELL` rows name the figures in which a chosen cell is worse than its kit cell, `plan:noise:kit` and `plan:noise:yosys` those in which the hybrid adder is worse than the kit-cell or the Yosys adder in the noise study, and `plan:fanout:pass_pins` the pass-pin limits of 0. Rows keyed `miss:` are cases of our own tests that miss their limit: such a test is reported as an expected failure while its row stands, and fails once the case is met and the row is still there.
+signoff/pending holds everything that is not met yet, and `make test` prints it first. Rows keyed `evelm:` are signoff's items. Rows keyed `plan:` are parts of the architecture not built yet or figures not met: `plan:cell:CELL` the phase-2 cells, `plan:adder16:*` the 16-bit adders, `plan:corner:CORNER` the kit's 1.5 V corners, `plan:budget:ci` CI's budget, `plan:compare:CELL` rows name the figures in which a chosen cell is worse than its kit cell, `plan:noise:kit` and `plan:noise:yosys` those in which the hybrid adder is worse than the kit-cell or the Yosys adder in the noise study, and `plan:fanout:pass_pins` the pass-pin limits of 0. Rows keyed `miss:` are cases of our own tests that miss their limit: such a test is reported as an expected failure while its row stands, and fails once the case is met and the row is still there.
