@@ -8,9 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import compare
-
-from evelm import bench as benches, liberty, ngspice, spice, template
+from evelm import bench as benches, compare, liberty, ngspice, spice, template
 from evelm.cells import CELLS
 from evelm.tables import simple_table
 
@@ -119,8 +117,8 @@ def check(cells, points, sources):
 
 def read_fanout(path):
     """The pass-pin fan-out limits that make fanout measured, by cell and pin, and the run that measured
-    them; None without a file. Each pin's rows are (corner, pins, edge, transistor_ps, sta_ps), the
-    driver's input edge whose figures disagree most."""
+    them; None without a file. Each pin's rows are (corner, pins, edge, transistor_ps, sta_ps, reference,
+    reference_pct, fails), on the driver's input edge that stands closer to failing."""
     path = Path(path)
     if not path.exists():
         return None
@@ -140,16 +138,21 @@ def read_fanout(path):
                     for count, edges in measured["counts"].items():
                         if not count.isdigit() or int(count) < 1:
                             raise ValueError(f"{cell} {pin}: {count!r} is not a count of pins")
-                        worst = []
+                        nearest = []
                         for edge in ("rise", "fall"):
                             figure = edges[edge]
                             for key in ("transistor_ps", "opensta_ps"):
                                 if type(figure[key]) not in (int, float) or figure[key] <= 0:
                                     raise ValueError(f"{cell} {pin}: {key} {figure[key]!r} is not a delay")
-                            worst.append((abs(figure["opensta_ps"] / figure["transistor_ps"] - 1), edge, figure))
-                        _, edge, figure = max(worst, key=lambda item: item[0])
+                            if type(figure["reference_pct"]) not in (int, float) or type(figure["fails"]) is not bool:
+                                raise ValueError(f"{cell} {pin}: the {edge} edge at {count} has no reference figure")
+                            error = 100 * (figure["opensta_ps"] / figure["transistor_ps"] - 1)
+                            closeness = max(error - figure["reference_pct"] - 10, -5 - error)
+                            nearest.append((figure["fails"], closeness, edge, figure))
+                        _fails, _closeness, edge, figure = max(nearest, key=lambda item: item[:2])
                         rows.append((corner.replace("evelm_", ""), int(count), edge, figure["transistor_ps"],
-                                     figure["opensta_ps"]))
+                                     figure["opensta_ps"], figure["reference"], figure["reference_pct"],
+                                     figure["fails"]))
                 found.setdefault(cell, {})[pin] = {"limit": figures["limit"], "rows": rows}
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError) as error:
         reason = f"no {error}" if isinstance(error, KeyError) else str(error)
@@ -556,13 +559,18 @@ def fanout_section(sheet):
     missing = [pin for pin in passing if pin not in limits]
     lines = []
     if measured:
-        rows = [[pin, corner, count, f"{edge} in", shown(transistor, "ps"), shown(timed, "ps"), percent(timed, transistor)]
-                for pin in measured for corner, count, edge, transistor, timed in limits[pin]["rows"]]
-        lines += [f"sg13g2_inv_1 drives the pass input at transistor level and in OpenSTA with our Liberty ({run}). "
-                  "The limit is the largest count of pins at which the two agree within 10%, on both edges of the "
-                  "driver's input and at both corners; the table gives the edge that disagrees more.", "",
-                  simple_table(["pin", "corner", "pins driven", "edge", "transistor level (ps)", "OpenSTA (ps)", ""],
-                               rows), "",
+        rows = [[pin, corner, count, f"{edge} in", shown(transistor, "ps"), shown(timed, "ps"), percent(timed, transistor),
+                 f"{reference_pct:+.1f}% ({reference})", "fails" if fails else "passes"]
+                for pin in measured
+                for corner, count, edge, transistor, timed, reference, reference_pct, fails in limits[pin]["rows"]]
+        lines += [f"sg13g2_inv_1 drives the pass input at transistor level and in OpenSTA with our Liberty ({run}), "
+                  "and the same driver, counts and loads drive the kit's own sg13g2_xor2_1 A and B and "
+                  "sg13g2_and2_1 A as the reference. A count fails where OpenSTA reads the pass pin more than 10 "
+                  "points slower than the slowest reference input at that count, or more than 5% faster than "
+                  "ngspice, on either edge of the driver's input at either corner. The limit is the count just "
+                  "below the first that fails. The table gives the edge that comes closer to failing.", "",
+                  simple_table(["pin", "corner", "pins driven", "edge", "transistor level (ps)", "OpenSTA (ps)", "",
+                                "slowest kit input", ""], rows), "",
                   simple_table(["pin", "pass-pin fan-out limit"], [[pin, limits[pin]["limit"]] for pin in measured]),
                   ""]
     if missing:
@@ -624,9 +632,11 @@ def bench_section(sheet):
             "Cell and driver energy are drawn from their own supplies over the whole cycle, and the peak current "
             "is the cell's.", "",
             f"The settle current is the cell's mean supply current from {compare.SETTLE_AT * 1e9:g} ns to "
-            f"{(compare.SETTLE_AT + compare.SETTLE_WINDOW) * 1e9:g} ns after the input's 50% crossing. A stacked "
-            "node that still charges by leakage shows in it, and so does the gate leakage of the loads while the "
-            "output is high. Leakage is the cell's own supply current at the operating point with ideal inputs "
+            f"{(compare.SETTLE_AT + compare.SETTLE_WINDOW) * 1e9:g} ns after the input's 50% crossing. An inner "
+            "node of a series stack that is still creeping toward its level through a device that is on shows in "
+            "it, falling about as 1/t, so a cell and its kit neighbour read high on different arcs by the order "
+            "of their stacks (doc/cells.rst, Settle current after an edge). The gate leakage of the loads while "
+            "the output is high shows in it too. Leakage is the cell's own supply current at the operating point with ideal inputs "
             "and no load. The runs use Gear integration: the trapezoidal rule rings on the supply current by far "
             "more than a settle current of tens of pA.", "",
             "Liberty's delay is read from our Liberty (views/lib) and from the kit's, from the timing group whose "

@@ -17,7 +17,13 @@ from evelm.cells import CELLS, schematic
 
 COUNTS = (1, 2, 4, 8)
 CORNERS = ("typ", "slow")
-TOLERANCE = 0.10
+# A pass pin fails where OpenSTA reads it more than 10 points slower than the slowest of the kit's own
+# inputs on the same bench, or more than 5% faster than ngspice.
+SLOWER = 0.10
+FASTER = 0.05
+REFERENCES = (("sg13g2_xor2_1", "A"), ("sg13g2_xor2_1", "B"), ("sg13g2_and2_1", "A"))
+# every count a bisection can ask for
+REFERENCE_COUNTS = tuple(range(1, COUNTS[-1] + 1))
 DRIVER = "sg13g2_inv_1"
 LOAD = "sg13g2_inv_1"
 # each copy's output into four sg13g2_inv_1, as on the comparison bench
@@ -76,57 +82,101 @@ def worst(errors):
     return max(errors, key=abs)
 
 
+def slowest_reference(references, edge):
+    """(name, error) of the reference input that OpenSTA reads slowest against ngspice on one edge."""
+    if not references:
+        raise FanoutError("no reference input to hold the pass pin against")
+    for name, edges in references.items():
+        value = edges.get(edge) if isinstance(edges, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise FanoutError(f"reference {name} has no {edge} figure")
+    name = max(sorted(references), key=lambda name: references[name][edge])
+    return name, references[name][edge]
+
+
+@dataclass
+class Reading:
+    """A pass pin at one count and corner: its error on each edge and the slowest reference's."""
+
+    count: int
+    pin: dict
+    references: dict
+
+    def verdicts(self):
+        """(edge, error, reference name, reference error, fails) for each edge."""
+        found = []
+        for edge in ("rise", "fall"):
+            value = self.pin.get(edge)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+                raise FanoutError(f"the pass pin has no {edge} figure at {self.count} copies")
+            name, reference = slowest_reference(self.references, edge)
+            found.append((edge, value, name, reference, value - reference > SLOWER or value < -FASTER))
+        return found
+
+    def fails(self):
+        return any(verdict[-1] for verdict in self.verdicts())
+
+    def reason(self):
+        for edge, value, name, reference, fails in self.verdicts():
+            if not fails:
+                continue
+            if value < -FASTER:
+                return f"{100 * -value:.1f}% fast on the {edge} edge"
+            return (f"{100 * (value - reference):.1f} points slower than {name} ({100 * value:+.1f}% against "
+                    f"{100 * reference:+.1f}%) on the {edge} edge")
+        return "within both bounds"
+
+
 @dataclass
 class Limit:
     count: int
-    errors: dict
-    # agreed at every count tried, so the true limit may be higher
+    readings: dict
+    # passed at every count tried, so the true limit may be higher
     open: bool
 
-    def reason(self, tolerance=TOLERANCE):
+    def reason(self):
         if self.open:
-            return f"agrees at every count tried, up to {self.count}"
-        failed = min(count for count, value in self.errors.items() if abs(value) > tolerance)
+            return f"within both bounds at every count tried, up to {self.count}"
+        failed = min(count for count, reading in self.readings.items() if reading.fails())
         copies = "1 copy" if failed == 1 else f"{failed} copies"
-        return f"first disagrees at {copies}, by {100 * self.errors[failed]:+.1f}%"
+        return f"first fails at {copies}, {self.readings[failed].reason()}"
 
 
-def search(measure, counts=COUNTS, tolerance=TOLERANCE):
-    """The largest count up to which every count agrees within tolerance, 0 where none does.
+def search(measure, counts=COUNTS):
+    """The count just below the first count at which the pass pin fails, 0 where it fails at one copy.
 
-    measure(counts) gives {count: signed error} for each count asked. After the first count that
-    disagrees, the counts between it and the last that agreed are bisected, on the assumption that the
-    error grows with the count."""
+    measure(counts) gives {count: Reading} for each count asked. After the first count that fails, the
+    counts between it and the last that passed are bisected."""
     counts = sorted(set(counts))
     if not counts or counts[0] < 1:
         raise FanoutError(f"the counts must be 1 or more, not {counts}")
-    errors = {}
+    readings = {}
 
     def taken(asked):
         found = dict(measure(tuple(asked)))
         missing = [count for count in asked if count not in found]
         if missing:
             raise FanoutError(f"no figure for {', '.join(map(str, missing))} copies")
-        errors.update({count: found[count] for count in asked})
+        readings.update({count: found[count] for count in asked})
 
     taken(counts)
     passed, failed = 0, None
     for count in counts:
-        if abs(errors[count]) > tolerance:
+        if readings[count].fails():
             failed = count
             break
         passed = count
     if failed is None:
-        return Limit(passed, errors, True)
+        return Limit(passed, readings, True)
 
     while failed - passed > 1:
         middle = (passed + failed) // 2
         taken([middle])
-        if abs(errors[middle]) > tolerance:
+        if readings[middle].fails():
             failed = middle
         else:
             passed = middle
-    return Limit(passed, dict(sorted(errors.items())), False)
+    return Limit(passed, dict(sorted(readings.items())), False)
 
 
 # the deck and the netlist
@@ -155,9 +205,19 @@ class Case:
         return found
 
 
+def outputs_of(cell):
+    """(output, function) of one of our cells or of a kit cell."""
+    if cell in CELLS:
+        return list(CELLS[cell].outputs)
+    try:
+        return [liberty.output(cell)]
+    except liberty.LibertyError as error:
+        raise FanoutError(str(error)) from None
+
+
 def pin_cases(cell, pin, inputs):
     logics = {}
-    for output, function in CELLS[cell].outputs:
+    for output, function in outputs_of(cell):
         logics[output] = liberty.expression(function)[0]
     others = [other for other in inputs if other != pin]
     found = []
@@ -405,17 +465,35 @@ def figures(cases, counts, where, folder, libraries, directory, simulator=simula
     return found
 
 
-def measure_pin(cell, pin, where, directory, folder=EXTRACTED, libraries=None, counts=COUNTS,
-                simulator=simulate, timer=time_it):
-    """The limit of one pass pin at one corner, and every figure taken on the way."""
+def cases_of(cell, pin, folder):
     subckt = spice.read(netlists(cell, folder)[cell], cell)
-    outputs = [output for output, _ in CELLS[cell].outputs]
-    cases = pin_cases(cell, pin, [port for port in subckt.ports
-                               if port.lower() not in spice.RAILS and port not in outputs])
-    libraries = libraries or [where.kit, (LIBERTY / f"{where.library}.lib").resolve()]
+    outputs = [output for output, _ in outputs_of(cell)]
+    return pin_cases(cell, pin, [port for port in subckt.ports
+                                 if port.lower() not in spice.RAILS and port not in outputs])
+
+
+def checked(libraries):
     for path in libraries:
         if not Path(path).is_file():
             raise FanoutError(f"no Liberty {path}")
+    return libraries
+
+
+def measure_reference(cell, pin, where, directory, folder=EXTRACTED, libraries=None, simulator=simulate,
+                      timer=time_it):
+    """{count: {edge: signed error}} of one of the kit's inputs at every count a search can ask for."""
+    cases = cases_of(cell, pin, folder)
+    libraries = checked(libraries or [where.kit])
+    taken = figures(cases, REFERENCE_COUNTS, where, folder, libraries, directory, simulator, timer)
+    return {count: edge_errors(cases, taken, count)[0] for count in REFERENCE_COUNTS}, cases, taken
+
+
+def measure_pin(cell, pin, where, directory, references, folder=EXTRACTED, libraries=None, counts=COUNTS,
+                simulator=simulate, timer=time_it):
+    """The limit of one pass pin at one corner against the references' errors at the same corner
+    ({name: {count: {edge: error}}}), and every figure taken on the way."""
+    cases = cases_of(cell, pin, folder)
+    libraries = checked(libraries or [where.kit, (LIBERTY / f"{where.library}.lib").resolve()])
     directory = Path(directory)
     taken = {}
 
@@ -423,36 +501,61 @@ def measure_pin(cell, pin, where, directory, folder=EXTRACTED, libraries=None, c
         batch = figures(cases, asked, where, folder, libraries, directory / f"n{'_'.join(map(str, asked))}",
                         simulator, timer)
         taken.update(batch)
-        return {count: count_error(cases, batch, count)[0] for count in asked}
+        found = {}
+        for count in asked:
+            missing = [name for name, errors in references.items() if count not in errors]
+            if missing or not references:
+                raise FanoutError(f"no reference figure at {count} copies for {', '.join(missing) or 'any input'}")
+            found[count] = Reading(count, edge_errors(cases, batch, count)[0],
+                                   {name: errors[count] for name, errors in references.items()})
+        return found
 
     limit = search(measured, counts)
     return limit, cases, taken
 
 
-def count_error(cases, taken, count):
-    """The worst signed error at one count over both edges, at the slowest state of each edge, and
-    that state's index per edge."""
-    errors, states = [], {}
+def edge_errors(cases, taken, count):
+    """{edge: signed error} at one count, each at the edge's slowest state, and that state's index per edge."""
+    errors, states = {}, {}
     for edge in ("rise", "fall"):
         index = max(range(len(cases)), key=lambda i: taken[i, count][edge][0])
         states[edge] = index
-        errors.append(error(*taken[index, count][edge]))
-    return worst(errors), states
+        errors[edge] = error(*taken[index, count][edge])
+    return errors, states
 
 
 # every pass pin at every corner, and the record
 
+def edge_record(cases, taken, count, edge, index):
+    transistor, sta = taken[index, count][edge]
+    return {"state": state_name(cases[index].state), "transistor_ps": round(1e12 * transistor, 2),
+            "opensta_ps": round(1e12 * sta, 2), "error_pct": round(100 * error(transistor, sta), 2)}
+
+
 def record(cases, taken, limit):
     counts = {}
     for count in sorted({count for _, count in taken}):
-        value, states = count_error(cases, taken, count)
-        edges = {}
-        for edge, index in states.items():
-            transistor, sta = taken[index, count][edge]
-            edges[edge] = {"state": state_name(cases[index].state), "transistor_ps": round(1e12 * transistor, 1),
-                           "opensta_ps": round(1e12 * sta, 1), "error_pct": round(100 * error(transistor, sta), 1)}
-        counts[str(count)] = {**edges, "error_pct": round(100 * value, 1), "agrees": abs(value) <= TOLERANCE}
+        _errors, states = edge_errors(cases, taken, count)
+        reading = limit.readings[count]
+        entry = {}
+        for edge, value, name, reference, fails in reading.verdicts():
+            entry[edge] = {**edge_record(cases, taken, count, edge, states[edge]), "reference": name,
+                           "reference_pct": round(100 * reference, 2), "fails": fails}
+        entry["fails"] = reading.fails()
+        counts[str(count)] = entry
     return {"limit": limit.count, "open": limit.open, "reason": limit.reason(), "counts": counts}
+
+
+def reference_record(cases, taken):
+    counts = {}
+    for count in REFERENCE_COUNTS:
+        _errors, states = edge_errors(cases, taken, count)
+        counts[str(count)] = {edge: edge_record(cases, taken, count, edge, index) for edge, index in states.items()}
+    return counts
+
+
+def reference_name(cell, pin):
+    return f"{cell} {pin}"
 
 
 def pass_pins(cells):
@@ -464,35 +567,48 @@ def pass_pins(cells):
 
 def measure_all(cells, corners, jobs, directory, folder=EXTRACTED, liberty_folder=LIBERTY, log=print,
                 simulator=simulate, timer=time_it):
-    """{cell: {pin: {limit, open, reason, corners: {library: record}}}}; the pin's limit is the smaller
-    of its corners'."""
+    """({cell: {pin: {limit, open, reason, corners: {library: record}}}}, {library: {reference: counts}});
+    the pin's limit is the smaller of its corners'. The kit's reference inputs run first, on the same
+    driver, counts and loads."""
     settings = [setting(name) for name in corners]
     for where in settings:
         path = Path(liberty_folder) / f"{where.library}.lib"
         if not path.is_file():
             raise FanoutError(f"no Liberty {path}")
     pins = pass_pins(cells)
-    for cell in dict.fromkeys(cell for cell, _ in pins):
+    for cell in dict.fromkeys([cell for cell, _ in pins] + [cell for cell, _ in REFERENCES]):
         netlists(cell, folder)
-    work = [(cell, pin, where) for cell, pin in pins for where in settings]
+
+    def run(work, one):
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            try:
+                return list(pool.map(one, work))
+            except BaseException:
+                ngspice.stop()
+                raise
+
+    def reference(item):
+        cell, pin, where = item
+        return measure_reference(cell, pin, where, Path(directory) / f"{cell}_{pin}_{where.name}", folder,
+                                 [where.kit], simulator, timer)
+
+    work = [(cell, pin, where) for cell, pin in REFERENCES for where in settings]
+    references, kept = {}, {}
+    for (cell, pin, where), (errors, cases, taken) in zip(work, run(work, reference)):
+        references.setdefault(where.name, {})[reference_name(cell, pin)] = errors
+        kept.setdefault(where.library, {})[reference_name(cell, pin)] = reference_record(cases, taken)
 
     def one(item):
         cell, pin, where = item
         libraries = [where.kit, (Path(liberty_folder) / f"{where.library}.lib").resolve()]
         limit, cases, taken = measure_pin(cell, pin, where, Path(directory) / f"{cell}_{pin}_{where.name}",
-                                          folder, libraries, COUNTS, simulator, timer)
+                                          references[where.name], folder, libraries, COUNTS, simulator, timer)
         log(f"{cell} {pin} at {where.library}: limit {limit.count}, {limit.reason()}")
         return record(cases, taken, limit)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        try:
-            done = list(pool.map(one, work))
-        except BaseException:
-            ngspice.stop()
-            raise
-
+    work = [(cell, pin, where) for cell, pin in pins for where in settings]
     found = {}
-    for (cell, pin, where), result in zip(work, done):
+    for (cell, pin, where), result in zip(work, run(work, one)):
         entry = found.setdefault(cell, {}).setdefault(pin, {"corners": {}})
         entry["corners"][where.library] = result
     for cell, pins_ in found.items():
@@ -501,7 +617,7 @@ def measure_all(cells, corners, jobs, directory, folder=EXTRACTED, liberty_folde
             entry.update(limit=worst_corner["limit"], open=all(result["open"] for result in entry["corners"].values()),
                          reason=worst_corner["reason"])
             pins_[pin] = {key: entry[key] for key in ("limit", "open", "reason", "corners")}
-    return found
+    return found, kept
 
 
 def limits(path=None):
@@ -516,22 +632,23 @@ def limits(path=None):
 
 
 def versions():
-    found = {}
-    for name, command, pattern in (("ngspice", ["ngspice", "-v"], r"ngspice-\d+"),
-                                   ("opensta", ["sta", "-version"], r"\d+\.\d+\.\d+")):
-        try:
-            text = subprocess.run(command, capture_output=True, text=True, timeout=60).stdout
-        except (OSError, subprocess.TimeoutExpired):
-            text = ""
-        match = re.search(pattern, text)
-        found[name] = match.group(0) if match else "unknown"
+    try:
+        found = {"ngspice": ngspice.version()}
+    except ngspice.SimulationError:
+        found = {"ngspice": "unknown"}
+    try:
+        text = subprocess.run(["sta", "-version"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired):
+        text = ""
+    match = re.search(r"\d+\.\d+\.\d+", text)
+    found["opensta"] = match.group(0) if match else "unknown"
     return found
 
 
 def main(argv=None):
     import resource
 
-    from evelm.cli import WriteError, write, writable
+    from evelm.output import WriteError, write, writable
 
     parser = argparse.ArgumentParser(prog="python -m evelm.fanout", description="pass-pin fan-out limits")
     parser.add_argument("cells", nargs="*", default=sorted(CELLS), help="cell names (default: every cell)")
@@ -555,7 +672,8 @@ def main(argv=None):
             raise FanoutError(f"--jobs {args.jobs}: at least one ngspice run is needed")
         out = Path(args.out)
         writable(out.parent)
-        found = measure_all(args.cells, corners, args.jobs, Path(args.work), Path(args.netlists), Path(args.lib))
+        found, references = measure_all(args.cells, corners, args.jobs, Path(args.work), Path(args.netlists),
+                                        Path(args.lib))
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         wall = time.perf_counter() - start
         cpu = used.ru_utime + used.ru_stime - children.ru_utime - children.ru_stime
@@ -564,11 +682,17 @@ def main(argv=None):
             "run": {"date": datetime.date.today().isoformat(), **versions(), "wall_s": round(wall, 1),
                     "cpu_s": round(cpu, 1), "netlists": args.netlists, "liberty": args.lib},
             "bench": {"driver": DRIVER, "loads": f"{LOADS} {LOAD} on every copy's output",
-                      "input_transition_ns": TRANSITION_NS, "counts": list(COUNTS), "tolerance_pct": 100 * TOLERANCE,
+                      "input_transition_ns": TRANSITION_NS, "counts": list(COUNTS),
+                      "slower_points": 100 * SLOWER, "faster_pct": 100 * FASTER,
+                      "references": [reference_name(cell, pin) for cell, pin in REFERENCES],
+                      "rule": "a pin fails at a count where, on either edge at either corner, OpenSTA reads it more "
+                              "than slower_points slower than the slowest reference or more than faster_pct faster "
+                              "than ngspice; the limit is the count below the first failure",
                       "state": "per edge, the other inputs at the state whose copies are slowest at transistor level",
                       "delay": "driver input 50% to copy output 50%, worst copy",
                       "edges": "rise and fall name the driver's input edge, so the pass pin falls on rise"},
             "cells": found,
+            "references": references,
         }
         write({out: json.dumps(data, indent=1) + "\n"})
     except (FanoutError, WriteError, OSError) as error:

@@ -116,9 +116,11 @@ def fanout_load(cell, pin, max_fanout):
         return None
     if not (isinstance(limit, int) and limit >= 0):
         raise CharError(f"{cell}: the fan-out limit of {pin} must be a whole number from 0, not {limit!r}")
-    # A limit of 0 cannot be written as a share, so the pin takes the whole budget: it must be its
-    # driver's only load. The share is rounded down, so that the limit's count of copies still fits.
-    return math.floor(max_fanout / max(limit, 1) * 1e5) / 1e5
+    # At a limit of 0 the pin takes more than the whole budget, so that even one copy is flagged. The
+    # share is rounded down, so that the limit's count of copies still fits.
+    if limit == 0:
+        return float(max_fanout + 1)
+    return math.floor(max_fanout / limit * 1e5) / 1e5
 
 
 def cell_text(result, corner, max_fanout):

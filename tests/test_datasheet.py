@@ -3,9 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-import compare
 from conftest import ROOT
-from evelm import bench, cli, datasheet, liberty, ngspice, spice
+from evelm import bench, cli, compare, datasheet, liberty, ngspice, spice
 from evelm.cells import CELLS, schematic
 
 SHEETS = ROOT / "doc" / "datasheets"
@@ -141,12 +140,14 @@ def write_fanout(path, data):
     return path
 
 
-def edges(transistor, timed):
-    return {edge: {"state": "Q=1", "transistor_ps": transistor, "opensta_ps": timed} for edge in ("rise", "fall")}
+def edges(transistor, timed, reference=12.0, fails=False):
+    return {edge: {"state": "Q=1", "transistor_ps": transistor, "opensta_ps": timed, "reference": "sg13g2_xor2_1 A",
+                   "reference_pct": reference, "fails": fails} for edge in ("rise", "fall")}
 
 
 GOOD = {"run": {"date": "2026-12-23", "ngspice": "ngspice-45", "opensta": "3.1.0"}, "cells": {"ev_p_x1": {"P": {
-    "limit": 4, "corners": {"evelm_typ_1p20V_25C": {"counts": {"1": edges(60.0, 61.0), "8": edges(150.0, 120.0)}}}}}}}
+    "limit": 4, "corners": {"evelm_typ_1p20V_25C": {"counts": {"1": edges(60.0, 61.0),
+                                                               "8": edges(150.0, 120.0, fails=True)}}}}}}}
 
 
 def test_fanout_absent_reads_as_not_measured(tmp_path):
@@ -160,6 +161,7 @@ def test_fanout_limits_are_tabled(tmp_path):
     sheet = SimpleNamespace(cell="ev_p_x1", ours=compare.our_side("ev_p_x1", schematic("ev_p_x1")), fanout=fanout)
     text = "\n".join(datasheet.fanout_section(sheet))
     assert "make fanout, 2026-12-23, ngspice-45, OpenSTA 3.1.0" in text and "-20%" in text
+    assert "+12.0% (sg13g2_xor2_1 A)" in text and "fails" in text and "passes" in text
     assert "not measured" not in text and "typ_1p20V_25C" in text
     assert "P    4" in text
 
@@ -181,6 +183,10 @@ def test_fanout_of_a_cell_without_pass_inputs(tmp_path):
         opensta_ps="fast"), "is not a delay"),
     (lambda data: data["cells"]["ev_p_x1"]["P"]["corners"]["evelm_typ_1p20V_25C"]["counts"]["8"]["rise"].pop(
         "transistor_ps"), "no 'transistor_ps'"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"]["corners"]["evelm_typ_1p20V_25C"]["counts"]["1"]["fall"].update(
+        reference_pct="slow"), "has no reference figure"),
+    (lambda data: data["cells"]["ev_p_x1"]["P"]["corners"]["evelm_typ_1p20V_25C"]["counts"]["1"]["fall"].update(
+        fails="no"), "has no reference figure"),
 ])
 def test_garbled_fanout_fails(tmp_path, change, reason):
     data = json.loads(json.dumps(GOOD))

@@ -46,11 +46,9 @@ def test_pass_inputs_of_an_unknown_cell_fail():
 
 # agreement
 
-@pytest.mark.parametrize("transistor, sta, agrees", [
-    (100.0, 110.0, True), (100.0, 110.1, False), (100.0, 90.0, True), (100.0, 89.9, False),
-    (110.0, 100.0, True), (89.9, 100.0, False)])
-def test_error_is_a_share_of_the_transistor_level_delay(transistor, sta, agrees):
-    assert (abs(fanout.error(transistor, sta)) <= fanout.TOLERANCE) == agrees
+@pytest.mark.parametrize("transistor, sta, share", [(100.0, 110.0, 0.10), (100.0, 90.0, -0.10), (80.0, 100.0, 0.25)])
+def test_error_is_a_share_of_the_transistor_level_delay(transistor, sta, share):
+    assert fanout.error(transistor, sta) == pytest.approx(share)
 
 
 @pytest.mark.parametrize("transistor, sta", [(0.0, 100.0), (100.0, -1.0), (float("nan"), 100.0)])
@@ -66,58 +64,103 @@ def test_worst_error_is_the_largest_in_size_in_either_order():
         fanout.worst([])
 
 
-# the search
+# the rule and the search
 
-def made_up(fails_from, asked_log=None, size=0.2):
+# the kit's inputs as they might read, OpenSTA over ngspice on each edge
+KIT = {"sg13g2_xor2_1 A": {"rise": 0.25, "fall": 0.18}, "sg13g2_xor2_1 B": {"rise": 0.13, "fall": 0.20},
+       "sg13g2_and2_1 A": {"rise": 0.12, "fall": 0.15}}
+
+
+def reading(count, rise, fall, references=KIT):
+    return fanout.Reading(count, {"rise": rise, "fall": fall}, references)
+
+
+def recorded(errors, references=KIT, asked_log=None):
+    """A measure over recorded figures: errors is {count: (rise, fall)}."""
     def measure(counts):
         if asked_log is not None:
             asked_log.append(counts)
-        return {count: size if fails_from and count >= fails_from else 0.05 for count in counts}
+        return {count: reading(count, *errors[count], references) for count in counts if count in errors}
     return measure
 
 
-def test_failing_at_3_pins_gives_2():
-    asked = []
-    limit = fanout.search(made_up(3, asked))
-    assert limit.count == 2 and not limit.open
-    assert asked == [(1, 2, 4, 8), (3,)]
-    assert limit.reason() == "first disagrees at 3 copies, by +20.0%"
-
-
-def test_failing_at_5_pins_bisects_to_4():
-    asked = []
-    assert fanout.search(made_up(5, asked)).count == 4
-    assert asked == [(1, 2, 4, 8), (6,), (5,)]
-
-
-def test_never_failing_gives_the_largest_count_and_says_so():
-    limit = fanout.search(made_up(None))
+def test_within_10_points_of_the_slowest_reference_keeps_its_limit():
+    # +34% against xor2_1 A's +25% on the rise edge is 9 points: inside, although 34% is far from ngspice
+    errors = {count: (0.34, 0.29) for count in range(1, 9)}
+    limit = fanout.search(recorded(errors))
     assert limit.count == 8 and limit.open
-    assert limit.reason() == "agrees at every count tried, up to 8"
+    assert limit.reason() == "within both bounds at every count tried, up to 8"
 
 
-def test_failing_at_one_pin_gives_0():
-    limit = fanout.search(made_up(1, size=-0.15))
-    assert limit.count == 0 and not limit.open
-    assert limit.reason() == "first disagrees at 1 copy, by -15.0%"
+def test_11_points_over_at_two_copies_gives_1():
+    errors = {count: (0.20, 0.10) for count in range(1, 9)}
+    errors[2] = (0.20, 0.31)
+    limit = fanout.search(recorded(errors))
+    assert limit.count == 1 and not limit.open
+    assert limit.reason() == ("first fails at 2 copies, 11.0 points slower than sg13g2_xor2_1 B (+31.0% against "
+                              "+20.0%) on the fall edge")
 
 
-@pytest.mark.parametrize("size, count", [(0.1001, 2), (-0.1001, 2), (0.1, 8), (-0.1, 8)])
-def test_just_past_the_tolerance_disagrees_either_way(size, count):
-    assert fanout.search(made_up(3, size=size)).count == count
+def test_6_percent_fast_at_one_copy_gives_0():
+    errors = {count: (0.02, -0.06) for count in range(1, 9)}
+    limit = fanout.search(recorded(errors))
+    assert limit.count == 0 and limit.reason() == "first fails at 1 copy, 6.0% fast on the fall edge"
 
 
-def test_search_stops_at_the_first_failure():
-    # a count that agrees again after one that failed does not raise the limit
-    errors = {1: 0.0, 2: 0.2, 3: 0.0, 4: 0.0, 8: 0.0}
-    assert fanout.search(lambda counts: {count: errors[count] for count in counts}).count == 1
+def test_failing_at_two_and_passing_at_four_and_eight_still_gives_1():
+    errors = {count: (0.10, 0.10) for count in range(1, 9)}
+    errors[2] = (0.40, 0.10)
+    asked = []
+    assert fanout.search(recorded(errors, asked_log=asked)).count == 1
+    assert asked == [(1, 2, 4, 8)]
+
+
+def test_failing_at_3_pins_bisects_to_2_and_at_5_to_4():
+    for fails_from, limit, asks in ((3, 2, [(1, 2, 4, 8), (3,)]), (5, 4, [(1, 2, 4, 8), (6,), (5,)])):
+        errors = {count: ((0.50 if count >= fails_from else 0.20), 0.10) for count in range(1, 9)}
+        asked = []
+        assert fanout.search(recorded(errors, asked_log=asked)).count == limit
+        assert asked == asks
+
+
+@pytest.mark.parametrize("rise, fall, fails", [(0.3501, 0.10, True), (0.35, 0.10, False), (0.10, 0.3001, True),
+                                               (0.10, 0.30, False), (-0.0501, 0.10, True), (-0.05, 0.10, False),
+                                               (0.10, -0.0501, True)])
+def test_just_past_each_bound_fails(rise, fall, fails):
+    assert reading(1, rise, fall).fails() == fails
+
+
+def test_the_slowest_reference_is_the_same_in_either_order():
+    backwards = dict(reversed(list(KIT.items())))
+    for edge, name, value in (("rise", "sg13g2_xor2_1 A", 0.25), ("fall", "sg13g2_xor2_1 B", 0.20)):
+        assert fanout.slowest_reference(KIT, edge) == fanout.slowest_reference(backwards, edge) == (name, value)
+    swapped = {"sg13g2_xor2_1 A": KIT["sg13g2_xor2_1 B"], "sg13g2_xor2_1 B": KIT["sg13g2_xor2_1 A"],
+               "sg13g2_and2_1 A": KIT["sg13g2_and2_1 A"]}
+    assert fanout.slowest_reference(swapped, "rise") == ("sg13g2_xor2_1 B", 0.25)
+
+
+@pytest.mark.parametrize("references, message", [({}, "no reference input"),
+                                                 ({"sg13g2_xor2_1 A": {"rise": 0.1}}, "no fall figure"),
+                                                 ({"sg13g2_xor2_1 A": {"rise": "x", "fall": 0.1}}, "no rise figure"),
+                                                 ({"sg13g2_xor2_1 A": {"rise": float("nan"), "fall": 0.1}},
+                                                  "no rise figure")])
+def test_a_missing_or_garbled_reference_fails(references, message):
+    with pytest.raises(fanout.FanoutError, match=message):
+        reading(1, 0.1, 0.1, references).fails()
+
+
+@pytest.mark.parametrize("rise", [None, "0.1", True])
+def test_a_missing_or_garbled_pin_figure_fails(rise):
+    with pytest.raises(fanout.FanoutError, match="no rise figure at 1 copies"):
+        fanout.Reading(1, {"rise": rise, "fall": 0.1}, KIT).fails()
 
 
 def test_search_without_a_figure_or_with_bad_counts_fails():
+    errors = {count: (0.1, 0.1) for count in (1, 2, 4)}
     with pytest.raises(fanout.FanoutError, match="no figure for 8 copies"):
-        fanout.search(lambda counts: {count: 0.0 for count in counts if count != 8})
+        fanout.search(recorded(errors))
     with pytest.raises(fanout.FanoutError, match="1 or more"):
-        fanout.search(made_up(None), counts=(0, 1, 2))
+        fanout.search(recorded(errors), counts=(0, 1, 2))
 
 
 def test_slowest_state_is_taken_per_edge_in_either_order():
@@ -125,11 +168,17 @@ def test_slowest_state_is_taken_per_edge_in_either_order():
     assert [case.state for case in cases] == [{"G": 0}, {"G": 1}]
     taken = {(0, 1): {"rise": (200e-12, 230e-12), "fall": (150e-12, 151e-12)},
              (1, 1): {"rise": (180e-12, 181e-12), "fall": (160e-12, 200e-12)}}
-    value, states = fanout.count_error(cases, taken, 1)
-    assert states == {"rise": 0, "fall": 1} and value == pytest.approx(0.25)
+    errors, states = fanout.edge_errors(cases, taken, 1)
+    assert states == {"rise": 0, "fall": 1} and errors == pytest.approx({"rise": 0.15, "fall": 0.25})
     swapped = {(0, 1): taken[1, 1], (1, 1): taken[0, 1]}
-    value, states = fanout.count_error(cases, swapped, 1)
-    assert states == {"rise": 1, "fall": 0} and value == pytest.approx(0.25)
+    errors, states = fanout.edge_errors(cases, swapped, 1)
+    assert states == {"rise": 1, "fall": 0} and errors == pytest.approx({"rise": 0.15, "fall": 0.25})
+
+
+def test_kit_reference_inputs_take_their_function_from_the_kit():
+    cases = fanout.pin_cases("sg13g2_xor2_1", "A", ["A", "B"])
+    assert [case.state for case in cases] == [{"B": 0}, {"B": 1}]
+    assert [case.state for case in fanout.pin_cases("sg13g2_and2_1", "A", ["A", "B"])] == [{"B": 1}]
 
 
 # the deck and the netlist
@@ -179,10 +228,29 @@ def test_figures_pair_each_copy_and_edge(tmp_path):
                      (0, 2): {"rise": (100e-12, 110e-12), "fall": (100e-12, 110e-12)}}
 
 
-def run_pin(tmp_path, folder=None, simulator=fake_simulator):
+# the kit's inputs reading as ngspice does, so that the fake figures' +10% sits just inside the bound
+EXACT = {name: {count: {"rise": 0.0, "fall": 0.0} for count in fanout.REFERENCE_COUNTS} for name in KIT}
+
+
+def run_pin(tmp_path, folder=None, simulator=fake_simulator, references=EXACT):
     folder = folder or folder_of(tmp_path)
-    return fanout.measure_pin("ev_p_x1", "P", fanout.setting("typ"), tmp_path / "run", folder, simulator=simulator,
-                              timer=fake_timer)
+    return fanout.measure_pin("ev_p_x1", "P", fanout.setting("typ"), tmp_path / "run", references, folder,
+                              simulator=simulator, timer=fake_timer)
+
+
+def test_a_pin_without_its_reference_figures_fails(tmp_path):
+    short = {name: {count: edges for count, edges in counts.items() if count != 4} for name, counts in EXACT.items()}
+    with pytest.raises(fanout.FanoutError, match="no reference figure at 4 copies"):
+        run_pin(tmp_path, references=short)
+
+
+def test_reference_inputs_are_measured_at_every_count(tmp_path):
+    folder = folder_of(tmp_path, cells=())
+    (folder / "sg13g2_xor2_1.spice").write_text(spice.kit_cell("sg13g2_xor2_1").text())
+    errors, cases, _taken = fanout.measure_reference("sg13g2_xor2_1", "A", fanout.setting("typ"), tmp_path / "run",
+                                                     folder, simulator=fake_simulator, timer=fake_timer)
+    assert sorted(errors) == list(range(1, 9)) and len(cases) == 2
+    assert errors[8] == pytest.approx({"rise": 0.1, "fall": 0.1})
 
 
 def test_missing_netlist_fails_with_the_command_that_makes_it(tmp_path):
@@ -276,18 +344,26 @@ def test_saved_figures_name_their_generator_and_run():
 
 def test_saved_limits_follow_from_the_saved_figures():
     data = json.loads(SAVED.read_text())
+    assert set(data["references"]) == {"evelm_typ_1p20V_25C", "evelm_slow_1p08V_125C"}
     for cell, pins in data["cells"].items():
         for pin, entry in pins.items():
             corners = entry["corners"]
-            assert set(corners) == {"evelm_typ_1p20V_25C", "evelm_slow_1p08V_125C"}
-            for result in corners.values():
-                errors = {int(count): figures["error_pct"] / 100 for count, figures in result["counts"].items()}
+            assert set(corners) == set(data["references"])
+            for library, result in corners.items():
+                kit = {name: {int(count): {edge: figures[edge]["error_pct"] / 100 for edge in ("rise", "fall")}
+                              for count, figures in counts.items()}
+                       for name, counts in data["references"][library].items()}
+                assert sorted(kit) == sorted(fanout.reference_name(*item) for item in fanout.REFERENCES)
+                errors = {int(count): (figures["rise"]["error_pct"] / 100, figures["fall"]["error_pct"] / 100)
+                          for count, figures in result["counts"].items()}
                 assert set(errors) >= set(fanout.COUNTS), (cell, pin)
-                limit = fanout.search(lambda counts: {count: errors[count] for count in counts})
+                measure = lambda counts: {count: fanout.Reading(count, dict(zip(("rise", "fall"), errors[count])),
+                                                                {name: kit[name][count] for name in kit})
+                                          for count in counts}
+                limit = fanout.search(measure)
                 assert (limit.count, limit.open) == (result["limit"], result["open"]), (cell, pin)
-                for figures in result["counts"].values():
-                    worst = fanout.worst([figures[edge]["error_pct"] for edge in ("rise", "fall")])
-                    assert figures["error_pct"] == worst
+                for count, figures in result["counts"].items():
+                    assert figures["fails"] == limit.readings[int(count)].fails()
             assert entry["limit"] == min(result["limit"] for result in corners.values())
 
 
@@ -302,11 +378,11 @@ def test_unreadable_limits_fail(tmp_path):
 
 # the limits in Liberty
 
-@pytest.mark.parametrize("limit, share", [(1, 8), (2, 4), (3, 2.66666), (8, 1), (0, 8)])
+@pytest.mark.parametrize("limit, share", [(1, 8), (2, 4), (3, 2.66666), (8, 1), (0, 9)])
 def test_fanout_load_lets_the_limit_through_and_no_more(monkeypatch, limit, share):
     monkeypatch.setitem(PASS_PINS, "ev_p_x1", {"P": limit})
     assert views.fanout_load("ev_p_x1", "P", 8.0) == share
-    assert max(limit, 1) * share <= 8 < (max(limit, 1) + 1) * share
+    assert limit * share <= 8 < (limit + 1) * share
     assert views.fanout_load("ev_p_x1", "Q", 8.0) is None
 
 
@@ -330,7 +406,8 @@ def test_written_liberty_carries_fanout_load_on_pass_pins_alone(tmp_path):
     for corner in liberty.CORNER_FILES:
         path = written(corner, tmp_path)
         for cell in CELLS:
-            expected = {pin: (8 / max(PASS_PINS[cell][pin], 1) if pin in PASS_PINS.get(cell, {}) else None)
+            expected = {pin: ((8 / PASS_PINS[cell][pin] if PASS_PINS[cell][pin] else 9)
+                              if pin in PASS_PINS.get(cell, {}) else None)
                         for pin in pin_attributes(path, cell)}
             assert pin_attributes(path, cell) == pytest.approx(expected), (corner, cell)
 
@@ -351,6 +428,10 @@ def check_fanout(tmp_path, copies, limit, monkeypatch):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0 and "Warning" not in result.stdout + result.stderr, result.stdout
     return result.stdout
+
+
+def test_opensta_flags_one_copy_of_a_pin_whose_limit_is_0(tmp_path, monkeypatch):
+    assert re.search(r"^d/Y\s+8\s+9\s+.*\(VIOLATED\)$", check_fanout(tmp_path / "one", 1, 0, monkeypatch), re.M)
 
 
 @pytest.mark.parametrize("limit", [1, 3])

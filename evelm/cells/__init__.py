@@ -54,13 +54,15 @@ CELLS = {
 # each static twin and the hybrid cell it is set beside
 TWINS = {"ev_es_x1": "ev_e_x1", "ev_gs_x1": "ev_g_x1", "ev_ps_x1": "ev_p_x1", "ev_ss_x1": "ev_s_x1"}
 
-# Pass inputs and their fan-out limits, the most copies that one sg13g2_inv_1 drives with OpenSTA
-# within 10% of ngspice at typ and slow (make fanout). At 0, one copy already disagrees.
+# Pass inputs and their fan-out limits from make fanout: the count of copies driven by one sg13g2_inv_1
+# just below the first count at which OpenSTA reads the pin more than 10 points slower than the slowest of
+# the kit's own inputs (sg13g2_xor2_1 A and B, sg13g2_and2_1 A), or more than 5% faster than ngspice, at
+# typ or slow. 8 is the largest count tried.
 PASS_PINS = {
-    "ev_e_x1": {"PS": 0, "G": 0},
-    "ev_e_x2": {"PS": 0, "G": 0},
-    "ev_p_x1": {"P": 1},
-    "ev_s_x1": {"PS": 0},
+    "ev_e_x1": {"PS": 8, "G": 8},
+    "ev_e_x2": {"PS": 1, "G": 2},
+    "ev_p_x1": {"P": 8},
+    "ev_s_x1": {"PS": 8},
 }
 
 # Liberty footprints: cells of one function on the same pins, which a tool may swap in place

@@ -21,18 +21,20 @@ Every signal pin in the LEF carries its antenna areas as measured on the drawn l
 
 ## Pass pins in synthesis
 
-A pass input reaches a transistor's source or drain, so it loads its driver with the node behind the transmission gate. `make fanout` drives 1, 2, 4 and 8 copies of every pass input from one sg13g2_inv_1, with the other inputs at the slowest state of each edge and four sg13g2_inv_1 on every copy's output, and compares the delay from the driver's input to the slowest copy in ngspice on the extracted netlists with OpenSTA on our Liberty and the kit's. The limit is the largest count up to which the two agree within 10% on both edges, at typ and at slow. A limit of 0 means that one copy already disagrees.
+A pass input reaches a transistor's source or drain, so it loads its driver with the node behind the transmission gate. `make fanout` drives 1, 2, 4 and 8 copies of every pass input from one sg13g2_inv_1, with the other inputs at the slowest state of each edge and four sg13g2_inv_1 on every copy's output, and compares the delay from the driver's input to the slowest copy in ngspice on the extracted netlists with OpenSTA on our Liberty and the kit's. OpenSTA's NLDM model reads a gate driving gates some way slow even on the kit's own cells, so the same driver, counts and loads also drive sg13g2_xor2_1 A and B and sg13g2_and2_1 A as the reference, at every count from 1 to 8. A pass pin fails at a count where, on either edge at typ or slow, OpenSTA reads it more than 10 points slower than the slowest reference input at that count, or more than 5% faster than ngspice (an optimistic delay is the hazard for setup). The limit is the count just below the first that fails, found by bisection between the counts tried, and 8 means that no count up to 8 failed.
 
-| cell | pass inputs | limit | first disagreement (OpenSTA against ngspice) |
-|---|---|---|---|
-| ev_e_x1 | PS, G | 0, 0 | +14.1% (PS) and +16.4% (G) at one copy, typ |
-| ev_e_x2 | PS, G | 0, 0 | +19.5% (PS, slow) and +20.0% (G, typ) at one copy |
-| ev_p_x1 | P | 1 | +10.2% at two copies, slow |
-| ev_s_x1 | PS | 0 | +16.5% at one copy, typ |
+| cell | pass input | limit | at one copy, typ (pin against slowest kit input, rise and fall) | first failure |
+|---|---|---|---|---|
+| ev_e_x1 | PS | 8 | +14.1% against +12.5%, +1.9% against +18.9% | none up to 8 |
+| ev_e_x1 | G | 8 | +10.4% against +12.5%, +16.4% against +18.9% | none up to 8 |
+| ev_e_x2 | PS | 1 | +19.0% against +12.5%, -1.8% against +18.9% | 2 copies, rise at typ: +34.2% against +18.6% (sg13g2_xor2_1 A) |
+| ev_e_x2 | G | 2 | +14.5% against +12.5%, +20.0% against +18.9% | 3 copies, rise at typ: +35.5% against +25.0% (sg13g2_xor2_1 A) |
+| ev_p_x1 | P | 8 | +9.0% against +12.5%, +9.6% against +18.9% | none up to 8 |
+| ev_s_x1 | PS | 8 | +6.0% against +12.5%, +16.5% against +18.9% | none up to 8 |
 
-These are the figures of `make fanout` of 2026-12-23 (ngspice-45, OpenSTA 3.1.0). OpenSTA is the slower of the two wherever they disagree, except for the falling edge of ev_e_x2 PS at eight copies at slow (11.8% faster). The limits live in PASS_PINS (evelm/cells/__init__.py), tests/test_fanout.py holds them equal to the saved figures, and ev_g_x1, ev_fa_x1 and the static twins have no pass input.
+These are the figures of `make fanout` of 2026-12-23 (ngspice-45, OpenSTA 3.1.0), which doc/datasheets/fanout.json holds at every count and corner with the reference inputs' own. The kit's inputs read 8.9% to 31.1% slow in OpenSTA at typ, sg13g2_xor2_1 A the most. ev_e_x2 PS also reads 8.5% fast on its falling edge at eight copies at typ and 5.5% to 11.8% fast at four and eight at slow. The limits live in PASS_PINS (evelm/cells/__init__.py), tests/test_fanout.py holds them equal to the saved figures, and ev_g_x1, ev_fa_x1 and the static twins have no pass input.
 
-Yosys and ABC map any XOR, AND or AND-OR into our cells. Each pass pin in our Liberty therefore carries a `fanout_load` of the kit's `default_max_fanout` (8) over its limit, rounded down, and 8 where the limit is 0, so that OpenSTA's `report_check_types -max_fanout` flags a driver that takes more than the limit. Yosys reads the attribute without complaint, but ABC's library keeps no fanout load and `abc -liberty` puts eight ev_e_x1 on one net all the same (tests/test_fanout.py). After synthesis, run the max-fanout check in OpenSTA and buffer or split every net it flags, or keep the cells out of ABC with `-dont_use`. With the limits as measured now, a pass pin must be its driver's only load, and the hybrid adders break that on most nets (the `miss:adder_pass_pins` rows of signoff/pending).
+Yosys and ABC map any XOR, AND or AND-OR into our cells. Each pass pin in our Liberty therefore carries a `fanout_load` of the kit's `default_max_fanout` (8) over its limit as a real number, rounded down at the fifth decimal, and 9 where the limit is 0, so that OpenSTA's `report_check_types -max_fanout` flags a driver that takes more than the limit. Yosys reads the attribute without complaint, but ABC's library keeps no fanout load and `abc -liberty` puts eight ev_e_x1 on one net all the same (tests/test_fanout.py). After synthesis, run the max-fanout check in OpenSTA and buffer or split every net it flags, or keep the cells out of ABC with `-dont_use`. With the limits as measured now, ev_e_x2 PS must be its driver's only load, and the hybrid adder breaks that on the operands a2 to a7, which also feed the generate's P cell (the `miss:adder_pass_pins` rows of signoff/pending).
 
 ## Tools
 
@@ -54,11 +56,11 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 
 | folder | holds |
 |---|---|
-| evelm/ | the package: the evelm command (cli.py), kit template, rules.toml, the SPICE reader (spice.py), the ngspice runner (ngspice.py), the kit's Liberty reader (liberty.py), the bench drivers (bench.py), the characteriser (char.py), the Liberty and Verilog writers (views.py), the adder generator (adder.py) and the supply-noise study (noise.py) |
+| evelm/ | the package: the evelm command (cli.py), the file writer (output.py), kit template, rules.toml, the SPICE reader (spice.py), the ngspice runner (ngspice.py), the kit's Liberty reader (liberty.py), the bench drivers (bench.py), the comparison bench (compare.py), the characteriser (char.py), the Liberty and Verilog writers (views.py), the adder generator (adder.py) and the supply-noise study (noise.py) |
 | block/ | the ORFS configuration of evelm_block, its top, SDC, hook scripts, the Yosys adder and its script, the adder check and the timing script |
 | evelm/cells/ | one generator (CELL.py) and one hand-written schematic (CELL.spice) per cell, and the cells' functions and kit neighbours (__init__.py) |
 | views/ | committed LEF, Liberty, Verilog and the CDL library (views/cdl/evelm.cdl), each naming its generator on its first line |
-| benches/ | the rails bench, the keeper flip and restore bench, the comparison bench, the study's other topologies (benches/study/), and the table writers of the study and the block |
+| benches/ | the rails bench, the keeper flip and restore bench, the comparison bench's command, the study's other topologies (benches/study/), and the table writers of the study and the block |
 | signoff/ | evelm.toml, the locked evelm.limits.toml, kit_reference.toml with its locked limits, and pending |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted bugs, built/ for the tests that need the extracted netlists of make lib, gatelevel/ for the tests that need the routed block, noise/ for the noise study's cross-checks |
 | doc/ | cells.rst (the circuit study), characterisation.rst, block.rst, noise.rst (the supply-noise study), design_review.rst |
