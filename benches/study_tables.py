@@ -5,8 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from compare import FIGURES
-
+from evelm.compare import FIGURES
 from evelm.tables import simple_table
 
 UNITS = {key: unit for key, _title, unit in FIGURES}

@@ -3,25 +3,22 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 from evelm.cells import CELLS
+from evelm.output import WriteError, write, writable
 
 EXTRACTED = "build/extracted/{cell}.spice"
 
 
 def datasheet(args):
     import datetime
-    import subprocess
 
-    benches = Path.cwd() / "benches"
-    if not (benches / "compare.py").is_file():
-        print("evelm: no benches/compare.py here; run evelm from the project's root", file=sys.stderr)
+    if not (Path.cwd() / "evelm" / "cells").is_dir():
+        print("evelm: no evelm/cells here; run evelm from the project's root", file=sys.stderr)
         return 2
-    sys.path.insert(0, str(benches))
-    from evelm import spice
+    from evelm import ngspice, spice
     from evelm.build import drawn
     from evelm.datasheet import DatasheetError, Sources, make
 
@@ -33,13 +30,11 @@ def datasheet(args):
             raise DatasheetError(f"--jobs {args.jobs}: at least one ngspice run is needed")
         stamp = args.stamp
         if stamp is None:
-            version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-            found = re.search(r"ngspice-\d+", version)
-            stamp = f"evelm datasheet, {datetime.date.today()}, {found.group(0) if found else 'ngspice'}"
+            stamp = f"evelm datasheet, {datetime.date.today()}, {ngspice.version()}"
         writable(Path(args.out))
         texts = make(cells, points, sources, Path(args.runs), Path(args.out), stamp, args.jobs or os.cpu_count() or 1)
         write(texts)
-    except (DatasheetError, spice.SpiceError, WriteError, OSError) as error:
+    except (DatasheetError, ngspice.SimulationError, spice.SpiceError, WriteError, OSError) as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
@@ -48,40 +43,6 @@ def datasheet(args):
     for path in texts:
         print(f"wrote {path}")
     return 0
-
-
-class WriteError(Exception):
-    pass
-
-
-def write(texts):
-    """Write each text of {path: text} under a temporary name, and rename them only once all are written,
-    so a reader never sees half a file, nor one file of the set without the others."""
-    partials = {}
-    try:
-        for path, text in texts.items():
-            path.parent.mkdir(parents=True, exist_ok=True)
-            partials[path] = path.with_name(path.name + ".partial")
-            if isinstance(text, bytes):
-                partials[path].write_bytes(text)
-            else:
-                partials[path].write_text(text)
-        for path, partial in partials.items():
-            partial.replace(path)
-    except OSError as error:
-        raise WriteError(f"cannot write {path}: {error.strerror or error}") from None
-    finally:
-        for partial in partials.values():
-            partial.unlink(missing_ok=True)
-
-
-def writable(folder):
-    """Fail unless folder is, or can be made, a folder that takes files."""
-    for place in (folder, *folder.parents):
-        if place.exists():
-            if not place.is_dir() or not os.access(place, os.W_OK | os.X_OK):
-                raise WriteError(f"cannot write to {folder}: {place} is not a writable folder")
-            return
 
 
 def build(args):

@@ -1,6 +1,7 @@
 """ngspice 45 in batch mode on the kit's models, one thread a run."""
 
 import os
+import re
 import shutil
 import subprocess
 import threading
@@ -22,6 +23,20 @@ STOPPED = threading.Event()
 
 class SimulationError(Exception):
     pass
+
+
+def version():
+    """The version ngspice -v names, for example ngspice-45."""
+    try:
+        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+    except FileNotFoundError:
+        raise SimulationError("ngspice not found on PATH") from None
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"cannot run ngspice -v: {error}") from None
+    found = re.search(r"ngspice-\d+", text)
+    if not found:
+        raise SimulationError("ngspice -v names no version (no ngspice-N in its output)")
+    return found.group(0)
 
 
 def process_name(corner):

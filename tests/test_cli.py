@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from evelm import build, char, cli, ruletable, spice, views
+from evelm import build, char, cli, output, ruletable, spice, views
 from evelm.cells import schematic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,8 +129,8 @@ def test_set_is_written_whole_or_not_at_all(tmp_path, monkeypatch):
         return original(path, text, *rest, **options)
 
     monkeypatch.setattr(Path, "write_text", write_text)
-    with pytest.raises(cli.WriteError, match="second.v"):
-        cli.write({first: "library\n", second: "module\n"})
+    with pytest.raises(output.WriteError, match="second.v"):
+        output.write({first: "library\n", second: "module\n"})
     assert not files(tmp_path)
 
 

@@ -6,10 +6,9 @@ import sys
 
 import pytest
 
-import compare
 import study_tables
 from conftest import PENDING, ROOT
-from evelm import liberty
+from evelm import compare, liberty
 from evelm.cells import CELLS
 
 CHOSEN = ["ev_e_x1", "ev_g_x1", "ev_p_x1", "ev_s_x1", "ev_es_x1", "ev_gs_x1", "ev_ps_x1", "ev_ss_x1", "ev_e_x2", "ev_fa_x1"]

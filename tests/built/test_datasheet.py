@@ -1,8 +1,7 @@
 import pytest
 
-import compare
 from conftest import ROOT
-from evelm import datasheet, liberty
+from evelm import compare, datasheet, liberty
 from evelm.cells import CELLS
 
 EXTRACTED = ROOT / "build" / "extracted"
