@@ -1,6 +1,7 @@
 """evelm build: GDS, CDL and LEF of each cell from its generator, and the CDL library."""
 
 import importlib
+from collections import Counter
 from pathlib import Path
 
 import gdstk
@@ -26,6 +27,34 @@ class Rules(dict):
 
     def __missing__(self, name):
         raise BuildError(f"the rule table {self.table} has no entry {name}")
+
+
+def shape_key(polygon):
+    """Layer, datatype and points in nm, read from the least point in the direction of the lesser
+    neighbour, so a shape drawn from another corner or the other way round has the same key."""
+    points = [(round(x * 1000), round(y * 1000)) for x, y in polygon.points]
+    start = points.index(min(points))
+    forward = points[start:] + points[:start]
+    backward = forward[:1] + forward[:0:-1]
+    return polygon.layer, polygon.datatype, min(tuple(forward), tuple(backward))
+
+
+def duplicates(cell):
+    """Shapes of a gdstk cell drawn more than once, as {shape key: count}; labels are not shapes."""
+    counts = Counter(shape_key(polygon) for polygon in cell.get_polygons(depth=0))
+    return {key: count for key, count in counts.items() if count > 1}
+
+
+def duplicates_in(gds):
+    """duplicates() of every cell of a GDS file, by cell name, for the cells that have any."""
+    if not Path(gds).is_file():
+        raise BuildError(f"no GDS file {gds}")
+    try:
+        library = gdstk.read_gds(str(gds))
+    except OSError:
+        raise BuildError(f"cannot read {gds} as GDS") from None
+    found = {cell.name: duplicates(cell) for cell in library.cells}
+    return {name: shapes for name, shapes in found.items() if shapes}
 
 
 def drawn():

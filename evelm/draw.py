@@ -133,12 +133,12 @@ def diffusion_contacts(cell, rules, x, bottom, top):
 
 
 def gate_contact(cell, rules, x, y):
-    """Poly pad with one contact, and the contact's Metal1."""
+    """Poly pad with one contact, and the contact's Metal1; returns the Metal1."""
     half = rules["cont_size"] / 2 + rules["cont_poly_enclosure"]
     rect(cell, GATPOLY, x - half, y - half, x + half, y + half)
     contact(cell, rules, x, y)
     cap = rules["cont_size"] / 2 + rules["metal1_endcap"]
-    rect(cell, METAL1, x - rules["metal1_width"] / 2, y - cap, x + rules["metal1_width"] / 2, y + cap)
+    return rect(cell, METAL1, x - rules["metal1_width"] / 2, y - cap, x + rules["metal1_width"] / 2, y + cap)
 
 
 def label(cell, name, x, y):

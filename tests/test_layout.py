@@ -137,6 +137,67 @@ def test_cell_is_whole_sites(name):
     assert sites == pytest.approx(round(sites)) and sites >= 1
 
 
+# equal shapes
+
+def written(cell, directory):
+    path = directory / f"{cell.name}.gds"
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(path))
+    return path
+
+
+def test_no_cell_draws_a_shape_twice(tmp_path):
+    result = evelm("build", "all", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    found = {name: build.duplicates_in(tmp_path / "gds" / f"{name}.gds") for name in build.drawn()}
+    assert {name: shapes for name, shapes in found.items() if shapes} == {}
+
+
+@pytest.mark.parametrize("corners", [((0.5, 0.2), (0.66, 0.46)), ((0.66, 0.46), (0.5, 0.2)),
+                                     ((0.5, 0.46), (0.66, 0.2))],
+                         ids=["same_corner", "opposite_corner", "reversed"])
+def test_rectangle_drawn_twice_is_found(tmp_path, corners):
+    cell = gdstk.Cell("twice")
+    draw.rect(cell, draw.METAL1, 0.5, 0.2, 0.66, 0.46)
+    cell.add(gdstk.rectangle(*corners, layer=draw.METAL1[0], datatype=draw.METAL1[1]))
+    # 5 nm taller, not equal
+    draw.rect(cell, draw.METAL1, 0.5, 0.2, 0.66, 0.465)
+    rectangle = ((500, 200), (500, 460), (660, 460), (660, 200))
+    assert build.duplicates_in(written(cell, tmp_path)) == {"twice": {(*draw.METAL1, rectangle): 2}}
+
+
+@pytest.mark.parametrize("other", [draw.METAL1_PIN, draw.GATPOLY], ids=["datatype", "layer"])
+def test_same_rectangle_on_another_layer_is_no_duplicate(tmp_path, other):
+    cell = gdstk.Cell("apart")
+    for layer in (draw.METAL1, other):
+        draw.rect(cell, layer, 0.5, 0.2, 0.66, 0.46)
+    assert build.duplicates_in(written(cell, tmp_path)) == {}
+
+
+def test_label_written_twice_is_no_duplicate(tmp_path):
+    cell = gdstk.Cell("labels")
+    draw.rect(cell, draw.METAL1_PIN, 0.5, 0.2, 0.66, 0.46)
+    for _ in range(2):
+        draw.label(cell, "A", 0.58, 0.33)
+    assert build.duplicates_in(written(cell, tmp_path)) == {}
+
+
+@pytest.mark.parametrize("content, message", [(None, "no GDS file"), (b"not a stream\n", "cannot read .* as GDS"),
+                                              ("half", "cannot read .* as GDS")])
+def test_unreadable_gds_fails(tmp_path, content, message):
+    path = tmp_path / "cell.gds"
+    if content == "half":
+        cell = gdstk.Cell("half")
+        draw.boundary(cell, 0.48, 3.78)
+        whole = written(cell, tmp_path).read_bytes()
+        path.write_bytes(whole[:len(whole) // 2])
+    elif content is not None:
+        path.write_bytes(content)
+    with pytest.raises(build.BuildError, match=message):
+        build.duplicates_in(path)
+
+
 # LEF writer
 
 def test_lef_without_pins_fails(tmp_path):

@@ -111,9 +111,6 @@ def build(template, rules):
     def line(y, left, right):
         return draw.line(cell, f, y, left, right)
 
-    def pad_metal(centre, y):
-        return rect(cell, METAL1, centre - half_metal, y - cap, centre + half_metal, y + cap)
-
     # tracks between the rows: the inner nodes next to each row, then cob and CI between them.
     # The sb pad keeps Cnt.e from MN13's wider diffusion, and CI's track rises until its pad on
     # MN12 keeps Gat.b from the sb pad beside it.
@@ -165,10 +162,8 @@ def build(template, rules):
 
     # CI: pads on MN12, MN9 and MN3 on one track, which is its pin
     ci_pads = (left_of("MN12"), right_of("MN9"), left_of("MN3"))
-    for centre in ci_pads:
-        draw.gate_contact(cell, rules, centre, y_ci)
-    ci_shapes = [line(y_ci, ci_pads[0] - half_metal, ci_pads[-1] + half_metal)]
-    ci_shapes += [pad_metal(centre, y_ci) for centre in ci_pads]
+    pad_shapes = [draw.gate_contact(cell, rules, centre, y_ci) for centre in ci_pads]
+    ci_shapes = [line(y_ci, ci_pads[0] - half_metal, ci_pads[-1] + half_metal)] + pad_shapes
 
     # A and B: pads in the break right of c6, on GatPoly joined to their buses; each pin reaches
     # right over c7 for Metal1's least area
