@@ -704,6 +704,54 @@ sizing, takes 5% less energy than ev_g_x1, which leaks 10% to 22% more. ev_g_x1 
 carry input and is 11% faster overall, 14% to 15% faster from H and 1% lower in peak current. These are the
 figures that make the hybrid adder take ev_ps_x1 for P.
 
+Settle current after an edge
+----------------------------
+
+The datasheets give for every arc the settle current, the cell's mean supply current from 5 ns to 6 ns
+after the input's 50% crossing. ev_g_x1 reads 5.09 nA there after G rises with P=0 and H=1, against
+0.17 nA for sg13g2_a21o_1, although it leaks less than the kit cell in every input state at typ. The
+current is not leakage. When G rises, nb falls and the pMOS of P or H that is on pulls the inner node j
+of the pMOS stack down behind it. A pMOS passes a low only to about its threshold, and from there j
+creeps on in subthreshold. In a transient of 10 us at typ on the extracted netlists, with the
+datasheet's drivers and loads (2026-12-23), j stands at 0.38 V 5 ns after the edge and at 0.21 V after
+8 us. The mean supply current from t to 1.2 t falls about as 1/t, from 5.04 nA at 5 ns to 2.54 nA at
+10 ns and 0.60 nA at 50 ns, and comes within 10% of its final 0.147 nA after 1 us. It reaches the supply
+through j's capacitance to VDD. With the pMOS bodies of the same netlist on a supply of their own (a
+transient of 30 ns, 2026-12-23), 3.40 nA of the 5.08 nA in the window flows from the nwell while j falls
+at 6.0 mV/ns, which puts 0.8 fF between j and VDD, 0.25 fF of it wiring and the rest junction. The charge drawn
+after 5 ns is 0.14 fC, 0.5% of the 34.8 fJ the cell takes in that cycle. The nMOS stack does the same
+when G falls with P=0 and H=1, or P falls with G=0 and H=1. The inner node m rises behind nb through H's
+nMOS from 0.85 V at 5 ns to 1.03 V, and the settle current of 4.79 nA falls to 0.094 nA.
+
+sg13g2_a21o_1 has the same two tails on other arcs, because its stacks are in the other order. Its pMOS
+stack has B1 (our G) next to the output and A1 and A2 at VDD, so its tail follows a rise of A1 or A2,
+5.71 nA with net3 at 0.375 V after 5 ns, and its nMOS stack has A1 next to the output, so its tail follows
+a fall of A2, or of B1 with A1 high and A2 low, 4.42 nA. A datasheet lists only the figures the kit cell
+wins, so the arcs in which ev_g_x1 reads 0.18 nA against the kit's 5.73 nA do not appear in it. Worst
+arc against worst arc, ev_g_x1 reads 5.09 nA against 5.73 nA after a rising input and 4.81 nA against
+4.46 nA after a falling one. These figures come from the datasheet's bench run again on the extracted
+netlists at typ (2026-12-23), which gives the datasheets' figures to the last digit. ev_gs_x1 is the same
+circuit and reads 4.33 nA after G rises. ev_fa_x1 reads 9.1 nA where kit_full_adder reads 0.50 nA, but
+its worst arc reads 10.18 nA against kit_full_adder's 23.96 nA, and one of its arcs reads -1.48 nA,
+charge returned to the supply, which no leakage can give.
+
+ev_g_x1's schematic with both stacks in the kit's order (G next to nb among the pMOS, P next to nb among
+the nMOS) moves the tails to P and H and leaves their size. On the datasheet's bench at typ on the
+schematics (2026-12-23) the worst settle current is 4.53 nA against the drawn order's 4.69 nA after a
+rising input and 6.74 nA against 6.73 nA after a falling one. The drawn schematic, without the layout's
+junctions and wiring, reads 4.69 nA and 6.73 nA where its extracted netlist reads 5.09 nA and 4.81 nA, so
+the layout sets the size of the tail and not its cause. The kit's order makes the carry input H
+slower by 21 ps on its rise (134.3 ps against 113.0 ps) and by 32 ps on its fall (146.1 ps against
+114.6 ps), which becomes the slowest arc (136.9 ps in the drawn order), and saves 0.6 fJ in the largest
+cycle (43.15 fJ against 43.72 fJ). The drawn order stays. It is the order that the carry sizing chose,
+and the tails on the edges of G and P are its price.
+
+A settle current 5 ns after an edge therefore tells where a stack's inner nodes stop, and not what the
+cell draws at rest, which is the leakage table of each datasheet. tests/test_settle.py holds the cause
+on the schematics with ideal ramps into 10 fF. The tail follows the input at the rail end of the pMOS
+stack in both orders (45 and 54 times the other input's current), the worst tail is within 4% in either
+order, and a window four times as late keeps 24% of the excess, where 1/t gives 25%.
+
 The cold slow point
 -------------------
 
