@@ -74,12 +74,9 @@ def error(transistor, sta):
     return (sta - transistor) / transistor
 
 
-def worst(errors):
-    """The error of largest size; a tie goes to the first."""
-    errors = list(errors)
-    if not errors:
-        raise FanoutError("no figure to pick the worst from")
-    return max(errors, key=abs)
+def is_figure(value):
+    """A signed error that a verdict can use: a number, not a flag or NaN."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and value == value
 
 
 def slowest_reference(references, edge):
@@ -87,8 +84,7 @@ def slowest_reference(references, edge):
     if not references:
         raise FanoutError("no reference input to hold the pass pin against")
     for name, edges in references.items():
-        value = edges.get(edge) if isinstance(edges, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+        if not is_figure(edges.get(edge) if isinstance(edges, dict) else None):
             raise FanoutError(f"reference {name} has no {edge} figure")
     name = max(sorted(references), key=lambda name: references[name][edge])
     return name, references[name][edge]
@@ -107,7 +103,7 @@ class Reading:
         found = []
         for edge in ("rise", "fall"):
             value = self.pin.get(edge)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            if not is_figure(value):
                 raise FanoutError(f"the pass pin has no {edge} figure at {self.count} copies")
             name, reference = slowest_reference(self.references, edge)
             found.append((edge, value, name, reference, value - reference > SLOWER or value < -FASTER))

@@ -1,7 +1,6 @@
 """Supply noise of the block's adders: each adder as placed, its cells' extracted netlists and its routed
 net capacitance, fed through a series R-L supply in ngspice."""
 
-import math
 import random
 import re
 from dataclasses import dataclass, field
@@ -622,9 +621,9 @@ def share_currents(tap_vdd, tap_vss, branches):
 def current_figures(times, current, start, stop, vdd, ops, prefix):
     """Peak, RMS, steepest rise over each window and energy per operation of one supply current."""
     inside = [index for index, time in enumerate(times) if start <= time <= stop]
-    top = max(inside, key=lambda index: current[index])
+    top, top_at = peak([times[index] for index in inside], [current[index] for index in inside])
     gridded = on_grid(times, current, start, stop)
-    found = {f"{prefix}_peak_ua": current[top] * 1e6, f"{prefix}_peak_at_ns": times[top] * 1e9,
+    found = {f"{prefix}_peak_ua": top * 1e6, f"{prefix}_peak_at_ns": top_at * 1e9,
              f"{prefix}_rms_ua": rms(gridded) * 1e6,
              f"{prefix}_energy_fj": vdd * integral(times, current, start, stop) / ops * 1e15}
     for window in WINDOWS:
@@ -639,6 +638,18 @@ def step_pulse(times, current, edge, period):
             "half_width_ps": width * 1e12, "triangle_ua": charge / width * 1e6 if width > 0 else None}
 
 
+def read_currents(path, branches):
+    """(times, total IDD, share of IDD, share of ISS, VDD, VSS, b0, s7) of a run with the adder's cells,
+    whose branch columns must be those of branches, in order."""
+    names, columns = read_columns(path, 8 + len(branches))
+    wanted = [f"i({BRANCH.lower()}{operand})" for operand in branches]
+    if [name.lower() for name in names[5:5 + len(branches)]] != wanted:
+        raise NoiseError(f"{path} has columns {names[5:5 + len(branches)]}, not {wanted}")
+    times, idd, _iss, tap_vdd, tap_vss = columns[:5]
+    share, share_iss = share_currents(tap_vdd, tap_vss, columns[5:5 + len(branches)])
+    return (times, idd, share, share_iss, *columns[5 + len(branches):])
+
+
 def figures(run, made, vdd, period, directory, branches=()):
     """Figures of the total and of the adder's share of the supply current, droop and bounce, S7 delays and
     the cells that switched, from one finished run in directory. A run without the adder's cells has the
@@ -650,14 +661,8 @@ def figures(run, made, vdd, period, directory, branches=()):
         _names, (times, idd, _iss) = read_columns(directory / "fast.txt", 2)
         return dict(window, **current_figures(times, idd, start, stop, vdd, len(made.ops), "total"))
 
-    names, columns = read_columns(directory / "fast.txt", 8 + len(branches))
-    wanted = [f"i({BRANCH.lower()}{operand})" for operand in branches]
-    if [name.lower() for name in names[5:5 + len(branches)]] != wanted:
-        raise NoiseError(f"{directory / 'fast.txt'} has columns {names[5:5 + len(branches)]}, not {wanted}")
-    times, idd, _iss, tap_vdd, tap_vss = columns[:5]
-    rail, ground, b0, s7 = columns[5 + len(branches):]
-    share, share_iss = share_currents(tap_vdd, tap_vss, columns[5:5 + len(branches)])
-    found = dict(window, **current_figures(times, idd, start, stop, vdd, len(made.ops), "total"))
+    times, idd, share, share_iss, rail, ground, b0, s7 = read_currents(directory / "fast.txt", branches)
+    found = dict(window, branches=list(branches), **current_figures(times, idd, start, stop, vdd, len(made.ops), "total"))
     found.update(current_figures(times, share, start, stop, vdd, len(made.ops), "share"))
     inside = [index for index, time in enumerate(times) if start <= time <= stop]
     found.update(share_iss_peak_ua=max(share_iss[index] for index in inside) * 1e6,
@@ -706,9 +711,9 @@ def simulate(run, built, corner, decap, period, extracted, directory, runner=ngs
     from evelm.char import corner as kit_corner
 
     at = kit_corner(corner)
+    edges = driver_edges(corner)
     made = deck(built, stimulus_pairs(run.stimulus), corner, at.process, at.vdd, at.temp, period, extracted,
-                decap, ideal=run.ideal, step=run.step, inner=run.inner, without=run.without,
-                edges=driver_edges(corner))
+                decap, ideal=run.ideal, step=run.step, inner=run.inner, without=run.without, edges=edges)
     branches = ammeters(made.text, built, without=run.without)
     directory = ngspice.workdir(directory)
     for stale in ("fast.txt", "nodes.txt", "figures.json"):
@@ -725,7 +730,7 @@ def simulate(run, built, corner, decap, period, extracted, directory, runner=ngs
     found = figures(run, made, at.vdd, period, directory, branches)
     found.update(style=run.style, corner=at.library.replace("evelm_", ""), stimulus=run.stimulus,
                  ideal=run.ideal, without=run.without, step_ps=run.step * 1e12, vdd=at.vdd, decap_pf=decap * 1e12,
-                 period_ns=period * 1e9, ops=len(made.ops), edges_ps=[edge * 1e12 for edge in driver_edges(corner)])
+                 period_ns=period * 1e9, ops=len(made.ops), edges_ps=[edge * 1e12 for edge in edges])
     (directory / "figures.json").write_text(json.dumps(found, indent=1))
     return found
 
@@ -1123,16 +1128,16 @@ def plot(done, styles, corners, directory, out):
         spectrum_figure, spectrum_axes = pyplot.subplots(figsize=(7, 3.6), dpi=90)
         for style in styles:
             run = done[Run(style, corner, "sequence").name]
-            share, total = run_currents(Path(directory) / Run(style, corner, "sequence").name)
-            times = share[0]
+            times, total, share, *_rest = read_currents(
+                Path(directory) / Run(style, corner, "sequence").name / "fast.txt", run["branches"])
             edge = run["step"]["at_ns"] * 1e-9
             window = [index for index, time in enumerate(times)
                       if edge - GUARD <= time <= edge + run["period_ns"] * 1e-9 - GUARD]
-            for axes, current in ((share_axes, share[1]), (total_axes, total[1])):
+            for axes, current in ((share_axes, share), (total_axes, total)):
                 axes.plot([(times[index] - edge) * 1e9 for index in window], [current[index] * 1e6 for index in window],
                           label=style, linewidth=0.8)
             start, stop = (value * 1e-9 for value in run["window_ns"])
-            edges, levels = bands(*spectrum(on_grid(times, share[1], start, stop)))
+            edges, levels = bands(*spectrum(on_grid(times, share, start, stop)))
             spectrum_axes.semilogy(numpy.append(edges, SPECTRUM_HZ) * 1e-9, numpy.append(levels, levels[-1]) * 1e6,
                                    drawstyle="steps-post", label=style, linewidth=0.8)
         share_axes.set_title(f"adder's share of IDD, {long}")
@@ -1154,16 +1159,6 @@ def plot(done, styles, corners, directory, out):
             pyplot.close(shown)
             written.append(Path(out) / name)
     return written
-
-
-def run_currents(directory):
-    """((times, share of IDD), (times, total IDD)) of a finished run with the adder's cells."""
-    names, columns = read_columns(Path(directory) / "fast.txt", None)
-    branches = [column for name, column in zip(names, columns) if name.lower().startswith(f"i({BRANCH.lower()}")]
-    if len(columns) < 9 or not branches:
-        raise NoiseError(f"{directory}/fast.txt has no branch currents")
-    share, _iss = share_currents(columns[3], columns[4], branches)
-    return (columns[0], share), (columns[0], columns[1])
 
 
 def sizes(built, libraries):

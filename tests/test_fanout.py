@@ -57,13 +57,6 @@ def test_error_refuses_a_delay_not_above_0(transistor, sta):
         fanout.error(transistor, sta)
 
 
-def test_worst_error_is_the_largest_in_size_in_either_order():
-    assert fanout.worst([0.05, -0.12]) == fanout.worst([-0.12, 0.05]) == -0.12
-    assert fanout.worst([0.12, 0.03]) == fanout.worst([0.03, 0.12]) == 0.12
-    with pytest.raises(fanout.FanoutError):
-        fanout.worst([])
-
-
 # the rule and the search
 
 # the kit's inputs as they might read, OpenSTA over ngspice on each edge

@@ -42,21 +42,15 @@ def run(directory):
             measures[f"{tag}_j"] = f"find v(x{tag}.j) at={settle_from:g}"
             measures[f"{tag}_dc"] = f"avg i(v{tag}_held) from={settle_from:g} to={settle_to:g}"
     stop = CROSSING + WINDOWS["late"][1] + 1e-9
-    lines += [".control", "set num_threads=1", f"tran 5p {stop:g} 0 10p"]
-    lines += [f"meas tran {name} {what}" for name, what in measures.items()]
-    lines += [f'echo "SETTLE {name} $&{name}"' for name in measures]
-    lines += ["quit", ".endc", ".end"]
-    code, log = ngspice.batch(ngspice.workdir(directory), "settle", "\n".join(lines) + "\n")
-    assert code == 0, log[-2000:]
+    control = [f"tran 5p {stop:g} 0 10p", *(f"meas tran {name} {what}" for name, what in measures.items()),
+               *(f'echo "SETTLE {name} $&{name}"' for name in measures)]
+    deck = "\n".join(lines) + "\n" + ngspice.control(control)
     found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if words[:1] == ["SETTLE"]:
-            order, edge, figure = words[1].split("_")
-            # ngspice gives a source's current into its plus node
-            value = float(words[2]) if figure == "j" else -1e9 * float(words[2])
-            found.setdefault((order, edge), {})[figure] = value
-    assert sum(len(values) for values in found.values()) == len(measures), log[-2000:]
+    for (name,), value in ngspice.run(ngspice.workdir(directory), "settle", deck, "SETTLE"):
+        order, edge, figure = name.split("_")
+        # ngspice gives a source's current into its plus node
+        found.setdefault((order, edge), {})[figure] = value if figure == "j" else -1e9 * value
+    assert sum(len(values) for values in found.values()) == len(measures), found
     return found
 
 
