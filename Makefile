@@ -19,16 +19,26 @@ all: lib
 # the project's virtual environment, with this checkout installed editable so that edits take effect
 venv: $(VENV)/installed
 
+# A .venv copied along with the checkout still runs the first checkout's code, so it is made again here.
+ifneq ($(wildcard $(VENV)/installed),)
+ifneq ($(shell cat $(VENV)/installed),$(CURDIR))
+$(shell rm -rf $(VENV))
+endif
+endif
+
 $(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -e ".[test]"
-	touch $@
+	echo $(CURDIR) > $@
 
-# layout and LEF, the extracted netlists, then Liberty at every corner and the Verilog models
+# layout and LEF, the extracted netlists (with the kit cells that the datasheets and the fan-out bench set
+# ours beside), then Liberty at every corner and the Verilog models
 lib: venv
 	time $(PYTHON) -m evelm.cli build $(CELLS)
 	time signoff extract signoff/evelm.toml
+	time signoff extract signoff/evelm.toml $(NEIGHBOURS)
 	time $(PYTHON) -m evelm.cli char --corner typ,slow,fast --jobs $(JOBS)
 
 # the committed views, after a change that moves them
@@ -43,12 +53,16 @@ bench-char: venv
 	time signoff extract signoff/evelm.toml
 	time $(PYTHON) -m evelm.cli char --corner typ,slow,fast --jobs $(JOBS) --out build/bench-char
 
+# kit cells on the benches of the datasheets and of the fan-out limits
+DATASHEET_KIT = sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_and2_1
+NEIGHBOURS = sg13g2_inv_1 $(DATASHEET_KIT)
+
 # the pass-pin fan-out limits: sg13g2_inv_1 into 1 to 8 copies of every pass input, ngspice against
 # OpenSTA at typ and slow (after make lib)
 FANOUT_JSON ?= doc/datasheets/fanout.json
 
 fanout: venv
-	signoff extract signoff/evelm.toml sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1
+	signoff extract signoff/evelm.toml $(NEIGHBOURS)
 	time $(PYTHON) -m evelm.fanout --jobs $(JOBS) --out $(FANOUT_JSON)
 
 unit: venv
@@ -85,8 +99,6 @@ kit-reference: venv
 	tail -n 1 $(KIT_REFERENCE)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # every cell's datasheet beside its kit neighbour at typ and slow, on the extracted netlists (after make lib)
-DATASHEET_KIT = sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_and2_1
-
 DATASHEETS ?= doc/datasheets
 
 datasheets: venv

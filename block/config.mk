@@ -13,7 +13,6 @@ export SDC_FILE = $(REPOSITORY)/block/constraint.sdc
 # our cells
 export ADDITIONAL_LEFS = $(foreach cell,$(ROW_CELLS),$(REPOSITORY)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(ROW_CELLS),$(REPOSITORY)/build/gds/$(cell).gds)
-export ADDITIONAL_LIBS = $(REPOSITORY)/views/lib/evelm_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(REPOSITORY)/views/lib/evelm_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(REPOSITORY)/views/lib/evelm_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(REPOSITORY)/views/lib/evelm_fast_1p32V_m40C.lib
@@ -23,11 +22,12 @@ export CORNERS = slow typ fast
 
 # Only the adders use our cells, and they keep every cell as written.
 export DONT_USE_CELLS += $(ROW_CELLS)
-export POST_SYNTH_TCL = $(REPOSITORY)/block/keep_adder.tcl
+export EVELM_KEEP = u_hybrid u_hybrid_x1 u_static u_kit u_yosys u_ripple
+export POST_SYNTH_TCL = $(REPOSITORY)/views/tcl/evelm_keep.tcl
 
 # floorplan
-# The power ring wants a core of 100 um or more, 20 um inside the die. Six adders and 151 registers take
-# about half of a core of 151.68 by 151.2 um (40 rows), its corners on the row and track grids.
+# The power ring needs 16.5 um of die around the core. Six adders and 151 registers take about half of a
+# core of 151.68 by 151.2 um (40 rows), its corners on the row and track grids.
 export DIE_AREA = 0 0 192.0 196.56
 export CORE_AREA = 20.16 22.68 171.84 173.88
 export MAKE_TRACKS = $(REPOSITORY)/block/tracks.tcl

@@ -1,5 +1,5 @@
 // Every adder of the library between its own operand and result registers, on one clock.
-// Each adder is kept as written (block/keep_adder.tcl), so its nets get their own routed capacitance.
+// Each adder is kept as written (EVELM_KEEP in block/config.mk), so its nets get their own routed capacitance.
 module evelm_block (
   input clk,
   input rst_n,

@@ -66,10 +66,12 @@ bit i, cout at bit 8).
 
 ``make block`` writes the adders into build/block/src and runs ORFS on the stock ihp-sg13g2 platform, with
 our LEF and GDS from build/ and our Liberty from views/lib added through ADDITIONAL_LEFS, ADDITIONAL_GDS,
-ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The flow times and
+ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS (this platform never reads
+ADDITIONAL_LIBS). The flow times and
 repairs at slow, typ and fast, so its hold repair sees the fast corner, where hold is tightest. Our cells are on
-DONT_USE_CELLS, and block/keep_adder.tcl puts dont_touch on every adder's cells and on every net that
-reaches an adder's pins, its operand and result nets included. Each pass pin carries fanout_load 8 in our
+DONT_USE_CELLS, and the views' keep script views/tcl/evelm_keep.tcl, with EVELM_KEEP naming the six adders,
+puts dont_touch on every adder's cells and on every net that reaches an adder's pins, its operand and result
+nets included. Each pass pin carries fanout_load 8 in our
 Liberty (doc/datasheets, pass-pin fan-out), so without that the resizer tried to buffer the hybrid adders'
 operands and stopped in global placement (RSZ-2008). The finished block therefore shows 61 max-fanout
 violations in OpenSTA, all on nets that reach the pass pins of u_hybrid and u_hybrid_x1 (16 operand nets of

@@ -28,6 +28,18 @@ Each transient drives the switching pin up and then down, so one run gives both 
 each as long as the ramp plus twice the kit neighbour's slowest delay plus 2.5 times its transition at that
 grid point, plus 0.1 ns. The neighbour is sg13g2_xor2_1 for E and S, sg13g2_a21o_1 for G and
 sg13g2_and2_1 for P. At the end of each window the output must be within 2% of its rail, or the run fails.
+Each edge is read at its last crossing of the far slew threshold in its window, and its delay and
+transition at the last crossings before that, so a dip that comes back before the edge is never taken for
+its start (tests/test_char_edges.py).
+
+Every delay and transition table grows with the load (tests/test_monotonic.py) except seven
+fall_transition entries of ev_e_x1 and ev_e_x2, PS to X while G is high, at the two slowest input
+transitions at typ and fast. There the pass node follows PS through the nmos only to a threshold below VDD
+(0.58 V at typ) and waits until psb falls and the pmos lifts it. The output inverter is half on at that
+level, so at 1 fF X sags through 80% during the wait and its transition reads 185 ps at typ, while 23.4 fF
+holds X near its rail until the node is lifted and reads 116 ps. Each threshold is crossed once, so the
+figure is the edge's own. ev_es_x1, whose inner node swings full, reads 29 ps at 1 fF, and the kit's
+tables fall nowhere.
 
 Against the kit's own tables a straight ramp reads fast where the input and output edges are alike. On the
 kit's schematic of sg13g2_inv_1, along the table's diagonal from the second transition and the second load

@@ -28,6 +28,8 @@ CARRY = {kind: CELLS[cell].carry for kind, cell in STYLES["hybrid_x1"].items()}
 # the ripple-carry adder of full adders, a style of its own with a carry input
 RIPPLE = "ripple"
 FULL_ADDER = "ev_fa_x1"
+# the widest adder written; tests/test_adder.py adds operands at 64 bits
+MAX_BITS = 64
 
 
 class AdderError(Exception):
@@ -86,8 +88,8 @@ class Adder:
 
 
 def build(bits):
-    if not isinstance(bits, int) or bits < 2 or bits & (bits - 1):
-        raise AdderError(f"--bits must be a power of two and at least 2, not {bits}")
+    if not isinstance(bits, int) or bits < 2 or bits & (bits - 1) or bits > MAX_BITS:
+        raise AdderError(f"--bits must be a power of two from 2 to {MAX_BITS}, not {bits}")
     adder = Adder(bits)
     p = [adder.add("E", f"p{bit}", PS=f"a[{bit}]", G=f"b[{bit}]") for bit in range(bits)]
     g = [adder.add("P", f"g{bit}", P=f"a[{bit}]", Q=f"b[{bit}]") for bit in range(bits)]
@@ -158,8 +160,8 @@ def critical_path(adder):
 
 def ripple_verilog(bits):
     """An n-bit ripple-carry adder of ev_fa_x1 with carry-in, ripple_adderN (a, b, cin, s, cout)."""
-    if not isinstance(bits, int) or bits < 1:
-        raise AdderError(f"--bits must be 1 or more for the ripple adder, not {bits}")
+    if not isinstance(bits, int) or not 1 <= bits <= MAX_BITS:
+        raise AdderError(f"--bits must be from 1 to {MAX_BITS} for the ripple adder, not {bits}")
     top = bits - 1
     carries = ["cin", *(f"c{bit}" for bit in range(1, bits)), "cout"]
     lines = [f"// written by evelm adder --bits {bits} --style {RIPPLE}",

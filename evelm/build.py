@@ -1,5 +1,6 @@
 """evelm build: GDS, CDL and LEF of each cell from its generator, and the CDL library."""
 
+import datetime
 import importlib
 from collections import Counter
 from pathlib import Path
@@ -12,6 +13,8 @@ from evelm.cells import CELLS, HERE, schematic
 SITE = "CoreSite"
 LIBRARY_CDL = "evelm.cdl"
 RULES = Path(ruletable.__file__).with_name("rules.toml")
+# GDS headers carry this time and not the build's, so two builds of a cell are equal byte for byte
+STAMP = datetime.datetime(1970, 1, 1)
 
 
 class BuildError(Exception):
@@ -131,7 +134,7 @@ def build(names, out=Path("build")):
             library = gdstk.Library(unit=1e-6, precision=1e-9)
             library.add(cell)
             pending.append(gds)
-            library.write_gds(str(temporary(gds)))
+            library.write_gds(str(temporary(gds)), timestamp=STAMP)
 
             text = schematic(name).read_text()
             pending.append(cdl)

@@ -347,6 +347,7 @@ def edges(item, vdd):
 
 
 def measures(item, corner):
+    """The meas lines of one arc transient, both edges, and the line that reports them."""
     vdd = corner.vdd
     out = f"v({item.target.node(item.arc.output)})"
     middle = vdd * corner.threshold("input_threshold_pct_rise")
@@ -357,20 +358,29 @@ def measures(item, corner):
     start, second, stop = START, item.second, item.stop
     pin = f"v({node(item.pin)})"
 
-    def slew(name, edge, at):
-        trig, targ = (low, high) if edge == "rise" else (high, low)
-        return (f"meas tran {name} trig {out} val={trig:.6g} td={at:.6g} {edge}=1 "
-                f"targ {out} val={targ:.6g} td={at:.6g} {edge}=1")
+    # Each edge ends at the output's last crossing of the far slew threshold in its window, and its delay
+    # and transition start at the last crossings before that end. A dip that comes back before the edge
+    # would otherwise be taken as its start.
+    def edge(number, trigger, direction, begin, end):
+        near, far = (low, high) if direction == "rise" else (high, low)
+        last = f"td={begin:.6g} {direction}=last"
+        # The transition's end is read again up to the window's end: $&f1 has six digits and may fall just
+        # short of the crossing.
+        before, within = f"{last} to=$&f{number}", f"{last} to={end:.6g}"
+        return [
+            f"meas tran f{number} when {out}={far:.6g} {within}",
+            f"meas tran d{number} trig {pin} val={middle:.6g} {trigger}=1 targ {out} val={output:.6g} {before}",
+            f"meas tran s{number} trig {out} val={near:.6g} {before} targ {out} val={far:.6g} {within}",
+        ]
 
     return [
-        f"meas tran d1 trig {pin} val={middle:.6g} rise=1 targ {out} val={output:.6g} td={start:.6g} {first_out}=1",
-        f"meas tran d2 trig {pin} val={middle:.6g} fall=1 targ {out} val={output:.6g} td={second:.6g} {second_out}=1",
-        slew("s1", first_out, start),
-        slew("s2", second_out, second),
+        *edge(1, "rise", first_out, start, second),
+        *edge(2, "fall", second_out, second, stop),
         f"meas tran q1 integ i(vvdd) from={start:.6g} to={second:.6g}",
         f"meas tran q2 integ i(vvdd) from={second:.6g} to={stop:.6g}",
         f"meas tran v1 find {out} at={second:.6g}",
         f"meas tran v2 find {out} at={stop - FIRST_STEP:.6g}",
+        f'echo "EVC {item.number} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&v1 $&v2"',
     ]
 
 
@@ -414,7 +424,6 @@ def deck(cell, corner, items):
                       f'echo "EVC {item.number} $&q1 $&q2"']
         else:
             lines += measures(item, corner)
-            lines.append(f'echo "EVC {item.number} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&v1 $&v2"')
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -448,7 +457,7 @@ def parse(log, items):
             aborted.add(current)
         else:
             errors = [entry.strip() for entry in segment if re.search(r"\berror\b|failed", entry, re.IGNORECASE)]
-            missed = [entry.strip() for entry in segment if re.match(r"\s*meas tran [ds][12] .*failed", entry)]
+            missed = [entry.strip() for entry in segment if re.match(r"\s*meas tran [dfs][12] .*failed", entry)]
             if item.kind == "arc" and missed:
                 raise CharError(f"{item.describe()}: {item.arc.output} does not switch under this side state"
                                 f" ({missed[0]})")
@@ -652,7 +661,11 @@ class Figures:
                 f"{self.cpu / self.arcs:.2f} s CPU per arc ({self.arcs} arcs)")
 
 
-def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, points=None, log=print,
+def progress(line):
+    print(line, flush=True)
+
+
+def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, points=None, log=progress,
                  between=False):
     """{corner name: (Corner, results by cell)} and the figures of each corner's run."""
     done, figures = {}, []
@@ -667,6 +680,8 @@ def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, poin
 
         at = corner(name, between)
         items = plan(targets, at, points, max_step)
+        count = len(sessions(items, jobs, place))
+        log(f"{at.library}: {len(items)} runs in {count} sessions, corner {len(done) + 1} of {len(corner_names)}")
         clock, before = time.monotonic(), os.times()
         values = simulate_all(items, at, jobs, place, record)
         after = os.times()
@@ -674,7 +689,7 @@ def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, poin
         done[name] = (at, assemble(items, values, at))
         figures.append(Figures(
             at.library, sum(item.kind != "leakage" for item in items), sum(item.kind == "leakage" for item in items),
-            sum(len(cell.arcs()) for cell in targets), len(sessions(items, jobs, place)),
-            time.monotonic() - clock,
+            sum(len(cell.arcs()) for cell in targets), count, time.monotonic() - clock,
             after.children_user + after.children_system - before.children_user - before.children_system))
+        log(figures[-1].line())
     return done, figures

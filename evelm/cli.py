@@ -7,17 +7,49 @@ import sys
 from pathlib import Path
 
 from evelm.cells import CELLS
-from evelm.output import WriteError, write, writable
+from evelm.output import WriteError, interrupted, stop_on_terminate, write, writable
 
 EXTRACTED = "build/extracted/{cell}.spice"
+# the checkout this package was installed from, editable
+SOURCE = Path(__file__).resolve().parents[1]
+
+
+class PlaceError(Exception):
+    pass
+
+
+def checkout():
+    """Fail when the folder we run in is a checkout of evelm other than the one whose code runs, as in a copy
+    of a checkout whose .venv still points at the first."""
+    here = Path.cwd().resolve()
+    if here != SOURCE and (here / "evelm" / "cli.py").is_file():
+        raise PlaceError(f"this is the evelm of {SOURCE}, not of {here}: the .venv here belongs to another "
+                         f"folder; make venv here makes it again")
+
+
+def at_root():
+    if Path.cwd().resolve() != SOURCE:
+        raise PlaceError(f"evelm runs from the project's root, {SOURCE}, not from {Path.cwd()}")
+
+
+def once(names, what):
+    """The comma-separated names, each taken once; a name given twice is refused."""
+    found = [name for name in names.split(",") if name]
+    twice = sorted({name for name in found if found.count(name) > 1})
+    if twice:
+        raise ValueError(f"{what} {', '.join(twice)} named twice")
+    return found
+
+
+def stopped(error):
+    message, code = interrupted(error)
+    print(message, file=sys.stderr)
+    return code
 
 
 def datasheet(args):
     import datetime
 
-    if not (Path.cwd() / "evelm" / "cells").is_dir():
-        print("evelm: no evelm/cells here; run evelm from the project's root", file=sys.stderr)
-        return 2
     from evelm import ngspice, spice
     from evelm.build import drawn
     from evelm.datasheet import DatasheetError, Sources, make
@@ -37,9 +69,8 @@ def datasheet(args):
     except (DatasheetError, ngspice.SimulationError, spice.SpiceError, WriteError, OSError) as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
-    except KeyboardInterrupt:
-        print("evelm: interrupted", file=sys.stderr)
-        return 130
+    except KeyboardInterrupt as error:
+        return stopped(error)
     for path in texts:
         print(f"wrote {path}")
     return 0
@@ -49,8 +80,9 @@ def build(args):
     from evelm.build import BuildError, build as build_cells
 
     try:
+        writable(Path(args.out))
         built = build_cells(args.cells, Path(args.out))
-    except BuildError as error:
+    except (BuildError, WriteError) as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
     for name in built:
@@ -67,13 +99,16 @@ def char(args):
 
     library = drawn()
     cells = library if args.cells == ["all"] else list(dict.fromkeys(args.cells))
-    corners = [name for name in args.corner.split(",") if name]
     jobs = args.jobs or os.cpu_count() or 1
     out = Path(args.out)
     # a few cells must not stand in for the library under its own file names
     whole = sorted(cells) == library
     views_out = out if whole else out / "subset"
     try:
+        try:
+            corners = once(args.corner, "corner")
+        except ValueError as error:
+            raise CharError(str(error)) from None
         if not corners:
             raise CharError("no corner given")
         if args.jobs is not None and args.jobs < 1:
@@ -95,9 +130,9 @@ def char(args):
                 to = "" if Path(args.netlists) == Path(EXTRACTED).parent else f" --to {args.netlists}"
                 raise CharError(f"cannot read {netlist}; run signoff extract signoff/evelm.toml {cell}{to} first")
             targets.append(target(cell, netlist, Path(args.lef) / f"{cell}.lef"))
-        for folder in (views_out / "lib", views_out / "verilog", out / "char"):
+        for folder in (out, views_out / "lib", views_out / "verilog", out / "char"):
             writable(folder)
-        done, figures = characterise(targets, corners, jobs, out / "char", args.max_step_ps * 1e-12,
+        done, _ = characterise(targets, corners, jobs, out / "char", args.max_step_ps * 1e-12,
                                      between=args.midpoints)
         texts = {}
         for name, (corner, results) in done.items():
@@ -113,15 +148,12 @@ def char(args):
             OSError) as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
-    except KeyboardInterrupt:
-        print("evelm: interrupted", file=sys.stderr)
-        return 130
+    except KeyboardInterrupt as error:
+        return stopped(error)
     if not whole:
         print(f"not the whole library: the views went under {views_out}, not {out / 'lib'} and {out / 'verilog'}")
     for path in texts:
         print(f"wrote {path}")
-    for figure in figures:
-        print(figure.line())
     return 0
 
 
@@ -133,7 +165,7 @@ def adder(args):
     except AdderError as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
-    if args.out:
+    if args.out and args.out != "-":
         try:
             write({Path(args.out): text})
         except WriteError as error:
@@ -151,10 +183,12 @@ def noise(args):
     from evelm.noise import CORNERS, NoiseError, adder as noise_adder, pending_rows, plot, read_spef, report, \
         rows, sizes, study
 
-    styles = [name for name in args.style.split(",") if name]
-    corners = [name for name in args.corner.split(",") if name]
     out = Path(args.out)
     try:
+        try:
+            styles, corners = once(args.style, "style"), once(args.corner, "corner")
+        except ValueError as error:
+            raise NoiseError(str(error)) from None
         if args.design != "adder8":
             raise NoiseError(f"unknown design {args.design}; the study knows adder8, the block's 8-bit adders")
         if args.jobs is not None and args.jobs < 1:
@@ -172,9 +206,8 @@ def noise(args):
     except (NoiseError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError, WriteError) as error:
         print(f"evelm: {error}", file=sys.stderr)
         return 2
-    except KeyboardInterrupt:
-        print("evelm: interrupted", file=sys.stderr)
-        return 130
+    except KeyboardInterrupt as error:
+        return stopped(error)
     print(text.split("\n\n")[2])
     print(f"wrote {out / 'noise.rst'} and {', '.join(str(path) for path in pictures)}")
     return 0
@@ -200,7 +233,8 @@ def main(argv=None):
     sheet.add_argument("--runs", default="build/datasheets", help="folder for the ngspice runs")
     sheet.add_argument("--stamp", help="the run that makes the datasheets, for their first line "
                        "(default: evelm datasheet, the date and the ngspice version)")
-    sheet.add_argument("--out", default="doc/datasheets", help="folder for CELL.rst and its plots")
+    sheet.add_argument("--out", default="build/sheets", help="folder for CELL.rst and its plots "
+                       "(make datasheets writes the committed ones into doc/datasheets)")
     characteriser = commands.add_parser("char", help="Liberty at each corner, and the Verilog models")
     characteriser.add_argument("cells", nargs="*", default=["all"], help="cell names, or all (default)")
     characteriser.add_argument("--corner", default="typ,slow,fast", help="kit corners, comma separated")
@@ -215,7 +249,7 @@ def main(argv=None):
     writer.add_argument("--bits", type=int, default=8, help="operand width, a power of two")
     writer.add_argument("--style", choices=("hybrid", "hybrid_x1", "static", "kit", "ripple"), default="hybrid",
                         help="an ELM adder's cells, or ripple, the ripple-carry adder of ev_fa_x1 with carry-in")
-    writer.add_argument("--out", help="file to write (default: standard output)")
+    writer.add_argument("--out", help="file to write, or - (the default) for standard output")
     studied = commands.add_parser("noise", help="supply current of the block's adders, post-layout in ngspice")
     studied.add_argument("design", help="adder8, the block's 8-bit adders")
     studied.add_argument("--style", default=",".join(("hybrid", "hybrid_x1", "static", "kit", "yosys", "ripple")),
@@ -229,7 +263,17 @@ def main(argv=None):
     studied.add_argument("--stamp", default="", help="the run that makes the report, for its first line")
     studied.add_argument("--out", default="build/noise", help="folder for the decks, the report and its plots")
     args = parser.parse_args(argv)
-    return {"build": build, "datasheet": datasheet, "char": char, "adder": adder, "noise": noise}[args.command](args)
+    try:
+        checkout()
+        # the commands that read the project's own build/, views/ and signoff/ by default
+        if args.command in ("char", "datasheet", "noise"):
+            at_root()
+    except PlaceError as error:
+        print(f"evelm: {error}", file=sys.stderr)
+        return 2
+    with stop_on_terminate():
+        return {"build": build, "datasheet": datasheet, "char": char, "adder": adder,
+                "noise": noise}[args.command](args)
 
 
 if __name__ == "__main__":

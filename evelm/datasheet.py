@@ -104,8 +104,9 @@ def check(cells, points, sources):
             kit += [part for part in compare.kit_parts(neighbour.name)
                     if not (sources.netlists / f"{part}.spice").is_file() and part not in kit]
     if kit:
+        target = " (make lib extracts them too)" if Path(sources.netlists) == Path("build/extracted") else ""
         raise DatasheetError(f"no extracted netlist of the kit neighbours' {', '.join(kit)} in "
-                             f"{sources.netlists}; run {extract_command(kit, sources.netlists)} first")
+                             f"{sources.netlists}; run {extract_command(kit, sources.netlists)} first{target}")
     for cell in cells:
         if not (sources.lef / f"{cell}.lef").is_file():
             raise DatasheetError(f"no LEF {sources.lef / f'{cell}.lef'}")

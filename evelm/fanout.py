@@ -642,8 +642,16 @@ def versions():
 
 
 def main(argv=None):
+    from evelm.output import stop_on_terminate
+
+    with stop_on_terminate():
+        return command(argv)
+
+
+def command(argv):
     import resource
 
+    from evelm.cli import once, stopped
     from evelm.output import WriteError, write, writable
 
     parser = argparse.ArgumentParser(prog="python -m evelm.fanout", description="pass-pin fan-out limits")
@@ -653,7 +661,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default=str(EXTRACTED), help="folder of CELL.spice and sg13g2_inv_1.spice")
     parser.add_argument("--lib", default=str(LIBERTY), help="folder of our Liberty files")
     parser.add_argument("--work", default="build/fanout", help="folder for the decks and logs")
-    parser.add_argument("--out", default=str(OUT), help="the JSON file to write")
+    parser.add_argument("--out", default=str(OUT), help="the JSON file to write, or - for standard output")
     args = parser.parse_args(argv)
 
     start, children = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -661,7 +669,10 @@ def main(argv=None):
         unknown = [cell for cell in args.cells if cell not in CELLS]
         if unknown:
             raise FanoutError(f"unknown cell {', '.join(unknown)}; the library has {', '.join(sorted(CELLS))}")
-        corners = [name for name in args.corner.split(",") if name]
+        try:
+            corners = once(args.corner, "corner")
+        except ValueError as error:
+            raise FanoutError(str(error)) from None
         if not corners:
             raise FanoutError("no corner given")
         if args.jobs < 1:
@@ -690,14 +701,17 @@ def main(argv=None):
             "cells": found,
             "references": references,
         }
-        write({out: json.dumps(data, indent=1) + "\n"})
+        text = json.dumps(data, indent=1) + "\n"
+        if args.out == "-":
+            sys.stdout.write(text)
+        else:
+            write({out: text})
     except (FanoutError, WriteError, OSError) as error:
         print(f"evelm.fanout: {error}", file=sys.stderr)
         return 2
-    except KeyboardInterrupt:
-        print("evelm.fanout: interrupted", file=sys.stderr)
-        return 130
-    print(f"wrote {out}: {wall:.1f} s wall, {cpu:.1f} s CPU")
+    except KeyboardInterrupt as error:
+        return stopped(error)
+    print(f"wrote {out}: {wall:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr if args.out == "-" else sys.stdout)
     return 0
 
 

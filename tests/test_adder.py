@@ -143,6 +143,27 @@ def test_width_must_be_a_power_of_two_from_2(bits, tmp_path, capsys):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("style", ["hybrid", "hybrid_x1", "static", "kit", "ripple"])
+def test_widest_adder_adds_and_one_past_it_is_refused(style, tmp_path, capsys):
+    import random
+
+    widest = adder.MAX_BITS
+    if style == "ripple":
+        assert adder.ripple_verilog(widest).count("ev_fa_x1 ") == widest
+    else:
+        built = adder.build(widest)
+        draw = random.Random(1)
+        for _ in range(200):
+            a, b = draw.getrandbits(widest), draw.getrandbits(widest)
+            assert evaluate(built, a, b) == ((a + b) & ((1 << widest) - 1), (a + b) >> widest), (a, b)
+        assert adder.verilog(built, style).startswith(f"// written by evelm adder --bits {widest} --style {style}")
+    for bits in (2 * widest if style != "ripple" else widest + 1, 1 << 20):
+        out = tmp_path / "adder.v"
+        assert cli.main(["adder", "--bits", str(bits), "--style", style, "--out", str(out)]) == 2
+        assert f"to {widest}" in capsys.readouterr().err
+        assert not out.exists()
+
+
 def test_unknown_style_fails():
     with pytest.raises(adder.AdderError, match="unknown style"):
         adder.verilog(adder.build(2), "nokit")

@@ -198,7 +198,9 @@ def ngspice_under(folder):
     return found
 
 
-def test_interrupt_stops_char_at_once(tmp_path):
+@pytest.mark.parametrize("name, code, message", [("SIGINT", 130, "evelm: interrupted"),
+                                                   ("SIGTERM", 143, "evelm: terminated")])
+def test_signal_stops_char_at_once(tmp_path, name, code, message):
     # kit cells from the kit's netlist, so the test needs no build of ours
     netlists = tmp_path / "netlists"
     netlists.mkdir()
@@ -218,16 +220,165 @@ def test_interrupt_stops_char_at_once(tmp_path):
                 pytest.fail(f"char wrote no session deck: {process.stderr.read() if process.poll() else ''}")
             time.sleep(0.05)
         signalled, start = time.time(), time.monotonic()
-        process.send_signal(signal.SIGINT)
+        process.send_signal(getattr(signal, name))
         stdout, stderr = process.communicate(timeout=60)
         stop = time.monotonic() - start
     finally:
         process.kill()
-    print(f"stopped {stop:.2f} s after SIGINT")
-    assert process.returncode == 130, stderr
-    assert stderr.splitlines()[-1] == "evelm: interrupted"
+    print(f"stopped {stop:.2f} s after {name}")
+    assert process.returncode == code, stderr
+    assert stderr.splitlines()[-1] == message
     assert stop < 10
     assert not ngspice_under(out)
     # a worker may start one run between the signal and its handler, so at most one deck per job is late
     assert len([deck for deck in out.glob("char/**/*.sp") if deck.stat().st_mtime > signalled]) <= 2
     assert not [name for name in ("lib", "verilog", "subset") if (out / name).exists()]
+    # the progress line of the corner came before the signal
+    assert stdout.startswith(f"{LIBRARY}: ")
+
+
+# where evelm runs
+
+def test_char_outside_the_project_names_its_root(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["char", "ev_p_x1", "--corner", "typ"]) == 2
+    refused(capsys, f"evelm runs from the project's root, {ROOT}")
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("command", [["build", "ev_p_x1"], ["adder"], ["char", "ev_p_x1"]])
+def test_copy_of_the_checkout_says_whose_code_runs(tmp_path, monkeypatch, capsys, command):
+    # a copy of the checkout with its .venv still runs the first checkout's package
+    (tmp_path / "evelm").mkdir()
+    (tmp_path / "evelm" / "cli.py").write_text("")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(command) == 2
+    refused(capsys, f"this is the evelm of {ROOT}", "belongs to another folder", "make venv")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["evelm"]
+
+
+# names given twice
+
+def test_corner_named_twice_is_refused(tmp_path, netlists, fake, capsys):
+    out = tmp_path / "out"
+    assert cli.main(["char", "ev_p_x1", "--corner", "typ,slow,typ", "--netlists", str(netlists), "--lef", str(LEF),
+                     "--out", str(out)]) == 2
+    refused(capsys, "corner typ named twice")
+    assert not fake and not out.exists()
+
+
+@pytest.mark.parametrize("arguments, words", [(["--style", "hybrid,kit,hybrid"], "style hybrid named twice"),
+                                              (["--corner", "slow,slow"], "corner slow named twice")])
+def test_noise_name_twice_is_refused(tmp_path, capsys, arguments, words):
+    out = tmp_path / "noise"
+    assert cli.main(["noise", "adder8", *arguments, "--out", str(out)]) == 2
+    refused(capsys, words)
+    assert not out.exists()
+
+
+def test_fanout_corner_named_twice_is_refused(tmp_path, capsys):
+    from evelm import fanout
+
+    out = tmp_path / "fanout.json"
+    assert fanout.main(["ev_p_x1", "--corner", "typ,typ", "--out", str(out), "--work", str(tmp_path / "work")]) == 2
+    assert "corner typ named twice" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+# the outputs: standard output, symlinks, FIFOs and devices
+
+def test_adder_out_dash_is_standard_output(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["adder", "--bits", "4", "--out", "-"]) == 0
+    assert capsys.readouterr().out.startswith("// written by evelm adder --bits 4 --style hybrid\n")
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("command", [["build", "ev_p_x1"], ["char", "ev_p_x1", "--corner", "typ"],
+                                     ["datasheet", "ev_p_x1"], ["noise", "adder8"]])
+def test_folder_out_dash_is_refused(tmp_path, monkeypatch, capsys, command):
+    monkeypatch.chdir(ROOT)
+    before = set(ROOT.iterdir())
+    assert cli.main([*command, "--out", "-", *(["--stamp", "a test run"] if command[0] == "datasheet" else [])]) == 2
+    refused(capsys, "--out -: standard output takes a single file")
+    assert set(ROOT.iterdir()) == before
+
+
+def test_write_through_a_symlink_to_its_target(tmp_path):
+    target, link = tmp_path / "adder.v", tmp_path / "link.v"
+    target.write_text("older\n")
+    link.symlink_to(target)
+    output.write({link: "module\n"})
+    assert link.is_symlink() and target.read_text() == "module\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["adder.v", "link.v"]
+
+
+def test_write_through_a_dangling_symlink_makes_its_target(tmp_path):
+    link = tmp_path / "link.v"
+    link.symlink_to(tmp_path / "new" / "adder.v")
+    output.write({link: "module\n"})
+    assert link.is_symlink() and (tmp_path / "new" / "adder.v").read_text() == "module\n"
+
+
+def test_adder_into_a_fifo_writes_it_in_place(tmp_path):
+    import stat
+    import threading
+
+    fifo = tmp_path / "adder.fifo"
+    os.mkfifo(fifo)
+    got = []
+    reader = threading.Thread(target=lambda: got.append(fifo.read_text()))
+    reader.start()
+    try:
+        assert cli.main(["adder", "--bits", "2", "--out", str(fifo)]) == 0
+    finally:
+        reader.join(timeout=30)
+    assert not reader.is_alive()
+    assert got and got[0].startswith("// written by evelm adder --bits 2 --style hybrid\n")
+    assert stat.S_ISFIFO(fifo.stat().st_mode)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["adder.fifo"]
+
+
+def test_a_device_is_written_in_place_and_a_folder_refused(tmp_path):
+    # only read: the device's kind is asked, nothing is written to it
+    assert output.target(Path("/dev/null")) == (Path("/dev/null"), True)
+    assert output.target(Path("/dev/stdout"))[1] is True
+    with pytest.raises(output.WriteError, match="it is a folder"):
+        output.write({tmp_path: "module\n"})
+    assert not list(tmp_path.iterdir())
+
+
+# progress
+
+def test_char_prints_each_corner_as_it_runs(tmp_path):
+    cell = char.target("sg13g2_inv_1", spice.kit_root() / spice.KIT_CELLS)
+    lines = []
+    done, figures = char.characterise([cell], ["typ", "slow"], 1, tmp_path, points=[(0, 0)], log=lines.append)
+    assert len(lines) == 4 and list(done) == ["typ", "slow"]
+    assert lines[0].startswith(f"{LIBRARY}: ") and lines[2].startswith("evelm_slow_1p08V_125C: ")
+    assert "corner 1 of 2" in lines[0] and "corner 2 of 2" in lines[2]
+    assert lines[1] == figures[0].line() and lines[3] == figures[1].line()
+
+
+# reproducible layout
+
+def test_two_builds_are_equal_byte_for_byte(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    build.build(["ev_e_x1", "ev_fa_x1"], first)
+    time.sleep(1.1)
+    build.build(["ev_e_x1", "ev_fa_x1"], second)
+    found = [path.relative_to(first) for path in files(first)]
+    assert len(found) == 6
+    for path in found:
+        assert (first / path).read_bytes() == (second / path).read_bytes(), path
+
+
+def test_adder_into_dev_stdout_keeps_an_appended_log(tmp_path):
+    log = tmp_path / "log"
+    log.write_text("earlier\n")
+    with open(log, "a") as stream:
+        result = subprocess.run([sys.executable, "-m", "evelm.cli", "adder", "--bits", "2", "--out", "/dev/stdout"],
+                                cwd=ROOT, stdout=stream, stderr=subprocess.PIPE, text=True)
+    assert result.returncode == 0, result.stderr
+    text = log.read_text()
+    assert text.startswith("earlier\n// written by evelm adder --bits 2 --style hybrid\n") and text.endswith("endmodule\n")

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -290,7 +291,7 @@ def test_unknown_cell_fails(tmp_path, netlists, monkeypatch, capsys):
 def test_outside_the_project_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["datasheet", "ev_p_x1"]) == 2
-    refused(capsys, "run evelm from the project's root")
+    refused(capsys, "evelm runs from the project's root")
 
 
 def test_help_names_the_points(capsys):
@@ -321,3 +322,17 @@ def test_no_stray_files_among_the_datasheets():
     expected = {f"{cell}{suffix}" for cell in CELLS for suffix in (".rst", "_cycle.png", "_liberty.png")}
     found = {path.name for path in SHEETS.iterdir()} - {"fanout.json"}
     assert found == expected
+
+
+def test_default_out_is_under_build(monkeypatch, capsys):
+    # the committed datasheets in doc/ are written only by make datasheets, which names its --out
+    monkeypatch.chdir(ROOT)
+    called = {}
+
+    def make(cells, points, sources, runs, out, stamp, jobs):
+        called["out"] = out
+        return {}
+
+    monkeypatch.setattr(datasheet, "make", make)
+    assert cli.main(["datasheet", "ev_p_x1", "--stamp", "a test run"]) == 0
+    assert called["out"] == Path("build/sheets")
