@@ -115,6 +115,8 @@ def char(args):
             raise CharError(f"--jobs {args.jobs}: at least one ngspice session is needed")
         if not (args.max_step_ps > 0 and math.isfinite(args.max_step_ps)):
             raise CharError(f"--max-step-ps {args.max_step_ps:g}: the largest step must be above 0 ps")
+        for folder in (out, views_out / "lib", views_out / "verilog", out / "char"):
+            writable(folder)
         targets = []
         for cell in cells:
             if cell not in CELLS:
@@ -130,8 +132,6 @@ def char(args):
                 to = "" if Path(args.netlists) == Path(EXTRACTED).parent else f" --to {args.netlists}"
                 raise CharError(f"cannot read {netlist}; run signoff extract signoff/evelm.toml {cell}{to} first")
             targets.append(target(cell, netlist, Path(args.lef) / f"{cell}.lef"))
-        for folder in (out, views_out / "lib", views_out / "verilog", out / "char"):
-            writable(folder)
         done, _ = characterise(targets, corners, jobs, out / "char", args.max_step_ps * 1e-12,
                                      between=args.midpoints)
         texts = {}
