@@ -13,6 +13,20 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 
 `make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the ORFS flow and the test fixtures (default: the core count, for example `make test JOBS=2`). `bash .ci/run` runs `make venv` and `make test`, as CI does.
 
+The long steps took these times in CI on a clean clone of 9cd1b77 (2026-12-23, 8 cores shared with other ngspice work, so the wall times are long; CPU is user plus system):
+
+| step | wall | CPU |
+|---|---|---|
+| `make venv` | 0.5 min | 0.5 min |
+| `make lib` (characterisation at three corners nearly all of it) | 9.1 min | 27.2 min |
+| unit tests | 2.3 min | 4.7 min |
+| `make sheets-check` (fan-out limits and datasheets) | 4.4 min | 12.9 min |
+| `make block`, `sta` and `gatelevel` | 4.5 min | 7.3 min |
+| `make noise` | 11.2 min | 31.9 min |
+| `make kit-reference` | 5.0 min | 14.7 min |
+| `signoff run` | 10.8 min | 41.5 min |
+| `make test` in all | 48.3 min | 141.4 min |
+
 The evelm command is `.venv/bin/evelm` (or `.venv/bin/python -m evelm.cli`), since the venv is never activated and so is not on PATH. It runs from the project's root, where its defaults find build/, views/ and signoff/, and `evelm char`, `datasheet` and `noise` stop with a message when started elsewhere. A copy of a checkout, .venv and all, would still run the first checkout's package, so there evelm names the checkout whose code it is and stops, and `make venv` in the copy makes a venv of its own. `--out -` means standard output for the commands that write one file (`evelm adder`, `python -m evelm.fanout`), and commands that write a folder refuse it. An output that is a symlink is written through to its target, and a FIFO or a device such as /dev/stdout is written in place (appended, so a shell's `>>` keeps what it held). Regular files are written whole or not at all. SIGINT or SIGTERM ends a command and its ngspice runs within seconds and leaves no partial output. `evelm char` prints a line as each corner starts and as it ends, with its run time.
 
 `make` (the target `lib`) runs `evelm build all`, which writes build/gds, build/cdl and build/lef for every cell that has a generator, and the CDL library build/cdl/evelm.cdl (the four hybrid cells ev_e_x1, ev_g_x1, ev_p_x1 and ev_s_x1, their static twins ev_es_x1, ev_gs_x1, ev_ps_x1 and ev_ss_x1, ev_e_x2 and the full adder ev_fa_x1, the whole first release). It then runs `signoff extract` into build/extracted and `evelm char --corner typ,slow,fast`, which writes build/lib/evelm_typ_1p20V_25C.lib, build/lib/evelm_slow_1p08V_125C.lib, build/lib/evelm_fast_1p32V_m40C.lib and build/verilog/evelm.v (doc/characterisation.rst). `evelm build ev_s_x1` builds one cell, and two builds of a cell give the same bytes (the GDS header carries a fixed time). `evelm char CELL...` with fewer than every drawn cell writes under build/subset/, so it never replaces the library's Liberty. `make views` copies the built LEF, CDL library, Liberty and Verilog into views/ after a change, because signoff's rebuilt check holds the two equal. `make bench-char` prints characterisation's run time per corner, for comparing one run with another. `make built` runs the tests that need those extracted netlists (tests/built). `make twins` sets every hybrid cell beside its static twin on the comparison bench from the extracted netlists and writes doc/study/twins.rst. `make study` reruns the circuit study of doc/cells.rst and runs the rails bench on every chosen schematic at all 27 corner, supply and temperature points of the rails rows. `make fanout` (after `make lib`) measures the pass-pin fan-out limits below and writes doc/datasheets/fanout.json.
