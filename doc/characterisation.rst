@@ -24,7 +24,8 @@ tables sit on sg13g2_stdcell's grid: 7 input transitions from 18.6 ps to 2.51 ns
 300 fF, delay at 50% and transition from 20% to 80%. The input edge is a straight ramp whose 0 to 100% time
 is the table transition divided by 0.6, which is also the driver signoff's arcs check uses.
 
-Each transient drives the switching pin up and then down, so one run gives both edges. Its two windows are
+Each transient drives the switching pin up and then down, so one run gives both edges, except a run of
+a screened side state kept for the first edge alone (below). Its two windows are
 each as long as the ramp plus twice the kit neighbour's slowest delay plus 2.5 times its transition at that
 grid point, plus 0.1 ns. The neighbour is sg13g2_xor2_1 for E and S, sg13g2_a21o_1 for G and
 sg13g2_and2_1 for P. At the end of each window the output must be within 2% of its rail, or the run fails.
@@ -54,9 +55,16 @@ interval of the smallest loads, 1 fF to 12.2 fF, twice more: 13 transitions by 1
 step at a point between the kit's values comes from the kit's entries around it, the longest window and
 the smallest step. Only the kit reference below uses it.
 
-The time step is capped at 20 ps, and at a tenth of the neighbour's fastest output transition where that is
-shorter. The second cap is needed at the smallest loads: with 20 ps alone, an output edge of 18 ps read
-26 ps, and signoff's arcs check failed 17 slew items there.
+The largest time step is a tenth of the neighbour's fastest output transition at the grid point, 1.5 ps
+to 92 ps at typ and up to 152 ps at slow. It is needed at the smallest loads: with 20 ps there, an output
+edge of 18 ps read 26 ps, and signoff's arcs check failed 17 slew items. The 20 ps cap that the step also
+had is gone. With
+ngspice's default charge tolerance of 10 fC, its truncation error check passes over the inner nodes, whose
+charges are femtocoulombs, so without the cap ev_ss_x1 and ev_e_x2 read delays up to 1.8% off at the
+largest loads; the decks set ``chgtol`` to 1e-17 C, and the steps then follow the inner nodes' edges. The
+print step of ``tran`` is 20 ps, as ngspice's first step is a hundredth of it; on two arcs of ev_fa_x1
+over the grid the figures were the same as at 1 ps. tests/test_char.py holds the step within 1 ps of a
+2 ps run at two grid points, one of them beyond the old cap.
 
 Each ngspice session holds one corner and one cell, runs one thread with a fixed seed, and takes a slice
 of that cell's grid points. Sessions run side by side, two for every job (``--jobs``, by default the core
@@ -94,11 +102,36 @@ OpenSTA reads both files without a warning (tests/test_views.py, tests/test_fano
 Arcs, power, leakage and capacitance
 ------------------------------------
 
-Every input is switched under every state of the other inputs that lets the output follow it. Each such
-state gets its own timing group with a ``when`` and an ``sdf_cond``, as the kit's cells do, so the XOR
-arcs of E and S are split into their unate halves. A group without ``when`` follows for every pin. It
-covers all of the pin's states, so each of its table entries is the delay and transition of the slowest
-state at that entry. Its internal power is the mean of the states.
+Every input is switched under every state of the other inputs that lets the output follow it. The states
+of one pin, output and sense form a group. A group of more than one state is screened: each of its states
+runs at the fastest input transition and the smallest load, and for each output edge only the slowest
+runs on the whole grid. A state whose delay there lies within 5% of the slowest runs too, unless it is the
+slowest's twin (delay within 0.5% and transition within 1%). A state kept for the first edge alone, with
+the input rising, stops after it. One kept for the second edge alone still runs both: run alone from the
+operating point with the input high, the fall of ev_ss_x1 from PS read 10% slower at fast, since after
+the first edge its inner nodes have not yet crept to their operating point. Near ties need both: the two
+states of ev_fa_x1's CI to CO differ in delay by at most 2.5% over the grid, while their transitions part
+by up to 11% at the smallest load. The choice of each group is written to build/char/CORNER/char.log.
+
+Each pin gets a timing group for each of its senses, whose ``when`` and ``sdf_cond`` allow every state of
+that sense, screened or not, so the XOR arcs of E and S are split into their unate halves. A pin with two
+senses also gets a group without ``when`` over both. A pin of one sense has that group alone, without
+``when``. Each table entry of a group is the delay and transition of the slowest state run on the grid,
+as signoff's arcs check asks of a group's ``when``. Its internal power is the mean of the states run on
+the grid, so a screened state is missing from it. The slowest state's own energy would not do: PS of
+ev_s_x1 through its pass gate draws a seventh of the mean of its four states at one grid point at typ.
+
+The screening point is where the states differ most. Every cell ends in an inverter whose drive does
+not depend on the side inputs, so the states differ only in the inner stages; at the fastest input and
+the smallest load these are most of the delay, and at larger loads the states' delays converge. Read
+against the tables of every state at every corner before screening, screening at this point with the
+margins above keeps every entry within 2% of the slowest state's, and the worst is a transition of a
+near tie, ev_fa_x1's A to CO at slow (3.6 ps of 179 ps). At the middle of the grid instead, near ties
+with unlike transitions at the smallest load would be missed by up to 11%. A state that is slower only
+at slow inputs and large loads, by more than 5%, would be missed; no cell of the first release has one.
+tests/built/test_char_screening.py holds ev_fa_x1, ev_s_x1 and ev_g_x1 in the typical Liberty of ``make
+lib`` to the full run before screening, tests/cases/char_full_typ.txt, within 5% or 2 ps at every entry
+and their energy within a factor of 1.35.
 
 A cell with two outputs, such as ev_fa_x1 (S and CO), gets these arcs for each output in turn, and each
 output pin carries its own function, timing and internal_power groups. During an arc its own output takes
@@ -106,10 +139,14 @@ the table's load and every other output the smallest table load (1 fF). The Veri
 output and a specify path per timing group.
 
 Internal power is the energy drawn from VDD over the edge's window, less the leakage of the state after
-the edge over that window, and less C_load * VDD^2 for each output load that the edge charges. On the other edge a
-cell can give charge back to VDD through its gate overlaps, so a fall_power entry can be negative. The sum
-of the two edges is the figure to compare, and for sg13g2_inv_1 our sum is within 10% of the kit's at
-one point (tests/test_char.py).
+the edge over that window, and less the energy into each output load that the edge charges. The arc's own
+load is read in the same run, through a 0 V source in series with it: ngspice's integration after each
+breakpoint does not match that of ``meas integ``, and at the largest load and a 151 ps step the gap was
+2 fC of the 324 fC that C_load * VDD puts on 300 fF at slow, a third of ev_p_x1's own energy. Another
+output's load, at 1 fF, is taken as C_load * VDD^2. On the other edge a cell can give charge back to
+VDD through its gate overlaps, so a fall_power entry can be negative. The sum of the two edges is the
+figure to compare, and for sg13g2_inv_1 our sum is within 10% of the kit's at one point
+(tests/test_char.py).
 
 Leakage is the VDD current times VDD at a DC operating point, for every input state, and the cell figure
 is their mean. Pin capacitance is the charge that the input's source delivers over an edge divided by the
@@ -124,8 +161,9 @@ measurements on the truncated run still print. Any abort fails that point. The p
 second session, with its stop time moved out by one time step, and a second abort fails the whole run.
 Every retry is written to build/char/CORNER/char.log. A point whose log holds a measure error or a line
 that does not parse also fails the run. tests/cases/char_abort.py captures both kinds of abort from real
-runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. No retry was needed for the ten cells at any
-of the three corners.
+runs of sg13g2_nand2_1 at a 2 ps step, and the tests replay them. They were captured before the decks set
+``chgtol``; with it, the same run no longer aborts, so the script cannot capture them again. No retry was
+needed for the ten cells at any of the three corners, before or after screening.
 
 The kit's cells against the kit
 -------------------------------
@@ -184,28 +222,37 @@ transition and the third load (96.6 ps and 39 fF), so every one lies inside its 
 Figures
 -------
 
-Run time of ``evelm char`` in ``make lib JOBS=3`` at commit 393541d, on an eight-core machine shared with
-other runs, 2026-12-23:
+Run time of ``evelm char --corner typ,slow,fast --jobs 3`` on an eight-core machine with no other run,
+2026-12-23: before screening and the step change (commit 9cd1b77, whose Liberty the run wrote again
+byte for byte), and after them.
 
-=====================  ==========  ==========  ======  ======  ===========
-corner                 transients  op. points  wall    CPU     CPU per arc
-=====================  ==========  ==========  ======  ======  ===========
-typ_1p20V_25C          3020        60          201 s   483 s   8.1 s
-slow_1p08V_125C        3020        60          258 s   655 s   10.9 s
-fast_1p32V_m40C        3020        60          188 s   459 s   7.7 s
-=====================  ==========  ==========  ======  ======  ===========
+=====================  ==========  ==========  ==========  ===========
+corner                 transients  CPU before  CPU after   CPU per arc
+=====================  ==========  ==========  ==========  ===========
+typ_1p20V_25C          3020, 2780  444 s       303 s       5.0 s
+slow_1p08V_125C        3020, 2780  525 s       245 s       4.1 s
+fast_1p32V_m40C        3020, 2876  392 s       311 s       5.2 s
+=====================  ==========  ==========  ==========  ===========
 
-The three corners took 1597 s of CPU, 26.6 core-minutes, and the layout build and the extraction before
-them 6 s. The fast corner is the cheapest; its windows, which follow the kit's delays, are the shortest.
-In the CI run of commit b38ece4 on eight cores, typ and slow took 547 s and 694 s of CPU (9.1 s and 11.6 s
-per arc).
+The three corners took 858 s of CPU, 14.3 core-minutes, against 1360 s before, and 1574 s in ``make
+lib`` while a CI run shared the machine. Most of the saving is the step's: without the 20 ps cap the
+whole library at typ took 65% of the CPU of the run before it. Screening keeps 55 to 57 of the 60 arcs
+on the grid, several of them for one edge, because most groups of ev_fa_x1 have a different slowest state
+for each output edge and near ties are kept. It pays in cells of many side states, not in the first
+release. The transients count the 30 screening runs; 80 are capacitance runs.
 
-The 3020 transients are 60 arcs (pin, output and side state) at 49 grid points, plus 80 capacitance runs.
-Without the full adder the CI run took 6.1 s to 6.2 s of CPU per arc, so its 18 arcs cost two to three times
-as much each. Their windows come from sg13g2_xor2_1's tables like the E cells', and where the time goes was
-not measured. With a
-2 ps step on long windows the same decks abort often, which is why that step is only used in the test
-that holds the capped step within 1 ps of it (design review, R3 and R7).
+Two further savings were not kept. A step of a fifth of the neighbour's fastest transition, with
+``trtol`` at 1, took 53% of the CPU but read a transition at (3, 3) 1.5 ps off a 2 ps run, against the
+1 ps of tests/test_char.py. Windows of the ramp plus the neighbour's delay and 2.5
+transitions once, not twice, saved another 18%, but the second edge then started from an output that
+had not fully settled, and ev_ps_x1's fall from Q at the largest load read 3.8% fast. Copies of
+ev_g_x1 on one input source, one for each load of a row, took 1.2 to 2.3 times the CPU of separate runs:
+the operating point and the set-up of a run are a few milliseconds, while every copy is solved at the
+smallest step and over the longest window of the row. The session set-up, reading the kit's models, is
+0.25 s a session.
+
+With a 2 ps step on long windows the same decks abort often, which is why that step is only used in the
+test that holds the step within 1 ps of it (design review, R3 and R7).
 
 From views/lib as committed (``make lib``, 2026-12-23): the slowest delay at the Verilog point (rise/fall,
 over each pin's groups without ``when``), the largest pin capacitance and the mean leakage.

@@ -1,8 +1,9 @@
 """Pieces the cell benches share: the kit's drivers, input vectors and net names."""
 
 import itertools
+from pathlib import Path
 
-from evelm import spice
+from evelm import ngspice, spice
 
 OUTPUT_PORTS = {"X", "Y", "S", "CO"}
 LOAD = "sg13g2_inv_1"
@@ -77,3 +78,35 @@ def ports_of(subckt):
     if not outputs or not inputs:
         raise spice.SpiceError(f"{subckt.name} needs at least one input and one output")
     return inputs, outputs
+
+
+def run(directory, name, deck, marker):
+    """ngspice.run() of deck, with every echo of a marker record written to NAME.records instead of the
+    log; the records as ngspice.run() gives them.
+
+    ngspice writes its notes on gmin stepping to stderr unbuffered and its echo output to stdout in
+    blocks, so a note can land inside a record of the merged log. A redirected echo opens and closes
+    its file each time, which keeps every record whole."""
+    directory = Path(directory)
+    path = directory / f"{name}.records"
+    path.unlink(missing_ok=True)
+    lead = f'echo "{marker} '
+    lines = [f"{line} >> {path.name}" if line.startswith(lead) else line for line in deck.splitlines()]
+    lines.insert(lines.index("quit"), f'echo "{marker} written 1"')
+    ngspice.run(directory, name, "\n".join(lines) + "\n", marker)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ngspice.SimulationError(f"ngspice wrote no {marker} records ({path})") from None
+    records = []
+    for line in text.splitlines():
+        fields = line.split()
+        try:
+            if fields[0] != marker:
+                raise ValueError
+            records.append((tuple(fields[1:-1]), float(fields[-1])))
+        except (IndexError, ValueError):
+            raise ngspice.SimulationError(f"unparsed record in {path}: {line.strip()}") from None
+    if not records:
+        raise ngspice.SimulationError(f"ngspice wrote no {marker} records ({path})")
+    return records

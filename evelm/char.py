@@ -13,15 +13,21 @@ from pathlib import Path
 from evelm import liberty, ngspice, spice
 from evelm.cells import CELLS
 
-MAX_STEP = 20e-12
 STEPS_PER_EDGE = 10
 FIRST_STEP = 1e-12
+TRAN_STEP = 20e-12
+# ngspice's default of 10 fC lets the time step run over the femtocoulomb charges of the inner nodes
+OPTIONS = ".option chgtol=1e-17"
 START = 0.1e-9
 MARGIN = 0.1e-9
 SETTLED = 0.02
 ABORTS = ("timestep too small", "simulation(s) aborted")
+SCREEN = (0, 0)
+TIE = 0.05
+SAME_DELAY = 0.005
+SAME_TRANSITION = 0.01
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-FIELDS = {"arc": 8, "capacitance": 2, "leakage": 1}
+FIELDS = {"arc": 8, "capacitance": 2, "leakage": 1, "edge": 4}
 
 
 class CharError(Exception):
@@ -128,6 +134,11 @@ class Arc:
 
     def state(self, level):
         return dict(self.side, **{self.pin: level})
+
+    @property
+    def group(self):
+        """The timing group the arc falls in: its pin, output and sense."""
+        return (self.pin, self.output, self.sense)
 
 
 @dataclass
@@ -241,14 +252,19 @@ class Item:
     load: float = 0.0
     second: float = 0.0
     stop: float = 0.0
-    step: float = MAX_STEP
+    step: float = 0.0
+    # 1 for a run of the first edge (rising input) alone, 0 for both edges
+    half: int = 0
+    # 1 or 2 for the one edge of a run that is read, 0 for both
+    read: int = 0
 
     def describe(self):
         where = " ".join(f"{pin}={level}" for pin, level in self.state.items())
         if self.kind == "leakage":
             return f"{self.target.name} leakage {where}"
         into = f" to {self.arc.output}" if self.arc and len(self.target.outputs) > 1 else ""
-        return (f"{self.target.name} {self.kind} {self.pin}{into} with {where or 'no side input'}"
+        edge = {0: "", 1: " rising", 2: " falling"}[self.read]
+        return (f"{self.target.name} {self.kind} {self.pin}{edge}{into} with {where or 'no side input'}"
                 f" at transition {self.row + 1}, load {self.column + 1}")
 
 
@@ -296,39 +312,126 @@ def settling(corner, reference, row, column):
     return ramp + 2 * max(kit_around(corner, reference, row, column)[0]) * corner.time_unit + MARGIN
 
 
-def step(corner, reference, row, column, max_step):
-    """The largest time step: the cap, or a tenth of the kit cell's fastest output transition at the point.
+def step(corner, reference, row, column, max_step=None):
+    """The largest time step: a tenth of the kit cell's fastest output transition at the point, or max_step
+    where that is smaller.
 
     An output edge of 20 ps into the smallest load read 45% slow at a 20 ps step."""
     fastest = min(kit_around(corner, reference, row, column)[1]) * corner.time_unit
-    return min(max_step, fastest / STEPS_PER_EDGE)
+    return min(max_step or math.inf, fastest / STEPS_PER_EDGE)
 
 
-def plan(targets, corner, points=None, max_step=MAX_STEP):
-    """Every item for targets at corner; points limits the grid to (row, column) pairs."""
+def arc_item(cell, arc, corner, row, column, max_step, number, read=0):
+    """One transient of an arc at a grid point. An arc read for its first edge alone stops after it. One
+    read for its second edge runs the first too: a run from the operating point with the input high read
+    ev_ss_x1's fall from PS 10% slower at fast, as its inner nodes had not yet crept to their level."""
+    half = 1 if read == 1 else 0
+    window = settling(corner, cell.reference, row, column)
+    return Item(number=number, kind="arc", target=cell, state=dict(arc.side), pin=arc.pin, arc=arc, row=row,
+                column=column, ramp=corner.ramp(corner.transitions[row]),
+                load=corner.loads[column] * corner.capacitance_unit, second=START + window,
+                stop=START + (1 if half else 2) * window, step=step(corner, cell.reference, row, column, max_step),
+                half=half, read=read)
+
+
+def plan(targets, corner, points=None, max_step=None, arcs=None, skip=(), first=1):
+    """Every item for targets at corner; points limits the grid to (row, column) pairs, arcs to the
+    (cell name, arc) keys in it (all when None), each with the edge it is read for (0 for both, 1 or 2),
+    and skip drops (cell name, arc, row, column) runs that were done already. Twin cells have equal arcs,
+    hence the cell's name."""
     grid = points or list(product(range(len(corner.transitions)), range(len(corner.loads))))
     items = []
 
     def add(**fields):
-        items.append(Item(number=len(items) + 1, **fields))
+        items.append(Item(number=first + len(items), **fields))
 
     for cell in targets:
         for state in cell.states():
             add(kind="leakage", target=cell, state=state)
-        first = settling(corner, cell.reference, 0, 0)
+        window = settling(corner, cell.reference, 0, 0)
         for pin in cell.inputs:
             for side in cell.states([other for other in cell.inputs if other != pin]):
                 add(kind="capacitance", target=cell, state=side, pin=pin, ramp=corner.ramp(corner.transitions[0]),
-                    load=corner.loads[0] * corner.capacitance_unit, second=START + first, stop=START + 2 * first,
+                    load=corner.loads[0] * corner.capacitance_unit, second=START + window, stop=START + 2 * window,
                     step=step(corner, cell.reference, 0, 0, max_step))
         for arc in cell.arcs():
+            if arcs is not None and (cell.name, arc) not in arcs:
+                continue
             for row, column in grid:
-                window = settling(corner, cell.reference, row, column)
-                add(kind="arc", target=cell, state=dict(arc.side), pin=arc.pin, arc=arc, row=row, column=column,
-                    ramp=corner.ramp(corner.transitions[row]), load=corner.loads[column] * corner.capacitance_unit,
-                    second=START + window, stop=START + 2 * window,
-                    step=step(corner, cell.reference, row, column, max_step))
+                if (cell.name, arc, row, column) not in skip:
+                    read = 0 if arcs is None else arcs[(cell.name, arc)]
+                    items.append(arc_item(cell, arc, corner, row, column, max_step, first + len(items), read))
     return items
+
+
+# screening: every side state of a group at one grid point, the full grid on the slowest
+
+def groups(cell):
+    found = {}
+    for arc in cell.arcs():
+        found.setdefault(arc.group, []).append(arc)
+    return found
+
+
+def screen_plan(targets, corner, max_step=None, first=1):
+    """Each arc of a group of more than one side state at the screening point."""
+    found = [(cell, arc) for cell in targets for arcs in groups(cell).values() if len(arcs) > 1 for arc in arcs]
+    return [arc_item(cell, arc, corner, *SCREEN, max_step, first + position)
+            for position, (cell, arc) in enumerate(found)]
+
+
+def choose(figures, arcs):
+    """The arcs of one group and output edge to run on the full grid, from figures {arc: (delay, transition)}
+    at the screening point: the slowest, and every other within TIE of its delay unless it is the slowest's
+    twin (delay within SAME_DELAY and transition within SAME_TRANSITION).
+
+    Where the delays tie, the transitions can still part at other points (ev_fa_x1, CI to CO, by up to 11%
+    at the smallest load), so a near tie runs both."""
+    if not arcs:
+        raise CharError("no side state to screen")
+    missing = [arc for arc in arcs if arc not in figures]
+    if missing:
+        arc = missing[0]
+        raise CharError(f"{arc.pin} to {arc.output}: no screening figure for side state "
+                        f"{' '.join(f'{pin}={level}' for pin, level in arc.side)}")
+    for arc in arcs:
+        delay, transition = figures[arc]
+        if not (delay > 0 and transition > 0):
+            raise CharError(f"{arc.pin} to {arc.output}: screening figures {delay:g}, {transition:g} are not positive")
+    slowest = max(arcs, key=lambda arc: figures[arc][0])
+    delay, transition = figures[slowest]
+    chosen = [slowest]
+    for arc in arcs:
+        if arc == slowest or figures[arc][0] < (1 - TIE) * delay:
+            continue
+        twin = (figures[arc][0] >= (1 - SAME_DELAY) * delay
+                and abs(figures[arc][1] - transition) <= SAME_TRANSITION * transition)
+        if not twin:
+            chosen.append(arc)
+    return chosen
+
+
+def chosen_arcs(targets, items, values):
+    """{(cell name, arc): edges to run} of every arc of a group with one side state, both edges, and of
+    the arcs choose() keeps of each larger group: 1 or 2 for the one edge it was kept for, 0 for both."""
+    measured = {}
+    for item in items:
+        delay_1, delay_2, slew_1, slew_2 = values[item.number][:4]
+        measured[(item.target.name, item.arc)] = {"first": (delay_1, slew_1), "second": (delay_2, slew_2)}
+    kept = {}
+    for cell in targets:
+        for arcs in groups(cell).values():
+            if len(arcs) == 1:
+                kept[(cell.name, arcs[0])] = 0
+                continue
+            edges = {}
+            for edge in ("first", "second"):
+                figures = {arc: measured[(cell.name, arc)][edge] for arc in arcs if (cell.name, arc) in measured}
+                for arc in choose(figures, arcs):
+                    edges.setdefault(arc, []).append(edge)
+            for arc, found in edges.items():
+                kept[(cell.name, arc)] = 0 if len(found) == 2 else 1 if found == ["first"] else 2
+    return kept
 
 
 # decks
@@ -342,7 +445,10 @@ def pwl(levels):
 
 
 def edges(item, vdd):
-    """The switching pin rises at START and falls at the second edge."""
+    """The switching pin rises at START and falls at the second edge; a run of the first edge stops after
+    it."""
+    if item.half:
+        return [(0, 0), (START, 0), (START + item.ramp, vdd)]
     return [(0, 0), (START, 0), (START + item.ramp, vdd), (item.second, vdd), (item.second + item.ramp, 0)]
 
 
@@ -357,6 +463,12 @@ def measures(item, corner):
     first_out, second_out = ("rise", "fall") if item.arc.sense == "positive_unate" else ("fall", "rise")
     start, second, stop = START, item.second, item.stop
     pin = f"v({node(item.pin)})"
+    # The supply's charge on a rising edge is read less the charge into the load, through the load's
+    # ammeter in the same run: ngspice's integration after each breakpoint does not match meas integ's, and
+    # at a 151 ps step that gap on 324 fC into 300 fF was 2 fC, a third of ev_p_x1's own energy.
+    own = f"i(v{item.target.load_name(item.arc.output)})"
+    supply = {"rise": "supply_less_load", "fall": "i(vvdd)"}
+    let = f"let supply_less_load = i(vvdd) + {own}"
 
     # Each edge ends at the output's last crossing of the far slew threshold in its window, and its delay
     # and transition start at the last crossings before that end. A dip that comes back before the edge
@@ -373,11 +485,20 @@ def measures(item, corner):
             f"meas tran s{number} trig {out} val={near:.6g} {before} targ {out} val={far:.6g} {within}",
         ]
 
+    if item.half:
+        return [
+            *edge(1, "rise", first_out, start, stop),
+            let,
+            f"meas tran q1 integ {supply[first_out]} from={start:.6g} to={stop:.6g}",
+            f"meas tran v1 find {out} at={stop - FIRST_STEP:.6g}",
+            f'echo "EVC {item.number} $&d1 $&s1 $&q1 $&v1"',
+        ]
     return [
         *edge(1, "rise", first_out, start, second),
         *edge(2, "fall", second_out, second, stop),
-        f"meas tran q1 integ i(vvdd) from={start:.6g} to={second:.6g}",
-        f"meas tran q2 integ i(vvdd) from={second:.6g} to={stop:.6g}",
+        let,
+        f"meas tran q1 integ {supply[first_out]} from={start:.6g} to={second:.6g}",
+        f"meas tran q2 integ {supply[second_out]} from={second:.6g} to={stop:.6g}",
         f"meas tran v1 find {out} at={second:.6g}",
         f"meas tran v2 find {out} at={stop - FIRST_STEP:.6g}",
         f'echo "EVC {item.number} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&v1 $&v2"',
@@ -391,15 +512,16 @@ def deck(cell, corner, items):
             **{pin: node(pin) for pin in cell.inputs}}
     lines = [f"* evelm char: {cell.name} at {corner.library}",
              ngspice.header(corner.process, corner.temp).rstrip(),
+             OPTIONS,
              cell.text.rstrip(),
              f"VVDD vdd 0 {vdd:g}",
              "VVSS vss 0 0"]
     lines += [f"VIN_{pin} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
-    lines += [f"X1 {' '.join(nets[port] for port in cell.ports)} {cell.name}",
-              *(f"{cell.load_name(output).upper()} {cell.node(output)} 0 1f" for output, _ in cell.outputs),
-              ".control",
-              "set num_threads=1",
-              "set rndseed=1"]
+    lines += [f"X1 {' '.join(nets[port] for port in cell.ports)} {cell.name}"]
+    for output, _ in cell.outputs:
+        load = cell.load_name(output)
+        lines += [f"{load.upper()} {cell.node(output)} {load} 1f", f"V{load.upper()} {load} 0 0"]
+    lines += [".control", "set num_threads=1", "set rndseed=1"]
     for item in items:
         lines.append(f'echo "EVB {item.number}"')
         for pin in cell.inputs:
@@ -416,7 +538,8 @@ def deck(cell, corner, items):
         for output, _ in cell.outputs:
             load = item.load if item.kind == "capacitance" or output == item.arc.output else smallest
             lines.append(f"alter @{cell.load_name(output)}[capacitance] = {load:.6g}")
-        lines.append(f"tran {FIRST_STEP:g} {item.stop:.6g} 0 {item.step:.6g}")
+        # ngspice's first step is a hundredth of the print step; at 1 ps it spent 15 steps on the flat lead-in
+        lines.append(f"tran {TRAN_STEP:g} {item.stop:.6g} 0 {item.step:.6g}")
         if item.kind == "capacitance":
             current = f"i(vin_{item.pin.lower()})"
             lines += [f"meas tran q1 integ {current} from={START:.6g} to={item.second:.6g}",
@@ -467,7 +590,8 @@ def parse(log, items):
                 numbers = [float(word) for word in words[2:]]
             except ValueError:
                 raise CharError(f"garbled ngspice line for {item.describe()}: {line.strip()}") from None
-            if len(numbers) != FIELDS[item.kind] or not all(math.isfinite(number) for number in numbers):
+            fields = FIELDS["edge" if item.kind == "arc" and item.half else item.kind]
+            if len(numbers) != fields or not all(math.isfinite(number) for number in numbers):
                 raise CharError(f"garbled ngspice line for {item.describe()}: {line.strip()}")
             values[current] = numbers
         current = None
@@ -553,19 +677,19 @@ def simulate_all(items, corner, jobs, directory, record=print, runner=simulate):
 # results into tables
 
 def slowest(states):
-    """Per table entry, the delay and transition of the state with the largest delay.
+    """Per table entry, the entries of the state with the largest delay.
 
-    states: list of (delays, transitions), each rows of columns."""
+    states: list of tuples of tables (rows of columns), the delay first, for example (delays, transitions,
+    energies); the answer is one such tuple."""
     if not states:
         raise CharError("no side state to merge")
     rows, columns = len(states[0][0]), len(states[0][0][0])
-    delays = [[0.0] * columns for _ in range(rows)]
-    slews = [[0.0] * columns for _ in range(rows)]
+    merged = tuple([[0.0] * columns for _ in range(rows)] for _ in states[0])
     for row, column in product(range(rows), range(columns)):
-        delay, slew = max(((state[0][row][column], state[1][row][column]) for state in states),
-                          key=lambda pair: pair[0])
-        delays[row][column], slews[row][column] = delay, slew
-    return delays, slews
+        state = max(states, key=lambda tables: tables[0][row][column])
+        for table, source in zip(merged, state):
+            table[row][column] = source[row][column]
+    return merged
 
 
 def mean(tables):
@@ -587,15 +711,15 @@ def state_key(state):
 
 
 def loads_charged(item, corner):
-    """Energy into the output loads that rise, by the input's level after the edge: each output's
-    load times vdd squared, the arc's own output at the table's load and the others at the smallest."""
+    """Energy into the other outputs' loads that rise, by the input's level after the edge: the smallest
+    load times vdd squared each. The arc's own load is read in the run."""
     cell, vdd = item.target, corner.vdd
     states = {level: item.arc.state(level) for level in (0, 1)}
     charged = {}
     for level in (0, 1):
-        loads = [item.load if output == item.arc.output else corner.loads[0] * corner.capacitance_unit
-                 for output, _ in cell.outputs
-                 if cell.logics[output](states[level]) and not cell.logics[output](states[1 - level])]
+        loads = [corner.loads[0] * corner.capacitance_unit for output, _ in cell.outputs
+                 if output != item.arc.output
+                 and cell.logics[output](states[level]) and not cell.logics[output](states[1 - level])]
         charged[level] = sum(load * vdd ** 2 for load in loads)
     return charged
 
@@ -621,25 +745,33 @@ def assemble(items, values, corner):
             entry[0].append(rise / corner.capacitance_unit)
             entry[1].append(fall / corner.capacitance_unit)
         elif item.kind == "arc":
-            delay_1, delay_2, slew_1, slew_2, charge_1, charge_2, level_1, level_2 = numbers
-            rising = item.arc.sense == "positive_unate"
-            for level, high in ((level_1, rising), (level_2, not rising)):
-                if abs(level - (vdd if high else 0.0)) > SETTLED * vdd:
-                    raise CharError(f"{item.describe()}: output at {level:.4g} V has not settled by the"
-                                    f" end of its window")
-            if min(delay_1, delay_2, slew_1, slew_2) < 0:
-                raise CharError(f"{item.describe()}: negative delay or transition {numbers[:4]}")
+            # (edge, delay, transition, charge, output level at the end, window) of each edge read
+            if len(numbers) == FIELDS["arc"]:
+                delay_1, delay_2, slew_1, slew_2, charge_1, charge_2, level_1, level_2 = numbers
+                found = [(1, delay_1, slew_1, charge_1, level_1, item.second - START),
+                         (2, delay_2, slew_2, charge_2, level_2, item.stop - item.second)]
+                found = [edge for edge in found if item.read in (0, edge[0])]
+            else:
+                found = [(1, *numbers, item.stop - START)]
             leak = {level: result.leakage[state_key(item.arc.state(level))] * corner.leakage_unit
                     for level in (0, 1)}
             charged = loads_charged(item, corner)
-            energy_1 = -charge_1 * vdd - leak[1] * (item.second - START) - charged[1]
-            energy_2 = -charge_2 * vdd - leak[0] * (item.stop - item.second) - charged[0]
-            tables = result.arcs.setdefault(item.arc, {kind: [[None] * size[1] for _ in range(size[0])]
-                                                       for kind in liberty.TABLES})
-            rise, fall = ((delay_1, slew_1, energy_1), (delay_2, slew_2, energy_2))[::1 if rising else -1]
-            for kind, value in zip(liberty.TABLES, (rise[0], fall[0], rise[1], fall[1], rise[2], fall[2])):
-                scale = corner.energy_unit if kind.endswith("power") else corner.time_unit
-                tables[kind][item.row][item.column] = value / scale
+            tables = result.arcs.setdefault(item.arc, {})
+            for number, delay, slew, charge, level, window in found:
+                after = 1 if number == 1 else 0
+                rises = (number == 1) == (item.arc.sense == "positive_unate")
+                if abs(level - (vdd if rises else 0.0)) > SETTLED * vdd:
+                    raise CharError(f"{item.describe()}: output at {level:.4g} V has not settled by the"
+                                    f" end of its window")
+                if min(delay, slew) < 0:
+                    raise CharError(f"{item.describe()}: negative delay or transition {delay:g}, {slew:g}")
+                energy = -charge * vdd - leak[after] * window - charged[after]
+                edge = "rise" if rises else "fall"
+                for kind, value, scale in ((f"cell_{edge}", delay, corner.time_unit),
+                                           (f"{edge}_transition", slew, corner.time_unit),
+                                           (f"{edge}_power", energy, corner.energy_unit)):
+                    table = tables.setdefault(kind, [[None] * size[1] for _ in range(size[0])])
+                    table[item.row][item.column] = value / scale
     return results
 
 
@@ -665,9 +797,25 @@ def progress(line):
     print(line, flush=True)
 
 
-def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, points=None, log=progress,
-                 between=False):
-    """{corner name: (Corner, results by cell)} and the figures of each corner's run."""
+def screen_lines(targets, kept):
+    """One line a shared group: the side states kept for the full grid."""
+    lines = []
+    for cell in targets:
+        for (pin, output, sense), arcs in groups(cell).items():
+            if len(arcs) > 1:
+                mine = [arc for arc in arcs if (cell.name, arc) in kept]
+                edge = {0: "", 1: " (rising input)", 2: " (falling input)"}
+                states = ", ".join(" ".join(f"{other}={level}" for other, level in arc.side)
+                                   + edge[kept[(cell.name, arc)]] for arc in mine)
+                lines.append(f"screen: {cell.name} {pin} to {output} {sense}: {states} ({len(mine)} of {len(arcs)})")
+    return lines
+
+
+def characterise(targets, corner_names, jobs, directory, max_step=None, points=None, log=progress,
+                 between=False, screen=True):
+    """{corner name: (Corner, results by cell)} and the figures of each corner's run. With screen, the side
+    states of each shared group run at the screening point first, and only those choose() keeps run on
+    the grid; without it every side state does."""
     done, figures = {}, []
     for name in corner_names:
         place = Path(directory) / name
@@ -679,16 +827,30 @@ def characterise(targets, corner_names, jobs, directory, max_step=MAX_STEP, poin
             log(f"{name} {line}")
 
         at = corner(name, between)
-        items = plan(targets, at, points, max_step)
-        count = len(sessions(items, jobs, place))
-        log(f"{at.library}: {len(items)} runs in {count} sessions, corner {len(done) + 1} of {len(corner_names)}")
+        screened = screen_plan(targets, at, max_step) if screen else []
+        count = len(sessions(screened, jobs, place / "screen"))
+        log(f"{at.library}: {len(screened)} screening runs, then the grid; corner {len(done) + 1} of "
+            f"{len(corner_names)}")
         clock, before = time.monotonic(), os.times()
-        values = simulate_all(items, at, jobs, place, record)
+        values = simulate_all(screened, at, jobs, place / "screen", record) if screened else {}
+        kept = chosen_arcs(targets, screened, values) if screen else None
+        runs = len(screened)
+        # the kept arcs' screening runs are points of their grid
+        screened = [item for item in screened if (item.target.name, item.arc) in kept]
+        for item in screened:
+            item.read = kept[(item.target.name, item.arc)]
+        done_points = {(item.target.name, item.arc, item.row, item.column) for item in screened}
+        items = plan(targets, at, points, max_step, kept, done_points, first=len(values) + 1)
+        count += len(sessions(items, jobs, place))
+        values.update(simulate_all(items, at, jobs, place, record))
+        items += screened
         after = os.times()
-        (place / "char.log").write_text("".join(line + "\n" for line in retries) or "no retry\n")
+        notes = (screen_lines(targets, kept) if screen else []) + (retries or ["no retry"])
+        (place / "char.log").write_text("".join(line + "\n" for line in notes))
         done[name] = (at, assemble(items, values, at))
         figures.append(Figures(
-            at.library, sum(item.kind != "leakage" for item in items), sum(item.kind == "leakage" for item in items),
+            at.library, runs - len(screened) + sum(item.kind != "leakage" for item in items),
+            sum(item.kind == "leakage" for item in items),
             sum(len(cell.arcs()) for cell in targets), count, time.monotonic() - clock,
             after.children_user + after.children_system - before.children_user - before.children_system))
         log(figures[-1].line())

@@ -113,7 +113,7 @@ def char(args):
             raise CharError("no corner given")
         if args.jobs is not None and args.jobs < 1:
             raise CharError(f"--jobs {args.jobs}: at least one ngspice session is needed")
-        if not (args.max_step_ps > 0 and math.isfinite(args.max_step_ps)):
+        if args.max_step_ps is not None and not (args.max_step_ps > 0 and math.isfinite(args.max_step_ps)):
             raise CharError(f"--max-step-ps {args.max_step_ps:g}: the largest step must be above 0 ps")
         for folder in (out, views_out / "lib", views_out / "verilog", out / "char"):
             writable(folder)
@@ -132,7 +132,8 @@ def char(args):
                 to = "" if Path(args.netlists) == Path(EXTRACTED).parent else f" --to {args.netlists}"
                 raise CharError(f"cannot read {netlist}; run signoff extract signoff/evelm.toml {cell}{to} first")
             targets.append(target(cell, netlist, Path(args.lef) / f"{cell}.lef"))
-        done, _ = characterise(targets, corners, jobs, out / "char", args.max_step_ps * 1e-12,
+        max_step = None if args.max_step_ps is None else args.max_step_ps * 1e-12
+        done, _ = characterise(targets, corners, jobs, out / "char", max_step,
                                      between=args.midpoints)
         texts = {}
         for name, (corner, results) in done.items():
@@ -241,7 +242,8 @@ def main(argv=None):
     characteriser.add_argument("--jobs", type=int, help="ngspice sessions at once, 1 or more (default: cores)")
     characteriser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
     characteriser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")
-    characteriser.add_argument("--max-step-ps", type=float, default=20.0, help="largest transient step, above 0")
+    characteriser.add_argument("--max-step-ps", type=float, help="largest transient step, above 0 (default: a tenth "
+                               "of the kit neighbour's fastest output transition at each grid point)")
     characteriser.add_argument("--midpoints", action="store_true", help="a grid point between each two of the "
                                "kit's index values, for tables that interpolate more closely")
     characteriser.add_argument("--out", default="build", help="folder for lib/, verilog/ and char/")

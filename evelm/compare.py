@@ -223,9 +223,38 @@ def kit_parts(name):
 
 # the deck
 
-def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS, options=()):
+def library_text(sides):
+    """The driver and load, then each side's top subcircuit under its deck name cellN, so that a kit cell
+    can face itself."""
+    library = {}
+    for name in (DRIVER, bench.LOAD):
+        library[name] = spice.kit_cell(name).text()
+    for number, side in enumerate(sides):
+        library[f"cell{number}"] = "".join(side.definitions) + side.subckt.text(name=f"cell{number}")
+    return "".join(library.values())
+
+
+def leak_copy(side, number, index, state, vdd):
+    """(lines, tag) of a copy of side number in one input state, with ideal inputs, no load and its own supply."""
+    tag = f"s{number}l{index}"
+    nets = {"vdd": f"vl_{tag}", "vss": "0", **{output.lower(): side.net(tag, output) for output in side.outputs}}
+    for input_pin in side.inputs:
+        nets[side.ports[input_pin].lower()] = "hi" if state[input_pin] else "0"
+    return [f"vl_{tag} vl_{tag} 0 {vdd}", bench.instance(f"x{tag}", side.subckt, nets, f"cell{number}")], tag
+
+
+def leak_control(leaks):
+    return ["op"] + [f'echo "COMPARE leak {tag} $&i(vl_{tag})"' for _side, _state, tag in leaks]
+
+
+def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS, options=(),
+               leakage=True, merged_loads=False):
     """Every (side, arc) as its own copy on its own cell and driver supplies, then leakage copies; options
-    are simulator lines for the deck's head."""
+    are simulator lines for the deck's head.
+
+    Without leakage the deck has neither the leakage copies nor an operating point of its own, and
+    leakage_deck() has them. With merged_loads each output's loads are one instance at the multiplier
+    m = loads, which is the same circuit as that many alike loads on one net."""
     lines = ["* comparison bench", f".include {header}", ".include library.spice", *options, "",
              f"vhi hi 0 {vdd}", f"vload load 0 {vdd}"]
     ramp = ideal_ramp or SOURCE_RAMP
@@ -234,15 +263,9 @@ def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERI
     lines += [f"vrise rise 0 pulse(0 {vdd} {EDGE_AT} {ramp} {ramp} {width} {period})",
               f"vfall fall 0 pulse({vdd} 0 {EDGE_AT} {ramp} {ramp} {width} {period})"]
 
-    library = {}
-    for name in (DRIVER, bench.LOAD):
-        library[name] = spice.kit_cell(name).text()
     copies, leaks = [], []
     for number, side in enumerate(sides):
         deck_name = f"cell{number}"
-        # the side's top subcircuit goes in under its deck name, so a kit cell can face itself
-        library[deck_name] = "".join(side.definitions) + side.subckt.text(name=deck_name)
-
         for index, (pin, state) in enumerate(side.arcs()):
             tag = f"s{number}a{index}"
             nets = {"vdd": f"vc_{tag}", "vss": "0", **{output.lower(): side.net(tag, output) for output in side.outputs}}
@@ -260,35 +283,49 @@ def build_deck(sides, header, vdd, ideal_ramp=None, load_ff=None, half=HALF_PERI
                     lines.append(bench.driver(DRIVER, f"xd_{tag}_{input_pin.lower()}", net, source,
                                               f"vd_{tag}"))
             lines.append(bench.instance(f"x{tag}", side.subckt, nets, deck_name))
-            if load_ff is not None:
-                for output in side.outputs:
-                    label = tag if output == side.output else f"{tag}_{output.lower()}"
+            for output in side.outputs:
+                label = tag if output == side.output else f"{tag}_{output.lower()}"
+                if load_ff is not None:
                     lines.append(f"cl_{label} {side.net(tag, output)} 0 {load_ff}f")
-            else:
-                for output in side.outputs:
-                    label = tag if output == side.output else f"{tag}_{output.lower()}"
+                elif merged_loads:
+                    lines.append(f"{bench.load(f'xl_{label}', side.net(tag, output), 'load')} m={loads}")
+                else:
                     lines += [bench.load(f"xl_{label}_{load}", side.net(tag, output), "load") for load in range(loads)]
             copies.append((side, pin, state, tag))
 
-        for index, state in enumerate(bench.vectors(side.inputs)):
-            tag = f"s{number}l{index}"
-            nets = {"vdd": f"vl_{tag}", "vss": "0", **{output.lower(): side.net(tag, output) for output in side.outputs}}
-            for input_pin in side.inputs:
-                nets[side.ports[input_pin].lower()] = "hi" if state[input_pin] else "0"
-            lines += [f"vl_{tag} vl_{tag} 0 {vdd}", bench.instance(f"x{tag}", side.subckt, nets, deck_name)]
-            leaks.append((side, state, tag))
+        if leakage:
+            for index, state in enumerate(bench.vectors(side.inputs)):
+                found, tag = leak_copy(side, number, index, state, vdd)
+                lines += found
+                leaks.append((side, state, tag))
 
     stop = EDGE_AT + period
-    control = ["op"]
-    control += [f'echo "COMPARE leak {tag} $&i(vl_{tag})"' for _side, _state, tag in leaks]
+    control = leak_control(leaks) if leakage else []
     control.append(f"tran {STEP:g} {stop:g} 0 {STEP:g}")
     control.append("set wr_singlescale")
     # further outputs go after the supply currents
     for side, pin, _state, tag in copies:
         further = "".join(f" v({side.net(tag, output)})" for output in list(side.outputs)[1:])
         control.append(f"wrdata {tag}.dat v({tag}_{pin.lower()}) v({tag}_out) i(vc_{tag}) i(vd_{tag}){further}")
+    if not leakage:
+        # ngspice.run wants a record, and this one says the run got past its last waveform
+        control.append(f'echo "COMPARE written {len(copies)}"')
     deck = "\n".join(lines) + "\n\n" + ngspice.control(control)
-    return deck, "".join(library.values()), copies, leaks, stop
+    return deck, library_text(sides), copies, leaks, stop
+
+
+def leakage_deck(sides, header, vdd, options=()):
+    """(deck, library, leaks) of an operating point alone, with a copy of each side in every input state."""
+    lines = ["* comparison bench, leakage", f".include {header}", ".include library.spice", *options, "",
+             f"vhi hi 0 {vdd}"]
+    leaks = []
+    for number, side in enumerate(sides):
+        lines += ["", f"* {side.label}"]
+        for index, state in enumerate(bench.vectors(side.inputs)):
+            found, tag = leak_copy(side, number, index, state, vdd)
+            lines += found
+            leaks.append((side, state, tag))
+    return "\n".join(lines) + "\n\n" + ngspice.control(leak_control(leaks)), library_text(sides), leaks
 
 
 # measurements
@@ -402,20 +439,39 @@ class Result:
     waves: dict = field(default_factory=dict)
 
 
-def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS, options=()):
-    process, vdd, temperature = POINTS[point]
-    directory = ngspice.workdir(directory)
-    header = ngspice.header_file(directory, None, process, temperature)
-    deck, library, copies, leaks, _stop = build_deck(sides, header, vdd, ideal_ramp, load_ff, half, loads, options)
-    (directory / "library.spice").write_text(library)
-    records = ngspice.run(directory, "compare", deck, "COMPARE")
-
-    leakage = {}
+def leakage_of(records, leaks, vdd):
+    """{(side label, state name): pW} from a run's records."""
+    found = {}
     values = {fields[1]: value for fields, value in records if fields[0] == "leak"}
     for side, state, tag in leaks:
         if tag not in values:
             raise BenchError(f"no leakage result for {side.label} {state_name(state)}")
-        leakage[(side.label, state_name(state))] = -1e12 * vdd * values[tag]
+        found[(side.label, state_name(state))] = -1e12 * vdd * values[tag]
+    return found
+
+
+def run_leakage(sides, point, directory, options=()):
+    """{(side label, state name): pW} of every side in every input state, from an operating point alone."""
+    process, vdd, temperature = POINTS[point]
+    directory = ngspice.workdir(directory)
+    header = ngspice.header_file(directory, None, process, temperature)
+    deck, library, leaks = leakage_deck(sides, header, vdd, options)
+    (directory / "library.spice").write_text(library)
+    return leakage_of(ngspice.run(directory, "leakage", deck, "COMPARE"), leaks, vdd)
+
+
+def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD, loads=LOADS, options=(),
+        leakage=True, merged_loads=False):
+    """The bench's figures; without leakage, Result.leakage is empty (see build_deck)."""
+    process, vdd, temperature = POINTS[point]
+    directory = ngspice.workdir(directory)
+    header = ngspice.header_file(directory, None, process, temperature)
+    deck, library, copies, leaks, _stop = build_deck(sides, header, vdd, ideal_ramp, load_ff, half, loads, options,
+                                                     leakage, merged_loads)
+    (directory / "library.spice").write_text(library)
+    records = ngspice.run(directory, "compare", deck, "COMPARE")
+    if not leakage and ((("written",), len(copies)) not in records):
+        raise BenchError(f"ngspice did not get past the waveforms ({directory / 'compare.log'})")
 
     edges, cycles, waves = [], [], {}
     for side, pin, state, tag in copies:
@@ -423,7 +479,7 @@ def run(sides, point, directory, ideal_ramp=None, load_ff=None, half=HALF_PERIOD
         found, cycle = measure(side, pin, state, waves[(side.label, pin, state_name(state))], vdd, half)
         edges += found
         cycles.append(cycle)
-    return Result(point, sides, edges, cycles, leakage, waves)
+    return Result(point, sides, edges, cycles, leakage_of(records, leaks, vdd), waves)
 
 
 # report

@@ -5,7 +5,7 @@ import io
 import json
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from evelm import bench as benches, compare, liberty, ngspice, spice, template
@@ -17,7 +17,9 @@ POINTS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
 HALF_PERIOD = 7e-9
 # Trapezoidal integration rings on the supply current by some 100 nA long after an edge, which buries a
 # settle current of tens of pA; Gear's method does not, and moves the delays by about 0.1 ps.
-OPTIONS = (".option method=gear",)
+# Every operating point here fails its first direct Newton attempt and falls back to gmin stepping, so
+# noopiter goes there at once, as on the rails bench.
+OPTIONS = (".option method=gear", ".option noopiter")
 # Liberty's delay is read at these many sg13g2_inv_1 inputs, the first being the bench's own load
 LOAD_COUNTS = (compare.LOADS, 2 * compare.LOADS, 4 * compare.LOADS)
 # cells also run into more sg13g2_inv_1 inputs: ev_e_x2 drives the leaves that fan out three times or more
@@ -163,12 +165,21 @@ def read_fanout(path):
 
 # the bench
 
-def bench(sides, point, directory, transition_ns=None, load_ff=None, loads=compare.LOADS):
-    """The datasheet's run; with a transition, the inputs are ideal ramps of that 20% to 80% time instead of
-    sg13g2_inv_1, and with load_ff each output drives a capacitor instead of sg13g2_inv_1 loads."""
-    ramp = transition_ns * 1e-9 / 0.6 if transition_ns else None
+def transient(sides, point, directory, ramp=None, load_ff=None, loads=compare.LOADS):
+    """The bench without its leakage copies, each output's sg13g2_inv_1 loads as one instance at the
+    multiplier m, which is the same circuit at a fraction of the devices."""
     return compare.run(sides, POINTS[point], directory, ramp, load_ff, half=HALF_PERIOD, loads=loads,
-                       options=OPTIONS)
+                       options=OPTIONS, leakage=False, merged_loads=True)
+
+
+def bench(sides, point, directory, transition_ns=None, load_ff=None, loads=compare.LOADS):
+    """The datasheet's run, with the leakage from an operating point of its own; with a transition, the
+    inputs are ideal ramps of that 20% to 80% time instead of sg13g2_inv_1, and with load_ff each output
+    drives a capacitor instead of sg13g2_inv_1 loads."""
+    ramp = transition_ns * 1e-9 / 0.6 if transition_ns else None
+    result = transient(sides, point, directory, ramp, load_ff, loads)
+    result.leakage = compare.run_leakage(sides, POINTS[point], Path(directory) / "leakage", OPTIONS)
+    return result
 
 
 def weight(sides):
@@ -793,27 +804,77 @@ def liberty_plot(sheet):
 
 # the command
 
-def make(cells, points, sources, runs, out, stamp, jobs):
-    """{path: text or bytes} of every datasheet, or DatasheetError; nothing is written here."""
-    check(cells, points, sources)
-    fanout = read_fanout(sources.fanout)
-    sides = {cell: sides_of(cell, sources) for cell in cells}
-    for cell, found in sides.items():
-        if not mapped(found[0], found[1]):
-            raise DatasheetError(f"{cell}: its first kit neighbour {found[1].label} has no pin map onto it")
+def renaming(source, side):
+    """{pin of source: pin of side} between two sides of one cell under two pin maps."""
+    if source.label != side.label or sorted(source.ports.values()) != sorted(side.ports.values()):
+        raise DatasheetError(f"{source.label} and {side.label} are not one cell under two pin maps")
+    return {pin: next(other for other in side.inputs if side.ports[other] == source.ports[pin])
+            for pin in source.inputs}
+
+
+def renamed(names, text, side):
+    """A state name in the pins of side, in its order."""
+    levels = {names[pin]: level for pin, level in state_of(text).items()}
+    return compare.state_name({pin: levels[pin] for pin in side.inputs if pin in levels})
+
+
+def shared(result, source, side):
+    """(edges, cycles, waves) of side from a run that held source, the same cell under its own pin map."""
+    names = renaming(source, side)
+    edges = [replace(edge, pin=names[edge.pin], state=renamed(names, edge.state, side))
+             for edge in result.edges if edge.side == source.label and edge.pin in names]
+    cycles = [replace(cycle, pin=names[cycle.pin], state=renamed(names, cycle.state, side))
+              for cycle in result.cycles if cycle.side == source.label and cycle.pin in names]
+    waves = {(label, names[pin], renamed(names, state, side)): columns
+             for (label, pin, state), columns in result.waves.items() if label == source.label and pin in names}
+    return edges, cycles, waves
+
+
+def shared_leakage(leakage, source, side):
+    names = renaming(source, side)
+    return {(side.label, renamed(names, state, side)): value
+            for (label, state), value in leakage.items() if label == source.label}
+
+
+def measured(cells, points, sides, runs, jobs):
+    """{(cell, point, load count): compare.Result} of every run the datasheets need.
+
+    A kit side runs once a point and load count, in the deck of the first cell that faces it, and every
+    side's leakage comes from one operating point a point. A side is the same circuit in every deck and
+    the time steps of a deck do not hang on what it holds, so a figure moves only within the solver's
+    tolerances from one deck to another."""
+    # each side's run
+    decks, runner, kept = {}, {}, {}
+    for cell in cells:
+        for point in points:
+            for loads in (compare.LOADS, HEAVY.get(cell)):
+                if not loads:
+                    continue
+                job = (cell, point, loads)
+                decks[job] = []
+                for side in sides[cell]:
+                    if (side.label, point, loads) not in runner:
+                        runner[side.label, point, loads] = job
+                        kept[side.label, point, loads] = side
+                        decks[job].append(side)
+    leaking = {side.label: side for cell in cells for side in sides[cell]}
+
+    def folder(cell, point, loads):
+        return Path(runs) / cell / (POINTS[point] if loads == compare.LOADS else f"{POINTS[point]}_loads{loads}")
 
     def one(job):
-        cell, point, loads = job
-        folder = Path(runs) / cell / (POINTS[point] if loads == compare.LOADS else f"{POINTS[point]}_loads{loads}")
         try:
-            return bench(sides[cell], point, folder, loads=loads)
+            if job[0] is None:
+                directory = Path(runs) / "leakage" / POINTS[job[1]]
+                return compare.run_leakage(list(leaking.values()), POINTS[job[1]], directory, OPTIONS)
+            return transient(decks[job], job[1], folder(*job), loads=job[2])
         except (compare.BenchError, liberty.LibertyError, spice.SpiceError, ngspice.SimulationError,
                 OSError) as error:
-            raise DatasheetError(f"{cell} at {point}: {error}") from None
+            cell = job[0] or "the leakage"
+            raise DatasheetError(f"{cell} at {job[1]}: {error}") from None
 
-    work = [(cell, point, loads) for cell in cells for point in points
-            for loads in (compare.LOADS, HEAVY.get(cell)) if loads]
-    work.sort(key=lambda job: -weight(sides[job[0]]))
+    # the largest decks first, then the leakage of each point, which has no cell
+    work = sorted(decks, key=lambda job: -weight(decks[job])) + [(None, point, None) for point in points]
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
         results = dict(zip(work, pool.map(one, work)))
@@ -823,10 +884,35 @@ def make(cells, points, sources, runs, out, stamp, jobs):
     finally:
         pool.shutdown(cancel_futures=True)
 
+    def result(cell, point, loads):
+        # the cell's own sides, each from the run that held it
+        edges, cycles, waves, leakage = [], [], {}, {}
+        for side in sides[cell]:
+            source = kept[side.label, point, loads]
+            found = shared(results[runner[side.label, point, loads]], source, side)
+            edges += found[0]
+            cycles += found[1]
+            waves.update(found[2])
+            leakage.update(shared_leakage(results[None, point, None], leaking[side.label], side))
+        return compare.Result(POINTS[point], sides[cell], edges, cycles, leakage, waves)
+
+    return {job: result(*job) for job in decks}
+
+
+def make(cells, points, sources, runs, out, stamp, jobs):
+    """{path: text or bytes} of every datasheet, or DatasheetError; nothing is written here."""
+    check(cells, points, sources)
+    fanout = read_fanout(sources.fanout)
+    sides = {cell: sides_of(cell, sources) for cell in cells}
+    for cell, found in sides.items():
+        if not mapped(found[0], found[1]):
+            raise DatasheetError(f"{cell}: its first kit neighbour {found[1].label} has no pin map onto it")
+    results = measured(cells, points, sides, runs, jobs)
+
     texts = {}
     for cell in cells:
-        found = {point: results[(cell, point, compare.LOADS)] for point in points}
-        heavy = {point: results[(cell, point, HEAVY[cell])] for point in points if cell in HEAVY}
+        found = {point: results[cell, point, compare.LOADS] for point in points}
+        heavy = {point: results[cell, point, HEAVY[cell]] for point in points if cell in HEAVY}
         sheet = Sheet(cell, sides[cell], found, heavy, sources, stamp, fanout)
         try:
             texts[Path(out) / f"{cell}.rst"] = text(sheet)

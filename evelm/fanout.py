@@ -31,7 +31,13 @@ LOADS = 4
 # the kit's second index point, 20% to 80%, so the driver's own tables need no interpolation
 TRANSITION_NS = 0.0966
 EDGE_AT = 0.2e-9
-HALF_PERIOD = 3e-9
+# The slowest delay of make fanout is 0.61 ns. Against the half period of 3 ns it had, 2 ns moves no delay
+# by more than 0.03% (0.10% on the schematics that tests/test_fanout.py runs) and no reading by more than
+# 0.03 points, where the reading nearest a bound is 0.46 points from it.
+HALF_PERIOD = 2e-9
+# The run ends this long after the driver's falling input; a crossing after the end fails its meas, and
+# with it the run.
+TAIL = 1.5e-9
 STEP = 5e-12
 MARKER = "FANOUT"
 ABORTS = ("timestep too small", "simulation(s) aborted")
@@ -231,6 +237,11 @@ def tag(index, count):
 
 
 def spice_deck(cases, counts, netlists, header, vdd, ramp, late=0):
+    """The driver of each case and count into one copy of the cell that stands for all of them.
+
+    The copies of a count are alike and driven from one net, so they are one instance with the multiplier
+    m at the count, which ngspice carries into every device and capacitor of the cell, and each output's
+    loads are one sg13g2_inv_1 at the count times LOADS: the same circuit, in about a quarter of the devices."""
     rise, fall = EDGE_AT, EDGE_AT + HALF_PERIOD
     lines = [f"* {cases[0].cell} {cases[0].pin}: {DRIVER} into {', '.join(map(str, counts))} copies",
              f".include {header}"]
@@ -244,26 +255,34 @@ def spice_deck(cases, counts, netlists, header, vdd, ramp, late=0):
             group = tag(index, count)
             lines += ["", f"* {case.pin} with {state_name(case.state)}, {count} copies",
                       instance(f"xd_{group}", subckts[DRIVER], {"a": "in", "y": f"{group}_drive"})]
-            for copy in range(count):
-                nets = {case.pin.lower(): f"{group}_drive"}
-                nets.update({pin.lower(): ("vdd" if level else "0") for pin, level in case.state.items()})
-                nets.update({output.lower(): f"{group}_c{copy}_{output.lower()}" for output in case.outputs})
-                lines.append(instance(f"xc_{group}_{copy}", subckts[case.cell], nets))
-                for output in case.outputs:
-                    net = f"{group}_c{copy}_{output.lower()}"
-                    lines += [instance(f"xl_{group}_{copy}_{output.lower()}_{load}", subckts[LOAD],
-                                       {"a": net, "y": f"{net}_l{load}"}) for load in range(LOADS)]
-                for rising in (True, False):
-                    for output, up in case.switched(rising):
-                        name = f"d_{group}_{copy}_{output.lower()}_{'rise' if rising else 'fall'}"
-                        start = rise if rising else fall
-                        measures.append(
-                            f"meas tran {name} trig v(in) val={vdd / 2:g} {'rise' if rising else 'fall'}=1 "
-                            f"td={start - 1e-12:g} targ v({group}_c{copy}_{output.lower()}) val={vdd / 2:g} "
-                            f"{'rise' if up else 'fall'}=1 td={start - 1e-12:g}")
-                        measures.append(f'echo "{MARKER} {name} $&{name}"')
-    control = [f"tran {STEP:g} {fall + HALF_PERIOD + late * STEP:g} 0 {STEP:g}", *measures]
+            nets = {case.pin.lower(): f"{group}_drive"}
+            nets.update({pin.lower(): ("vdd" if level else "0") for pin, level in case.state.items()})
+            nets.update({output.lower(): f"{group}_{output.lower()}" for output in case.outputs})
+            lines.append(f"{instance(f'xc_{group}', subckts[case.cell], nets)} m={count}")
+            for output in case.outputs:
+                net = f"{group}_{output.lower()}"
+                lines.append(f"{instance(f'xl_{group}_{output.lower()}', subckts[LOAD], {'a': net, 'y': f'{net}_l'})}"
+                             f" m={count * LOADS}")
+            for rising in (True, False):
+                for output, up in case.switched(rising):
+                    name = simulated_name(group, output, rising)
+                    start = rise if rising else fall
+                    measures.append(
+                        f"meas tran {name} trig v(in) val={vdd / 2:g} {'rise' if rising else 'fall'}=1 "
+                        f"td={start - 1e-12:g} targ v({group}_{output.lower()}) val={vdd / 2:g} "
+                        f"{'rise' if up else 'fall'}=1 td={start - 1e-12:g}")
+                    measures.append(f'echo "{MARKER} {name} $&{name}"')
+    control = [f"tran {STEP:g} {fall + TAIL + late * STEP:g} 0 {STEP:g}", *measures]
     return "\n".join(lines) + "\n\n" + ngspice.control(control)
+
+
+def simulated_name(group, output, rising):
+    """ngspice's delay of a group's copies; OpenSTA's of one copy is copy_name()."""
+    return f"d_{group}_{output.lower()}_{'rise' if rising else 'fall'}"
+
+
+def copy_name(group, copy, output, rising):
+    return f"d_{group}_{copy}_{output.lower()}_{'rise' if rising else 'fall'}"
 
 
 def instance(name, subckt, nets):
@@ -337,7 +356,7 @@ def sta_script(cases, counts, libraries):
                 for rising in (True, False):
                     for output, up in case.switched(rising):
                         edge, output_edge = ("rise" if rising else "fall"), ("rise" if up else "fall")
-                        name = f"d_{group}_{copy}_{output.lower()}_{edge}"
+                        name = copy_name(group, copy, output, rising)
                         queries.append(f'puts "{MARKER} {name} [arrival in_{group} {edge} '
                                        f'xc_{group}_{copy}/{output} {output_edge}]"')
     return STA_SCRIPT.format(libraries=" ".join(str(path) for path in libraries), transition=TRANSITION_NS,
@@ -429,7 +448,8 @@ def netlists(cell, folder):
 
 
 def figures(cases, counts, where, folder, libraries, directory, simulator=simulate, timer=time_it):
-    """{(case index, count): {edge: (transistor-level s, OpenSTA s)}}, each the worst copy's."""
+    """{(case index, count): {edge: (transistor-level s, OpenSTA s)}}, each the worst copy's: OpenSTA times
+    every copy, and ngspice's one instance stands for them all."""
     directory = ngspice.workdir(directory)
     try:
         header = ngspice.header_file(directory, None, where.process, where.temp)
@@ -451,11 +471,11 @@ def figures(cases, counts, where, folder, libraries, directory, simulator=simula
                 pairs = []
                 for copy in range(count):
                     for output, _ in case.switched(rising):
-                        name = f"d_{group}_{copy}_{output.lower()}_{edge}"
-                        for values, source in ((transistor, "ngspice"), (timed, "OpenSTA")):
+                        names = simulated_name(group, output, rising), copy_name(group, copy, output, rising)
+                        for name, values, source in zip(names, (transistor, timed), ("ngspice", "OpenSTA")):
                             if name not in values:
                                 raise FanoutError(f"{source} gave no {name} ({directory})")
-                        pairs.append((transistor[name], timed[name]))
+                        pairs.append((transistor[names[0]], timed[names[1]]))
                 edges[edge] = max(pairs)
             found[index, count] = edges
     return found

@@ -24,9 +24,16 @@ DRIVER = "sg13g2_buf_1"
 SETTLE = 1e-9
 # The truncation-error tolerance is tightened from ngspice's 7 to 1 so that the solver refines its step at
 # every edge. At 7, the share's 10 ps di/dt on the hybrid deck moved 17% between a 10 ps and a 5 ps largest
-# step; at 1 it moves under 1% from 20 ps to 10 ps and lies within 6% of a 2.5 ps run.
+# step; at 1 it moves under 1% from 20 ps to 10 ps and lies within 6% of a 2.5 ps run. At 2 the kit deck's
+# share di/dt over 10 ps moved 7.6% between a 40 ps and a 20 ps largest step.
 TRTOL = 1
+# The largest step stays at 20 ps. At 40 ps the hybrid and kit decks at typ held every figure of the report
+# within 1.7% of 20 ps, but the yosys share's di/dt over 10 ps at typ moved 6.0% and the ideal-rails run's
+# total di/dt over 10 ps 7.7%, which took the R-L check's ratio from 0.94 to 1.03, and 40 ps saved only 4% of
+# the kit deck's Newton iterations. Past 40 ps the solver rejects more of its time points than it saves.
 MAX_STEP = 20e-12
+# The solver stays Sparse 1.3. KLU took 5% less CPU on the kit deck, but on the ideal-rails deck its operating
+# point failed gmin and source stepping and took 700 s.
 # node voltages are sampled for counting swings; currents go onto a uniform grid for di/dt, RMS and spectrum
 SAMPLE = 10e-12
 GRID = 1e-12
@@ -205,6 +212,8 @@ class Deck:
     nodes: dict                 # net: deck node
     cells: dict                 # instance: (cell, [output nodes])
     inside: list = field(default_factory=list)    # the cells' own nodes saved, with inner
+    probes: dict = field(default_factory=dict)    # b0 and s7: deck node
+    inner: bool = False
 
 
 def own_nodes(netlist):
@@ -289,7 +298,7 @@ def ammeters(text, built, without=False):
 
 
 def deck(built, pairs, corner, process, vdd, temp, period, extracted, decap, ideal=False, step=MAX_STEP,
-         inner=False, without=False, edges=(20e-12, 20e-12)):
+         inner=False, without=False, edges=(20e-12, 20e-12), stimulus="sequence"):
     """One transient of the adder under pairs, each held one period, from a settled start at the first.
     Without its cells the deck keeps the drivers, their routed wire and the decoupling."""
     cells = {cell: subckt(extracted, cell)
@@ -332,7 +341,6 @@ def deck(built, pairs, corner, process, vdd, temp, period, extracted, decap, ide
         lines.append(f"CWIRE_{operand} {wire} 0 {built.nets[net].capacitance:.6g}")
         if not without:
             lines.append(f"{BRANCH}{operand} {wire} {nodes[net]} 0")
-    branches = [f"i({BRANCH.lower()}{operand})" for operand in sorted(built.operands.values())]
 
     # result registers' inputs and the adder's other routed nets
     placed, inside = {}, []
@@ -360,31 +368,59 @@ def deck(built, pairs, corner, process, vdd, temp, period, extracted, decap, ide
             lines.append(f"{name} {' '.join(wires)} {cell}")
             placed[instance] = (cell, [nodes[built.pins[instance, pin]] for pin in built.outputs(instance)])
 
-    # run, saving the currents, the die's rails and b0 and s7; the nets, and with inner the cells' own
-    # nodes, for counting swings
-    if without:
-        fast = "i(vidd) i(viss)"
-        voltages = []
-    else:
+    # run, saving what the run's figures read
+    probes = {}
+    if not without:
         watched = {net for net in built.nets if built.operands.get(net) == "b0" or built.results.get(net) == "s7"}
         if len(watched) != 2:
             raise NoiseError(f"u_{built.style} has no single b0 and s7 net")
-        b0, s7 = (nodes[net] for net in sorted(watched, key=lambda net: net not in built.operands))
+        ordered = sorted(watched, key=lambda net: net not in built.operands)
+        probes = {"b0": nodes[ordered[0]], "s7": nodes[ordered[1]]}
         if inner:
             for instance in sorted(built.cells):
                 netlist = cells[built.cells[instance]]
                 name = "x" + re.sub(r"\W", "_", instance).lower()
                 inside += [f"{name}.{net}" for net in own_nodes(netlist)]
-        voltages = [f"v({name})" for name in sorted(nodes.values())] + [f"v({name})" for name in inside]
-        fast = " ".join(["i(vidd) i(viss) i(vadd) i(vads)", *branches, f"v(vdd) v(vss) v({b0}) v({s7})"])
+    made = Deck("", stop, ops, nodes, placed, inside, probes, inner)
+    fast = fast_vectors(stimulus, sorted(built.operands.values()), probes, without)
+    voltages = node_vectors(made, stimulus, without)
     lines += [f".option trtol={TRTOL:g}", ".control", "set num_threads=1", "set rndseed=1", "set wr_singlescale",
-              "set wr_vecnames", f"save {fast} {' '.join(voltages)}".rstrip(),
-              f"tran {SAMPLE:g} {stop:.6g} 0 {step:g}",
-              f"wrdata fast.txt {fast}"]
+              "set wr_vecnames", f"save {' '.join(fast + voltages)}", f"tran {SAMPLE:g} {stop:.6g} 0 {step:g}",
+              f"wrdata fast.txt {' '.join(fast)}"]
     if voltages:
         lines += [f"linearize {' '.join(voltages)}", f"wrdata nodes.txt {' '.join(voltages)}"]
     lines += ['echo "EVN done"', "quit", ".endc", ".end"]
-    return Deck("\n".join(lines) + "\n", stop, ops, nodes, placed, inside)
+    made.text = "\n".join(lines) + "\n"
+    return made
+
+
+# what each run saves: the currents and probes at the solver's own points, the nodes on the sample grid
+
+def fast_vectors(stimulus, branches, probes, without=False):
+    """The vectors that a run's current figures read, in the order written: the total IDD; with the
+    adder's cells, its VDD tap and operand branches for the share, then for the sequence its VSS tap and
+    the die's rails, for the pattern b0 and s7."""
+    found = ["i(vidd)"]
+    if without:
+        return found
+    found += ["i(vadd)"] + [f"i({BRANCH.lower()}{operand})" for operand in branches]
+    if stimulus == "sequence":
+        return found + ["i(vads)", "v(vdd)", "v(vss)"]
+    if stimulus == "pattern":
+        return found + [f"v({probes['b0']})", f"v({probes['s7']})"]
+    raise NoiseError(f"unknown stimulus {stimulus}; the stimuli are sequence and pattern")
+
+
+def node_vectors(made, stimulus, without=False):
+    """The node voltages that a sequence run reads on the sample grid: every cell's outputs, for the check
+    that each switched, and with inner every net and the cells' own nodes, for the switched capacitance."""
+    if without or stimulus != "sequence":
+        return []
+    if made.inner:
+        names = sorted(made.nodes.values()) + list(made.inside)
+    else:
+        names = sorted({output for _cell, outputs in made.cells.values() for output in outputs})
+    return [f"v({name})" for name in names]
 
 
 def rail_capacitance(corner, process, vdd, temp, extracted, directory):
@@ -605,17 +641,16 @@ def stimulus_pairs(stimulus):
     raise NoiseError(f"unknown stimulus {stimulus}; the stimuli are sequence and pattern")
 
 
-def share_currents(tap_vdd, tap_vss, branches):
-    """The adder's share of IDD and of ISS: its own tap current, plus each branch current into its pins
-    for IDD (only the driver's pMOS can source it) and out of them for ISS."""
+def share_current(tap, branches, rail="vdd"):
+    """The adder's share of one rail's current: its own tap current, plus each branch current into its pins
+    for IDD (only the driver's pMOS can source it) or out of them for ISS."""
     import numpy
 
-    idd, iss = numpy.array(tap_vdd, dtype=float), numpy.array(tap_vss, dtype=float)
+    sign = {"vdd": 1.0, "vss": -1.0}[rail]
+    found = numpy.array(tap, dtype=float)
     for branch in branches:
-        branch = numpy.asarray(branch, dtype=float)
-        idd += numpy.clip(branch, 0.0, None)
-        iss += numpy.clip(-branch, 0.0, None)
-    return idd, iss
+        found += numpy.clip(sign * numpy.asarray(branch, dtype=float), 0.0, None)
+    return found
 
 
 def current_figures(times, current, start, stop, vdd, ops, prefix):
@@ -638,45 +673,44 @@ def step_pulse(times, current, edge, period):
             "half_width_ps": width * 1e12, "triangle_ua": charge / width * 1e6 if width > 0 else None}
 
 
-def read_currents(path, branches):
-    """(times, total IDD, share of IDD, share of ISS, VDD, VSS, b0, s7) of a run with the adder's cells,
-    whose branch columns must be those of branches, in order."""
-    names, columns = read_columns(path, 8 + len(branches))
-    wanted = [f"i({BRANCH.lower()}{operand})" for operand in branches]
-    if [name.lower() for name in names[5:5 + len(branches)]] != wanted:
-        raise NoiseError(f"{path} has columns {names[5:5 + len(branches)]}, not {wanted}")
-    times, idd, _iss, tap_vdd, tap_vss = columns[:5]
-    share, share_iss = share_currents(tap_vdd, tap_vss, columns[5:5 + len(branches)])
-    return (times, idd, share, share_iss, *columns[5 + len(branches):])
+def read_vectors(path, wanted):
+    """(times, {vector: values}) of a wrdata file, which must hold time and then wanted, in that order."""
+    names, columns = read_columns(path, None)
+    found = [name.lower() for name in names]
+    missing = [name for name in wanted if name not in found[1:]]
+    if missing:
+        raise NoiseError(f"{path} lacks {', '.join(missing)}, which the run's figures read")
+    if found != ["time", *wanted]:
+        raise NoiseError(f"{path} has columns {' '.join(found)}, not time {' '.join(wanted)}")
+    return columns[0], dict(zip(wanted, columns[1:]))
+
+
+def read_currents(path, branches, stimulus="sequence", probes=None):
+    """(times, total IDD, share of IDD, {vector: values}) of a run with the adder's cells, whose branches
+    are those of the operands in branches."""
+    times, vectors = read_vectors(path, fast_vectors(stimulus, branches, probes or {}))
+    share = share_current(vectors["i(vadd)"], [vectors[f"i({BRANCH.lower()}{operand})"] for operand in branches])
+    return times, vectors["i(vidd)"], share, vectors
 
 
 def figures(run, made, vdd, period, directory, branches=()):
-    """Figures of the total and of the adder's share of the supply current, droop and bounce, S7 delays and
-    the cells that switched, from one finished run in directory. A run without the adder's cells has the
-    total alone."""
+    """Figures of the total and of the adder's share of the supply current, from one finished run in
+    directory: with the sequence also the share of ISS, droop and bounce, the all-bits step and the cells
+    that switched, with the pattern the S7 delays. A run without the adder's cells has the total alone."""
     directory = Path(directory)
     start, stop = made.ops[0] - GUARD, made.stop - GUARD
     window = {"window_ns": [start * 1e9, stop * 1e9]}
     if run.without:
-        _names, (times, idd, _iss) = read_columns(directory / "fast.txt", 2)
-        return dict(window, **current_figures(times, idd, start, stop, vdd, len(made.ops), "total"))
+        times, vectors = read_vectors(directory / "fast.txt", fast_vectors(run.stimulus, branches, {}, without=True))
+        return dict(window, **current_figures(times, vectors["i(vidd)"], start, stop, vdd, len(made.ops), "total"))
 
-    times, idd, share, share_iss, rail, ground, b0, s7 = read_currents(directory / "fast.txt", branches)
+    times, idd, share, vectors = read_currents(directory / "fast.txt", branches, run.stimulus, made.probes)
     found = dict(window, branches=list(branches), **current_figures(times, idd, start, stop, vdd, len(made.ops), "total"))
     found.update(current_figures(times, share, start, stop, vdd, len(made.ops), "share"))
-    inside = [index for index, time in enumerate(times) if start <= time <= stop]
-    found.update(share_iss_peak_ua=max(share_iss[index] for index in inside) * 1e6,
-                 droop_mv=max(vdd - rail[index] for index in inside) * 1e3,
-                 bounce_mv=max(ground[index] for index in inside) * 1e3)
-
-    # the all-bits step, for the triangle check
-    if run.stimulus == "sequence" and len(made.ops) > STEP_AT:
-        edge = made.ops[STEP_AT]
-        found["step"] = step_pulse(times, idd, edge, period)
-        found["share_step"] = step_pulse(times, list(share), edge, period)
 
     # S7 from b0 at the adder to s7 at its result register, each edge
     if run.stimulus == "pattern":
+        b0, s7 = vectors[f"v({made.probes['b0']})"], vectors[f"v({made.probes['s7']})"]
         delays = {"rise": [], "fall": []}
         for op in made.ops:
             inputs = [time for time in crossings(times, b0, vdd / 2) if op <= time < op + period]
@@ -689,11 +723,26 @@ def figures(run, made, vdd, period, directory, branches=()):
             if not values:
                 raise NoiseError(f"{run.name}: S7 never had a {edge} edge")
             found[f"s7_{edge}_ps"] = max(values)
+        return found
+
+    # the share of ISS and the die's rails
+    share_iss = share_current(vectors["i(vads)"], [vectors[f"i({BRANCH.lower()}{operand})"] for operand in branches],
+                              "vss")
+    rail, ground = vectors["v(vdd)"], vectors["v(vss)"]
+    inside = [index for index, time in enumerate(times) if start <= time <= stop]
+    found.update(share_iss_peak_ua=max(share_iss[index] for index in inside) * 1e6,
+                 droop_mv=max(vdd - rail[index] for index in inside) * 1e3,
+                 bounce_mv=max(ground[index] for index in inside) * 1e3)
+
+    # the all-bits step, for the triangle check
+    if len(made.ops) > STEP_AT:
+        edge = made.ops[STEP_AT]
+        found["step"] = step_pulse(times, idd, edge, period)
+        found["share_step"] = step_pulse(times, list(share), edge, period)
 
     # which cells switched, and how often each net did
-    names, columns = read_columns(Path(directory) / "nodes.txt", len(made.nodes) + len(made.inside))
-    series = dict(zip((name[2:-1] for name in names[1:]), columns[1:]))
-    node_times = columns[0]
+    node_times, saved = read_vectors(directory / "nodes.txt", node_vectors(made, run.stimulus))
+    series = {name[2:-1]: values for name, values in saved.items()}
     swings = {name: transitions(node_times, values, vdd) for name, values in series.items()}
     silent = [instance for instance, (_cell, outputs) in made.cells.items()
               if not any(sum(swings[output]) for output in outputs)]
@@ -713,7 +762,8 @@ def simulate(run, built, corner, decap, period, extracted, directory, runner=ngs
     at = kit_corner(corner)
     edges = driver_edges(corner)
     made = deck(built, stimulus_pairs(run.stimulus), corner, at.process, at.vdd, at.temp, period, extracted,
-                decap, ideal=run.ideal, step=run.step, inner=run.inner, without=run.without, edges=edges)
+                decap, ideal=run.ideal, step=run.step, inner=run.inner, without=run.without, edges=edges,
+                stimulus=run.stimulus)
     branches = ammeters(made.text, built, without=run.without)
     directory = ngspice.workdir(directory)
     for stale in ("fast.txt", "nodes.txt", "figures.json"):
@@ -1011,9 +1061,10 @@ def method(done, styles, corners):
         f"every edge, and it gives the S7 delay from b0 at the adder to s7 at the register. Peaks, RMS and di/dt "
         f"come from the sequence. Every current is put on a uniform {GRID * 1e12:g} ps grid, and each di/dt is "
         f"its steepest rise over {' and over '.join(f'{window * 1e12:g} ps' for window in WINDOWS)} on that "
-        f"grid, never between the solver's own time points. The solver's largest step is {MAX_STEP * 1e12:g} ps with a "
-        f"truncation-error tolerance of {TRTOL:g}. The spectra give the share's RMS in each {BAND_HZ * 1e-6:g} MHz "
-        f"band up to {SPECTRUM_HZ * 1e-9:g} GHz over the whole sequence. "
+        f"grid, never between the solver's own time points. The solver's largest step is {MAX_STEP * 1e12:g} ps "
+        f"with a truncation-error tolerance of {TRTOL:g}, and the hybrid and kit decks at typ run again at half that "
+        f"step as a check on it. The spectra give the share's RMS in each {BAND_HZ * 1e-6:g} MHz band up to "
+        f"{SPECTRUM_HZ * 1e-9:g} GHz over the whole sequence. "
         + where_peaks(done, styles, corners),
     ]
 
@@ -1128,7 +1179,7 @@ def plot(done, styles, corners, directory, out):
         spectrum_figure, spectrum_axes = pyplot.subplots(figsize=(7, 3.6), dpi=90)
         for style in styles:
             run = done[Run(style, corner, "sequence").name]
-            times, total, share, *_rest = read_currents(
+            times, total, share, _vectors = read_currents(
                 Path(directory) / Run(style, corner, "sequence").name / "fast.txt", run["branches"])
             edge = run["step"]["at_ns"] * 1e-9
             window = [index for index, time in enumerate(times)

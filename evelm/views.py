@@ -19,12 +19,15 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
-def when(state):
-    return "&".join(pin if level else f"!{pin}" for pin, level in state)
+def when(states):
+    """Liberty's condition for any of the side states, each a tuple of (pin, level)."""
+    terms = ["&".join(pin if level else f"!{pin}" for pin, level in state) for state in states]
+    return terms[0] if len(terms) == 1 else "|".join(f"({term})" for term in terms)
 
 
-def sdf_cond(state):
-    return " && ".join(f"{pin} == 1'b{level}" for pin, level in state)
+def sdf_cond(states):
+    terms = [" && ".join(f"{pin} == 1'b{level}" for pin, level in state) for state in states]
+    return terms[0] if len(terms) == 1 else " || ".join(f"({term})" for term in terms)
 
 
 def table(name, template, rows, indent):
@@ -37,35 +40,38 @@ def table(name, template, rows, indent):
     return lines
 
 
-def timing(pin, sense, tables, state=None):
+def timing(pin, sense, tables, states=None):
     lines = ["      timing () {", f'        related_pin : "{pin}";']
-    if state:
-        lines.append(f'        sdf_cond : "{sdf_cond(state)}";')
+    if states:
+        lines.append(f'        sdf_cond : "{sdf_cond(states)}";')
     lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
-    if state:
-        lines.append(f'        when : "{when(state)}";')
+    if states:
+        lines.append(f'        when : "{when(states)}";')
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         lines += table(kind, DELAY_TEMPLATE, tables[kind], 8)
     return lines + ["      }"]
 
 
-def power(pin, tables, state=None):
+def power(pin, tables, states=None):
     lines = ["      internal_power () {", f'        related_pin : "{pin}";']
-    if state:
-        lines.append(f'        when : "{when(state)}";')
+    if states:
+        lines.append(f'        when : "{when(states)}";')
     for kind in ("rise_power", "fall_power"):
         lines += table(kind, POWER_TEMPLATE, tables[kind], 8)
     return lines + ["      }"]
 
 
-def merged(arcs):
-    """The table set of a group without `when`: the slowest state's delay and transition per entry, and
-    the mean internal power of the states."""
+def merged(arcs, label):
+    """The table set of a group from the side states characterised on the grid for each output edge: per
+    entry the delay and transition of the slowest, and the mean internal power."""
     tables = {}
     for edge in ("rise", "fall"):
-        delays, slews = slowest([(arc[f"cell_{edge}"], arc[f"{edge}_transition"]) for arc in arcs])
+        run = [arc for arc in arcs if f"cell_{edge}" in arc]
+        if not run:
+            raise CharError(f"{label} has no side state characterised on the grid for its {edge} edge")
+        delays, slews = slowest([(arc[f"cell_{edge}"], arc[f"{edge}_transition"]) for arc in run])
         tables[f"cell_{edge}"], tables[f"{edge}_transition"] = delays, slews
-        tables[f"{edge}_power"] = mean([arc[f"{edge}_power"] for arc in arcs])
+        tables[f"{edge}_power"] = mean([arc[f"{edge}_power"] for arc in run])
     return tables
 
 
@@ -74,27 +80,36 @@ def output_pin(result, corner, output, function):
              f'      function : "{function}";',
              f"      min_capacitance : {number(corner.loads[0])};",
              f"      max_capacitance : {number(corner.loads[-1])};"]
+    # Per pin, a group for each sense whose when allows every side state of that sense, and with two
+    # senses a group without when over both. Each holds, per entry, the slowest of the states run on the
+    # grid: signoff's arcs check takes a group's delay to be the slowest its when allows.
     groups = []
     for pin in result.cell.inputs:
-        arcs = [(arc, tables) for arc, tables in result.arcs.items() if arc.pin == pin and arc.output == output]
+        arcs = [arc for arc in result.cell.arcs() if arc.pin == pin and arc.output == output]
         if not arcs:
             continue
-        senses = {arc.sense for arc, _ in arcs}
-        sense = senses.pop() if len(senses) == 1 else "non_unate"
-        groups.append((pin, arcs, sense))
+        senses = {}
+        for arc in arcs:
+            senses.setdefault(arc.sense, []).append(arc)
+        parts = []
+        for sense, members in senses.items():
+            run = [result.arcs[arc] for arc in members if arc in result.arcs]
+            parts.append((sense, [arc.side for arc in members],
+                          merged(run, f"{result.cell.name}: {pin} to {output} ({sense})")))
+        if len(parts) == 1:
+            parts = [(parts[0][0], None, parts[0][2])]
+        else:
+            run = [result.arcs[arc] for arc in arcs if arc in result.arcs]
+            parts.append(("non_unate", None, merged(run, f"{result.cell.name}: {pin} to {output}")))
+        groups.append((pin, parts))
     if not groups:
         raise CharError(f"{result.cell.name}: output {output} has no characterised arc")
-    # An arc with no side state, an inverter's, is its pin's only arc, and the group without when is it.
-    for pin, arcs, sense in groups:
-        for arc, tables in arcs:
-            if arc.side:
-                lines += timing(pin, arc.sense, tables, arc.side)
-        lines += timing(pin, sense, merged([tables for _, tables in arcs]))
-    for pin, arcs, _ in groups:
-        for arc, tables in arcs:
-            if arc.side:
-                lines += power(pin, tables, arc.side)
-        lines += power(pin, merged([tables for _, tables in arcs]))
+    for pin, parts in groups:
+        for sense, states, tables in parts:
+            lines += timing(pin, sense, tables, states)
+    for pin, parts in groups:
+        for _, states, tables in parts:
+            lines += power(pin, tables, states)
     return lines + ["    }"]
 
 
@@ -138,7 +153,7 @@ def cell_text(result, corner, max_fanout):
     for state, value in zip(states, leakages):
         ordered = [(pin, dict(state)[pin]) for pin in cell.inputs]
         lines += ["    leakage_power () {", f"      value : {number(value)};",
-                  f'      when : "{when(ordered)}";', "    }"]
+                  f'      when : "{when([ordered])}";', "    }"]
 
     for output, function in cell.outputs:
         lines += output_pin(result, corner, output, function)

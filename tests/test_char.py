@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import jobs
 from evelm import char, cli, liberty, spice, views
 from evelm.cells import schematic
 
@@ -23,7 +24,7 @@ def e_cell():
 
 # the time step
 
-def test_capped_step_within_1_ps_of_a_2_ps_run(tmp_path):
+def test_step_within_1_ps_of_a_2_ps_run(tmp_path):
     corner = char.corner("typ")
     cell = e_cell()
     points = [(3, 3), (1, 2)]
@@ -31,10 +32,11 @@ def test_capped_step_within_1_ps_of_a_2_ps_run(tmp_path):
     fine = [item for item in char.plan([cell], corner, points) if item.kind == "arc" and item.pin == "PS"]
     for item in fine:
         item.step = 2e-12
-    assert any(item.step == char.MAX_STEP for item in capped)
+    # beyond the 20 ps cap that the step had before
+    assert any(item.step > 20e-12 for item in capped)
 
-    first = char.simulate_all(capped, corner, 4, tmp_path / "capped", quiet)
-    second = char.simulate_all(fine, corner, 4, tmp_path / "fine", quiet)
+    first = char.simulate_all(capped, corner, jobs(), tmp_path / "capped", quiet)
+    second = char.simulate_all(fine, corner, jobs(), tmp_path / "fine", quiet)
     for item in capped:
         for coarse, reference in zip(first[item.number][:4], second[item.number][:4]):
             assert abs(coarse - reference) < 1e-12, item.describe()
@@ -108,7 +110,7 @@ def test_inv_1_delay_and_energy_against_the_kit_liberty(tmp_path, name):
     # 12% above a straight ramp's, at both corners (Characterisation, Grid and waveforms).
     delay_point, energy_point = (1, 6), (1, 3)
     items = char.plan([cell], corner, [delay_point, energy_point])
-    values = char.simulate_all(items, corner, 4, tmp_path, quiet)
+    values = char.simulate_all(items, corner, jobs(), tmp_path, quiet)
     (arc, tables), = char.assemble(items, values, corner)["sg13g2_inv_1"].arcs.items()
     assert arc.sense == "negative_unate"
 
@@ -217,7 +219,7 @@ def test_specify_delays_are_the_typical_tables_at_the_stated_point(tmp_path):
     row, column = views.SPECIFY_POINT
     for number, arc in enumerate(cell.arcs()):
         rise, fall = number + 0.01 * row + 0.001 * column, number + 0.1 + 0.01 * row + 0.001 * column
-        condition = views.sdf_cond(arc.side)
+        condition = views.sdf_cond([arc.side])
         polarity = "+=>" if arc.sense == "positive_unate" else "-=>"
         assert f"if ({condition}) ({arc.pin} {polarity} X) = ({rise:.4f}, {fall:.4f});" in text
 
@@ -322,16 +324,27 @@ def test_assembled_point_reads_edges_by_sense():
     assert results.capacitance["PS"][0] == [pytest.approx(0.002)] * 2
 
 
-def test_load_energy_comes_off_the_edge_that_charges_it():
+def test_own_load_is_read_off_the_rising_edge_in_the_run():
+    corner = char.corner("typ")
+    cell = e_cell()
+    item = next(item for item in char.plan([cell], corner, [(0, 0)]) if item.kind == "arc")
+    lines = char.measures(item, corner)
+    rising = "q1" if item.arc.sense == "positive_unate" else "q2"
+    assert "let supply_less_load = i(vvdd) + i(vcl)" in lines
+    assert [line.split()[4] for line in lines if line.startswith("meas tran q")] == \
+        ["supply_less_load" if line.startswith(f"meas tran {rising}") else "i(vvdd)"
+         for line in lines if line.startswith("meas tran q")]
+
+
+def test_energy_is_the_charge_less_leakage():
     corner, items, values = one_point()
     results = char.assemble(items, values, corner)["ev_e_x1"]
-    load = corner.loads[0] * 1e-12 * corner.vdd ** 2
     for arc, tables in results.arcs.items():
         item = next(item for item in items if item.arc == arc)
         leak = 50e-12 * corner.vdd
         first = 20e-15 * corner.vdd - leak * (item.second - char.START)
         second = 1e-15 * corner.vdd - leak * (item.stop - item.second)
-        rise, fall = (first - load, second) if arc.sense == "positive_unate" else (second - load, first)
+        rise, fall = (first, second) if arc.sense == "positive_unate" else (second, first)
         assert tables["rise_power"][0][0] == pytest.approx(rise / 1e-12)
         assert tables["fall_power"][0][0] == pytest.approx(fall / 1e-12)
 
@@ -451,7 +464,8 @@ def test_arc_loads_its_own_output_by_the_table_and_the_other_by_the_smallest(tmp
 
     text = char.deck(cell, corner, [carry, total])
     assert "X1 out out_co in_a in_b in_ci vdd vss ev_fa_x1" in text
-    assert "CL out 0 1f" in text and "CL_CO out_co 0 1f" in text
+    assert "CL out cl 1f" in text and "CL_CO out_co cl_co 1f" in text
+    assert "VCL cl 0 0" in text and "VCL_CO cl_co 0 0" in text
     first, second = text.split('echo "EVB')[1:3]
     assert f"alter @cl[capacitance] = {smallest:.6g}" in first
     assert f"alter @cl_co[capacitance] = {table:.6g}" in first
@@ -470,13 +484,14 @@ def test_load_energy_of_the_other_output_comes_off_its_edge(tmp_path):
     vdd = corner.vdd
     charged = char.loads_charged(item, corner)
     assert charged[1] == pytest.approx(corner.loads[0] * 1e-12 * vdd ** 2)
-    assert charged[0] == pytest.approx(corner.loads[4] * 1e-12 * vdd ** 2)
+    # S's own load is read in the run
+    assert charged[0] == 0
 
     # A rising with B=0 and CI=0 moves S alone
     item = next(item for item in items if item.kind == "arc" and item.arc.output == "S"
                 and item.pin == "A" and item.arc.side == (("B", 0), ("CI", 0)))
     charged = char.loads_charged(item, corner)
-    assert charged[1] == pytest.approx(corner.loads[4] * 1e-12 * vdd ** 2) and charged[0] == 0
+    assert charged[1] == 0 and charged[0] == 0
 
 
 def fake_values(items, corner):
@@ -520,22 +535,22 @@ def test_full_adder_views_through_a_fake_run(tmp_path):
     assert liberty.attribute(pins["S"], "function") == "A^B^CI"
     assert liberty.attribute(pins["CO"], "function") == CARRY
 
-    # per output: one group per arc with its when, and one without per input
-    for output, arcs, merged in (("S", 12, "non_unate"), ("CO", 6, "positive_unate")):
+    # per input: S has a group for each sense with its when and one without, CO of one sense one without
+    for output, count, merged in (("S", 9, "non_unate"), ("CO", 3, "positive_unate")):
         groups = pins[output].get_groups("timing")
-        assert len(groups) == arcs + 3
-        assert len(pins[output].get_groups("internal_power")) == arcs + 3
+        assert len(groups) == count
+        assert len(pins[output].get_groups("internal_power")) == count
         plain = [group for group in groups if "when" not in group]
         assert [liberty.attribute(group, "timing_sense") for group in plain] == [merged] * 3
-    whens = {liberty.attribute(group, "when") for group in pins["CO"].get_groups("timing") if "when" in group}
-    assert whens == {"!B&CI", "B&!CI", "!A&CI", "A&!CI", "!A&B", "A&!B"}
+    whens = [liberty.attribute(group, "when") for group in pins["S"].get_groups("timing") if "when" in group]
+    assert whens[:2] == ["(!B&!CI)|(B&CI)", "(!B&CI)|(B&!CI)"] and len(whens) == 6
 
     verilog = views.verilog_text(path, [cell], corner)
     assert "module ev_fa_x1 (S, CO, A, B, CI);" in verilog
     assert "  output S, CO;" in verilog
     assert "  assign S = A^B^CI;" in verilog and f"  assign CO = {CARRY};" in verilog
     paths = [line for line in verilog.splitlines() if "=>" in line]
-    assert len(paths) == 18 + 6
-    assert "    if (A == 1'b0 && CI == 1'b1) (B +=> CO) = (0.0500, 0.0600);" in verilog
+    assert len(paths) == 9 + 3
+    assert "    if ((A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B -=> S) = (0.0600, 0.0500);" in verilog
     assert "    ifnone (CI => S) = (0.0600, 0.0600);" in verilog
     assert "    ifnone (CI +=> CO) = (0.0500, 0.0600);" in verilog

@@ -42,6 +42,8 @@ def run(tmp_path, output):
         "RVDD vdd 0 1k",
         f"VIN_PS in_ps 0 pwl({levels})",
         f"VOUT out 0 pwl({shape})",
+        "CL out cl 1f",
+        "VCL cl 0 0",
         ".control",
         "set num_threads=1",
         'echo "EVB 1"',

@@ -216,6 +216,45 @@ def test_both_outputs_loaded_and_written(tmp_path):
     assert len(copies) == 12 and len(leaks) == 8
 
 
+def test_deck_without_leakage_and_with_merged_loads(tmp_path):
+    side = compare.our_side("ev_fa_x1", FULL_ADDER)
+    deck, _library, copies, leaks, _stop = compare.build_deck([side], tmp_path / "header.spice", 1.2,
+                                                              leakage=False, merged_loads=True)
+    tag = copies[0][3]
+    # each output's four loads are one instance at the multiplier 4
+    assert re.findall(rf"^xl_{tag}(?:_co)? .*$", deck, re.M) == [
+        f"xl_{tag} xl_{tag}_y {tag}_out load 0 sg13g2_inv_1 m={compare.LOADS}",
+        f"xl_{tag}_co xl_{tag}_co_y {tag}_out_co load 0 sg13g2_inv_1 m={compare.LOADS}"]
+    assert leaks == [] and "vl_" not in deck and "\nop\n" not in deck
+    assert deck.rstrip().splitlines()[-4] == 'echo "COMPARE written 12"'
+
+
+def test_leakage_deck_holds_every_state_of_every_side(tmp_path):
+    sides = [compare.our_side("ev_fa_x1", FULL_ADDER), compare.kit_side("sg13g2_xor2_1")]
+    deck, library, leaks = compare.leakage_deck(sides, tmp_path / "header.spice", 1.2)
+    assert len(leaks) == 8 + 4 and len(re.findall(r"^xs[01]l\d ", deck, re.M)) == 12
+    assert "\nop\n" in deck and "tran" not in deck
+    assert ".subckt cell0 " in library and ".subckt cell1 " in library
+
+
+def recorded(records):
+    def run(directory, name, deck, marker):
+        return records
+    return run
+
+
+def test_run_that_stops_short_of_its_waveforms_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(compare.ngspice, "run", recorded([(("written",), 3.0)]))
+    with pytest.raises(compare.BenchError, match="did not get past the waveforms"):
+        compare.run([compare.kit_side("sg13g2_and2_1")], TYPICAL, tmp_path, leakage=False)
+
+
+def test_missing_leakage_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(compare.ngspice, "run", recorded([(("leak", "s0l0"), -1e-10)]))
+    with pytest.raises(compare.BenchError, match="no leakage result for sg13g2_and2_1 A=0 B=1"):
+        compare.run_leakage([compare.kit_side("sg13g2_and2_1")], TYPICAL, tmp_path)
+
+
 def test_full_adder_netlist_without_its_carry_output_fails(tmp_path):
     netlist = tmp_path / "ev_fa_x1.spice"
     netlist.write_text(FULL_ADDER.read_text().replace(" CO ", " COUT ").replace("MN14 CO", "MN14 COUT")

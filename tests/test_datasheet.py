@@ -1,4 +1,5 @@
 import json
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -72,9 +73,12 @@ def test_percent_keeps_a_small_change():
 # Liberty's groups of an arc
 
 def test_arc_group_takes_the_condition_that_holds():
+    ours = liberty.find(liberty.read(ROOT / "views/lib/evelm_typ_1p20V_25C.lib"), "cell", "ev_fa_x1")
+    group = datasheet.arc_group(ours, "S", "A", {"B": 1, "CI": 0})
+    assert liberty.attribute(group, "when") == "(!B&CI)|(B&!CI)"
+    # a pin of one sense has its one group, without `when`
     ours = liberty.find(liberty.read(ROOT / "views/lib/evelm_typ_1p20V_25C.lib"), "cell", "ev_g_x1")
-    group = datasheet.arc_group(ours, "X", "G", {"P": 0, "H": 1})
-    assert liberty.attribute(group, "when") == "!P&H"
+    assert "when" not in datasheet.arc_group(ours, "X", "G", {"P": 0, "H": 1})
     kit = liberty.kit_cell("sg13g2_a21o_1")
     group = datasheet.arc_group(kit, "X", "B1", {"A1": 1, "A2": 0})
     assert liberty.attribute(group, "when") == "(A1 * !A2)"
@@ -336,3 +340,183 @@ def test_default_out_is_under_build(monkeypatch, capsys):
     monkeypatch.setattr(datasheet, "make", make)
     assert cli.main(["datasheet", "ev_p_x1", "--stamp", "a test run"]) == 0
     assert called["out"] == Path("build/sheets")
+
+
+# one run of each side, shared between the cells that face it
+
+def sources_of(folder, cells):
+    """Our schematics and the kit's netlists of cells, as sheet_figures.py writes them."""
+    folder.mkdir(exist_ok=True)
+    sheet_figures.netlists(folder, cells)
+    return datasheet.Sources(folder, ROOT / "views" / "lef", ROOT / "views" / "lib", folder / "fanout.json")
+
+
+def fake_figures(sides, point):
+    """A Result whose figures tell their side's cell, pin and state apart, the pins read through the
+    side's pin map, so that two maps of one cell give the same figure for the same arc."""
+    edges, cycles, waves = [], [], {}
+    for side in sides:
+        for pin, state in side.arcs():
+            own = {side.ports[other]: level for other, level in {**state, pin: 0}.items()}
+            value = sum(ord(letter) for letter in side.label) + 10 * sorted(own).index(side.ports[pin]) + \
+                sum(2 ** number * level for number, (_, level) in enumerate(sorted(own.items())))
+            name = compare.state_name(state)
+            edges.append(compare.Edge(side.label, pin, name, "rise", "fall", float(value), 2.0 * value, side.output))
+            cycles.append(compare.Cycle(side.label, pin, name, float(value), 1.0, 3.0 * value, {"rise": 0.5}))
+            waves[(side.label, pin, name)] = [value]
+    return compare.Result(point, sides, edges, cycles, {}, waves)
+
+
+def fake_leakage(sides, point, directory, options=()):
+    return {(side.label, compare.state_name(state)): 1.0 + sum(state.values())
+            for side in sides for state in bench.vectors(side.inputs)}
+
+
+@pytest.fixture
+def faked(monkeypatch):
+    """The decks each run was given, by folder, with figures from fake_figures."""
+    given = {}
+
+    def transient(sides, point, directory, ramp=None, load_ff=None, loads=compare.LOADS):
+        given[Path(directory).parent.name, Path(directory).name] = [side.label for side in sides]
+        return fake_figures(sides, point)
+
+    monkeypatch.setattr(datasheet, "transient", transient)
+    monkeypatch.setattr(compare, "run_leakage", fake_leakage)
+    return given
+
+
+@pytest.mark.parametrize("cells", [("ev_e_x1", "ev_es_x1"), ("ev_es_x1", "ev_e_x1")])
+def test_kit_side_runs_once_a_point_in_either_order(tmp_path, faked, cells):
+    sources = sources_of(tmp_path / "netlists", cells)
+    sides = {cell: datasheet.sides_of(cell, sources) for cell in cells}
+    results = datasheet.measured(list(cells), ["typ"], sides, tmp_path / "runs", 1)
+    first, second = cells
+    assert faked == {(first, "typ_1p20V_25C"): [first, "sg13g2_xor2_1"], (second, "typ_1p20V_25C"): [second]}
+    for cell in cells:
+        result = results[cell, "typ", compare.LOADS]
+        assert result.sides == sides[cell] and {edge.side for edge in result.edges} == {cell, "sg13g2_xor2_1"}
+    kit = [[edge for edge in results[cell, "typ", compare.LOADS].edges if edge.side == "sg13g2_xor2_1"]
+           for cell in cells]
+    assert kit[0] == kit[1] and len(kit[0]) == 4
+
+
+def test_kit_side_under_another_pin_map_takes_its_own_names(tmp_path, faked):
+    # ev_e_x1 maps PS and G onto A and B of sg13g2_xor2_1; ev_s_x1 sets the same cell beside it on A and B
+    cells = ("ev_e_x1", "ev_s_x1")
+    sources = sources_of(tmp_path / "netlists", cells)
+    sides = {cell: datasheet.sides_of(cell, sources) for cell in cells}
+    results = datasheet.measured(list(cells), ["typ"], sides, tmp_path / "runs", 1)
+    assert "sg13g2_xor2_1" not in faked["ev_s_x1", "typ_1p20V_25C"]
+    mapped = {(edge.pin, edge.state): edge.delay_ps for edge in results["ev_e_x1", "typ", compare.LOADS].edges
+              if edge.side == "sg13g2_xor2_1"}
+    own = {(edge.pin, edge.state): edge.delay_ps for edge in results["ev_s_x1", "typ", compare.LOADS].edges
+           if edge.side == "sg13g2_xor2_1"}
+    assert sorted(mapped) == [("G", "PS=0"), ("G", "PS=1"), ("PS", "G=0"), ("PS", "G=1")]
+    assert own == {("A", "B=0"): mapped["PS", "G=0"], ("A", "B=1"): mapped["PS", "G=1"],
+                   ("B", "A=0"): mapped["G", "PS=0"], ("B", "A=1"): mapped["G", "PS=1"]}
+    assert len(set(own.values())) == 4
+    leakage = results["ev_s_x1", "typ", compare.LOADS].leakage
+    assert leakage[("sg13g2_xor2_1", "A=1 B=0")] == 2.0 and leakage[("ev_s_x1", "PS=1 P=1 G=1")] == 4.0
+
+
+def test_sides_of_two_cells_do_not_share(tmp_path):
+    sources = sources_of(tmp_path / "netlists", ("ev_e_x1", "ev_p_x1"))
+    xor, gate = datasheet.sides_of("ev_e_x1", sources)[1], datasheet.sides_of("ev_p_x1", sources)[1]
+    with pytest.raises(datasheet.DatasheetError, match="not one cell under two pin maps"):
+        datasheet.renaming(xor, gate)
+
+
+# the bench against its figures before the savings
+
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import sheet_figures  # noqa: E402
+
+UNITS = {"delay_ps": "ps", "transition_ps": "ps", "input_transition_ps": "ps", "cell_fj": "fJ", "drivers_fj": "fJ",
+         "peak_ua": "uA", "settle_rise_na": "nA", "settle_fall_na": "nA", "leakage_pw": "pW"}
+
+
+def tolerance(kind, value):
+    """One step of the shown precision, at which a figure is won; for the energies, currents and leakage,
+    the 0.1% within which the comparison bench gives one kit cell twice the same figures if that is more.
+    The settle current of kit_full_adder after B falls with A=1 and CI=0 (9.24 nA at typ) moves by 1.6 pA
+    with the deck around it, more than its shown step of 1 pA."""
+    unit = UNITS[kind]
+    step = 10 ** -datasheet.DIGITS[unit]
+    return step if unit == "ps" else max(step, 1e-3 * abs(value))
+
+
+def saved_figures(path=CASES / "sheet_figures.tsv"):
+    """{(point, cell, figure, side, pin, state, edge, output): value} of the bench before its savings."""
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != f"# {sheet_figures.COMMAND}":
+        raise ValueError(f"{path} does not open with its generating command")
+    found = {}
+    for line in lines[1:]:
+        *key, value = line.split("\t")
+        try:
+            if len(key) != 8 or key[2] not in UNITS:
+                raise ValueError
+            found[tuple(key)] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: garbled line {line!r}") from None
+    if not found:
+        raise ValueError(f"{path} holds no figure")
+    return found
+
+
+def moved(old, new):
+    """The keys of old whose figure in new is missing or further off than its tolerance, and new's keys
+    that old lacks."""
+    return sorted([key for key, value in old.items() if key not in new
+                   or abs(new[key] - value) > tolerance(key[2], value)] + [key for key in new if key not in old])
+
+
+@pytest.mark.parametrize("kind, value, expected", [("delay_ps", 120.0, 0.1), ("cell_fj", 5.0, 0.01),
+                                                   ("cell_fj", 50.0, 0.05), ("settle_fall_na", 9.24, 0.00924),
+                                                   ("settle_fall_na", 0.5, 0.001), ("leakage_pw", 800.0, 0.8)])
+def test_tolerance_takes_the_larger_of_step_and_share(kind, value, expected):
+    assert tolerance(kind, value) == pytest.approx(expected)
+
+
+def test_a_figure_just_past_its_tolerance_moves():
+    key = ("typ", "c", "delay_ps", "c", "A", "B=0", "rise", "X")
+    other = ("typ", "c", "cell_fj", "c", "A", "B=0", "", "")
+    old = {key: 120.0, other: 50.0}
+    assert moved(old, {key: 120.09, other: 49.951}) == []
+    assert moved(old, {key: 120.11, other: 50.0}) == [key]
+    assert moved(old, {key: 119.89, other: 50.0}) == [key]
+    assert moved(old, {key: 120.0, other: 49.94}) == [other]
+    assert moved(old, {key: 120.0}) == [other]
+    assert moved({key: 120.0}, old) == [other]
+
+
+def test_garbled_or_empty_figures_fail(tmp_path):
+    path = tmp_path / "figures.tsv"
+    head = f"# {sheet_figures.COMMAND}\n"
+    for body, words in (("typ\tc\tdelay_ps\tc\tA\tB=0\trise\t1.0\n", "garbled line"),
+                        ("typ\tc\tspeed\tc\tA\tB=0\trise\tX\t1.0\n", "garbled line"),
+                        ("typ\tc\tdelay_ps\tc\tA\tB=0\trise\tX\tfast\n", "garbled line"), ("", "holds no figure")):
+        path.write_text(head + body)
+        with pytest.raises(ValueError, match=words):
+            saved_figures(path)
+    path.write_text("typ\tc\tdelay_ps\tc\tA\tB=0\trise\tX\t1.0\n")
+    with pytest.raises(ValueError, match="generating command"):
+        saved_figures(path)
+
+
+def test_bench_holds_its_figures_before_the_savings(tmp_path):
+    old = saved_figures()
+    new = {}
+    for point, cells in sheet_figures.RUNS.items():
+        sources = sources_of(tmp_path / "netlists", cells)
+        sides = {cell: datasheet.sides_of(cell, sources) for cell in cells}
+        results = datasheet.measured(list(cells), [point], sides, tmp_path / "runs", 2)
+        for cell in cells:
+            for *key, value in sheet_figures.rows(point, cell, results[cell, point, compare.LOADS]):
+                new[tuple(str(field) for field in key)] = value
+    steps = max(abs(new[key] - value) / 10 ** -datasheet.DIGITS[UNITS[key[2]]] for key, value in old.items()
+                if key in new)
+    print(f"largest change {steps:.2f} of a shown step over {len(old)} figures")
+    assert moved(old, new) == []

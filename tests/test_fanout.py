@@ -2,6 +2,7 @@ import json
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -193,13 +194,21 @@ def test_deck_and_netlist_hold_every_copy_and_load(tmp_path):
     assert cases[0].switched(True) == [("X", False)] and cases[0].switched(False) == [("X", True)]
     netlists = fanout.netlists("ev_p_x1", folder)
     deck = fanout.spice_deck(cases, (2,), netlists, tmp_path / "header.spice", 1.2, 1e-10)
-    assert len(re.findall(r"^xc_s0n2_\d \S+ s0n2_drive vdd vdd 0 ev_p_x1$", deck, re.M)) == 2
-    assert len(re.findall(r"^xl_s0n2_\d_x_\d ", deck, re.M)) == 2 * fanout.LOADS
-    assert len(re.findall(r"^meas tran d_s0n2_\d_x_rise trig v\(in\) val=0.6 rise=1 .* fall=1", deck, re.M)) == 2
-    assert len(re.findall(r"^meas tran d_s0n2_\d_x_fall trig v\(in\) val=0.6 fall=1 .* rise=1", deck, re.M)) == 2
+    # the two copies are one instance at the multiplier 2, and their eight loads one at 8
+    assert re.findall(r"^xc_.*$", deck, re.M) == ["xc_s0n2 s0n2_x s0n2_drive vdd vdd 0 ev_p_x1 m=2"]
+    assert re.findall(r"^xl_.*$", deck, re.M) == [f"xl_s0n2_x s0n2_x_l s0n2_x vdd 0 sg13g2_inv_1 m={2 * fanout.LOADS}"]
+    assert len(re.findall(r"^meas tran d_s0n2_x_rise trig v\(in\) val=0.6 rise=1 .* fall=1", deck, re.M)) == 1
+    assert len(re.findall(r"^meas tran d_s0n2_x_fall trig v\(in\) val=0.6 fall=1 .* rise=1", deck, re.M)) == 1
     text = fanout.verilog(cases, (2,))
     assert text.count("ev_p_x1 xc_s0n2_") == 2 and ".Q(1'b1)" in text
     assert text.count("sg13g2_inv_1 xl_s0n2_") == 2 * fanout.LOADS
+
+
+def test_run_ends_a_tail_after_the_falling_input(tmp_path):
+    deck = fanout.spice_deck(fanout.pin_cases("ev_p_x1", "P", ["P", "Q"]), (1,),
+                             fanout.netlists("ev_p_x1", folder_of(tmp_path)), tmp_path / "header.spice", 1.2, 1e-10)
+    stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    assert stop == pytest.approx(fanout.EDGE_AT + fanout.HALF_PERIOD + fanout.TAIL)
 
 
 def fake_timer(directory, script):
@@ -483,3 +492,122 @@ def test_abc_maps_past_the_limit_and_opensta_finds_it(tmp_path, monkeypatch):
     report = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120).stdout
     assert re.search(r"^drive/X\s+8\s+64\s+-56 \(VIOLATED\)$", report, re.M), report
+
+
+# the bench against its delays before the savings
+
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import fanout_copies  # noqa: E402
+
+
+def separate_copies(path=CASES / "fanout_copies.tsv"):
+    """{(cell, pin, corner, case index, count, edge): s} of the bench before its savings."""
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != f"# {fanout_copies.COMMAND}":
+        raise ValueError(f"{path} does not open with its generating command")
+    found = {}
+    for line in lines[1:]:
+        fields = line.split("\t")
+        try:
+            cell, pin, corner, index, count, edge, value = fields
+            found[cell, pin, corner, int(index), int(count), edge] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: garbled line {line!r}") from None
+    if not found:
+        raise ValueError(f"{path} holds no delay")
+    return found
+
+
+def nearest_bound(data):
+    """The distance in points of the saved reading nearest either bound of the rule."""
+    distances = []
+    for pins in data["cells"].values():
+        for entry in pins.values():
+            for corner in entry["corners"].values():
+                for edges in corner["counts"].values():
+                    for edge in ("rise", "fall"):
+                        error, reference = edges[edge]["error_pct"], edges[edge]["reference_pct"]
+                        distances += [abs(error - reference - 100 * fanout.SLOWER), abs(error + 100 * fanout.FASTER)]
+    if not distances:
+        raise ValueError("no saved reading")
+    return min(distances)
+
+
+def share_of(data):
+    """The largest change in a delay, as a share, that moves no saved verdict. A share s moves an error e by
+    (1 + e) s, under 1.5 s for every error below +50%, and a reading is the pin's error less the
+    reference's, so each may move by a third of the reading nearest a bound."""
+    return nearest_bound(data) / 100 / 3
+
+
+def drifted(old, new, share):
+    """The keys of old whose delay in new is missing or differs by more than share."""
+    return sorted(key for key, value in old.items() if key not in new or abs(new[key] / value - 1) > share)
+
+
+def reading_at(error, reference):
+    return {"cells": {"x": {"P": {"corners": {"typ": {"counts": {"1": {
+        edge: {"error_pct": error, "reference_pct": reference} for edge in ("rise", "fall")}}}}}}}}
+
+
+@pytest.mark.parametrize("readings, nearest", [(((35.5, 25.0), (-4.2, 20.0)), 0.5),
+                                               (((-4.2, 20.0), (35.5, 25.0)), 0.5)])
+def test_nearest_bound_in_either_order(readings, nearest):
+    data = {"cells": {f"c{number}": reading_at(*reading)["cells"]["x"] for number, reading in enumerate(readings)}}
+    assert nearest_bound(data) == pytest.approx(nearest)
+
+
+def test_a_delay_just_past_the_share_drifts():
+    old = {"a": 100e-12, "b": 200e-12}
+    assert drifted(old, {"a": 100.09e-12, "b": 199.82e-12}, 1e-3) == []
+    assert drifted(old, {"a": 100.11e-12, "b": 200e-12}, 1e-3) == ["a"]
+    assert drifted(old, {"a": 100e-12, "b": 199.78e-12}, 1e-3) == ["b"]
+    assert drifted(old, {"a": 100e-12}, 1e-3) == ["b"]
+
+
+def test_garbled_or_empty_delays_fail(tmp_path):
+    path = tmp_path / "copies.tsv"
+    path.write_text(f"# {fanout_copies.COMMAND}\nev_e_x2\tG\ttyp\t0\t1\trise\n")
+    with pytest.raises(ValueError, match="garbled line"):
+        separate_copies(path)
+    path.write_text(f"# {fanout_copies.COMMAND}\n")
+    with pytest.raises(ValueError, match="holds no delay"):
+        separate_copies(path)
+    path.write_text("ev_e_x2\tG\ttyp\t0\t1\trise\t1e-10\n")
+    with pytest.raises(ValueError, match="generating command"):
+        separate_copies(path)
+
+
+def runnable(folder):
+    """The netlists of fanout_copies.py, whose cells are subcircuit calls as in the extracted netlists."""
+    folder.mkdir()
+    fanout_copies.netlists(folder)
+    return folder
+
+
+def test_merged_copies_hold_the_delays_of_separate_copies(tmp_path):
+    old = separate_copies()
+    folder = runnable(tmp_path / "netlists")
+    new = {}
+    for cell, pin, corner in dict.fromkeys(key[:3] for key in old):
+        where = fanout.setting(corner)
+        counts = sorted({key[4] for key in old if key[:3] == (cell, pin, corner)})
+        taken = fanout.figures(fanout.cases_of(cell, pin, folder), counts, where, folder, [where.kit],
+                               tmp_path / f"{cell}_{pin}_{corner}", timer=fake_timer)
+        new.update({(cell, pin, corner, index, count, edge): pair[0]
+                    for (index, count), edges in taken.items() for edge, pair in edges.items()})
+    share = share_of(json.loads(SAVED.read_text()))
+    worst = max(abs(new[key] / value - 1) for key, value in old.items() if key in new)
+    print(f"largest change {100 * worst:.4f}% against {100 * share:.3f}%")
+    assert drifted(old, new, share) == []
+
+
+def test_crossing_after_the_end_of_the_run_fails(tmp_path, monkeypatch):
+    # the output crosses some 150 ps after the falling input's own crossing, past a run that ends at 100 ps
+    folder = runnable(tmp_path / "netlists")
+    where = fanout.setting("typ")
+    monkeypatch.setattr(fanout, "TAIL", 100e-12)
+    with pytest.raises(fanout.FanoutError, match="out of interval"):
+        fanout.figures(fanout.cases_of("sg13g2_xor2_1", "A", folder), (1,), where, folder, [where.kit],
+                       tmp_path / "run", timer=fake_timer)

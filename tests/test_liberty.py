@@ -86,7 +86,7 @@ def test_a_rewritten_file_is_read_again(tmp_path):
 def test_our_typical_liberty_gives_the_committed_specify_delays():
     library = liberty.read(OURS)
     # cell_rise and cell_fall of the file's first ev_e_x1 timing group, second row, third column
-    assert views.delays(library, "ev_e_x1")[0] == ("PS", "G == 1'b0", "positive_unate", 0.245448, 0.244005)
+    assert views.delays(library, "ev_e_x1")[0] == ("PS", "G == 1'b0", "positive_unate", 0.245383, 0.244017)
     targets = [char.target(name, schematic(name), ROOT / "views" / "lef" / f"{name}.lef") for name in build.drawn()]
     text = views.verilog_text(OURS, targets, char.corner("typ"))
     assert text == (ROOT / "views" / "verilog" / "evelm.v").read_text()

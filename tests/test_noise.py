@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,9 @@ from evelm import cli, noise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+
+import noise_tiny  # noqa: E402
 
 
 # the block's parasitics
@@ -211,9 +215,8 @@ def test_share_takes_the_positive_branches_for_idd_and_the_negative_for_iss():
     tap_vdd, tap_vss = [1.0, 2.0, 3.0], [0.5, 0.5, 0.5]
     first, second = [4.0, -1.0, 0.0], [-2.0, 3.0, 0.0]
     for branches in ([first, second], [second, first]):
-        idd, iss = noise.share_currents(tap_vdd, tap_vss, branches)
-        assert list(idd) == [5.0, 5.0, 3.0]
-        assert list(iss) == [2.5, 1.5, 0.5]
+        assert list(noise.share_current(tap_vdd, branches)) == [5.0, 5.0, 3.0]
+        assert list(noise.share_current(tap_vss, branches, "vss")) == [2.5, 1.5, 0.5]
 
 
 def test_current_figures_of_a_triangle():
@@ -272,14 +275,139 @@ def test_operand_ramps_from_the_register_q_transition():
     assert fall * 1e12 == pytest.approx(30.29, abs=0.05)
 
 
-def test_fast_columns_must_name_every_branch(tmp_path):
-    made = noise.Deck("", 2e-9, [1e-9], {}, {})
-    names = "time i(vidd) i(viss) i(vadd) i(vads) i(vbr_a1) v(vdd) v(vss) v(n_b0) v(n_s7)"
-    (tmp_path / "fast.txt").write_text(f" {names}\n" + "".join(f" {index}e-10" + " 0" * 9 + "\n" for index in range(21)))
-    with pytest.raises(noise.NoiseError, match="not \\['i\\(vbr_a0\\)'\\]"):
-        noise.figures(noise.Run("tiny", "typ", "pattern"), made, 1.2, 3e-9, tmp_path, ["a0"])
-    with pytest.raises(noise.NoiseError, match="not time and 10 vectors"):
-        noise.figures(noise.Run("tiny", "typ", "pattern"), made, 1.2, 3e-9, tmp_path, ["a0", "a1"])
+# what each run saves and reads, on the tiny adder's decks and its captured ngspice output
+
+def saved_lines(made):
+    """The deck's save line, its wrdata lines by file and its linearize line, as lists of vectors."""
+    found = {}
+    for line in made.text.splitlines():
+        words = line.split()
+        if words and words[0] in ("save", "linearize"):
+            found[words[0]] = words[1:]
+        elif words and words[0] == "wrdata":
+            found[words[1]] = words[2:]
+    return found
+
+
+TINY_FAST = {"pattern": ["i(vidd)", "i(vadd)", "i(vbr_a0)", "i(vbr_b0)", "v(n_b_tiny_0_)", "v(n_sum_tiny_7_)"],
+             "sequence": ["i(vidd)", "i(vadd)", "i(vbr_a0)", "i(vbr_b0)", "i(vads)", "v(vdd)", "v(vss)"],
+             "without": ["i(vidd)"]}
+TINY_NODES = {"sequence": ["v(n_sum_tiny_7_)", "v(n_u_tiny_mid)"]}
+
+
+@pytest.mark.parametrize("name", list(noise_tiny.RUNS))
+def test_each_deck_saves_only_what_its_figures_read(name):
+    found = saved_lines(noise_tiny.made(name))
+    nodes = TINY_NODES.get(name, [])
+    assert found["fast.txt"] == TINY_FAST[name]
+    assert found["save"] == TINY_FAST[name] + nodes
+    assert found.get("nodes.txt", []) == found.get("linearize", []) == nodes
+
+
+def test_the_inner_run_saves_every_net_and_the_cells_own_nodes():
+    made = noise.deck(noise_tiny.adder(), noise_tiny.PAIRS["sequence"], "typ", "tt", 1.2, 25, noise_tiny.PERIOD,
+                      noise_tiny.CELLS, noise_tiny.DECAP, inner=True)
+    assert made.inside == ["xu_tiny_u_nand.s"]
+    assert saved_lines(made)["nodes.txt"] == ["v(n_a_tiny_0_)", "v(n_b_tiny_0_)", "v(n_sum_tiny_7_)",
+                                              "v(n_u_tiny_mid)", "v(xu_tiny_u_nand.s)"]
+
+
+def test_an_unknown_stimulus_fails():
+    with pytest.raises(noise.NoiseError, match="unknown stimulus random"):
+        noise.fast_vectors("random", ["a0"], {})
+    with pytest.raises(noise.NoiseError, match="unknown stimulus random"):
+        noise.deck(noise_tiny.adder(), noise_tiny.PAIRS["pattern"], "typ", "tt", 1.2, 25, noise_tiny.PERIOD,
+                   noise_tiny.CELLS, noise_tiny.DECAP, stimulus="random")
+
+
+def test_the_half_step_runs_take_half_the_largest_step():
+    runs = noise.plan(["hybrid", "kit", "yosys"], ["typ", "slow"])
+    half = [run for run in runs if run.step != noise.MAX_STEP]
+    assert sorted(run.name for run in half) == ["hybrid_typ_pattern_half", "hybrid_typ_sequence_half",
+                                                "kit_typ_pattern_half", "kit_typ_sequence_half"]
+    assert {run.step for run in half} == {noise.MAX_STEP / 2}
+
+
+def replay(name, directory, edit=None):
+    """The tiny adder's captured wrdata files of run name in directory, each through edit(file, lines)."""
+    for path in sorted(CASES.glob(f"noise_tiny_{name}_*.txt")):
+        lines = path.read_text().splitlines()[1:]
+        file = path.name[len(f"noise_tiny_{name}_"):]
+        (directory / file).write_text("\n".join(edit(file, lines) if edit else lines) + "\n")
+
+
+def tiny_figures(name, directory):
+    made = noise_tiny.made(name)
+    branches = [] if noise_tiny.RUNS[name][1] else ["a0", "b0"]
+    return noise.figures(noise_tiny.run(name), made, 1.2, noise_tiny.PERIOD, directory, branches)
+
+
+def test_the_tiny_pattern_gives_s7_and_the_currents_alone(tmp_path):
+    replay("pattern", tmp_path)
+    found = tiny_figures("pattern", tmp_path)
+    assert 5 < found["s7_rise_ps"] < 200 and 5 < found["s7_fall_ps"] < 200
+    assert found["share_energy_fj"] > 0 and found["total_energy_fj"] > found["share_energy_fj"]
+    assert not {"droop_mv", "bounce_mv", "share_iss_peak_ua", "silent", "rises"} & set(found)
+
+
+def test_the_tiny_sequence_switches_both_cells_and_reads_the_rails(tmp_path):
+    replay("sequence", tmp_path)
+    found = tiny_figures("sequence", tmp_path)
+    assert found["switched"] == found["cells"] == 2 and found["silent"] == []
+    assert found["rises"] == {"n_sum_tiny_7_": 1, "n_u_tiny_mid": 1}
+    assert 0 < found["droop_mv"] < 100 and 0 < found["bounce_mv"] < 100
+    assert found["share_iss_peak_ua"] > 0 and "s7_rise_ps" not in found
+
+
+def test_the_tiny_run_without_its_cells_gives_the_total_alone(tmp_path):
+    replay("without", tmp_path)
+    found = tiny_figures("without", tmp_path)
+    assert found["total_energy_fj"] > 0 and not [key for key in found if key.startswith("share")]
+
+
+def dropped(column):
+    """An edit that removes one named column from every line."""
+    def edit(file, lines):
+        index = lines[0].split().index(column) if column in lines[0].split() else None
+        if index is None:
+            return lines
+        return [" ".join(word for position, word in enumerate(line.split()) if position != index) for line in lines]
+    return edit
+
+
+@pytest.mark.parametrize("name, column", [(name, column) for name, columns in TINY_FAST.items() for column in columns]
+                         + [("sequence", column) for column in TINY_NODES["sequence"]])
+def test_a_run_that_lacks_a_vector_fails_naming_it(tmp_path, name, column):
+    replay(name, tmp_path, dropped(column))
+    with pytest.raises(noise.NoiseError, match=re.escape(f"lacks {column}, which the run's figures read")):
+        tiny_figures(name, tmp_path)
+
+
+def test_columns_out_of_order_or_beyond_the_run_fail(tmp_path):
+    def swapped(file, lines):
+        rows = [line.split() for line in lines]
+        return [" ".join([row[0], row[2], row[1], *row[3:]]) for row in rows] if file == "fast.txt" else lines
+
+    replay("pattern", tmp_path, swapped)
+    with pytest.raises(noise.NoiseError, match="has columns time i\\(vadd\\) i\\(vidd\\)"):
+        tiny_figures("pattern", tmp_path)
+
+    def extra(file, lines):
+        return [lines[0] + " i(viss)"] + [line + " 0" for line in lines[1:]]
+
+    replay("without", tmp_path, extra)
+    with pytest.raises(noise.NoiseError, match="not time i\\(vidd\\)$"):
+        tiny_figures("without", tmp_path)
+
+
+@pytest.mark.parametrize("name", list(noise_tiny.RUNS))
+def test_a_garbled_or_missing_file_fails(tmp_path, name):
+    replay(name, tmp_path, lambda file, lines: lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:])
+    with pytest.raises(noise.NoiseError, match="unparsed line"):
+        tiny_figures(name, tmp_path)
+    (tmp_path / "fast.txt").unlink()
+    with pytest.raises(noise.NoiseError, match="cannot read"):
+        tiny_figures(name, tmp_path)
 
 
 # the report's comparisons

@@ -1,7 +1,9 @@
+import math
 import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -9,7 +11,7 @@ import conftest
 import rails
 import study_rails
 from conftest import ROOT, figures, point_name, run_all
-from evelm import ngspice, spice
+from evelm import bench, ngspice, spice
 from study_rails import SWING_LIMIT_MV, problems
 
 BENCH = "benches/rails.py"
@@ -260,3 +262,299 @@ def test_bad_job_count_fails(monkeypatch, text):
     monkeypatch.setenv("JOBS", text)
     with pytest.raises(pytest.UsageError, match="JOBS"):
         conftest.jobs()
+
+
+# the step against the 20 ps runs of tests/cases/rails_reference.txt
+
+REFERENCE = CASES / "rails_reference.txt"
+COVERED = ["ev_fa_x1", "ev_ss_x1"]
+STEP_TOLERANCE_MV = 0.1
+STEP_TOLERANCE_SETTLE = 0.05
+
+
+def reference_figures():
+    lines = REFERENCE.read_text().splitlines()
+    assert lines[0].startswith("# ") and "study_rails.py --reference" in lines[0]
+    found = {}
+    for line in lines[1:]:
+        cell, point, name, value = line.split()
+        found.setdefault((cell, point), {})[name] = float(value)
+    return found
+
+
+def bench_figures(cell, point, directory, **options):
+    process, vdd, temp = point
+    schematic = ROOT / "evelm" / "cells" / f"{cell}.spice"
+    return rails.rails(cell, schematic, schematic, vdd, directory, corner=process, temperature=temp,
+                       **options)
+
+
+@pytest.fixture(scope="module")
+def stepped(tmp_path_factory):
+    """Figures at the reference points of the reference cells, and of the covered cells over both sets."""
+    work = tmp_path_factory.mktemp("step")
+    swept = list(study_rails.REFERENCE_CELLS)
+    swept += [cell for cell in COVERED if cell not in swept]
+    keys = [(cell, point, "all") for cell in swept for point in study_rails.REFERENCE_POINTS]
+    keys += [(cell, point, "cover") for cell in COVERED for point in study_rails.REFERENCE_POINTS]
+
+    def one(key):
+        cell, point, edges = key
+        return bench_figures(cell, point, work / edges / cell / point_name(*point), edges=edges)
+
+    with ThreadPoolExecutor(max_workers=conftest.jobs()) as pool:
+        results = list(pool.map(one, keys))
+    return work, {(cell, point_name(*point), edges): figures
+                  for (cell, point, edges), figures in zip(keys, results)}
+
+
+def within(values, reference):
+    """Figures of values that differ from reference by more than the step's tolerance."""
+    assert list(values) == list(reference)
+    return [f"{name} {values[name]:.4f} against {reference[name]:.4f}" for name in reference
+            if abs(values[name] - reference[name]) > tolerance(name, reference[name])]
+
+
+def tolerance(name, value):
+    return STEP_TOLERANCE_SETTLE * value if name == "settle_na" else STEP_TOLERANCE_MV
+
+
+@pytest.mark.parametrize("point", [point_name(*point) for point in study_rails.REFERENCE_POINTS])
+@pytest.mark.parametrize("cell", study_rails.REFERENCE_CELLS)
+def test_figures_hold_to_the_20_ps_run(stepped, cell, point):
+    values = stepped[1][(cell, point, "all")]
+    reference = reference_figures()[(cell, point)]
+    print(cell, point, values, reference)
+    assert within(values, reference) == []
+
+
+def test_reference_covers_every_cell_and_point():
+    assert set(reference_figures()) == {(cell, point_name(*point)) for cell in study_rails.REFERENCE_CELLS
+                                        for point in study_rails.REFERENCE_POINTS}
+
+
+def test_reference_run_gives_the_saved_figures(tmp_path):
+    values = bench_figures("ev_p_x1", ("tt", 1.2, 25), tmp_path, reference=True)
+    reference = reference_figures()[("ev_p_x1", "tt_1p20V_25C")]
+    assert values == pytest.approx(reference, rel=1e-5, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, change", [("gate_swing_mv", 0.1001), ("X_high_mv", -0.1001),
+                                          ("settle_na", 0.0501), ("settle_na", -0.0501)])
+def test_step_tolerance_is_sharp(name, change):
+    reference = {"X_low_mv": 0.0, "X_high_mv": 0.2, "gate_swing_mv": 0.05, "settle_na": 10.0}
+    values = dict(reference)
+    values[name] += change * (10.0 if name == "settle_na" else 1.0)
+    assert len(within(values, reference)) == 1
+    values[name] = reference[name] + 0.998 * change * (10.0 if name == "settle_na" else 1.0)
+    assert within(values, reference) == []
+
+
+# the covering set against the full sweep
+
+@pytest.mark.parametrize("point", [point_name(*point) for point in study_rails.REFERENCE_POINTS])
+@pytest.mark.parametrize("cell", COVERED)
+def test_covering_set_holds_the_worst_figures(stepped, cell, point):
+    work, found = stepped
+    full, cover = found[(cell, point, "all")], found[(cell, point, "cover")]
+    print(cell, point, full, cover)
+    assert within(cover, full) == []
+    # the set is smaller than the full sweep where the cell's nets allow it
+    edges = (work / "cover" / cell / point / "rails.sp").read_text().count("\ntran ")
+    assert edges < 24 if cell == "ev_ss_x1" else edges <= 24
+
+
+@pytest.mark.parametrize("inputs, edges, expected", [(4, None, "all"), (5, None, "cover"),
+                                                     (3, "cover", "cover"), (9, "all", "all")])
+def test_edge_set(inputs, edges, expected):
+    assert rails.edge_set(inputs, edges) == expected
+
+
+def test_unknown_edge_set_fails(tmp_path):
+    with pytest.raises(rails.BenchError, match="unknown edge set"):
+        rails.edge_set(3, "some")
+    result = subprocess.run(command("ev_p_x1", SCHEMATIC, "tt", 1.2, 25, tmp_path) + ["--edges", "some"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# covering_edges from a made-up screen: inputs A and B, vectors 00, 01, 10 and 11 numbered 0 to 3, and
+# edge 2 * vector + input (A 0, B 1)
+
+def screen(levels, drops=(0.01,) * 4, rises=(0.01,) * 4, net="n"):
+    return {(number, net): entry for number, entry in enumerate(zip(levels, drops, rises))}
+
+
+B_NET = [0.0, 1.2, 0.0, 1.2]
+
+
+@pytest.mark.parametrize("drops, rising", [((0.0, 0.01, 0.0, 0.03), 2 * 2 + 1),
+                                           ((0.0, 0.03, 0.0, 0.01), 0 * 2 + 1),
+                                           ((0.0, 0.02, 0.0, 0.02), 0 * 2 + 1)])
+@pytest.mark.parametrize("rises, falling", [((0.02, 0.0, 0.01, 0.0), 1 * 2 + 1),
+                                            ((0.01, 0.0, 0.02, 0.0), 3 * 2 + 1)])
+def test_covering_set_takes_the_weakest_drive_in_either_order(drops, rising, rises, falling):
+    # n follows B: B rises from 00 or 10 and falls from 01 or 11, and A never switches n; each direction
+    # takes the edge whose end vector holds n least firmly, the first of a tie
+    chosen = rails.covering_edges(["A", "B"], ["n"], screen(B_NET, drops, rises), 1.2)
+    assert chosen == sorted([rising, falling])
+
+
+def test_net_that_no_input_switches_adds_no_edge():
+    assert rails.covering_edges(["A", "B"], ["n"], screen([1.2, 1.2, 1.2, 1.2]), 1.2) == []
+
+
+@pytest.mark.parametrize("broken", ["missing", "nan", "garbled"])
+def test_broken_screen_fails(broken):
+    found = screen([0.0, 1.2, 1.2, 1.2])
+    if broken == "missing":
+        del found[(2, "n")]
+    elif broken == "nan":
+        found[(2, "n")] = (float("nan"), 0.0, 0.0)
+    else:
+        found[(2, "n")] = ("1.2", 0.0)
+    with pytest.raises(rails.BenchError, match="DC screen of n at vector 2"):
+        rails.covering_edges(["A", "B"], ["n"], found, 1.2)
+
+
+def test_screen_records_missing_a_pull_fail():
+    records = [(("level", "0", "n"), 0.0), (("down", "0", "n"), -0.01), (("up", "0", "n"), 0.01),
+               (("level", "1", "n"), 1.2), (("down", "1", "n"), 1.1)]
+    with pytest.raises(rails.BenchError, match="missing DC screen of n at vector 1"):
+        rails.screen_of(records, ["n"], 2)
+    screen_found = rails.screen_of(records + [(("up", "1", "n"), 1.2)], ["n"], 2)
+    assert screen_found[(1, "n")] == pytest.approx((1.2, 0.1, 0.0))
+
+
+# the check of an edge at half its step
+
+def figures_of(swing, settle):
+    return {("edge", "inv", "a"): swing, ("current", "inv"): settle}
+
+
+@pytest.mark.parametrize("coarse, fine, agreed", [
+    (figures_of(0.0, 1e-9), figures_of(0.05e-3 * 0.999, 1e-9), True),
+    (figures_of(0.0, 1e-9), figures_of(0.05e-3 * 1.001, 1e-9), False),
+    (figures_of(0.05e-3 * 1.001, 1e-9), figures_of(0.0, 1e-9), False),
+    (figures_of(0.0, 1e-9), figures_of(0.0, 1e-9 + 0.02 * 10e-9 * 0.999), True),
+    (figures_of(0.0, 1e-9), figures_of(0.0, 1e-9 + 0.02 * 10e-9 * 1.001), False),
+    (figures_of(0.0, 1e-9 + 0.02 * 10e-9 * 1.001), figures_of(0.0, 1e-9), False),
+])
+def test_agreement_limits(coarse, fine, agreed):
+    assert rails.agree(coarse, fine, 10e-9) is agreed
+
+
+def test_runs_of_different_nets_fail():
+    with pytest.raises(rails.BenchError, match="different nets"):
+        rails.agree(figures_of(0.0, 1e-9), {("current", "inv"): 1e-9}, 1e-9)
+
+
+def fake(values):
+    """A simulate() that gives values[edge](step) for each run, and keeps the runs asked for."""
+    asked = []
+
+    def simulate(runs):
+        asked.extend(runs)
+        return {(edge, step): values[edge](step) for edge, step in runs}
+    return simulate, asked
+
+
+def converging(settle, swing=0.0, error=0.0):
+    """Figures that differ from their limit by error times the step in units of STEP."""
+    return lambda step: figures_of(swing, settle * (1 - error * step / rails.STEP))
+
+
+def test_only_the_worst_edges_are_refined():
+    # edge 2 holds the settle figure, edge 1 reads 9.5 nA at the step, within the margin, edge 0 holds the
+    # swing, and edge 3 reads 0.5 nA, outside the margin
+    simulate, asked = fake({0: converging(5e-9, swing=0.04), 1: converging(10e-9, error=0.05),
+                            2: converging(10e-9), 3: converging(1e-9, error=0.5)})
+    finest = rails.converge(simulate, [0, 1, 2, 3], 1.2)
+    refined = sorted({edge for edge, step in asked if step < rails.STEP})
+    assert refined == [0, 1, 2]
+    assert finest[3][("current", "inv")] == pytest.approx(0.5e-9)
+    # edge 1 moves 0.25 nA at the first halving, past 2% of 10 nA, and 0.125 nA at the second
+    assert min(step for edge, step in asked if edge == 1) == rails.STEP / 4
+    assert finest[1][("current", "inv")] == pytest.approx(9.875e-9)
+
+
+def test_an_edge_just_outside_the_margin_is_not_refined():
+    simulate, asked = fake({0: converging(10e-9), 1: converging(10e-9, error=0.1001)})
+    rails.converge(simulate, [0, 1], 1.2)
+    assert {edge for edge, step in asked if step < rails.STEP} == {0}
+    simulate, asked = fake({0: converging(10e-9), 1: converging(10e-9, error=0.0999)})
+    rails.converge(simulate, [0, 1], 1.2)
+    assert {edge for edge, step in asked if step < rails.STEP} == {0, 1}
+
+
+def test_an_edge_that_rises_to_the_worst_is_refined_too():
+    # edge 1 reads 9.6 nA at the step, under edge 0's 10 nA, and 11.85 nA once converged
+    simulate, asked = fake({0: converging(10e-9), 1: converging(12e-9, error=0.2)})
+    finest = rails.converge(simulate, [0, 1], 1.2)
+    assert finest[1][("current", "inv")] > finest[0][("current", "inv")]
+    assert {edge for edge, step in asked if step < rails.STEP} == {0, 1}
+
+
+@pytest.mark.parametrize("every", [False, True])
+def test_edge_that_never_settles_fails(every):
+    def swinging(step):
+        return figures_of(0.0, (1 + 0.1 * (round(math.log2(rails.STEP / step)) % 2)) * 1e-9)
+
+    simulate, _ = fake({0: swinging, 1: converging(0.5e-9)})
+    with pytest.raises(rails.BenchError, match="still differs between largest steps of 7.8125 ps and 3.9"):
+        rails.converge(simulate, [0, 1], 1.2, every)
+
+
+@pytest.mark.parametrize("low, holds", [(0.0499, True), (0.0501, False)])
+def test_study_holds_the_step_to_half_the_margin(low, holds):
+    # edge 1 reads low at the step by a share of the 10 nA figure and converges at once after that
+    def edge(step):
+        return figures_of(0.0, 10e-9 * (1 - low) if step == rails.STEP else 10e-9)
+
+    simulate, _ = fake({0: converging(10e-9), 1: edge})
+    if holds:
+        rails.converge(simulate, [0, 1], 1.2, every=True)
+        return
+    with pytest.raises(rails.BenchError, match="settle current 5.0% of the settle figure low"):
+        rails.converge(simulate, [0, 1], 1.2, every=True)
+
+
+@pytest.mark.parametrize("off, holds", [(0.0499e-3, True), (0.0501e-3, False)])
+def test_study_holds_the_step_to_the_swing_tolerance(off, holds):
+    results = {(0, rails.STEP): figures_of(off, 1e-9)}
+    finest = {0: figures_of(0.0, 1e-9)}
+    if holds:
+        rails.step_holds(results, finest, 1e-9)
+        return
+    with pytest.raises(rails.BenchError, match="reads a 0.050 mV off its converged level"):
+        rails.step_holds(results, finest, 1e-9)
+
+
+def test_every_edge_is_checked_where_asked():
+    simulate, asked = fake({0: converging(10e-9), 1: converging(1e-9, error=0.5)})
+    rails.converge(simulate, [0, 1], 1.2, every=True)
+    assert {edge for edge, step in asked if step < rails.STEP} == {0, 1}
+
+
+@pytest.mark.parametrize("records, message", [
+    ([(("edge", "0", "inv", "a"), 0.0)], "missing transient measurements of edge 3"),
+    ([(("edge", "7", "inv", "a"), 0.0)], "unparsed transient record"),
+    ([(("current", "0", "inv"), float("nan"))], "ngspice gave nan for edge 3"),
+])
+def test_broken_transient_records_fail(records, message):
+    with pytest.raises(rails.BenchError, match=message):
+        rails.transient_values(records, [(3, rails.STEP)], ["a"])
+
+
+# records written beside the log
+
+def test_records_file_holds_every_record(tmp_path):
+    deck = "* records\nv1 a 0 1\nr1 a 0 1k\n" + ngspice.control(
+        ["op", 'echo "MARK one $&v(a)"', 'echo "MARK two 2"'])
+    assert bench.run(tmp_path, "marks", deck, "MARK") == [(("one",), 1.0), (("two",), 2.0)]
+
+
+def test_garbled_record_fails(tmp_path):
+    deck = "* records\nv1 a 0 1\nr1 a 0 1k\n" + ngspice.control(["op", 'echo "MARK one x1"'])
+    with pytest.raises(ngspice.SimulationError, match="unparsed record"):
+        bench.run(tmp_path, "marks", deck, "MARK")

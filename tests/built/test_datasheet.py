@@ -39,12 +39,18 @@ def test_delay_and_transition_match_our_liberty(grid_run, cell):
     body = liberty.find(library, "cell", cell)
     edges = [edge for edge in result.edges if edge.side == cell]
     assert edges
+    # A group holds the slowest of the states that its `when` allows, so each is held to the slowest
+    # edge on the bench among those states.
+    found = {}
     for edge in edges:
         group = datasheet.arc_group(body, edge.output, edge.pin, datasheet.state_of(edge.state))
+        found.setdefault((edge.pin, edge.output_edge, id(group)), (group, []))[1].append(edge)
+    for group, members in found.values():
+        edge = max(members, key=lambda member: member.delay_ps)
         delay = 1e3 * table_value(library, group, f"cell_{edge.output_edge}")
         transition = 1e3 * table_value(library, group, f"{edge.output_edge}_transition")
-        print(f"{cell} {edge.pin} {edge.edge} {edge.state}: delay {edge.delay_ps:.1f} against {delay:.1f} ps, "
-              f"transition {edge.transition_ps:.1f} against {transition:.1f} ps")
+        print(f"{cell} {edge.pin} {edge.edge} {edge.state}, slowest of {len(members)}: delay {edge.delay_ps:.1f} "
+              f"against {delay:.1f} ps, transition {edge.transition_ps:.1f} against {transition:.1f} ps")
         assert edge.delay_ps == pytest.approx(delay, rel=0.05)
         assert edge.transition_ps == pytest.approx(transition, rel=0.05)
 

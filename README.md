@@ -11,7 +11,7 @@ make          # set-up, then every cell's layout, the extracted netlists, Libert
 make test     # unit tests, the library, the block and its tests, and signoff run
 ```
 
-`make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the ORFS flow and the test fixtures (default: the core count, for example `make test JOBS=2`). `bash .ci/run` runs `make venv` and `make test`, as CI does.
+`make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the other ngspice benches and the test fixtures (default: the core count, for example `make test JOBS=2`), and `BLOCK_JOBS` the ORFS flow's threads (default 2). `bash .ci/run` runs `make venv` and `make test`, as CI does.
 
 The long steps took these times in CI on a clean clone of 9cd1b77 (2026-12-23, 8 cores shared with other ngspice work, so the wall times are long; CPU is user plus system):
 
@@ -37,7 +37,7 @@ Every signal pin in the LEF carries its antenna areas as measured on the drawn l
 
 ## Pass pins in synthesis
 
-A pass input reaches a transistor's source or drain, so it loads its driver with the node behind the transmission gate. `make fanout` drives 1, 2, 4 and 8 copies of every pass input from one sg13g2_inv_1, with the other inputs at the slowest state of each edge and four sg13g2_inv_1 on every copy's output, and compares the delay from the driver's input to the slowest copy in ngspice on the extracted netlists with OpenSTA on our Liberty and the kit's. OpenSTA's NLDM model reads a gate driving gates some way slow even on the kit's own cells, so the same driver, counts and loads also drive sg13g2_xor2_1 A and B and sg13g2_and2_1 A as the reference, at every count from 1 to 8. A pass pin fails at a count where, on either edge at typ or slow, OpenSTA reads it more than 10 points slower than the slowest reference input at that count, or more than 5% faster than ngspice (an optimistic delay is the hazard for setup). The limit is the count just below the first that fails, found by bisection between the counts tried, and 8 means that no count up to 8 failed.
+A pass input reaches a transistor's source or drain, so it loads its driver with the node behind the transmission gate. `make fanout` drives 1, 2, 4 and 8 copies of every pass input from one sg13g2_inv_1, with the other inputs at the slowest state of each edge and four sg13g2_inv_1 on every copy's output, and compares the delay from the driver's input to the slowest copy in ngspice on the extracted netlists with OpenSTA on our Liberty and the kit's. In ngspice the copies of a count are one instance with m set to the count, into one sg13g2_inv_1 at m four times the count, which is the same circuit at a fraction of the cost (tests/test_fanout.py holds it to separate copies). OpenSTA's NLDM model reads a gate driving gates some way slow even on the kit's own cells, so the same driver, counts and loads also drive sg13g2_xor2_1 A and B and sg13g2_and2_1 A as the reference, at every count from 1 to 8. A pass pin fails at a count where, on either edge at typ or slow, OpenSTA reads it more than 10 points slower than the slowest reference input at that count, or more than 5% faster than ngspice (an optimistic delay is the hazard for setup). The limit is the count just below the first that fails, found by bisection between the counts tried, and 8 means that no count up to 8 failed.
 
 | cell | pass input | limit | at one copy, typ (pin against slowest kit input, rise and fall) | first failure |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 
 ## Benches
 
-`benches/rails.py` prints each output's DC distance from its rail over every input vector and the gate swing 5 ns after every single-input edge, with each edge driven in turn from sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1. `benches/flip_margin.py` finds every keeper by its nets and prints the flip margin (keeper held on, node driven past the restoring stage's trip point in DC) and the restore margin (keeper off, node past the trip point 1 ns after the input's 50% crossing). Both run on a schematic or, under signoff, on `$SIGNOFF_NETLIST`:
+`benches/rails.py` prints each output's DC distance from its rail over every input vector, the gate swing 5 ns after every single-input edge and the settle current in the nanosecond after that, with each edge driven in turn from sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1. Every edge runs at a largest step of 62.5 ps, and the edge with the worst swing and those within 10% of the worst settle current run again at each half step until two steps agree within 0.05 mV and 2%, so the figures printed are the converged ones (tests/test_rails.py holds them to the old 20 ps runs within 0.1 mV and 5%). `make study` checks every edge that way (`--check-every-edge`). A cell of more than four inputs gets its edges from a covering set instead of every vector: each net in both directions from each input that can switch it, in the end state where a 1 uA test current moves the net furthest, found in a DC screen over every vector (`--edges cover`). `benches/flip_margin.py` finds every keeper by its nets and prints the flip margin (keeper held on, node driven past the restoring stage's trip point in DC) and the restore margin (keeper off, node past the trip point 1 ns after the input's 50% crossing). Both run on a schematic or, under signoff, on `$SIGNOFF_NETLIST`:
 
 ```
 .venv/bin/python benches/rails.py --cell ev_p_x1 --corner ss --vdd 1.08 --temp -40
@@ -128,7 +128,7 @@ LVS is signoff's Magic extraction matched by netgen, and that is the project's L
 .venv/bin/python benches/compare.py --cell ev_e_x1 --netlist benches/study/ev_e_x1_wang_keeper.spice
 ```
 
-`make datasheets` (after `make lib`, which extracts the kit cells that our cells are set beside) runs `evelm datasheet all` at typ and slow, which writes doc/datasheets/CELL.rst with two plots beside each. A datasheet sets the cell beside its kit neighbour arc for arc under the pin map of evelm/cells/__init__.py, on the extracted netlists of both, and opens with every figure the kit cell wins. `evelm datasheet ev_g_x1 --point typ` makes one under build/sheets, its default, so the committed datasheets in doc/ change only through `make datasheets`. Its section "Pass-pin fan-out" reads doc/datasheets/fanout.json, the figures of `make fanout`: for each pass input the limit, and at each corner and count of pins the delays of sg13g2_inv_1 driving them at transistor level and in OpenSTA.
+`make datasheets` (after `make lib`, which extracts the kit cells that our cells are set beside) runs `evelm datasheet all` at typ and slow, which writes doc/datasheets/CELL.rst with two plots beside each. A datasheet sets the cell beside its kit neighbour arc for arc under the pin map of evelm/cells/__init__.py, on the extracted netlists of both, and opens with every figure the kit cell wins. A kit neighbour that faces several of our cells is simulated once a point and load count, and the leakage of every cell comes from one operating-point deck, apart from the transients. `evelm datasheet ev_g_x1 --point typ` makes one under build/sheets, its default, so the committed datasheets in doc/ change only through `make datasheets`. Its section "Pass-pin fan-out" reads doc/datasheets/fanout.json, the figures of `make fanout`: for each pass input the limit, and at each corner and count of pins the delays of sg13g2_inv_1 driving them at transistor level and in OpenSTA.
 
 A driver carries at most four pass pins (sg13g2_inv_1) or two (sg13g2_nand4_1, sg13g2_nor4_1); the flip bench loads each driver with exactly that many.
 
