@@ -13,19 +13,19 @@ make test     # unit tests, the library, the block and its tests, and signoff ru
 
 `make` first creates the project's virtual environment in `.venv` when it is missing (or when pyproject.toml has changed), with this checkout installed editable, so an edit to the package takes effect without a reinstall. Every target runs the package with `.venv/bin/python`, and so do the bench and fault commands in signoff/evelm.toml, so nothing has to be activated. `JOBS` sets how many runs go side by side in `evelm char`, the other ngspice benches and the test fixtures (default: the core count, for example `make test JOBS=2`), and `BLOCK_JOBS` the ORFS flow's threads (default 2). `bash .ci/run` runs `make venv` and `make test`, as CI does.
 
-The long steps took these times in CI on a clean clone of 9cd1b77 (2026-12-23, 8 cores shared with other ngspice work, so the wall times are long; CPU is user plus system):
+The long steps took these times in CI on a clean clone of b321f91 (2026-12-24, 8 cores; CPU is user plus system):
 
 | step | wall | CPU |
 |---|---|---|
-| `make venv` | 0.5 min | 0.5 min |
-| `make lib` (characterisation at three corners nearly all of it) | 9.1 min | 27.2 min |
-| unit tests | 2.3 min | 4.7 min |
-| `make sheets-check` (fan-out limits and datasheets) | 4.4 min | 12.9 min |
-| `make block`, `sta` and `gatelevel` | 4.5 min | 7.3 min |
-| `make noise` | 11.2 min | 31.9 min |
-| `make kit-reference` | 5.0 min | 14.7 min |
-| `signoff run` | 10.8 min | 41.5 min |
-| `make test` in all | 48.3 min | 141.4 min |
+| `make venv` | 0.4 min | 0.3 min |
+| unit tests | 2.4 min | 6.2 min |
+| `make lib` (characterisation at three corners nearly all of it) | 2.5 min | 14.4 min |
+| `make sheets-check` (fan-out limits and datasheets) | 0.9 min | 3.2 min |
+| `make block`, `sta` and `gatelevel` | 2.1 min | 2.6 min |
+| `make noise` | 3.3 min | 24.7 min |
+| `make kit-reference` | 1.6 min | 9.9 min |
+| `signoff run` | 3.7 min | 26.5 min |
+| `make test` in all | 17.0 min | 87.9 min |
 
 The evelm command is `.venv/bin/evelm` (or `.venv/bin/python -m evelm.cli`), since the venv is never activated and so is not on PATH. It runs from the project's root, where its defaults find build/, views/ and signoff/, and `evelm char`, `datasheet` and `noise` stop with a message when started elsewhere. A copy of a checkout, .venv and all, would still run the first checkout's package, so there evelm names the checkout whose code it is and stops, and `make venv` in the copy makes a venv of its own. `--out -` means standard output for the commands that write one file (`evelm adder`, `python -m evelm.fanout`), and commands that write a folder refuse it. An output that is a symlink is written through to its target, and a FIFO or a device such as /dev/stdout is written in place (appended, so a shell's `>>` keeps what it held). Regular files are written whole or not at all. SIGINT or SIGTERM ends a command and its ngspice runs within seconds and leaves no partial output. `evelm char` prints a line as each corner starts and as it ends, with its run time.
 
