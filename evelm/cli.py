@@ -32,12 +32,12 @@ def at_root():
         raise PlaceError(f"evelm runs from the project's root, {SOURCE}, not from {Path.cwd()}")
 
 
-def once(names, what):
-    """The comma-separated names, each taken once; a name given twice is refused."""
+def once(names, what, error):
+    """The comma-separated names, each taken once; a name given twice raises error."""
     found = [name for name in names.split(",") if name]
     twice = sorted({name for name in found if found.count(name) > 1})
     if twice:
-        raise ValueError(f"{what} {', '.join(twice)} named twice")
+        raise error(f"{what} {', '.join(twice)} named twice")
     return found
 
 
@@ -105,10 +105,7 @@ def char(args):
     whole = sorted(cells) == library
     views_out = out if whole else out / "subset"
     try:
-        try:
-            corners = once(args.corner, "corner")
-        except ValueError as error:
-            raise CharError(str(error)) from None
+        corners = once(args.corner, "corner", CharError)
         if not corners:
             raise CharError("no corner given")
         if args.jobs is not None and args.jobs < 1:
@@ -186,10 +183,7 @@ def noise(args):
 
     out = Path(args.out)
     try:
-        try:
-            styles, corners = once(args.style, "style"), once(args.corner, "corner")
-        except ValueError as error:
-            raise NoiseError(str(error)) from None
+        styles, corners = once(args.style, "style", NoiseError), once(args.corner, "corner", NoiseError)
         if args.design != "adder8":
             raise NoiseError(f"unknown design {args.design}; the study knows adder8, the block's 8-bit adders")
         if args.jobs is not None and args.jobs < 1:

@@ -689,10 +689,7 @@ def command(argv):
         unknown = [cell for cell in args.cells if cell not in CELLS]
         if unknown:
             raise FanoutError(f"unknown cell {', '.join(unknown)}; the library has {', '.join(sorted(CELLS))}")
-        try:
-            corners = once(args.corner, "corner")
-        except ValueError as error:
-            raise FanoutError(str(error)) from None
+        corners = once(args.corner, "corner", FanoutError)
         if not corners:
             raise FanoutError("no corner given")
         if args.jobs < 1:

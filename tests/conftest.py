@@ -93,3 +93,11 @@ def stale_rows(family, keys):
     """Rows of one family of listed misses that match none of its keys."""
     return [pattern for pattern in listed_misses() if pattern.startswith(family)
             and not any(fnmatch.fnmatchcase(key, pattern) for key in keys)]
+
+
+def fixture_lines(path, command):
+    """The lines of a fixture after its first, which must name the command that generated it."""
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != f"# {command}":
+        raise ValueError(f"{path} does not open with its generating command")
+    return lines[1:]

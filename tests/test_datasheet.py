@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, fixture_lines
 from evelm import bench, cli, compare, datasheet, liberty, ngspice, spice
 from evelm.cells import CELLS, schematic
 
@@ -449,11 +449,8 @@ def tolerance(kind, value):
 
 def saved_figures(path=CASES / "sheet_figures.tsv"):
     """{(point, cell, figure, side, pin, state, edge, output): value} of the bench before its savings."""
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != f"# {sheet_figures.COMMAND}":
-        raise ValueError(f"{path} does not open with its generating command")
     found = {}
-    for line in lines[1:]:
+    for line in fixture_lines(path, sheet_figures.COMMAND):
         *key, value = line.split("\t")
         try:
             if len(key) != 8 or key[2] not in UNITS:

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 import test_views
-from conftest import ROOT
+from conftest import ROOT, fixture_lines
 from evelm import fanout, liberty, ngspice, spice, views
 from evelm.cells import CELLS, PASS_PINS, schematic
 from test_char import fake_result
@@ -503,11 +503,8 @@ import fanout_copies  # noqa: E402
 
 def separate_copies(path=CASES / "fanout_copies.tsv"):
     """{(cell, pin, corner, case index, count, edge): s} of the bench before its savings."""
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != f"# {fanout_copies.COMMAND}":
-        raise ValueError(f"{path} does not open with its generating command")
     found = {}
-    for line in lines[1:]:
+    for line in fixture_lines(path, fanout_copies.COMMAND):
         fields = line.split("\t")
         try:
             cell, pin, corner, index, count, edge, value = fields
