@@ -63,7 +63,8 @@ def write(texts):
         for path, text in texts.items():
             found, special = target(path)
             if special:
-                in_place[found] = text
+                # opened by the name given: /dev/stdout into a pipe resolves to no path that can be opened
+                in_place[path] = text
                 continue
             found.parent.mkdir(parents=True, exist_ok=True)
             partials[found] = found.with_name(found.name + ".partial")

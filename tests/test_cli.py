@@ -382,3 +382,10 @@ def test_adder_into_dev_stdout_keeps_an_appended_log(tmp_path):
     assert result.returncode == 0, result.stderr
     text = log.read_text()
     assert text.startswith("earlier\n// written by evelm adder --bits 2 --style hybrid\n") and text.endswith("endmodule\n")
+
+
+def test_adder_into_dev_stdout_on_a_pipe():
+    result = subprocess.run([sys.executable, "-m", "evelm.cli", "adder", "--bits", "2", "--out", "/dev/stdout"],
+                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("// written by evelm adder --bits 2 --style hybrid\n")
