@@ -102,16 +102,23 @@ OpenSTA reads both files without a warning (tests/test_views.py, tests/test_fano
 Arcs, power, leakage and capacitance
 ------------------------------------
 
-Every input is switched under every state of the other inputs that lets the output follow it. The states
-of one pin, output and sense form a group. A group of more than one state is screened: each of its states
-runs at the fastest input transition and the smallest load, and for each output edge only the slowest
-runs on the whole grid. A state whose delay there lies within 5% of the slowest runs too, unless it is the
-slowest's twin (delay within 0.5% and transition within 1%). A state kept for the first edge alone, with
-the input rising, stops after it. One kept for the second edge alone still runs both: run alone from the
-operating point with the input high, the fall of ev_ss_x1 from PS read 10% slower at fast, since after
-the first edge its inner nodes have not yet crept to their operating point. Near ties need both: the two
-states of ev_fa_x1's CI to CO differ in delay by at most 2.5% over the grid, while their transitions part
-by up to 11% at the smallest load. The choice of each group is written to build/char/CORNER/char.log.
+Every input is switched under every state of the other inputs that lets the output follow it. The other
+inputs are held at their levels by ideal sources, as signoff's arcs check holds them. A pass input that
+is held by a real gate while another pin switches (PS of ev_e_x1, ev_e_x2 and ev_s_x1, P of ev_p_x1)
+carries the inner node's charge through that gate, so the other pins' arcs run slower than the tables,
+by more than 5% on arcs of ev_e_x2 and ev_s_x1, and OpenSTA reads them optimistically. The datasheets
+drive every input from sg13g2_inv_1 and take this in.
+
+The states of one pin, output and sense form a group. A group of more than one state is screened: each of
+its states runs at the fastest input transition and the smallest load, and for each output edge only the
+slowest runs on the whole grid. A state whose delay there lies within 5% of the slowest runs too, unless
+it is the slowest's twin (delay within 0.5% and transition within 1%). A state kept for the first edge
+alone, with the input rising, stops after it. One kept for the second edge alone still runs both: run
+alone from the operating point with the input high, the fall of ev_ss_x1 from PS read 10% slower at fast,
+since after the first edge its inner nodes have not yet crept to their operating point. Near ties need
+both: the two states of ev_fa_x1's CI to CO differ in delay by at most 2.5% over the grid, while their
+transitions part by up to 11% at the smallest load. The choice of each group is written to
+build/char/CORNER/char.log.
 
 Each pin gets a timing group for each of its senses, whose ``when`` and ``sdf_cond`` allow every state of
 that sense, screened or not, so the XOR arcs of E and S are split into their unate halves. A pin with two

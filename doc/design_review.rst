@@ -221,3 +221,8 @@ Review of the repairs and of phase 2
      - high
      - One-sided against the worst of the kit's own inputs, the limit the count below the first failure, and fanout_load 8 over the limit, 9 for a limit of 0.
      - ``make fanout`` runs sg13g2_xor2_1 A and B and sg13g2_and2_1 A on the same driver, counts and loads, and evelm/fanout.py applies the one-sided rule with the limit below the first failing count (README, Pass pins in synthesis). tests/test_fanout.py holds the rule on recorded figures (within 10 points, 11 points over at two copies, 6% fast at one copy, a failure at two copies with four and eight passing, the references in either order, missing and garbled figures) and the Liberty's fanout_load of 8 over the limit and 9 for a limit of 0, which OpenSTA flags at one copy.
+   * - E6
+     - A pass input held by a real gate slows the cell's other arcs beyond the Liberty.
+     - medium
+     - The documents state it, and the tables stay.
+     - Characterisation, section "Arcs, power, leakage and capacitance", and README, section "Pass pins in synthesis".

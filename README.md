@@ -37,7 +37,7 @@ Every signal pin in the LEF carries its antenna areas as measured on the drawn l
 
 ## Pass pins in synthesis
 
-A pass input reaches a transistor's source or drain, so it loads its driver with the node behind the transmission gate. `make fanout` drives 1, 2, 4 and 8 copies of every pass input from one sg13g2_inv_1, with the other inputs at the slowest state of each edge and four sg13g2_inv_1 on every copy's output, and compares the delay from the driver's input to the slowest copy in ngspice on the extracted netlists with OpenSTA on our Liberty and the kit's. In ngspice the copies of a count are one instance with m set to the count, into one sg13g2_inv_1 at m four times the count, which is the same circuit at a fraction of the cost (tests/test_fanout.py holds it to separate copies). OpenSTA's NLDM model reads a gate driving gates some way slow even on the kit's own cells, so the same driver, counts and loads also drive sg13g2_xor2_1 A and B and sg13g2_and2_1 A as the reference, at every count from 1 to 8. A pass pin fails at a count where, on either edge at typ or slow, OpenSTA reads it more than 10 points slower than the slowest reference input at that count, or more than 5% faster than ngspice (an optimistic delay is the hazard for setup). The limit is the count just below the first that fails, found by bisection between the counts tried, and 8 means that no count up to 8 failed.
+A pass input reaches a transistor's source or drain, so it loads its driver with the node behind the transmission gate. `make fanout` drives 1, 2, 4 and 8 copies of every pass input from one sg13g2_inv_1, with the other inputs at the slowest state of each edge (tied to the rails) and four sg13g2_inv_1 on every copy's output, and compares the delay from the driver's input to the slowest copy in ngspice on the extracted netlists with OpenSTA on our Liberty and the kit's. In ngspice the copies of a count are one instance with m set to the count, into one sg13g2_inv_1 at m four times the count, which is the same circuit at a fraction of the cost (tests/test_fanout.py holds it to separate copies). OpenSTA's NLDM model reads a gate driving gates some way slow even on the kit's own cells, so the same driver, counts and loads also drive sg13g2_xor2_1 A and B and sg13g2_and2_1 A as the reference, at every count from 1 to 8. A pass pin fails at a count where, on either edge at typ or slow, OpenSTA reads it more than 10 points slower than the slowest reference input at that count, or more than 5% faster than ngspice (an optimistic delay is the hazard for setup). The limit is the count just below the first that fails, found by bisection between the counts tried, and 8 means that no count up to 8 failed. The limits cover a pass pin's own driver. A pass input held by a real gate while another pin of the cell switches slows that pin's arcs beyond the Liberty (Characterisation, section "Arcs, power, leakage and capacitance").
 
 | cell | pass input | limit | at one copy, typ (pin against slowest kit input, rise and fall) | first failure |
 |---|---|---|---|---|
