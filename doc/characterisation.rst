@@ -202,13 +202,13 @@ group a pin.
 Figures of ``make kit-reference JOBS=3``, 2026-12-23: the median error over every delay and transition
 entry, over the kit's own grid points alone, and the cell with the largest median.
 
-================  ============  =======================  ===================================
+================  ============  ========================  ===================================
 corner            median error  at the kit's grid points  furthest cell (its median)
-================  ============  =======================  ===================================
-typ_1p20V_25C     2.48%         2.21%                    sg13g2_inv_1 (6.81%)
-slow_1p08V_125C   2.00%         1.60%                    sg13g2_inv_1 (5.64%)
-fast_1p32V_m40C   2.56%         2.27%                    sg13g2_inv_1 (6.64%)
-================  ============  =======================  ===================================
+================  ============  ========================  ===================================
+typ_1p20V_25C     2.48%         2.21%                     sg13g2_inv_1 (6.81%)
+slow_1p08V_125C   2.00%         1.60%                     sg13g2_inv_1 (5.64%)
+fast_1p32V_m40C   2.56%         2.27%                     sg13g2_inv_1 (6.64%)
+================  ============  ========================  ===================================
 
 Our entries lie 1% to 3% below the kit's in the signed median of every cell at every corner. The
 one-stage cells, sg13g2_inv_1 and sg13g2_nand2_1 (4.2% to 5.2%), are furthest, from the diagonal of the
